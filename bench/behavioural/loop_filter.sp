@@ -1,0 +1,12 @@
+* loop_filter (behavioural stand-in): the plan's R, C1, C2; ideal isolation and preset switches,
+* taps 0.4 / 0.6 / 0.8 V.
+.subckt loop_filter vdd vss in vtune iso preset psel0 psel1
+.model swc sw(vt=0.6 vh=0.01 ron=100 roff=1e13)
+.model swo sw(vt=0.6 vh=0.01 ron=1e13 roff=100)
+Siso in vtune iso vss swo
+R1 vtune n1 8k
+C1 n1 vss 32p
+C2 vtune vss 2p
+Btap tapi vss V = v(psel1) > 0.6 ? 0.8 : (v(psel0) > 0.6 ? 0.6 : 0.4)
+Spre tapi vtune preset vss swc
+.ends loop_filter

@@ -1,0 +1,238 @@
+#!/usr/bin/env python3
+"""Bench `loop`: the closed loop at one corner, every block as transistors.
+
+Run by signoff as a command bench (it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in
+$SIGNOFF_DIR), or by hand:
+
+    python3 bench/loop.py --corner tt --out /tmp/loop_tt [--run-ns 750] [--behavioural]
+
+Steps, one ngspice at a time, each on the whole PLL (netlist/haglo.sp) around
+bench/loop_stimulus.sp:
+ 1. band search, as the logic will do it: a binary search over cb4..cb0 with vtune held at the
+    mid tap (0.6 V) and the fine code at 7, from short runs with the pump side isolated (iso = 1),
+    keeping a bit when the VCO is above 16 x f_ref (more capacitance, lower frequency);
+ 2. the lock voltage of that band: secant steps on vtune until the free-running VCO is within
+    0.2 MHz of 16 x f_ref;
+ 3. an alignment run at that voltage: the VCO's zero crossings and the /16's first edge, from
+    which the reference's first edge is placed START_OFFSET off the lock point and the /8's
+    release puts the divided edge on refd (the FLL then starts silent, as after a re-phase);
+ 4. the lock run: pump side connected, FLL live, from those codes and voltages, for the run
+    length (default RUN_NS, the review's R8 figure; it is printed).
+Prints start_error_ps, settled_pp_ps, ratio, power_mw, and the unlimited figures run_ns,
+cpu_s, fll_pulses (pump pulses in the settled window), fll_pulses_run, vtune_lock_v, band,
+f_free_mhz. Exits non-zero when a simulation or a measurement fails.
+"""
+
+import argparse
+import os
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from haglo import corners, measure, ngspice  # noqa: E402
+
+F_REF = 250e6
+N = 16
+RUN_NS = 750.0          # review finding R8: >= 0.75 us at the lowest-gain corner
+SETTLE_CYCLES = 16      # rows lock*: the last 16 reference cycles
+START_OFFSET = 35e-12   # the first sampling edge this far from the VCO's rising zero crossing
+VCO_RUN_NS = 9.0        # start-up of the VCO, then 5 ns of crossings
+MID_TAP = 0.6
+BLOCKS = ["bias", "coil", "vco", "vco_buf", "ref_buf", "sspd", "loop_filter", "cml_div2", "cml2cmos",
+          "tspc_div8", "pfd", "fll_pump", "tspc_div4", "win_comp", "lane_driver"]
+
+
+class Bench:
+    def __init__(self, folder, header, netlist, vdd):
+        self.folder, self.header, self.netlist, self.vdd = Path(folder), header, netlist, vdd
+        self.runs = 0
+        self.cpu = 0.0
+
+    def deck(self, params):
+        lines = ["HAGLO closed loop bench", f'.include "{self.header}"', f'.include "{corners.stdcell_spice()}"']
+        lines += [f'.include "{path}"' for path in self.netlist]
+        lines += [f'.include "{ROOT / "netlist/haglo.sp"}"', f'.include "{ROOT / "bench/loop_stimulus.sp"}"']
+        lines += [f".param {name}={value}" for name, value in params.items()]
+        return "\n".join(lines) + "\n.end\n"
+
+    def run(self, name, **params):
+        """One ngspice run; returns its saved vectors."""
+        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        ngspice.run(self.deck(params), self.folder, name, minutes=40, raw=True)
+        self.cpu += resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        self.runs += 1
+        return ngspice.read_raw(self.folder / f"{name}.raw")
+
+    def codes(self, band):
+        return {f"cb{bit}v": self.vdd if band >> bit & 1 else 0 for bit in range(5)}
+
+    def free_run(self, name, band, vtune, extra_ns=0.0, **params):
+        """The VCO free-running (pump side isolated) at a band and vtune: its frequency, and the run."""
+        data = self.run(name, vt0=f"{vtune:.6f}", isov=self.vdd, tstop=f"{VCO_RUN_NS + extra_ns}n",
+                        **self.codes(band), **params)
+        t = data["time"]
+        osc = measure.crossings(t, vdiff(data), 0.0, "rise")
+        late = osc[osc > 4e-9]
+        if late.size < 10:
+            raise measure.MeasureError(f"{name}: the VCO made {late.size} cycles after 4 ns; it did not start")
+        return (late.size - 1) / (late[-1] - late[0]), data
+
+
+def vdiff(data):
+    return data["v(xhaglo.tankp)"] - data["v(xhaglo.tankn)"]
+
+
+def band_search(bench, target):
+    band, log = 0, []
+    for bit in range(4, -1, -1):
+        trial = band | 1 << bit
+        f, _ = bench.free_run(f"band{trial:02d}", trial, MID_TAP)
+        log.append((trial, f))
+        # with the bit in, the VCO is lower; keep it while the VCO would still be above target
+        if f > target:
+            band = trial
+    f, _ = bench.free_run(f"band{band:02d}_final", band, MID_TAP)
+    log.append((band, f))
+    return band, log
+
+
+def lock_voltage(bench, band, target, f_mid):
+    """Secant steps on vtune from the mid tap until the free-running VCO is within 0.2 MHz."""
+    v0, f0 = MID_TAP, f_mid
+    v1 = MID_TAP + (0.05 if f0 > target else -0.05)
+    f1, _ = bench.free_run(f"vlock0", band, v1)
+    for step in range(1, 5):
+        if abs(f1 - target) < 0.2e6:
+            break
+        if f1 == f0:
+            raise measure.MeasureError("the VCO does not tune with vtune")
+        v2 = v1 + (target - f1) * (v1 - v0) / (f1 - f0)
+        v2 = min(max(v2, 0.1), bench.vdd - 0.1)
+        v0, f0, v1 = v1, f1, v2
+        f1, _ = bench.free_run(f"vlock{step}", band, v1)
+    if abs(f1 - target) > 1e6:
+        raise measure.MeasureError(f"no vtune in 0.1..vdd-0.1 V brings band {band} to {target/1e9:.4f} GHz")
+    kvco = (f1 - f0) / (v1 - v0)
+    return v1, f1, kvco
+
+
+def align(bench, band, vlock, tref, trel):
+    """Place the first reference edge START_OFFSET after a VCO rising crossing (counted from the
+    sampling instant), and the /8's release so that the divided edge meets refd."""
+    f, data = bench.free_run("align", band, vlock, extra_ns=12.0, tref=f"{tref}", trel=f"{trel}")
+    t, half = data["time"], bench.vdd / 2
+    refin = measure.crossings(t, data["v(refin)"], half, "rise")
+    sample = measure.crossings(t, data["v(xhaglo.ref)"], half, "fall")
+    refd = measure.crossings(t, data["v(xhaglo.refd)"], half, "rise")
+    fdiv = measure.crossings(t, data["v(xhaglo.fdiv)"], half, "rise")
+    osc = measure.crossings(t, vdiff(data), 0.0, "rise")
+    if refin.size < 2 or sample.size < 2 or refd.size < 2 or fdiv.size < 1:
+        raise measure.MeasureError("alignment run: missing reference, sampling, refd or /16 edges")
+    d_sample = edge_delay(refin, sample)
+    d_refd = edge_delay(refin, refd)
+    # the reference's first edge moves to tref2 so that the crossing after its sampling instant lies START_OFFSET later
+    wanted = tref + d_sample + START_OFFSET
+    crossing = osc[osc >= wanted][0]
+    tref2 = crossing - d_sample - START_OFFSET
+    # the /16's first edge after the release, and the refd edge it should meet
+    first_div = fdiv[fdiv > trel][0]
+    refd_first = tref2 + d_refd
+    shift = refd_first - first_div
+    shift -= round(shift * F_REF) / F_REF  # within half a reference period: meet the nearest refd edge
+    return tref2, trel + shift, d_sample, f
+
+
+def edge_delay(cause, effect, early=100e-12):
+    """Median delay from each of the first three cause edges to the first effect edge after it
+    (allowing the effect to lead by up to `early`, as an ideal stand-in may)."""
+    delays = []
+    for edge in cause[:3]:
+        later = effect[effect > edge - early]
+        if later.size == 0:
+            raise measure.MeasureError("an edge has no following edge")
+        delays.append(later[0] - edge)
+    return float(np.median(delays))
+
+
+def run(folder, header, netlist, vdd, run_ns):
+    bench = Bench(folder, header, netlist, vdd)
+    target = N * F_REF
+    started = time.time()
+    band, search = band_search(bench, target)
+    for code, f in search:
+        print(f"* band search: cb={code:2d} f = {f/1e9:.5f} GHz")
+    vlock, f_free, kvco = lock_voltage(bench, band, target, search[-1][1])
+    tref, trel = 6e-9, 5e-9
+    tref, trel, d_sample, f_align = align(bench, band, vlock, tref, trel)
+    tstop = tref + run_ns * 1e-9
+    data = bench.run("lock", vt0=f"{vlock:.6f}", isov=0, tstop=f"{tstop:.4e}", tref=f"{tref:.6e}",
+                     trel=f"{trel:.6e}", **bench.codes(band))
+    t = data["time"]
+    figures = measure.lock_figures(t, data["v(refin)"], vdiff(data), vdd / 2, SETTLE_CYCLES,
+                                   first_after=tref - 0.1e-9)
+    times, errors = figures["errors"]
+    window = (times[-SETTLE_CYCLES - 1], times[-1])
+    power = measure.mean_power(t, vdd, -data["i(vdd)"], *window)
+    fire = data["v(xhaglo.xfll.fire)"]
+    pulses = measure.count_pulses(t, fire, vdd / 2, *window)
+    pulses_run = measure.count_pulses(t, fire, vdd / 2, tref, t[-1])
+    np.savetxt(Path(folder) / "phase_error.csv", np.column_stack([times, errors, np.interp(times, t, data["v(xhaglo.vtune)"])]),
+               delimiter=",", header="t_s,phase_error_s,vtune_v", comments="")
+    out = {
+        "start_error_ps": figures["start_error_s"] * 1e12,
+        "settled_pp_ps": figures["settled_pp_s"] * 1e12,
+        "ratio": figures["ratio"],
+        "power_mw": power * 1e3,
+        "run_ns": run_ns,
+        "cpu_s": bench.cpu,
+        "wall_s": time.time() - started,
+        "sim_runs": bench.runs,
+        "fll_pulses": pulses,
+        "fll_pulses_run": pulses_run,
+        "band": band,
+        "vtune_lock_v": vlock,
+        "vtune_end_v": float(np.interp(t[-1], t, data["v(xhaglo.vtune)"])),
+        "f_free_mhz": f_free / 1e6,
+        "kvco_mhz_per_v": kvco / 1e6,
+        "sample_delay_ps": d_sample * 1e12,
+    }
+    for name, value in out.items():
+        print(f"{name} = {value:.6g}")
+    return out
+
+
+def main():
+    parser = argparse.ArgumentParser(description="the closed-loop bench")
+    parser.add_argument("--corner", choices=sorted(corners.CORNERS), help="by hand: the corner")
+    parser.add_argument("--out", help="by hand: the run folder")
+    parser.add_argument("--run-ns", type=float, default=RUN_NS)
+    parser.add_argument("--behavioural", action="store_true", help="by hand: the behavioural stand-ins of bench/behavioural")
+    args = parser.parse_args()
+    if "SIGNOFF_HEADER" in os.environ:
+        folder, header = os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"]
+        netlist, vdd = [os.environ["SIGNOFF_NETLIST"]], float(os.environ["SIGNOFF_VDD"])
+    else:
+        if not (args.corner and args.out):
+            parser.error("by hand, give --corner and --out")
+        folder = Path(args.out)
+        folder.mkdir(parents=True, exist_ok=True)
+        header = folder / "header.spice"
+        header.write_text(corners.corner_header(args.corner))
+        where = ROOT / ("bench/behavioural" if args.behavioural else "netlist")
+        netlist = [where / f"{name}.sp" for name in BLOCKS]
+        vdd = corners.CORNERS[args.corner][2]
+    try:
+        run(folder, header, netlist, vdd, args.run_ns)
+    except (ngspice.SimulationError, measure.MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
