@@ -87,9 +87,9 @@ Xhaglo vdd 0 refin lanep lanen en pd cb0 cb1 cb2 cb3 cb4
 + lo hi act clk_cnt clk_log haglo
 
 * start: the filter at vt0, the tank kicked so that the VCO starts at once
-.ic v(xhaglo.vtune)={vt0} v(xhaglo.xlf.n1)={vt0} v(xhaglo.tankp)=0.05 v(xhaglo.tankn)=-0.05
+.ic v(xhaglo.vtune)={vt0} v(xhaglo.xlf.xc1)={vt0} v(xhaglo.tankp)=0.05 v(xhaglo.tankn)=-0.05
 
-.option method=trap reltol=1e-4
+.option method=trap reltol=1e-3
 .save v(refin) v(xhaglo.tankp) v(xhaglo.tankn) v(xhaglo.vtune) v(xhaglo.refd) v(xhaglo.fdiv)
 + v(xhaglo.xfll.fire) v(xhaglo.ref) i(vdd)
 .tran 1p {tstop} 0 5p

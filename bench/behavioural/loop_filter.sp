@@ -4,8 +4,8 @@
 .model swc sw(vt=0.6 vh=0.01 ron=100 roff=1e13)
 .model swo sw(vt=0.6 vh=0.01 ron=1e13 roff=100)
 Siso in vtune iso vss swo
-R1 vtune n1 8k
-C1 n1 vss 32p
+R1 vtune xc1 8k
+C1 xc1 vss 32p
 C2 vtune vss 2p
 Btap tapi vss V = v(psel1) > 0.6 ? 0.8 : (v(psel0) > 0.6 ? 0.6 : 0.4)
 Spre tapi vtune preset vss swc
