@@ -7,8 +7,10 @@
 *   isov    vdd to isolate the pump side (the VCO run), 0 for the closed loop
 *   tstop   run length
 *   cbN fbN codes as levels (0 or vdd), from the preset band and the fine start code 7
+*   tgear   the sspd's gain step (gear) is high from the start until tgear, as after a wake
+*           (0: never)
 
-.param vt0=0.6 tref=6n trel=5.2n isov=0 tstop=40n fref=250e6
+.param vt0=0.6 tref=6n trel=5.2n isov=0 tstop=40n fref=250e6 tgear=0
 .param cb0v=0 cb1v=0 cb2v=0 cb3v=0 cb4v={vdd}
 .param fblo={vdd} fbhi=0
 
@@ -66,7 +68,8 @@ Rpre lows preset 1k
 Rps0 highs psel0 1k
 Rps1 lows psel1 1k
 Rtsel lows tsel 1k
-Rgear lows gear 1k
+Vgear gears 0 pwl(0 {tgear > 0 ? vdd : 0} {tgear > 0 ? tgear : 1n} {tgear > 0 ? vdd : 0} {tgear > 0 ? tgear+1n : 2n} 0)
+Rgear gears gear 1k
 Rfll highs fll_en 1k
 Rclr lows act_clr 1k
 * the /8 released at trel; the two /4 run from the start

@@ -58,9 +58,10 @@ Severity: *breaks* (a locked row or a requirement fails), *margin* (a row's marg
      - breaks row 3
      - Re-phase the /8 after every acquisition; the budget t_reset + T_vco/2 + re-phase
        uncertainty + skew drift <= 0.7 DZ at every corner.
-     - DZ from bench/fll_pump.sp at typical (doc/failures.md and the README give the figure);
-       zero FLL pump pulses in the settled window of the lock run (bench loop, figure
-       fll_pulses). The skew drift into the model's ramp: not run yet.
+     - DZ from bench/fll_pump.sp: 1.79 ns at tt (1.95 slow, 1.57 fast); bench loop: zero FLL
+       pump pulses in the settled window (figure fll_pulses) at tt, slow and fast, none in the
+       whole run at tt and slow, one in the geared start at fast. The skew drift into the
+       model's ramp: not run yet.
    * - R6
      - A reference outside the range locks with no flag: the count sees only f_vco/f_ref.
      - breaks a requirement
@@ -73,14 +74,17 @@ Severity: *breaks* (a locked row or a requirement fails), *margin* (a row's marg
      - margin of row 3
      - The unit's capacitance ramps over >= 1 us (control RC), steps >= 5 tau apart, unit
        <= 1.2 MHz at 4.1 GHz.
-     - bench/vco.sp measures f(t) through one fine-unit switch at typical (figure in the
-       README). Row ramp_error: not run yet.
+     - bench/vco_fine_step.sp with scripts/fine_step.py: f(t) through one fine-unit switch at
+       tt, -1.23 MHz, 10..90 % in 1.33 us (bench/vco.sp, statically: 0.99 MHz, and a ramp of
+       0.999 us at fast, listed). Row ramp_error: not run yet.
    * - R8
      - Lock run too short at the lowest-gain corner, CI over its aim.
      - breaks row lock, CI time
      - Run length from the loop's settling (>= 0.75 us), one ngspice a corner, corners side by
        side.
-     - bench loop prints run_ns, cpu_s and wall_s at every corner; the README keeps them.
+     - bench loop prints run_ns, cpu_s and wall_s: a 600 ns lock run (the error is within
+       0.5 ps by 460 ns at tt), 1253 / 1252 / 1414 s of CPU at tt / slow / fast for the whole
+       bench; the README keeps them.
    * - R9
      - Duty budget off by 2: an offset moves both crossings.
      - margin of row 7

@@ -144,6 +144,11 @@ def mean_power(t, vdd, current, start, stop):
     return vdd * charge / (stop - start)
 
 
+def mean_value(t, v, start, stop):
+    """Time average of v between start and stop, by trapezoids over the uneven time points."""
+    return mean_power(t, 1.0, v, start, stop)
+
+
 def count_pulses(t, v, level, start, stop):
     """Rising crossings of level between start and stop, and whether v was already above it."""
     t, v = _check(t, v)

@@ -79,18 +79,21 @@ XMvap  vtune outp vtune vtune sg13_lv_pmos w=28u l=0.5u ng=8 as=6.37p ad=5.32p p
 XMvan  vtune outn vtune vtune sg13_lv_pmos w=28u l=0.5u ng=8 as=6.37p ad=5.32p ps=38.64u pd=31.04u
 * Section B: gate AC-coupled to the tank and held at vb = 0.35 V DC: its C rises over vtune
 * 0.45..1.15 V. Cc = 1 pF (26u x 26u), about 4 x the section's largest C, so the series
-* loss of C change is about 20 %; Rb = 50 kohm: loads the tank by 100 kohm differential
-* (R_p changes < 0.3 %) and with Cc its noise corner is at 3 MHz.
+* loss of C change is about 20 %; Rb = 10 kohm: the gates' DC level, which the swing moves as
+* the tank starts, settles in Rb*Cc = 11 ns (with 50 kohm it took about 100 ns, and the
+* frequency drifted 1 MHz over the first 300 ns of a loop run: doc/failures.md); it loads the
+* tank by 20 kohm differential (R_p about 1 % lower); noise corner Rb*Cc at 16 MHz.
 XMvbp  vtune gbp vtune vtune sg13_lv_pmos w=28u l=0.5u ng=8 as=6.37p ad=5.32p ps=38.64u pd=31.04u
 XMvbn  vtune gbn vtune vtune sg13_lv_pmos w=28u l=0.5u ng=8 as=6.37p ad=5.32p ps=38.64u pd=31.04u
 XCcp   outp gbp cap_cmim w=26u l=26u
 XCcn   outn gbn cap_cmim w=26u l=26u
-XRbp   gbp vb vss rppd w=0.5u l=96u
-XRbn   gbn vb vss rppd w=0.5u l=96u
-* vb: rppd divider 85k/35k, 1.2 V x 35/120 = 0.35 V, 10 uA; 2.4 pF bypass: with the 25 kohm
-* source, a 2.7 MHz corner for the divider's noise and vdd's ripple on the section B gates.
-XRv1   vdd vb vss rppd w=0.5u l=163u
-XRv2   vb vss vss rppd w=0.5u l=67u
+XRbp   gbp vb vss rppd w=0.5u l=19u
+XRbn   gbn vb vss rppd w=0.5u l=19u
+* vb: rppd divider 17k/7k, 1.2 V x 7/24 = 0.35 V, 50 uA; 2.4 pF bypass: a 5 kohm source, so
+* vb takes back the gates' start-up charge in 12 ns (a 10 uA divider took 60 ns); corner
+* 13 MHz for the divider's noise and vdd's ripple on the section B gates.
+XRv1   vdd vb vss rppd w=0.5u l=32.6u
+XRv2   vb vss vss rppd w=0.5u l=13.4u
 XCvb   vb vss cap_cmim w=40u l=40u
 
 *** Coarse bank: bit k = a cmim from each tank side to a bottom plate; nMOS switch across the

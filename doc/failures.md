@@ -12,3 +12,139 @@ One entry a failure met while designing: what failed, its cause, its fix. Newest
   at 5 ps steps shifts a 4 GHz resonator by about 0.04%, so the hand figure of the lock voltage
   was 10 mV off, and the loop spent its run pulling C1. Fix: bench/loop.py finds the lock
   voltage from free-running runs with the same time step before the lock run.
+
+## bias
+
+- **ib_vco to ib_buf ratio 2.15 in place of 2.** The reference nMOS (W/L 8) sat in weak
+  inversion, so its current went near-PTAT and its mirrors matched badly. Fix: W/L 2 (strong
+  inversion, Vgs 0.50 V) and pMOS W/L 6; ratio 2.03.
+- **vptat squeezed at hot (output pMOS out of saturation).** The PTAT pair was deep in weak
+  inversion at 2 uA, and the big device's leakage at 125 C matched its bias. Fix: smaller
+  devices at 4.4 uA, R2 rescaled.
+- **pd at 125 C left 1 uA in each 50 uA output and 0.42 V on vptat.** Only the nMOS gates were
+  clamped; the pMOS gates floated down on leakage. Fix: pMOS pull-ups on both pMOS gate nodes.
+- **vptat moved 12 mV for a 60 mV supply step.** Drain-induced threshold shift in the PTAT
+  pair's big device. Fix: a cascode on it; now 4 mV.
+
+## vco and coil
+
+- **Band range too wide and too high (4.86 to 3.59 GHz).** Too little fixed C and too big a
+  bank. Fix: a cmim across the tank and a scaled bank.
+- **Coarse-bank Q about 20: amplitude 0.65 V at code 31 against 1.15 V at code 0.** 80 ohm of
+  switch in series with each 28 fF. Fix: 15 um of switch per unit (Q about 50).
+- **MSB step 45 MHz against a mean of 28 MHz.** Bottom-plate parasitics are a larger share of
+  the small bits. Fix: each bit's cap sized from its measured step.
+- **K_vco fell to 83 MHz/V above vtune 0.8 V.** A single varactor section is fully inverted
+  there. Fix: a second section AC-coupled and biased at 0.35 V (the plan's staggered offsets).
+- **Start-up margin 2.9x at tt with a 160 um pair.** Fix: 320 um pair, less fixed cmim.
+- **Fine-unit ramp 0.9 us.** Fix: 310 kohm x 4.5 pF; 999 ns at fast, still marginal (open).
+- **Bias diode starved (4u/2u needed Vsg 1.53 V at 100 uA); with the real bias the VCO's ib
+  node collapsed.** Fix: a 30 um diode (Vsg 0.76 V) and a 70:1 tail.
+
+## vco_buf, cml_div2, cml2cmos
+
+- **vco_buf 2.25 mA at a 40:1 mirror.** Unequal Vds of the tail and diode. Fix: 34:1.
+- **cml_div2 10 % short of current.** Clock bias at 0.6 vdd put the tails in triode. Fix: bias
+  at 0.72 vdd, a wider enable switch, tails at 18:1.
+- **cml2cmos duty 58 %, and 39 to 55 % when the inverter was resized.** A fixed inverter
+  threshold against a swing and edges that move with the corner. Fix: the inverter AC-coupled
+  and self-biased through its own output; 47.8 to 50.7 %.
+- **vco_buf cannot give 0.4 V peak a side at a common mode of vdd - 0.25 V** (the first
+  interface asked for both): resistor loads cannot swing above vdd. Now vdd - 0.29 V and
+  0.31 V peak a side; the lane driver takes that.
+
+## tspc_div8 and tspc_div4
+
+- **A clocked nMOS shared by two sections leaked: 45 uA in reset.** Fix: one each.
+- **q1 fell in 200 ps.** The falling output coupled onto its own pull-up's gate. Fix: resized.
+- **The first edge after a release came 60 ps late, varying with the release phase.** A middle
+  node left near 0.2 V by the reset. Fix: devices reordered.
+- **Reset failed with the clock stopped high (190 uA, out high).** The reset pull-up went
+  through the clock pMOS. Fix: the reset pMOS drives the node directly.
+- **Open (div4):** with the clock stopped during a reset, the first stage takes its state only
+  at the next rising clock edge.
+
+## ref_buf and sspd
+
+- **Held amplitude 0.2 V a side.** A 0.5 um switch into a 3.4 fF hold cap plus the pair's gate
+  was too slow at 4 GHz. Fix: no hold cap, switch n 1u / p 2u; 0.39 V.
+- **Pair drains straight into out: 0.7 uA offset at out = 0.25 V.** The common source floats
+  above out between pulses and the device conducts backwards. Fix: mirrored sink path.
+- **Mirror diodes reset between pulses: no output current.** Recharging took longer than the
+  pulse. Fix: resets removed.
+- **Mirrors at L = 0.26 to 1 um: offset -164 to -280 nA.** DIBL in weak inversion. Fix: L = 4 um
+  and the sink mirror at W/L 1/9; -20 nA at tt.
+- **Pulse 1.39 ns.** Delay RC too large. Fix: 1.06 ns.
+- **The whole PLL's operating point did not converge** (gmin and source stepping failed, the
+  transient start ran for minutes): found by swapping blocks for their stand-ins, then parts of
+  the sspd, to the dummy sampler's 1.4u x 1.4u cmim hold caps on nodes that are floating at DC
+  (the dummy's switches are off). Fix: the dummy's hold load is the gate of a device equal to
+  the pair's (which also matches the main hold nodes' load at every level); the operating point
+  now converges at once.
+- **Open:** 66 to 78 % of the pump charge reaches out after the pulse (the mirrors at about 1 uA
+  lag the 1 ns pulse: a pole of 10 to 20 ns); K_pd spreads 1.22 to 2.97 uA/rad over the corners
+  (the pair is in weak inversion); the offset is within 22 nA only at tt.
+
+## pfd and fll_pump
+
+- **PFD reset delay 400 ps, t_reset 716 ps.** Long-L inverters in the reset path. Fix: minimum
+  L; 136 ps of delay.
+- **Open: t_reset 0.38 ns at tt, not 0.15 ns.** The kit flip-flop's own reset-to-Q is about
+  250 ps.
+- **The pump fought itself during the PFD's reset:** spikes of 60 to 100 uA of the wrong sign.
+  Fix: each stack blanked by the other input.
+- **Bias gates kicked 20 to 50 mV at each pulse.** Fix: 600 fF and 216 fF decoupling cmims.
+- **Slow fire edge (0.5 ns).** Fix: weak positive feedback onto the timer node.
+- **act latch stuck mid-rail after a runt fire.** Fix: shorter keepers, a wider set device.
+- **Timer not recharged in 0.9 ns gaps, so DZ shrank with offset.** Fix: 2 um precharge.
+- **Open: leak at out 0.25 nA at 125 C against 0.1 nA.**
+
+## loop_filter and win_comp
+
+- **Preset too slow (409 ns at tt).** The tap's source resistance. Fix: 2.2 kohm unit, wider
+  switch; the preset drives C1's node, not vtune.
+- **Standby leakage 1.5 nA at slow.** pMOS diffusions leak 20 to 85 pA/um into the well at
+  125 C. Fix: nMOS-only preset switch, 0.5u iso pMOS; 0.11 nA.
+- **Iso switch dropped 236 mV at 10 uA (slow).** Threshold and body effect of a 1u/0.13u nMOS.
+  Fix: 3u/0.3u; 35 mV.
+- **win_comp offsets of 18 to 30 mV.** The hi pair in triode at 0.95 V, and the lo output could
+  not swing past the inverter threshold. Fix: low-voltage pMOS load, W/L 2 pair, a matched
+  second stage.
+- **win_comp drew more with en = 0 than with en = 1.** A pull-up ran backwards into the mirror.
+  Fix: the diode always tied to vss and a weak pull-up.
+- **The plan's high tap (0.80 V) broke the second review's rule (S3).** Fix: 0.68 V.
+
+## lane_driver
+
+- **Tail mirror 22 % high.** Narrow-width effect between 10 um and 2.5 um fingers. Fix: every
+  mirror device built of the same 2.5 x 0.5 um finger.
+- **Output swing 236 mVpp.** The pre-driver's tail in triode on vco_buf's common mode. Fix: a
+  14u/0.13u pair, a 250 ohm load.
+- **Offset 3.5 mV with the pre-driver DC-coupled (sigma of duty 0.42 % at tt).** Fix: an
+  AC-coupled interstage; 0.21 %.
+- **Duty read 68 % once AC-coupled.** The bench's source started at a switched level and
+  charged the coupling caps to one side. Fix: the drive starts at its common mode and the bench
+  settles 10 ns before measuring.
+
+## The closed loop
+
+- **The first transistor loop at typical never locked: the phase error walked 0.4 ps/ns and
+  slipped a VCO cycle every 350 ns** (bench loop, 750 ns, tt, ratio 15.9887; the slow and fast
+  runs did the same). Causes, found from the lock run's vectors and a VCO run of 3 us:
+  (1) the sspd's pump saturates: its nMOS pair is in weak inversion with a 1.2 uA tail, so
+  beyond about 20 ps of phase error it gives at most tail x D, about 0.3 uA mean, which moves C1
+  by 7 mV/us, about 1.1 MHz/us; (2) the VCO's frequency after its start moved by 3 to 4 MHz
+  within 300 ns: vtune dips about 10 mV as the tank starts to swing (the varactors draw charge
+  from C2) and C1 refills it through R, so the lock voltage found from the first 4 ns of a
+  free-running VCO was 10 mV off; and the AC-coupled varactor section's gate bias (50 kohm,
+  10 uA divider) took about 100 ns to settle. A frequency step of a few MHz then needs
+  microseconds of saturated pump, and the loop slips meanwhile.
+  Fixes: bench loop takes the lock voltage as the vtune that the VCO saw over its measured
+  crossings (its time average), not the value it started from; the varactor section's bias is
+  10 kohm from a 50 uA divider (settles in about 12 ns; K_vco, band step and R_p unchanged at
+  tt); the lock run keeps the sspd's gear (the wake gain step, x3.6 gain, about x9 pump current)
+  for its first 300 ns, as the plan's wake does. With all three the loop locks at tt in about
+  460 ns from 62 ps (0.07 ps peak-to-peak over the last 16 cycles of 600 ns); with the first two
+  and no gear it had not pulled in from 40 ps by 600 ns (12.9 ps peak-to-peak).
+  Open: the pump's saturation (its linear range is about +-20 ps) stays a first-cut limit of
+  the sspd; a degenerated pair with a larger tail would widen it.
