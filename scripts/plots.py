@@ -68,7 +68,7 @@ def tuning(args):
         out.writerow(["band", "vtune_v", "f_hz"])
         for b in bands:
             for v in volts:
-                f, _ = bench.free_run(f"tune_{b:02d}_{v:.2f}", b, float(v))
+                f, _, _ = bench.free_run(f"tune_{b:02d}_{v:.2f}", b, float(v))
                 out.writerow([b, v, f])
                 print(f"band {b} vtune {v:.2f} f = {f / 1e9:.5f} GHz", flush=True)
     rows = np.loadtxt(table, delimiter=",", skiprows=1, ndmin=2)

@@ -37,14 +37,14 @@ signoff/haglo.limits.toml; a row that is not met, or not yet run, says so.
 
 | Row (locked limit) | Figure | Run | View |
 |---|---|---|---|
-| lock_typical: settled p-p <= 1.0 ps, tt | **0.067 ps** | bench loop, tt: `python3 bench/loop.py --corner tt` (600 ns, gear 300 ns) | schematic |
+| lock_typical: settled p-p <= 1.0 ps, tt | **0.067 ps** | signoff run, bench loop at tt (`python3 bench/loop.py --corner tt` by hand: 600 ns, gear 300 ns) | schematic |
 | lock_typical_ratio: 15.999..16.001, tt | **16.0000** | same run | schematic |
 | lock_typical_start: start error >= 20 ps, tt | **62.1 ps** | same run | schematic |
-| lock (every corner) | tt 0.067, slow 0.303, fast 0.256 ps | bench loop at tt, slow, fast | schematic |
+| lock (every corner) | tt 0.067, slow 0.303, fast 0.256 ps | signoff run, bench loop at tt, slow, fast | schematic |
 | lock_ratio (every corner) | tt 16.0000, slow 15.9999, fast 15.9999 | same runs | schematic |
 | lock_start (every corner) | tt 62.1, slow 86.4, fast 60.6 ps | same runs | schematic |
 | power: <= 36 mW, tt | **26.1 mW** (in lock, last 16 cycles) | bench loop, tt | schematic |
-| duty: 46..54 %, 16 mismatch samples at tt, slow, fast | **49.61 to 50.42 %** (duty sigma 0.21 to 0.24 %) | bench driver, seeds 1..16 at each corner (`bench/sim.py bench/driver.sp --mismatch --seed N`); signoff runs its own draws | schematic |
+| duty: 46..54 %, 16 mismatch samples at tt, slow, fast | **49.61 to 50.42 %** over the 48 samples | signoff run, bench driver (its fixed-seed samples) | schematic |
 | range_low: <= 3.9 GHz | not run by its bench (blocks, pending) | - | - |
 | range_high: >= 4.1 GHz | not run by its bench (blocks, pending) | - | - |
 | band_overlap: >= 0.3 step | not run by its bench (blocks, pending) | - | - |
@@ -62,8 +62,8 @@ Also from bench loop at tt (schematic): no FLL pump pulse in the settled window 
 whole run; CPU 1253 s at tt, 1252 s at slow, 1414 s at fast for the whole bench (band search, lock
 voltage, alignment and the 600 ns lock run), one ngspice thread (R8); bands 15 / 12 / 18, lock
 vtune 0.635 / 0.600 / 0.694 V. At fast one FLL pump pulse fell in the first, geared part of the
-run and none in the settled window. These slow and fast figures are from the same bench run by
-hand (`--corner slow`, `--corner fast`); signoff runs it at the three corners in CI.
+run and none in the settled window. The lock figures above are signoff run's of bench loop at the three corners on a clean
+clone (the same as the bench run by hand with `--corner`, which is deterministic).
 
 Figures of the blocks' own benches (schematic, typical unless stated; `python3 bench/sim.py
 bench/NAME.sp --corner C --out DIR`): VCO 3.57 to 4.55 GHz over the 32 bands at tt (3.47 to
