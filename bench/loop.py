@@ -111,9 +111,8 @@ def band_search(bench, target):
 
 def lock_voltage(bench, band, target, start):
     """Secant steps on the vtune that the VCO saw (its time average over the measured crossings)
-    until the free-running VCO is within 0.2 MHz of target. Returns the start value that gives
-    that vtune (the dip of free_run's docstring is the same in the lock run), the frequency and
-    K_vco."""
+    until the free-running VCO is within 0.2 MHz of target. Returns the start value of the last
+    run, its frequency, K_vco, and the vtune that the VCO saw there (the lock voltage)."""
     (v0, f0, s0) = start
     v1 = v0 + (0.05 if f0 > target else -0.05)
     f1, _, s1 = bench.free_run("vlock0", band, v1)
@@ -177,7 +176,7 @@ def run(folder, header, netlist, vdd, run_ns, gear_ns=0.0):
     band, search = band_search(bench, target)
     for code, f, seen in search:
         print(f"* band search: cb={code:2d} f = {f/1e9:.5f} GHz (vtune seen {seen:.4f} V)", flush=True)
-    start, f_free, kvco, vlock = lock_voltage(bench, band, target, (MID_TAP, search[-1][1], search[-1][2]))
+    _, f_free, kvco, vlock = lock_voltage(bench, band, target, (MID_TAP, search[-1][1], search[-1][2]))
     # the lock run starts at the vtune the VCO saw at 16 x f_ref: C1 holds it, vtune dips as in
     # the VCO runs and comes back to it through R within a few R*C2
     tref, trel = 6e-9, 5e-9

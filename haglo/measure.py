@@ -131,22 +131,21 @@ def duty(t, vdiff, start=0.0):
     return float(np.mean(shares))
 
 
-def mean_power(t, vdd, current, start, stop):
-    """Mean power drawn from a supply between start and stop: vdd times the time average of the
-    current into the circuit, by trapezoids over the uneven time points."""
-    t, current = _check(t, current)
-    if not (t[0] <= start < stop <= t[-1]):
-        raise MeasureError("the power window lies outside the run")
-    inside = (t >= start) & (t <= stop)
-    tw = np.concatenate(([start], t[inside], [stop]))
-    iw = np.concatenate(([np.interp(start, t, current)], current[inside], [np.interp(stop, t, current)]))
-    charge = float(np.sum(0.5 * (iw[1:] + iw[:-1]) * np.diff(tw)))
-    return vdd * charge / (stop - start)
-
-
 def mean_value(t, v, start, stop):
     """Time average of v between start and stop, by trapezoids over the uneven time points."""
-    return mean_power(t, 1.0, v, start, stop)
+    t, v = _check(t, v)
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasureError("the averaging window lies outside the run")
+    inside = (t >= start) & (t <= stop)
+    tw = np.concatenate(([start], t[inside], [stop]))
+    vw = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
+    return float(np.sum(0.5 * (vw[1:] + vw[:-1]) * np.diff(tw))) / (stop - start)
+
+
+def mean_power(t, vdd, current, start, stop):
+    """Mean power drawn from a supply between start and stop: vdd times the time average of the
+    current into the circuit."""
+    return vdd * mean_value(t, current, start, stop)
 
 
 def count_pulses(t, v, level, start, stop):
