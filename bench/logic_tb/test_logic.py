@@ -1,0 +1,573 @@
+"""Cases of bench logic: the logic closed around the model, each checking itself."""
+
+import copy
+import json
+import os
+import traceback
+
+import cocotb
+from cocotb.triggers import FallingEdge, Timer
+from cocotb.types import Logic
+
+from closed import (CB, CB_OVR, COUNT_HI, COUNT_LO, CTRL, FINE, FINE_OVR, SPACING, STATE, STATUS,
+                    WIN_MAX, WIN_MIN, BAND_TOL, STATES, Closed, class_of, code_window, f_table,
+                    write_events)
+from model.params import load
+
+P = load(os.environ["LOGIC_PARAMS"])
+RESULTS = os.environ["LOGIC_RESULTS"]
+F_REF = 250e6
+LOCK_TIMEOUT_S = 400e-6
+
+
+def record(name, misses, note=""):
+    with open(RESULTS, "a") as f:
+        f.write(json.dumps({"case": name, "pass": not misses, "misses": misses, "note": note}) + "\n")
+
+
+async def case(dut, name, body):
+    """Run one case; anything that stops it is a miss of that case."""
+    misses, note = [], ""
+    Closed.last = None
+    try:
+        note = await body(dut, misses) or ""
+    except Exception as e:  # the case could not finish
+        misses.append("error: " + "".join(traceback.format_exception_only(type(e), e)).strip())
+        dut._log.error(traceback.format_exc())
+    if Closed.last is not None:
+        write_events(Closed.last, os.path.join(os.path.dirname(RESULTS), f"{name}.events"))
+    record(name, misses, note)
+
+
+def common(cl, misses):
+    misses.extend(cl.violations)
+    if cl.x_seen:
+        misses.append(f"{cl.x_seen} unknown reads")
+
+
+async def lock(cl, misses, timeout=LOCK_TIMEOUT_S):
+    ok = await cl.wait_state("LOCKED", timeout)
+    if not ok:
+        misses.append(f"no LOCKED within {timeout*1e6:.0f} us (state {cl.ctl['state_name']})")
+    return ok
+
+
+# a normal cold start at each temperature class
+
+ORDER = ["BIAS_WAIT", "TEMP_CLASS", "BAND_SEARCH", "ACQUIRE", "REPHASE", "LOCK_CHECK", "LOCKED"]
+
+
+def sequence(cl, misses):
+    """The start-up steps in order, with the controls each one owns."""
+    states = [(t, STATES[n]) for t, k, o, n in cl.events if k == "state"]
+    names = [n for _, n in states]
+    if names[:len(ORDER)] != ORDER:
+        misses.append("states " + " ".join(names[:len(ORDER)]))
+        return
+    at = {n: t for t, n in reversed(states)}
+    cyc = 4 / cl.loop.f_ref_hz
+    ev = cl.events
+
+    def changes(field, t0, t1):
+        return [(t, o, n) for t, k, o, n in ev if k == field and t0 <= t < t1]
+
+    if changes("tsel", at["TEMP_CLASS"], at["TEMP_CLASS"] + 1e-12) != [(at["TEMP_CLASS"], 0, 1)] or \
+            changes("tsel", at["BAND_SEARCH"], at["BAND_SEARCH"] + 1e-12) != [(at["BAND_SEARCH"], 1, 0)]:
+        misses.append("tsel not high for TEMP_CLASS alone")
+    if len([c for c in changes("cb", at["BAND_SEARCH"], at["ACQUIRE"])]) > 10:
+        misses.append("more band changes than five SAR steps")
+    if changes("preset", at["BAND_SEARCH"], at["ACQUIRE"]) or \
+            changes("preset", at["ACQUIRE"], at["ACQUIRE"] + 1e-12) != [(at["ACQUIRE"], 1, 0)]:
+        misses.append("preset not held through the search and let go at ACQUIRE")
+    low = changes("div_rstn", at["REPHASE"], at["LOCK_CHECK"])
+    if len(low) != 2 or abs(low[1][0] - low[0][0] - 4 * cyc) > 1e-12:
+        misses.append(f"div_rstn low {[(t - cl.t_start) * 1e6 for t, _, _ in low]} us")
+    else:
+        clr = [t for t, o, n in changes("act_clr", low[1][0], at["LOCK_CHECK"]) if n == 1]
+        if not clr or clr[0] - low[1][0] < 2 * cyc - 1e-12:
+            misses.append("act_clr not after the first paired edges")
+        elif at["LOCK_CHECK"] - clr[0] < 3 * cyc - 1e-12:
+            misses.append("act not ignored two cycles before the watch")
+    fll = changes("fll_en", at["REPHASE"], at["LOCKED"] + 1e-12)
+    if fll != [(at["REPHASE"], 1, 0), (at["LOCKED"], 0, 1)]:
+        misses.append("FLL current not off from the re-phase through the watch")
+    if at["LOCKED"] - at["LOCK_CHECK"] < 4096 / cl.loop.f_ref_hz - 1e-12:
+        misses.append("watch shorter than 4096 reference cycles")
+
+async def cold_start(dut, misses, temp_c, cls):
+    cl = Closed(dut, P, F_REF, temp_c)
+    await cl.start()
+    if not await lock(cl, misses):
+        return
+    t_lock = cl.now_s()
+    status = await cl.read(STATUS)
+    got = (status >> 5) & 3
+    if class_of(P, temp_c) != cls:
+        misses.append(f"the parameter set classes {temp_c} C as {class_of(P, temp_c)}, not {cls}")
+    if got != class_of(P, temp_c):
+        misses.append(f"class {got}, vptat against the thresholds gives {class_of(P, temp_c)}")
+    if cl.ctl["psel"] != (2, 1, 0)[cls]:
+        misses.append(f"preset tap {cl.ctl['psel']} for class {cls}")
+    if cl.ctl["units"] != (15, 7, 0)[cls]:
+        misses.append(f"fine code {cl.ctl['units']} at lock, class start {(15, 7, 0)[cls]}")
+    sequence(cl, misses)
+    lo, hi = code_window(P)
+    await cl.run(50e-6)
+    if cl.ctl["state_name"] != "LOCKED":
+        misses.append(f"left LOCKED: {cl.ctl['state_name']}")
+    pe = max(abs(x) for x in cl.out.phase_error_s[-256:])
+    if pe > 20e-12:
+        misses.append(f"phase error {pe*1e12:.1f} ps 50 us after lock")
+    common(cl, misses)
+    return f"band {cl.ctl['cb']} (window {lo}..{hi}), lock at {(t_lock - cl.t_start)*1e6:.1f} us, |pe| {pe*1e12:.2f} ps"
+
+
+@cocotb.test()
+async def cold_start_cold(dut):
+    await case(dut, "cold_start_cold", lambda d, m: cold_start(d, m, -40.0, 0))
+
+
+@cocotb.test()
+async def cold_start_mid(dut):
+    await case(dut, "cold_start_mid", lambda d, m: cold_start(d, m, 27.0, 1))
+
+
+@cocotb.test()
+async def cold_start_hot(dut):
+    await case(dut, "cold_start_hot", lambda d, m: cold_start(d, m, 125.0, 2))
+
+
+# references outside the range: BAND_FAIL, never LOCKED
+
+async def out_of_range(dut, misses, f_ref, program_window):
+    cl = Closed(dut, P, f_ref, 27.0)
+    await cl.start()
+    note = "default window"
+    if program_window:
+        lo, hi = code_window(P)
+        await cl.write(WIN_MIN, lo)
+        await cl.write(WIN_MAX, hi)
+        note = f"window {lo}..{hi} from the parameter set's band table"
+    await cl.run(LOCK_TIMEOUT_S, until=lambda s: s.ctl["band_fail"] or s.ctl["locked"])
+    await cl.run(20e-6)
+    if not cl.ctl["band_fail"]:
+        misses.append(f"no BAND_FAIL (state {cl.ctl['state_name']})")
+    if cl.locked_ever:
+        misses.append("LOCKED was set")
+    if not (cl.ctl["iso"] and not cl.ctl["fll_en"]):
+        misses.append("loop not left open in BAND_FAIL")
+    common(cl, misses)
+    count = (await cl.read(COUNT_HI)) * 256 + await cl.read(COUNT_LO)
+    return f"{note}; end code {cl.ctl['cb']}, count {count}"
+
+
+@cocotb.test()
+async def ref_200mhz(dut):
+    await case(dut, "ref_200mhz", lambda d, m: out_of_range(d, m, 200e6, False))
+
+
+@cocotb.test()
+async def ref_238mhz(dut):
+    await case(dut, "ref_238mhz", lambda d, m: out_of_range(d, m, 238e6, True))
+
+
+@cocotb.test()
+async def ref_262mhz(dut):
+    await case(dut, "ref_262mhz", lambda d, m: out_of_range(d, m, 262e6, True))
+
+
+@cocotb.test()
+async def ref_300mhz(dut):
+    await case(dut, "ref_300mhz", lambda d, m: out_of_range(d, m, 300e6, False))
+
+
+# a start near 15x or 17x: never LOCKED at the wrong ratio
+
+def band_near(f_target, fine, vtune_v, temp_c):
+    return min(range(32), key=lambda b: abs(f_table(P, b, fine, vtune_v, temp_c) - f_target))
+
+
+async def harmonic(dut, misses, ratio):
+    cl = Closed(dut, P, F_REF, 27.0)
+    band = band_near(ratio * F_REF, 7, 0.6, 27.0)
+    await cl.start()
+    await cl.write(CB_OVR, band)
+    await cl.write(FINE_OVR, 7)
+    await cl.write(CTRL, 0x19)          # run, track, override
+    await cl.run(600e-6, until=lambda s: s.ctl["lost"])
+    if cl.locked_ever:
+        misses.append("LOCKED was set")
+    f = cl.out.f_vco_hz / cl.loop.f_ref_hz
+    common(cl, misses)
+    return f"band {band} forced, ratio at the end {f:.3f}, state {cl.ctl['state_name']}"
+
+
+@cocotb.test()
+async def harmonic_15x(dut):
+    await case(dut, "harmonic_15x", lambda d, m: harmonic(d, m, 15))
+
+
+@cocotb.test()
+async def harmonic_17x(dut):
+    await case(dut, "harmonic_17x", lambda d, m: harmonic(d, m, 17))
+
+
+# outputs known in reset and after it, with the inputs unknown
+
+@cocotb.test()
+async def reset_x(dut):
+    outputs = ("rdata", "cb", "fb", "iso", "preset", "psel0", "psel1", "tsel", "gear", "fll_en",
+               "act_clr", "div_rstn", "cnt_rstn", "log_rstn", "en", "pd", "locked", "band_fail",
+               "lost", "fine_exhausted", "standby")
+    unknown = set()
+
+    def look():
+        for name in outputs:
+            if not getattr(dut, name).value.is_resolvable:
+                unknown.add(name)
+
+    misses = []
+    try:
+        dut.log_half_fs.value = 8000000
+        dut.cnt_half_fs.value = 0
+        dut.rst_n.value = 0
+        for name in ("lo", "hi", "act", "we"):
+            getattr(dut, name).value = Logic("X")
+        await Timer(1, unit="ns")
+        look()
+        await Timer(100, unit="ns")
+        look()
+        await FallingEdge(dut.clk_log)
+        dut.we.value = 0
+        dut.rst_n.value = 1
+        for _ in range(8):
+            await FallingEdge(dut.clk_log)
+            look()
+        # clk_cnt never ran: a count still ends, with its result marked invalid
+        for name in ("lo", "hi", "act"):
+            getattr(dut, name).value = 0
+        for _ in range(16):
+            await FallingEdge(dut.clk_log)
+            look()
+        if unknown:
+            misses.append("unknown: " + ", ".join(sorted(unknown)))
+    except Exception as e:
+        misses.append(f"error: {e}")
+    with open(RESULTS, "a") as f:
+        f.write(json.dumps({"case": "reset_x", "pass": not misses, "misses": misses,
+                            "note": f"{len(outputs)} outputs watched", "x_outputs": len(unknown)}) + "\n")
+
+
+# a loop that cannot reach 16x by 2 MHz slips: act seen, never LOCKED
+
+@cocotb.test()
+async def slip_2mhz(dut):
+    async def body(dut, misses):
+        band, fine = 15, 15
+        f_floor = f_table(P, band, fine, float(P.vco_vtune_v[-1]), 27.0)
+        f_ref = (f_floor - 2e6) / 16
+        cl = Closed(dut, P, f_ref, 27.0)
+        await cl.start()
+        await cl.write(CB_OVR, band)
+        await cl.write(FINE_OVR, fine)
+        await cl.write(CTRL, 0x19)
+        await cl.run(600e-6, until=lambda s: s.ctl["lost"])
+        checks = sum(1 for t, k, o, n in cl.events if k == "state" and n == 6)
+        if cl.locked_ever:
+            misses.append("LOCKED was set")
+        if not cl.ctl["lost"]:
+            misses.append(f"not LOST after 600 us (state {cl.ctl['state_name']})")
+        off = cl.out.f_vco_hz - 16 * cl.loop.f_ref_hz
+        common(cl, misses)
+        slips = sum(r[3] for r in cl.trace)
+        return f"reference 2 MHz beyond the VCO's reach, VCO {off/1e6:+.2f} MHz off at the end, {checks} lock checks, {slips} slips"
+    await case(dut, "slip_2mhz", body)
+
+
+# re-phase with act latched from a PFD that held UP, divided edge leading refd by 0.5 ns
+
+@cocotb.test()
+async def rephase_up_held(dut):
+    async def body(dut, misses):
+        p = copy.deepcopy(P)
+        period = 1.0 / F_REF
+        t_vco = period / 16
+        # divided edges on a whole VCO cycle 0.5 ns ahead of refd; the release picks the first
+        refd_off = (float(P.at(P.refd_delay_s, 27.0)) - float(P.at(P.sample_delay_s, 27.0))) % period
+        p.fdiv_delay_s[:] = (refd_off - 0.5e-9) % t_vco + 2 * t_vco
+        p.div8_release_s[:] = period - 0.5e-9 + 0.5 * t_vco
+        cl = Closed(dut, p, F_REF, 27.0)
+        state = {"armed": True, "lead": None, "act_at_release": None}
+
+        def inject(s, act):
+            # as the logic starts the re-phase, the PFD holds UP and act is latched
+            if s.ctl["state_name"] == "REPHASE" and state["armed"]:
+                state["armed"] = False
+                lp = s.loop
+                lp.pfd.up_since = lp.t_s - 3e-9
+                lp.fll.act = True
+                return 1
+            if s.ctl["state_name"] == "LOCK_CHECK" and state["lead"] is None:
+                lp = s.loop
+                off = lp.el["refd_offset"]
+                te = lp.pending[0] if lp.pending else \
+                    lp.t_s + (lp.c_next - lp.cyc - lp.fr) / lp.f_last + lp.el["fdiv_delay_s"]
+                lead = (lp.t_s + off - te) % period
+                state["lead"] = lead if lead < period / 2 else lead - period
+            return act
+
+        cl.act_force = inject
+        await cl.start()
+        if not await cl.wait_state("REPHASE", LOCK_TIMEOUT_S):
+            misses.append(f"no re-phase (state {cl.ctl['state_name']})")
+            return
+        t_rp = cl.now_s()
+        ok = await lock(cl, misses, 60e-6)
+        if ok and cl.now_s() - t_rp > 20e-6:
+            misses.append(f"LOCKED only {(cl.now_s() - t_rp)*1e6:.1f} us after the re-phase (a retry)")
+        clears = [t for t, k, o, n in cl.events if k == "act_clr" and n == 1 and t > t_rp]
+        if not clears:
+            misses.append("no act_clr after the release")
+        lead = state["lead"]
+        if lead is None or not (0.35e-9 <= lead <= 0.65e-9):
+            misses.append(f"divided edge lead {lead} s, not about 0.5 ns")
+        common(cl, misses)
+        lead_ns = float("nan") if lead is None else lead * 1e9
+        return f"divided edge leads refd by {lead_ns:.2f} ns; LOCKED {(cl.now_s() - t_rp)*1e6:.1f} us after the re-phase began"
+    await case(dut, "rephase_up_held", body)
+
+
+# 500 us of standby, every code kept, the wake sequence in order
+
+@cocotb.test()
+async def standby_500us(dut):
+    async def body(dut, misses):
+        cl = Closed(dut, P, F_REF, 27.0)
+        await cl.start()
+        if not await lock(cl, misses):
+            return
+        cb0, units0 = cl.ctl["cb"], cl.ctl["units"]
+        await cl.run(10e-6)
+        t0 = cl.now_s()
+        await cl.write(CTRL, 0x0B)          # run, standby, track
+        await cl.run(500e-6, chunk_cyc=4096)
+        if cl.ctl["state_name"] != "STANDBY" or cl.ctl["en"]:
+            misses.append(f"not in standby: {cl.ctl['state_name']}, en {cl.ctl['en']}")
+        pe_wake = []
+        t_w = cl.now_s()
+        cl.pe_hook = lambda t1, pe: pe_wake.extend(
+            abs(x) for i, x in enumerate(pe) if 1e-6 <= t1 + i / F_REF - t_w <= 2e-6 and x == x)
+        await cl.write(CTRL, 0x09)
+        ok = await lock(cl, misses, 40e-6)
+        t_iso_open = cl.first_event("iso", 1, t0)
+        t_off = cl.first_event("en", 0, t0)
+        t_on = cl.first_event("en", 1, t0)
+        t_iso_close = cl.first_event("iso", 0, t0)
+        t_gear = cl.first_event("gear", 1, t0)
+        t_gear_off = cl.first_event("gear", 0, t0)
+        t_fll = cl.first_event("fll_en", 1, t_on or t0)
+        if None in (t_iso_open, t_off, t_on, t_iso_close, t_gear, t_gear_off, t_fll):
+            misses.append("a step of the standby sequence is missing")
+        else:
+            if not t_iso_open < t_off:
+                misses.append("iso did not open before the pumps stopped")
+            if abs((t_iso_close - t_on) - 64e-9) > 1e-12:
+                misses.append(f"pump on {(t_iso_close - t_on)*1e9:.1f} ns after VCO, not 64 ns")
+            if abs(t_gear - t_iso_close) > 1e-12:
+                misses.append("gear not with the pump's restart")
+            if t_gear_off - t_gear < 0.5e-6 - 1e-12:
+                misses.append(f"geared only {(t_gear_off - t_gear)*1e6:.3f} us")
+            if t_fll < t_gear_off:
+                misses.append("FLL current on before the re-phase and watch")
+            rp = cl.first_event("div_rstn", 0, t_on)
+            if rp is None or rp < t_gear_off:
+                misses.append("no re-phase after the gear")
+        if (cl.ctl["cb"], cl.ctl["units"]) != (cb0, units0):
+            misses.append(f"codes {cb0}/{units0} became {cl.ctl['cb']}/{cl.ctl['units']}")
+        for t, k, o, n in cl.events:
+            if t0 < t < (t_fll or 1.0) and k in ("cb", "units"):
+                misses.append(f"{k} moved {o} -> {n} at {(t - cl.t_start)*1e6:.2f} us")
+        common(cl, misses)
+        pe = max(pe_wake) if pe_wake else float("nan")
+        return f"band {cb0}, fine {units0} kept; |pe| 1..2 us after wake {pe*1e12:.2f} ps; relocked {(cl.now_s() - t_w)*1e6:.1f} us after wake"
+    await case(dut, "standby_500us", body)
+
+
+# a wake far off frequency: LOCKED only once the slipping has stopped
+
+@cocotb.test()
+async def wake_large_offset(dut):
+    async def body(dut, misses):
+        cl = Closed(dut, P, F_REF, 27.0)
+        await cl.start()
+        if not await lock(cl, misses):
+            return
+        await cl.run(10e-6)
+        await cl.write(CTRL, 0x0B)
+        await cl.run(2e-6)
+        cl.loop.temp_c = 125.0
+        df = f_table(P, cl.ctl["cb"], cl.ctl["units"], cl.out.vtune_v, 125.0) - 16 * F_REF
+        await cl.run(100e-6, chunk_cyc=4096)
+        t_w = cl.now_s()
+        slips = []
+        cl.pe_hook = lambda t1, pe: slips.append((cl.now_s(), cl.out.slips if cl.out else 0))
+        await cl.write(CTRL, 0x09)
+        ok = await lock(cl, misses, 200e-6)
+        t_lock = cl.now_s()
+        await cl.run(20e-6)
+        after = sum(r[3] for r in cl.trace if r[0] > t_lock)
+        before = sum(r[3] for r in cl.trace if t_w < r[0] <= t_lock)
+        if after:
+            misses.append(f"{after} slips after LOCKED")
+        if ok and cl.ctl["state_name"] != "LOCKED":
+            misses.append(f"left LOCKED: {cl.ctl['state_name']}")
+        common(cl, misses)
+        return (f"wake {df/1e6:+.2f} MHz off at 125 C, {before} slips before LOCKED, "
+                f"LOCKED {(t_lock - t_w)*1e6:.1f} us after wake")
+    await case(dut, "wake_large_offset", body)
+
+
+# a drift of the wanted frequency runs the fine bank to each end
+
+async def drift(dut, misses, end_code, spacing):
+    cl = Closed(dut, P, F_REF, 27.0)
+    await cl.start()
+    await cl.write(SPACING, spacing)
+    if not await lock(cl, misses):
+        return
+    t0 = cl.now_s()
+    # end where vtune sits 70 mV beyond its window edge with the bank at end_code
+    v_lo, v_hi = float(P.at(P.window_v_lo_v, 27.0)), float(P.at(P.window_v_hi_v, 27.0))
+    v_end = v_lo - 0.07 if end_code == 0 else v_hi + 0.07
+    f_end = f_table(P, cl.ctl["cb"], end_code, v_end, 27.0) / 16
+    least = spacing * 64 * 4 / max(F_REF, f_end)
+    n = 200
+    for i in range(1, n + 1):
+        cl.set_ref(F_REF + (f_end - F_REF) * i / n)
+        await cl.run(1e-6)
+    await cl.run(100e-6)
+    fine_end = cl.ctl["units"]
+    exhausted = cl.ctl["fine_exhausted"]
+    steps = [(t, o, nn) for t, k, o, nn in cl.events if k == "units" and t > t0]
+    if fine_end != end_code:
+        misses.append(f"fine code {fine_end}, not {end_code}")
+    if not exhausted:
+        misses.append("fine_exhausted not set")
+    for (ta, oa, na), (tb, ob, nb) in zip(steps, steps[1:]):
+        if tb - ta < max(7.5e-6, least - 1e-12):
+            misses.append(f"steps {(tb - ta)*1e6:.2f} us apart")
+            break
+    if any(abs(nn - o) != 1 for _, o, nn in steps):
+        misses.append("a step of more than one unit")
+    # back to the middle, then the flag clears
+    for i in range(1, n + 1):
+        cl.set_ref(f_end + (F_REF - f_end) * i / n)
+        await cl.run(1e-6)
+    await cl.write(STATUS, 0x08)
+    await cl.run(2e-6)
+    if cl.ctl["fine_exhausted"]:
+        misses.append("fine_exhausted did not clear")
+    if cl.locked_ever and cl.ctl["state_name"] != "LOCKED":
+        misses.append(f"lock lost during the drift: {cl.ctl['state_name']}")
+    common(cl, misses)
+    return f"reference to {f_end/1e6:.2f} MHz and back; {len(steps)} steps to code {fine_end}, least spacing " + (
+        f"{min(tb - ta for (ta, _, _), (tb, _, _) in zip(steps, steps[1:]))*1e6:.2f} us" if len(steps) > 1 else "-")
+
+
+@cocotb.test()
+async def drift_to_code_0(dut):
+    await case(dut, "drift_to_code_0", lambda d, m: drift(d, m, 0, 8))
+
+
+@cocotb.test()
+async def drift_to_code_15(dut):
+    await case(dut, "drift_to_code_15", lambda d, m: drift(d, m, 15, 12))
+
+
+# a reset in the middle of band search
+
+@cocotb.test()
+async def reset_in_search(dut):
+    async def body(dut, misses):
+        cl = Closed(dut, P, F_REF, 27.0)
+        await cl.start()
+        await cl.run(LOCK_TIMEOUT_S, until=lambda s: s.ctl["state_name"] == "BAND_SEARCH"
+                     and int(dut.dut.sar_bit.value) == 2)
+        await Timer(5, unit="ns")
+        want = dict(en=0, pd=None, iso=1, preset=1, fll_en=0, act_clr=1, div_rstn=0, locked=0,
+                    band_fail=0, lost=0, cb=16, units=7, gear=0, tsel=0)
+
+        def check(s):
+            for k, v in want.items():
+                if v is not None and s.ctl[k] != v:
+                    misses.append(f"{k} = {s.ctl[k]} in reset")
+            if int(dut.pd.value) != 1:
+                misses.append("pd not high in reset")
+
+        await cl.pulse_reset(200e-9, check)
+        await lock(cl, misses)
+        common(cl, misses)
+        return f"relocked on band {cl.ctl['cb']}"
+    await case(dut, "reset_in_search", body)
+
+
+# register writes and reads
+
+@cocotb.test()
+async def registers(dut):
+    async def body(dut, misses):
+        cl = Closed(dut, P, F_REF, 27.0)
+        await cl.start()
+        defaults = {CTRL: 0x09, CB_OVR: 16, FINE_OVR: 7, WIN_MIN: 7, WIN_MAX: 23, BAND_TOL: 12,
+                    SPACING: 8, 0xD: 0, 0xE: 0, 0xF: 0}
+        for a, v in defaults.items():
+            got = await cl.read(a)
+            if got != v:
+                misses.append(f"reg {a:#x} reads {got:#x} after reset, not {v:#x}")
+        masks = {CB_OVR: 0x1F, FINE_OVR: 0x0F, WIN_MIN: 0x1F, WIN_MAX: 0x1F, BAND_TOL: 0xFF, SPACING: 0xFF}
+        for a, m in masks.items():
+            for pat in (0x55, 0xAA):
+                await cl.write(a, pat)
+                got = await cl.read(a)
+                if got != pat & m:
+                    misses.append(f"reg {a:#x} wrote {pat:#x}, reads {got:#x}")
+            await cl.write(a, defaults[a])
+        for a in (STATE, CB, FINE, COUNT_LO, COUNT_HI, 0xD):
+            before = await cl.read(a)
+            await cl.write(a, 0xFF)
+            after = await cl.read(a)
+            if a != STATE and after != before:
+                misses.append(f"read-only reg {a:#x} changed {before:#x} -> {after:#x}")
+        # a window that excludes every in-range band: BAND_FAIL
+        await cl.write(WIN_MIN, 31)
+        await cl.write(WIN_MAX, 31)
+        await cl.write(CTRL, 0x0D)          # restart
+        if await cl.read(CTRL) != 0x09:
+            misses.append("restart bit does not read 0")
+        await cl.run(LOCK_TIMEOUT_S, until=lambda s: s.ctl["band_fail"] or s.ctl["locked"])
+        st = await cl.read(STATUS)
+        if not (st & 0x02) or cl.locked_ever:
+            misses.append(f"narrow window: STATUS {st:#x}, locked ever {cl.locked_ever}")
+        await cl.write(WIN_MIN, 7)
+        await cl.write(WIN_MAX, 23)
+        await cl.write(CTRL, 0x0D)
+        if not await lock(cl, misses):
+            return
+        st = await cl.read(STATUS)
+        if st & 0x1F != 0x01 or (st >> 5) != 1:
+            misses.append(f"STATUS {st:#x} in lock, expected locked and class mid")
+        if await cl.read(STATE) != 7:
+            misses.append("STATE not LOCKED")
+        if await cl.read(CB) != cl.ctl["cb"] or await cl.read(FINE) != cl.ctl["units"]:
+            misses.append("CB or FINE differ from the pins")
+        await cl.run(10e-6)
+        count = (await cl.read(COUNT_HI)) * 256 + await cl.read(COUNT_LO)
+        if abs(count - 256) > 1:
+            misses.append(f"COUNT {count} in lock")
+        await cl.write(CTRL, 0x08)          # run = 0
+        await cl.run(1e-6)
+        if cl.ctl["state_name"] != "RESET" or cl.ctl["en"] or int(dut.pd.value) != 1:
+            misses.append("run = 0 does not power down")
+        common(cl, misses)
+        return f"count {count} in lock"
+    await case(dut, "registers", body)
