@@ -1,12 +1,13 @@
 # HAGLO: the two commands of the README, and the targets behind them.
 #   make loop   set up, then the closed loop on transistors at the typical corner, printing its figures
 #   make test   set up, then the unit tests and `signoff run` on signoff/haglo.toml (what CI runs)
+#   make blocks CORNER=tt   bench blocks by hand at one corner
 PYTHON ?= python3
 CORNER ?= tt
 RUNS ?= build/runs
 STAMP := build/.setup
 
-.PHONY: setup loop test unit signoff pending plots blocks-by-hand clean
+.PHONY: setup loop blocks params crossings test unit signoff pending plots clean
 
 $(STAMP): requirements.txt
 	@mkdir -p build
@@ -21,6 +22,18 @@ setup: $(STAMP)
 loop: $(STAMP)
 	$(PYTHON) bench/loop.py --corner $(CORNER) --out $(RUNS)/loop_$(CORNER)
 
+# every block at the corner at -40, 27 and 125 C, and the model's rows on those figures
+blocks: $(STAMP)
+	$(PYTHON) bench/blocks.py --corner $(CORNER) --out $(RUNS)/blocks_$(CORNER)
+
+# the parameter set that bench logic runs the model on (bench blocks at tt writes it)
+params: $(STAMP)
+	$(PYTHON) bench/blocks.py --corner tt --out $(RUNS)/blocks_tt --write model/params_tt.json
+
+# each block's shortest bench at the specification's crossings, outside CI: doc/crossings.md
+crossings: $(STAMP)
+	$(PYTHON) scripts/crossings.py --out $(RUNS)/crossings --jobs 4 --doc doc/crossings.md
+
 unit: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
@@ -32,9 +45,10 @@ test: unit signoff
 pending:
 	@cat signoff/pending
 
-# the lock transient and the tuning curves of doc/, from by-hand runs (see scripts/plots.py)
+# the lock transient (from a `make loop` run) and the tuning curves of doc/ (see scripts/plots.py)
 plots: $(STAMP)
-	$(PYTHON) scripts/plots.py --loop $(RUNS)/loop_tt --vco $(RUNS)/vco_bands --out doc
+	$(PYTHON) scripts/plots.py lock $(RUNS)/loop_tt doc/lock_transient.png --label "make loop (bench/loop.py at tt)"
+	$(PYTHON) scripts/plots.py tuning --corner tt --out $(RUNS)/tuning_tt doc/tuning_curves.png
 
 clean:
 	rm -rf build

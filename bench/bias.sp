@@ -1,22 +1,17 @@
-bias bench: constant-gm currents and vptat into consumer diodes, supply ramp and a pd pulse
-* vdd ramps 0 -> vdd in 1 us from 0.1 us (pd low: start-up 1), pd goes high at 3 us for 1 us
-* (everything off) and falls at 4 us (start-up 2). Currents and vptat are read at 5.5..5.9 us.
-* Each sourced output feeds the nMOS diode its consumer mirrors from (W=4u L=1u) through an
-* ammeter; ib_vco sinks from a pMOS diode like the VCO's tail mirror (W=32u L=1u, about 0.6 V).
-* pd comes from a kit buffer (the logic's driver), its input a PWL with 100 ps edges.
-* The supply is the bench's ideal source (the ramp itself is the stimulus).
+* Bias bench: start-up, outputs, power-down
 .include ../netlist/bias.sp
 .option method=trap
 
+* supply ramp from 0.1 us; pd high 3..4 us, from a kit buffer
 Vsup vdd 0 pwl(0 0 0.1u 0 1.1u {vdd})
 Vpdin pdin 0 pwl(0 0 3u 0 3.0001u {vdd} 4u {vdd} 4.0001u 0)
 Xpdbuf pd pdin vdd 0 sg13g2_buf_1
 
 Xdut vdd 0 pd vptat ib_vco ib_buf ib_div ib_cvt ib_drv ib_ss ib_fll ib_cmp bias
 
-* loads: ammeter, estimated wire (50 fF, about 300 um of route to the consumer), consumer diode
+* loads: ammeter, 300 um of wire, the consumer's diode
 Vm_vco lvco ib_vco 0
-XLvco lvco lvco vdd vdd sg13_lv_pmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+XLvco lvco lvco vdd vdd sg13_lv_pmos w=30u l=2u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
 Cw_vco ib_vco 0 50f
 Vm_buf ib_buf lbuf 0
 XLbuf lbuf lbuf 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -39,12 +34,12 @@ Cw_fll ib_fll 0 50f
 Vm_cmp ib_cmp lcmp 0
 XLcmp lcmp lcmp 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Cw_cmp ib_cmp 0 50f
-* vptat drives a comparator gate: estimated 10 fF of gate and wire
+* comparator gate and wire on vptat
 Cvptat vptat 0 10f
 
 .tran 2n 6u 0 5n
 
-* running currents and vptat (after the second start)
+* running, after the second start
 .meas tran i_vco_ua avg par('i(vm_vco)*1e6') from=5.5u to=5.9u
 .meas tran i_buf_ua avg par('i(vm_buf)*1e6') from=5.5u to=5.9u
 .meas tran i_div_ua avg par('i(vm_div)*1e6') from=5.5u to=5.9u
@@ -57,7 +52,7 @@ Cvptat vptat 0 10f
 .meas tran i_vdd_ua avg par('-i(vsup)*1e6') from=5.5u to=5.9u
 .meas tran p_uw param='i_vdd_ua*vdd'
 .meas tran i_own_ua param='i_vdd_ua-i_vco_ua-i_buf_ua-i_div_ua-i_cvt_ua-i_drv_ua-i_ss_ua-i_fll_ua-i_cmp_ua'
-* the same after the first start, from the ramp alone
+* after the first start, from the ramp alone
 .meas tran i_vco_ramp_ua avg par('i(vm_vco)*1e6') from=2.5u to=2.9u
 .meas tran vptat_ramp_v avg v(vptat) from=2.5u to=2.9u
 * powered down
@@ -65,11 +60,9 @@ Cvptat vptat 0 10f
 .meas tran i_buf_pd_ua avg par('i(vm_buf)*1e6') from=3.6u to=3.9u
 .meas tran i_vdd_pd_ua avg par('-i(vsup)*1e6') from=3.6u to=3.9u
 .meas tran vptat_pd_v avg v(vptat) from=3.6u to=3.9u
-* peak of ib_vco while the kick is on (the start-up overshoot into the VCO)
+* start-up overshoot into the VCO
 .meas tran i_vco_peak_ua max par('i(vm_vco)*1e6') from=4u to=4.5u
-* start-up, timed from the ramp's start (0.1 us; vdd full at 1.1 us) and from pd's input edge
-* (4 us): ib_vco past half its nominal, vptat past half its nominal, start-up leg released
-* (st below 0.1 V: from then on the leg draws nothing)
+* start-up times from the ramp and from pd falling; leg released when st < 0.1 V
 .meas tran t_ramp_vco_s when i(vm_vco)=50u rise=1
 .meas tran t_ramp_ptat_s when v(vptat)=0.3 rise=1
 .meas tran t_ramp_rel_s when v(xdut.st)=0.1 fall=1 from=0.2u
@@ -82,7 +75,7 @@ Cvptat vptat 0 10f
 .meas tran tup_pd_vco_ns param='(t_pd_vco_s-4u)*1e9'
 .meas tran tup_pd_ptat_ns param='(t_pd_ptat_s-4u)*1e9'
 .meas tran trel_pd_ns param='(t_pd_rel_s-4u)*1e9'
-* the start-up leg at rest: st's level once running
+* start-up leg at rest
 .meas tran st_run_mv avg par('v(xdut.st)*1e3') from=5.5u to=5.9u
 
 .end

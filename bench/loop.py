@@ -4,26 +4,32 @@
 Run by signoff as a command bench (it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in
 $SIGNOFF_DIR), or by hand:
 
-    python3 bench/loop.py --corner tt --out /tmp/loop_tt [--run-ns 600] [--gear-ns 300] [--behavioural]
+    python3 bench/loop.py --corner tt --out build/runs/loop_tt [--run-ns 600] [--gear-ns 300] [--behavioural]
 
 Steps, one ngspice at a time, each on the whole PLL (netlist/haglo.sp) around
-bench/loop_stimulus.sp:
- 1. band search, as the logic will do it: a binary search over cb4..cb0 with vtune held at the
-    mid tap (0.6 V) and the fine code at 7, from short runs with the pump side isolated (iso = 1),
-    keeping a bit when the VCO is above 16 x f_ref (more capacitance, lower frequency);
+bench/loop_stimulus.sp, with the pump side isolated (iso = 1) until the lock run:
+ 1. the band: two short free runs at codes 8 and 24 with vtune at the mid tap (0.6 V) and the
+    fine code at 7; 1/f^2 is linear in the code of a binary cmim bank, so the code whose mid-tap
+    frequency is nearest 16 x f_ref follows, and one run in that band checks it;
  2. the lock voltage of that band: secant steps on vtune until the free-running VCO is within
     0.2 MHz of 16 x f_ref;
  3. an alignment run at that voltage: the VCO's zero crossings and the /16's first edge, from
     which the reference's first edge is placed START_OFFSET off the lock point and the /8's
     release puts the divided edge on refd (the FLL then starts silent, as after a re-phase);
  4. the lock run: pump side connected, FLL live, from those codes and voltages, with the sspd's
-    gear high for the first GEAR_NS as after a wake, for the run length RUN_NS (printed).
+    gear high for the first GEAR_NS as after a wake, for the run length RUN_NS (printed);
+ 5. with --compare (by hand; not yet in the sign-off run, whose loop bench it would take over
+    40 minutes a corner): every part of bench blocks measured at the corner's temperature, the
+    band in use from the free runs above, and the edge-by-edge model run from the same codes,
+    vtune and start error; model_error_pct is the largest difference of the two phase-error
+    trajectories over the run, as a share of the start error.
 Prints start_error_ps, settled_pp_ps, ratio, power_mw, and the unlimited figures run_ns,
 cpu_s, fll_pulses (pump pulses in the settled window), fll_pulses_run, vtune_lock_v, band,
-f_free_mhz. Exits non-zero when a simulation or a measurement fails.
+f_free_mhz (and model_error_pct with --compare). Exits non-zero when a simulation or a measurement fails.
 """
 
 import argparse
+import json
 import os
 import resource
 import sys
@@ -34,19 +40,25 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "bench"))
 from haglo import corners, measure, ngspice  # noqa: E402
+from model import vco as model_vco  # noqa: E402
+from model.loop import Controls, Loop  # noqa: E402
+from model.params import Params, ParamsError  # noqa: E402
+import blocks  # noqa: E402
+import parts  # noqa: E402
 
 F_REF = 250e6
 N = 16
-RUN_NS = 600.0          # review finding R8: settling plus 100 ns; at tt the error is within 0.5 ps
-                        # by 460 ns from 62 ps, and the last 16 cycles end at 600 ns
+RUN_NS = 600.0          # settling plus 100 ns: the model on each corner's measured figures puts the
+                        # last 16 cycles within 0.37 ps (slow), 0.06 (tt), 0.20 (fast) by 600 ns, from
+                        # starts of up to 90 ps, with the gear for the first 300 ns
 SETTLE_CYCLES = 16      # rows lock*: the last 16 reference cycles
 START_OFFSET = 35e-12   # the first sampling edge this far from the VCO's rising zero crossing
 VCO_RUN_NS = 4.5        # the kicked VCO is at full swing within 0.5 ns; 3.5 ns (14 cycles) of crossings after 1 ns
 MID_TAP = 0.6
-GEAR_NS = 300.0         # the sspd's gear (its wake gain step) from the start for this long: without
-                        # it the first cut's pump, which saturates at about 0.3 uA, had not pulled
-                        # in from 40 ps by 600 ns at tt (doc/failures.md)
+GEAR_NS = 300.0         # the sspd's gear (its wake gain step) from the start for this long, as after
+                        # a wake; released at 250 ns the model leaves 0.79 ps at slow by 520 ns
 BLOCKS = ["bias", "coil", "vco", "vco_buf", "ref_buf", "sspd", "loop_filter", "cml_div2", "cml2cmos",
           "tspc_div8", "pfd", "fll_pump", "tspc_div4", "win_comp", "lane_driver"]
 
@@ -56,6 +68,7 @@ class Bench:
         self.folder, self.header, self.netlist, self.vdd = Path(folder), header, netlist, vdd
         self.runs = 0
         self.cpu = 0.0
+        self.points = []    # (band, vtune seen, f) of every free run
 
     def deck(self, params):
         lines = ["HAGLO closed loop bench", f'.include "{self.header}"', f'.include "{corners.stdcell_spice()}"']
@@ -88,24 +101,28 @@ class Bench:
         if late.size < 10:
             raise measure.MeasureError(f"{name}: the VCO made {late.size} cycles after 1 ns; it did not start")
         seen = measure.mean_value(t, data["v(xhaglo.vtune)"], late[0], late[-1])
-        return (late.size - 1) / (late[-1] - late[0]), data, seen
+        f = (late.size - 1) / (late[-1] - late[0])
+        self.points.append((band, seen, f))
+        return f, data, seen
 
 
 def vdiff(data):
     return data["v(xhaglo.tankp)"] - data["v(xhaglo.tankn)"]
 
 
-def band_search(bench, target):
-    band, log = 0, []
-    for bit in range(4, -1, -1):
-        trial = band | 1 << bit
-        f, _, seen = bench.free_run(f"band{trial:02d}", trial, MID_TAP)
-        log.append((trial, f, seen))
-        # with the bit in, the VCO is lower; keep it while the VCO would still be above target
-        if f > target:
-            band = trial
-    if log[-1][0] != band:
-        log.append((band, *bench.free_run(f"band{band:02d}_final", band, MID_TAP)[::2]))
+def band_choice(bench, target):
+    """The code whose mid-tap frequency is nearest target, from runs at codes 8 and 24: the
+    tank's C is linear in a binary bank's code, so 1/f^2 is too; then one run in that band."""
+    log = []
+    for code in (8, 24):
+        f, _, seen = bench.free_run(f"band{code:02d}", code, MID_TAP)
+        log.append((code, f, seen))
+    (c0, f0, _), (c1, f1, _) = log
+    x0, x1 = f0 ** -2, f1 ** -2
+    if x1 <= x0:
+        raise measure.MeasureError("the VCO does not fall in frequency with the coarse code")
+    band = int(min(max(round(c0 + (target ** -2 - x0) / (x1 - x0) * (c1 - c0)), 0), 31))
+    log.append((band, *bench.free_run(f"band{band:02d}", band, MID_TAP)[::2]))
     return band, log
 
 
@@ -169,13 +186,70 @@ def edge_delay(cause, effect, early=100e-12):
     return float(np.median(delays))
 
 
-def run(folder, header, netlist, vdd, run_ns, gear_ns=0.0):
+def model_parameters(corner, folder, band, points):
+    """The model's parameter set at the corner's temperature: every part of bench blocks measured
+    there, and the band in use taken from the whole deck's own free runs (a straight line through
+    their frequency against the vtune that the VCO saw), since the VCO in the whole PLL, with
+    every load, is what the lock run ran."""
+    ctx = parts.Context(corner["name"], corner["process"], corner["passives"], corner["vdd"],
+                        corner["header_text"], corner["cells"], Path(folder) / "model", temps=(corner["temp"],))
+    tree = {"generated_by": "bench loop, at its corner's temperature", "corner": ctx.corner,
+            "process": ctx.process, "passives": ctx.passives, "vdd": ctx.vdd, "f_ref_hz": F_REF,
+            "temps_c": list(ctx.temps)}
+    tree.update(blocks.measure_all(ctx, [name for name, _ in blocks.PARTS]))
+    seen, f = np.array([(v, f) for b, v, f in points if b == band]).T
+    if seen.size < 2:
+        raise measure.MeasureError("fewer than two free runs in the band in use")
+    slope, intercept = np.polyfit(seen, f, 1)
+    vco = tree["vco"]
+    grid = np.asarray(vco["vtune_v"], dtype=float)
+    f7 = slope * grid + intercept
+    # the table stands at its fine code; the runs had code 7 (model/vco.py: f = f_table - (n - code) step)
+    step = model_vco.fine_step_hz(vco["fine_unit_hz"][0], vco["fine_unit_f_hz"][0], f7)
+    vco["f_hz"][0][band] = (f7 + (7 - vco["fine_code"][0]) * step).tolist()
+    (Path(folder) / "model_params.json").write_text(json.dumps(tree, indent=1) + "\n")
+    return Params(tree), ctx.cpu_s, slope
+
+
+def model_trajectory(p, temp, band, vlock, lead0, n_edges, gear_edges):
+    """The model's phase error (the transistor bench's sign: positive when the VCO lags) at each
+    reference edge of a lock run from the same codes, vtune and start error, FLL live, with the
+    /16's edges placed on refd as the lock run's alignment places them."""
+    period = 1.0 / F_REF
+    refd_offset = (float(p.at(p.refd_delay_s, temp)) - float(p.at(p.sample_delay_s, temp))) % period
+    # the /16 edge that a VCO crossing c cycles after the first sampling edge makes comes
+    # fdiv_delay later: the cycle whose edge meets refd
+    cycles = (refd_offset - float(p.at(p.fdiv_delay_s, temp))) * N * F_REF
+    loop = Loop(p, temp_c=temp, f_ref_hz=F_REF, band=band, fine=7, vtune_v=vlock, phase_s=lead0, seed=1,
+                div_offset=int(round(cycles)) % N - 1)
+    ctl = dict(en=1, cb=band, fb=7, iso=0, preset=0, psel=1, tsel=0, fll_en=1, act_clr=0, div_rstn=1)
+    gear_edges = min(max(gear_edges, 0), n_edges)
+    pieces = []
+    if gear_edges:
+        pieces.append(loop.step(gear_edges, Controls(gear=1, **ctl)).phase_error_s)
+    if n_edges > gear_edges:
+        pieces.append(loop.step(n_edges - gear_edges, Controls(gear=0, **ctl)).phase_error_s)
+    return -np.concatenate(pieces)
+
+
+def model_error_pct(transistor, model):
+    """The largest difference of the two phase-error trajectories over the run, as a share of
+    the start error (README, "model_error_pct")."""
+    transistor, model = np.asarray(transistor, dtype=float), np.asarray(model, dtype=float)
+    if transistor.size != model.size or transistor.size < 2 or transistor[0] == 0:
+        raise measure.MeasureError("the trajectories differ in length or start from no error")
+    if not np.all(np.isfinite(model)):
+        raise measure.MeasureError("the model's trajectory holds a value that is not finite")
+    return 100.0 * float(np.max(np.abs(transistor - model))) / abs(float(transistor[0]))
+
+
+def run(folder, header, netlist, vdd, run_ns, gear_ns=0.0, corner=None, compare=False):
     bench = Bench(folder, header, netlist, vdd)
     target = N * F_REF
     started = time.time()
-    band, search = band_search(bench, target)
+    band, search = band_choice(bench, target)
     for code, f, seen in search:
-        print(f"* band search: cb={code:2d} f = {f/1e9:.5f} GHz (vtune seen {seen:.4f} V)", flush=True)
+        print(f"* band: cb={code:2d} f = {f/1e9:.5f} GHz (vtune seen {seen:.4f} V)", flush=True)
     _, f_free, kvco, vlock = lock_voltage(bench, band, target, (MID_TAP, search[-1][1], search[-1][2]))
     # the lock run starts at the vtune the VCO saw at 16 x f_ref: C1 holds it, vtune dips as in
     # the VCO runs and comes back to it through R within a few R*C2
@@ -193,8 +267,17 @@ def run(folder, header, netlist, vdd, run_ns, gear_ns=0.0):
     fire = data["v(xhaglo.xfll.fire)"]
     pulses = measure.count_pulses(t, fire, vdd / 2, *window)
     pulses_run = measure.count_pulses(t, fire, vdd / 2, tref, t[-1])
-    np.savetxt(Path(folder) / "phase_error.csv", np.column_stack([times, errors, np.interp(times, t, data["v(xhaglo.vtune)"])]),
-               delimiter=",", header="t_s,phase_error_s,vtune_v", comments="")
+    columns = [times, errors, np.interp(times, t, data["v(xhaglo.vtune)"])]
+    extra = {}
+    if compare:
+        p, model_cpu, slope = model_parameters(corner, Path(folder), band, bench.points)
+        modelled = model_trajectory(p, corner["temp"], band, vlock, -float(errors[0]), errors.size,
+                                    int(round(gear_ns * 1e-9 * F_REF)))
+        columns.append(modelled)
+        extra = {"model_error_pct": model_error_pct(errors, modelled), "model_cpu_s": model_cpu,
+                 "kvco_deck_mhz_per_v": slope / 1e6}
+    np.savetxt(Path(folder) / "phase_error.csv", np.column_stack(columns), delimiter=",", comments="",
+               header="t_s,phase_error_s,vtune_v" + (",model_phase_error_s" if compare else ""))
     out = {
         "start_error_ps": figures["start_error_s"] * 1e12,
         "settled_pp_ps": figures["settled_pp_s"] * 1e12,
@@ -202,7 +285,7 @@ def run(folder, header, netlist, vdd, run_ns, gear_ns=0.0):
         "power_mw": power * 1e3,
         "run_ns": run_ns,
         "gear_ns": gear_ns,
-        "cpu_s": bench.cpu,
+        "cpu_s": bench.cpu,  # the lock run and its VCO runs; model_cpu_s: the parts at the corner
         "wall_s": time.time() - started,
         "sim_runs": bench.runs,
         "fll_pulses": pulses,
@@ -213,6 +296,7 @@ def run(folder, header, netlist, vdd, run_ns, gear_ns=0.0):
         "f_free_mhz": f_free / 1e6,
         "kvco_mhz_per_v": kvco / 1e6,
         "sample_delay_ps": d_sample * 1e12,
+        **extra,
     }
     for name, value in out.items():
         print(f"{name} = {value:.6g}")
@@ -226,23 +310,30 @@ def main():
     parser.add_argument("--run-ns", type=float, default=RUN_NS)
     parser.add_argument("--gear-ns", type=float, default=GEAR_NS, help="gear high for this long from the start")
     parser.add_argument("--behavioural", action="store_true", help="by hand: the behavioural stand-ins of bench/behavioural")
+    parser.add_argument("--compare", action="store_true", help="step 5: the model's comparison (by hand only, for now)")
     args = parser.parse_args()
     if "SIGNOFF_HEADER" in os.environ:
-        folder, header = os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"]
-        netlist, vdd = [os.environ["SIGNOFF_NETLIST"]], float(os.environ["SIGNOFF_VDD"])
+        env = os.environ
+        folder, header = env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"]
+        netlist, vdd = [env["SIGNOFF_NETLIST"]], float(env["SIGNOFF_VDD"])
+        corner = {"name": env["SIGNOFF_CORNER"], "process": env["SIGNOFF_PROCESS"],
+                  "passives": env.get("SIGNOFF_RES") or "typ", "vdd": vdd, "temp": float(env["SIGNOFF_TEMP"]),
+                  "header_text": Path(header).read_text(), "cells": env["SIGNOFF_NETLIST"]}
     else:
         if not (args.corner and args.out):
             parser.error("by hand, give --corner and --out")
-        folder = Path(args.out)
+        folder = Path(args.out).resolve()
         folder.mkdir(parents=True, exist_ok=True)
         header = folder / "header.spice"
         header.write_text(corners.corner_header(args.corner))
         where = ROOT / ("bench/behavioural" if args.behavioural else "netlist")
         netlist = [where / f"{name}.sp" for name in BLOCKS]
-        vdd = corners.CORNERS[args.corner][2]
+        process, passives, vdd, temp = corners.CORNERS[args.corner]
+        corner = {"name": args.corner, "process": process, "passives": passives, "vdd": vdd, "temp": temp,
+                  "header_text": header.read_text(), "cells": netlist}
     try:
-        run(folder, header, netlist, vdd, args.run_ns, args.gear_ns)
-    except (ngspice.SimulationError, measure.MeasureError) as error:
+        run(folder, header, netlist, vdd, args.run_ns, args.gear_ns, corner, args.compare)
+    except (ngspice.SimulationError, measure.MeasureError, ParamsError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

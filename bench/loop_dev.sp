@@ -1,5 +1,5 @@
 HAGLO closed loop, development deck: each block behavioural or transistors, one line each
-* Run by hand: python3 bench/sim.py bench/loop_dev.sp --corner tt --out /tmp/loop_dev --raw
+* Run by hand: python3 bench/sim.py bench/loop_dev.sp --corner tt --out build/runs/loop_dev --raw
 * (ngspice measures nothing in batch with a raw file: read loop_dev.raw, e.g. with bench/loop.py --raw)
 * Swap a block by pointing its line at netlist/ in place of behavioural/. Sign-off never runs
 * this deck; its bench `loop` simulates every block as transistors (bench/loop.py).

@@ -5,7 +5,8 @@ loop_filter bench: preset to each tap, a pump pulse train, standby leakage
 * vtune's load: 0.2 pF of varactor wells (estimate for the vco, not yet drawn) and the
 * win_comp input gate (a few fF). Cases of the leakage run in three more copies of the filter
 * with vtune held by a source at 0.25, 0.60 and 0.95 V, iso = 1, preset = 0, and 1 nA of
-* pump leakage pulled out of the floating pump node.
+* pump leakage pulled out of the floating pump node. gear is low throughout (bench/blocks_filter.sp
+* measures R with the gear).
 .include ../netlist/loop_filter.sp
 
 Vdd vdd 0 {vdd}
@@ -21,7 +22,7 @@ Xb3 psel1  ps1_s vdd 0 sg13g2_buf_1
 Xb4 iso    iso_s vdd 0 sg13g2_buf_1
 Ipump 0 in PULSE(0 10u 2500n 50p 50p 0.95n 4n 24)
 
-Xlf vdd 0 in vtune iso preset psel0 psel1 loop_filter
+Xlf vdd 0 in vtune iso preset psel0 psel1 0 loop_filter
 Cvar vtune 0 0.2p
 .ic v(vtune)=0 v(xlf.xc1)=0
 * settling marks: the live tap less and plus 5 mV (sources into open nodes, no load on the tap)
@@ -31,9 +32,9 @@ Vp5 tap_p5 xlf.tap 5m
 * leakage copies: standby (iso = 1, preset = 0), vtune held by Vlk*; own supply, so that
 * i(Vdd) is the filter under test alone
 Vdl vdl 0 {vdd}
-Xlk1 vdl 0 in1 vt1 vdl 0 0 0 loop_filter
-Xlk2 vdl 0 in2 vt2 vdl 0 0 0 loop_filter
-Xlk3 vdl 0 in3 vt3 vdl 0 0 0 loop_filter
+Xlk1 vdl 0 in1 vt1 vdl 0 0 0 0 loop_filter
+Xlk2 vdl 0 in2 vt2 vdl 0 0 0 0 loop_filter
+Xlk3 vdl 0 in3 vt3 vdl 0 0 0 0 loop_filter
 Ilk1 in1 0 1n
 Ilk2 in2 0 1n
 Ilk3 in3 0 1n

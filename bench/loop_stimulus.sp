@@ -20,7 +20,7 @@ Vdd vdd 0 {vdd}
 Vref refsrc 0 pulse(0 {vdd} {tref-30p} 60p 60p {0.5/fref-60p} {1/fref})
 Rref refsrc refin 50
 
-* the lane of the plan: 0.2 pF pad, 50 ohm line of 50 ps, 0.3 pF and 100 ohm differential far end
+* the lane: 0.2 pF pad, 50 ohm line of 50 ps, 0.3 pF and 100 ohm differential far end
 Cpadp lanep 0 0.2p
 Cpadn lanen 0 0.2p
 Tlp lanep 0 farp 0 z0=50 td=50p

@@ -4,7 +4,7 @@ its temperature and vdd ahead of the deck, the deck's relative includes made abs
 batch in a run folder of its own. Prints the deck's 'name = number' lines; exits non-zero on any
 ngspice error or failed measure.
 
-    python3 bench/sim.py bench/vco.sp --corner tt --out /tmp/run_vco [--temp 125] [--vdd 1.14]
+    python3 bench/sim.py bench/vco.sp --corner tt --out build/runs/vco_tt [--temp 125] [--vdd 1.14]
         [--process ss] [--passives wcs] [--mismatch --seed N] [--param name=value ...]
 """
 

@@ -2,15 +2,22 @@ win_comp bench: thresholds and hysteresis on vtune (tsel = 0) and vptat (tsel = 
 * vtune and vptat are ramped 0.1 -> 1.1 -> 0.1 V in 40 us each way (25 mV/us: the comparator's
 * 30 ns of delay moves an edge by under 1 mV) through 10 kohm (the
 * source's impedance; vtune's real source is the loop filter, vptat's the bias's rppd tap).
-* ib: a bench current source of 10 uA with 200 kohm in parallel (the bias mirror's output
-* resistance), from its own supply so that i_vdd_ua is the block's own current.
+* ib: the real bias block, on its own supply so that i_vdd_ua is the block's own current.
 * lo and hi each drive a kit flip-flop's D (clock held low). tsel, en from kit buffers.
+.include ../netlist/bias.sp
 .include ../netlist/win_comp.sp
 
 Vdd vdd 0 {vdd}
 Vdb vdb 0 {vdd}
-Iib vdb ib 10u
-Rib vdb ib 200k
+Vpd pd 0 0
+Xbias vdb 0 pd vptat_b ib_vco ib_buf ib_div ib_cvt ib_drv ib_ss ib_fll ib bias
+XLvco ib_vco ib_vco vdb vdb sg13_lv_pmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+XLbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLdiv ib_div ib_div 0 0 sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLcvt ib_cvt ib_cvt 0 0 sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XLdrv ib_drv ib_drv 0 0 sg13_lv_nmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XLss  ib_ss  ib_ss  0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XLfll ib_fll ib_fll 0 0 sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 * time plan: 1..81 us tsel = 0, vtune ramp; 86 us tsel = 1; 87..167 us vptat ramp; 169 us en = 0
 Vvt vt_s 0 PWL(0 0.1 1u 0.1 41u 1.1 81u 0.1 82u 0.6)
 Vvp vp_s 0 PWL(0 0.6 82u 0.6 83u 0.1 87u 0.1 127u 1.1 167u 0.1 168u 0.6)
@@ -26,7 +33,7 @@ Xf1 q1 qn1 ck lo vdd vdd 0 sg13g2_dfrbp_1
 Xf2 q2 qn2 ck hi vdd vdd 0 sg13g2_dfrbp_1
 
 .option method=trap
-.tran 5n 172u 0 10n
+.tran 1n 172u 0 10n
 
 * tsel = 0, vtune up then down
 .meas tran lo_rise_v find v(vtune) when v(lo)='vdd/2' fall=1

@@ -4,7 +4,8 @@ HAGLO design review
 The review of the plan (the specification's section "The check (CI)", paragraph Design review)
 found the cases below; the plan (architecture, all sections) carries each fix. R1 to R10 are the
 first review's findings; S1 to S5 the cases of a second reading of the plan, each checked here
-with the shortest simulation that shows it where its part exists. Each row names the test or run
+with the shortest simulation that shows it where its part exists; F1 to F11 the findings of the
+review of the first cut. Each row names the test or run
 that covers it, or says plainly that none runs yet and which part will run it.
 
 Severity: *breaks* (a locked row or a requirement fails), *margin* (a row's margin is cut),
@@ -26,8 +27,10 @@ Severity: *breaks* (a locked row or a requirement fails), *margin* (a row's marg
      - -3 dB bandwidth 3.9 MHz = crossover about 2.5 MHz, zero 0.6 MHz, C2 pole 10 MHz; the
        first cut's filter is sized from the measured K_vco and K_pd with model/size_filter.py
        (model/linear.py, tested on loops with known answers in tests/test_linear.py).
-     - Rows bandwidth_low, bandwidth_high, phase_margin: not run yet (the edge-by-edge model
-       and the blocks bench are pending). The linear sizing is tested by tests/test_linear.py.
+     - Rows bandwidth_low, bandwidth_high, phase_margin: bench blocks at tt, slow and fast
+       (model/rows.py on the measured figures prints the -3 dB bandwidth and the margin, worst
+       over the bands in use and -40, 27 and 125 C); tests/test_model_rows.py checks the rows
+       against model/linear.py on loops with known answers.
    * - R2
      - Drift room smaller than the drift: 66 MHz over 165 C against 59.5 MHz of room from a
        band chosen at -40 C.
@@ -35,23 +38,27 @@ Severity: *breaks* (a locked row or a requirement fails), *margin* (a row's marg
      - Tank coefficient <= 0.3 MHz/C; a PTAT tap (bias port vptat) classes the temperature
        during band search through win_comp (tsel), which picks the preset tap (psel) and the
        fine start code.
-     - The ports vptat, tsel, psel0/psel1 exist in the first cut (netlist/bias.sp,
-       netlist/win_comp.sp, netlist/loop_filter.sp). Rows ramp_slips and ramp_error: not run
-       yet (the model's ramp run, both ways, is pending).
+     - bench blocks prints the tank coefficient (-0.33 to -0.43 MHz/C with the real bias, over
+       the plan's 0.3: listed) and the band tables at each class's fine code. Rows ramp_slips
+       and ramp_error: bench/logic_runs.py runs the ramp both ways from both residuals with the
+       logic around the model (0 slips, 0.44 ps on the stand-in set of tests/cases); on the
+       measured figures it waits for S2 (listed).
    * - R3
      - Wake offset understated and gear x2 too weak: 72% of restart phases still slip at 1 us
        at the 2.5 MHz corner.
      - breaks row 4
      - Budget 4.2 MHz (5.2 MHz also run); gear x3 to x4 (sspd's gear leg) for 0.5 us.
-     - Row wake_error: not run yet (the model's wake run over 32 restart phases is pending).
-       sspd's bench measures the gear ratio.
+     - Row wake_error: bench/logic_runs.py (6 x 32 restart phases, both offset signs, the
+       gear as the logic drives it) gives 2.93 ps on the stand-in set; on the measured figures
+       it waits for S2 (listed). The geared margin is printed by model/rows.py.
    * - R4
      - Lock declared while slipping: the count moves 0.64 counts for a 10 MHz slip.
      - breaks a requirement
      - fll_pump's en gates only its current; act reports while the FLL is off; lock needs no
        act for 4096 reference cycles after the re-phase.
-     - fll_pump's bench shows act set with en = 0. The logic-bench case is not run yet (the
-       logic is pending).
+     - fll_pump's bench shows act set with en = 0. bench logic's cases slip_2mhz (never
+       LOCKED) and wake_large_offset (LOCKED only after the slips stop) pass on the stand-in
+       set; the bench is not gated yet (listed).
    * - R5
      - Dead-zone margin after a cold start: the error can rest 50 ps from the dead zone's edge
        and divider skew drift then fires the FLL every cycle.
@@ -67,16 +74,18 @@ Severity: *breaks* (a locked row or a requirement fails), *margin* (a row's marg
      - breaks a requirement
      - BAND_FAIL also when the chosen code lies outside a code window in registers; the residual
        is stated by analysis.
-     - Not run yet: the logic and its bench cases (200, 238, 262, 300 MHz, 15x, 17x) are
-       pending; the residual is listed in signoff/pending.
+     - bench logic's cases ref_200mhz, ref_238mhz, ref_262mhz, ref_300mhz (BAND_FAIL),
+       harmonic_15x and harmonic_17x (never LOCKED) pass on the stand-in set and on tt's
+       measured figures; the residual is listed in signoff/pending.
    * - R7
      - Fine-step phase error twice the plan's: 16 to 18 ps of the 20 ps row.
      - margin of row 3
      - The unit's capacitance ramps over >= 1 us (control RC), steps >= 5 tau apart, unit
        <= 1.2 MHz at 4.1 GHz.
-     - bench/vco_fine_step.sp with scripts/fine_step.py: f(t) through one fine-unit switch at
-       tt, -1.23 MHz, 10..90 % in 1.33 us (bench/vco.sp, statically: 0.99 MHz, and a ramp of
-       0.999 us at fast, listed). Row ramp_error: not run yet.
+     - bench vco: the unit's capacitance ramps 10..90 % in 1.92 us at tt, 1.35 us at fast
+       (control tau 1.65 us), unit <= 1.14 MHz at 4.1 GHz; bench blocks takes the ramp as C(t)
+       of one unit (1.88 us at tt), which a switch run less a no-switch run confirms (1.81 us).
+       Row ramp_error waits for S2 (listed).
    * - R8
      - Lock run too short at the lowest-gain corner, CI over its aim.
      - breaks row lock, CI time
@@ -96,41 +105,132 @@ Severity: *breaks* (a locked row or a requirement fails), *margin* (a row's marg
      - Standby power and clock: 1.7 mW against 1 mW, and the logic's clock left out.
      - plan
      - Standby keeps bias, ref_buf, the clk_log /4 and the clock-gated logic; budget 1.5 mW.
-     - Not run yet: the standby bench is pending.
+     - Not run yet: the standby bench is pending (listed).
    * - S1
      - act is a pulse of a few ns and the logic samples it at refd/4: a slipping loop is never
        seen, so LOCKED is set on it.
      - breaks a requirement
      - fll_pump latches act until the logic clears it through a new port, act_clr
        (netlist/fll_pump.sp, netlist/haglo.sp).
-     - bench/fll_pump.sp shows the latch set by a pulse beyond DZ and cleared by act_clr. The
-       logic-bench case with act's real timing is not run yet (logic pending; listed).
+     - bench/fll_pump.sp shows the latch set by a pulse beyond DZ and cleared by act_clr; bench
+       blocks measures act's shortest setting width (2.0 to 3.0 ns) for the model, and bench
+       logic's slip_2mhz case uses it (not gated yet, listed).
    * - S2
      - The /8 is released by a late logic signal, about 0.8 ns after refd, plus ripple delay:
        the dead-zone budget fails.
      - breaks row 3, lock
      - Retime div_rstn with a refd flop beside the /8 and match the fixed delay in the PFD's
        refd path.
-     - bench/tspc_div8.sp measures the release-to-edge delay (one ripple delay after the first
-       input edge). The retiming flop waits for the logic's REPHASE (listed in signoff/pending).
+     - bench blocks measures the release-to-edge delay (0.38 to 1.06 ns). With tt's measured
+       figures the model shows the failure: the PFD misses the releasing refd edge and DN runs
+       3.3 ns every cycle, so bench logic's cold starts end LOST. The retiming flop and the
+       matched delay are not built yet (listed: review2_div8_retime).
    * - S3
      - A cold start presets vtune near V_hi with code 15: a residual of one band step drives
        vtune above the supply, and the fine bank is already exhausted.
      - breaks row 3
      - The high tap sits below V_hi by one worst coarse step plus the cold class's drift; the
        low tap above V_lo by the hot class's drift.
-     - bench/loop_filter.sp prints the taps; their placement from the VCO bench's step and the
-       model's ramp runs from both residuals are not run yet (listed).
+     - bench/loop_filter.sp and bench blocks print the taps (0.40 / 0.60 / 0.68 V at tt);
+       bench/logic_runs.py runs the ramp from both extreme residuals, on the measured figures
+       after S2 (listed).
    * - S4
      - vptat spans a ratio of 1.7 over temperature, so the vtune thresholds (ratio 3.8) class
        every start as mid.
      - breaks row 3
      - win_comp switches to thresholds inside vptat's span when tsel is high.
-     - bench/win_comp.sp prints the tsel thresholds; bench/bias.sp prints vptat at -40, 27 and
-       125 C. The model taking the class from them is not run yet (listed).
+     - bench blocks measures vptat (0.443 / 0.599 / 0.871 V at tt) and the tsel thresholds
+       (0.53 / 0.70 V) at each temperature; the model's comparators take them, and bench logic's
+       three cold starts are classed cold, mid and hot from them (stand-in set).
    * - S5
      - Range rows measured with vtune anywhere in the window and code 7, while band search
        presets by class: an in-range reference ends in BAND_FAIL.
      - breaks row 1
      - Measure f_low and f_high at each temperature with its class's preset tap and fine code.
-     - Not run yet: the blocks bench is pending (listed).
+     - bench blocks at each temperature with its class's fine code (15 / 7 / 0): rows
+       range_low, range_high, band_overlap.
+   * - F1
+     - Detector gain 1.22 / 2.45 / 2.97 uA/rad at slow / tt / fast (0.65 at ss, 1.14 V, -40 C):
+       the loop runs 1.9..5.2 MHz over the corners.
+     - breaks row bandwidth_low
+     - g_m by a 5.2 kohm rppd degeneration that tracks the filter's R; the pump's on-time two
+       clk2g cycles from the first after the sampling edge (three kit flip-flops in ref_buf,
+       D = 4/16); the hold common mode from a diode stack. K_pd x R spreads 1.43 (was 2.4 in
+       K_pd alone); the plan's 2-bit gain code is not built (listed, two attempts recorded in
+       doc/failures.md).
+     - bench blocks (detector and filter parts) at tt, slow, fast and -40/27/125 C; rows
+       bandwidth_low and bandwidth_high from the model at each corner.
+   * - F2
+     - The pump's linear range is about 5 ps (0.3 uA of clip at 2.45 uA/rad); a wake at a
+       random phase starts outside it.
+     - breaks row wake_error
+     - Degenerated pair with its tails always on, the current steered at the drains; clip
+       1.02 to 1.10 of K_pd sin(2 pi 40 ps/T_vco) at the three corners, 0.96 / 0.95 at ss,
+       1.14 V, -40 C (listed); offset at the lock phase within 1.7 ps at out = 0.6 V, +8.6 /
+       -9.0 ps at the window's ends (listed).
+     - bench/sspd.sp (one 32-cycle slide over a whole period in each gear, a phase step, out at
+       0.25 and 0.95 V) at the three corners and at ss, 1.14 V, -40 C; bench blocks gives the
+       model the characteristic.
+   * - F3
+     - The pump's 1 uA mirrors deliver 66..78 % of the charge after the pulse; a gear of
+       current alone leaves 20..40 deg.
+     - breaks row phase_margin
+     - A 6 uA keep-alive holds the mirrors on; the gear switches the output devices (x9) and
+       loop_filter's port gear puts 3.7 kohm and a transmission gate across R (R/3). 98.3 to
+       99.4 % of the charge within 10 ns.
+     - bench/sspd.sp charge against time; bench blocks' response into the model's filter map;
+       row phase_margin and the geared margin that model/rows.py prints.
+   * - F4
+     - The coil's series R has no temperature coefficient: Q stays 10 at 125 C.
+     - margin (start-up at slow)
+     - Series R with tc1 = 3.53e-3/K, the kit's aluminium figure (subckt Rparasitic of
+       libs.tech/ngspice/models/resistors_mod.lib); Q 10 at 27 C, 7.4 at 125 C; a 480 um pair
+       for start-up.
+     - bench vco at slow: start-up gm R_p/2 = 3.35, amplitude 0.428 V a side, 8.0 mA.
+   * - F5
+     - Block benches fed ideal bias currents.
+     - cuts every model row's truth
+     - Every bench and part deck whose figures feed the model is biased by netlist/bias.sp.
+     - bench blocks (its part decks); benches vco, vco_buf, sspd, ref_buf, cml_div2, cml2cmos,
+       pfd, fll_pump, win_comp.
+   * - F6
+     - A plot's footer and a bench comment named folders of one machine.
+     - a defect of the files
+     - Runs named by command with project-relative paths; doc/tuning_curves.png regenerated.
+     - Reading the files.
+   * - F7
+     - Netlists opened with long summaries of ports, budgets and benches.
+     - a defect of the files
+     - Each netlist opens with a title; ports and budgets are tables of the README.
+     - Reading the files.
+   * - F8
+     - The re-phase leaves the PFD holding UP.
+     - breaks lock
+     - pfd port rstn (div_rstn) clears both flip-flops while the /8 is held; the logic gives
+       act_clr after the first paired edges and ignores act for two cycles.
+     - bench pfd's release instance at seven points (UP <= 1 mV while held, first-pair widths
+       within 1.1 ps); bench logic's case rephase_up_held (stand-in set). The measured figures
+       show that rstn alone is not enough without S2's retiming (listed).
+   * - F9
+     - CI time: the first loop bench spent about 8 min before its lock run; a blocks bench of
+       192 band runs would take 24..46 min a corner.
+     - CI over its aim
+     - bench loop takes its band from runs at codes 8 and 24 (1/f^2 linear in the code) and its
+       vtune from two or three runs in that band; bench blocks runs its band table from short
+       runs started at their own operating points and the fine ramp as C(t) of one unit.
+     - cpu_s of bench blocks (about 12 min a corner, over the 8 of the plan: listed) and of
+       bench loop (its lock run 36 min at tt: listed, loop_cpu).
+   * - F10
+     - No operating point for the whole PLL at ss, 1.14 V, -40 C.
+     - breaks every loop run there
+     - A 1 Tohm shunt on every node in every run (about 1 pA a node against the filter's
+       0.5 nA).
+     - Row cold_start of signoff/haglo.toml (bench/cold_start.sp at slow, -40 C): 4.03 GHz
+       after 24 s of CPU; without the shunt every stepping fails.
+   * - F11
+     - The divider chain fails at ff, 1.14 V, 125 C; the FLL drives the VCO to 16.23 x.
+     - breaks lock there
+     - cml_div2's hold pairs twice the track pair; cml2cmos's tail 6:1.
+     - Benches cml_div2 and cml2cmos at tt, slow, fast and the four crossings, 3.4 to 6.5 GHz
+       in: divides everywhere, clk2g up to 2.75 GHz at ss, 1.14 V, -40 C. bench loop at that
+       crossing: not run yet (listed with the crossings).

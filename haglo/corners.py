@@ -8,6 +8,11 @@ temperature and passives.
 import os
 from pathlib import Path
 
+# a shunt from every node to ground, as signoff/haglo.toml's [spice] options give every signoff
+# run: it ties nodes that only leakage holds, which at ss, 1.14 V and -40 C left the whole PLL
+# with no operating point; at 1 V it adds 1 pA a node (the filter's leakage budget is 0.5 nA)
+RSHUNT = 1e12
+
 # name: (mos section, passive section, vdd, temp)
 CORNERS = {
     "tt": ("tt", "typ", 1.2, 27.0),
@@ -36,7 +41,7 @@ def header(process, passives, vdd, temp, mismatch=False):
              f".lib {folder}/cornerRES.lib res_{passives}{end}",
              f".lib {folder}/cornerCAP.lib cap_{passives}{end}",
              f".lib {folder}/cornerHBT.lib hbt_{passives}{end}",
-             f".temp {temp:g}", f".param vdd={vdd:g}"]
+             f".temp {temp:g}", f".param vdd={vdd:g}", f".option rshunt={RSHUNT:g}"]
     return "\n".join(lines) + "\n"
 
 

@@ -1,7 +1,7 @@
 """The loop's linear (s-domain) description: open loop, closed-loop bandwidth, phase margin, and
-the filter that puts the loop where the plan wants it.
+the filter that puts the loop at its design centre.
 
-Open loop (architecture, section Loop): T(s) = K_pd * Z(s) * 2*pi*|K_vco| / s * exp(-s*t_d), no 1/N,
+Open loop: T(s) = K_pd * Z(s) * 2*pi*|K_vco| / s * exp(-s*t_d), no 1/N,
 since the sub-sampling detector sees the VCO's phase itself (Gao et al., "A low noise
 sub-sampling PLL in which divider noise is eliminated and PD/CP noise is not multiplied by N^2",
 IEEE JSSC 44(12), 2009, section II). Z(s) is R in series with C1, with C2 across both:

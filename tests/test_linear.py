@@ -9,7 +9,7 @@ KPD, KVCO = 2.2e-6, 150e6
 
 
 def test_plan_filter_is_recovered():
-    """The plan's first figures (architecture, section Loop): crossover 2.5 MHz, zero 0.6 MHz,
+    """The design centre's first figures: crossover 2.5 MHz, zero 0.6 MHz,
     pole 10 MHz at K_pd = 2.2 uA/rad and 150 MHz/V give R about 8 kohm, C1 about 32 pF, C2 about 2 pF."""
     r, c1, c2 = linear.size_filter(KPD, KVCO, 2.5e6, 2.5 / 0.6, 4.0)
     assert r == pytest.approx(8.0e3, rel=0.05)

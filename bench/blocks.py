@@ -1,0 +1,132 @@
+#!/usr/bin/env python3
+"""Bench `blocks`: every block measured at the corner's process and supply at -40, 27 and 125 C,
+then the edge-by-edge model run on those figures.
+
+Run by signoff as a command bench (it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in
+$SIGNOFF_DIR), or by hand:
+
+    python3 bench/blocks.py --corner tt --out build/runs/blocks_tt [--write model/params_tt.json]
+
+Each part module of bench/parts measures its blocks with its own decks; the figures go into the
+corner's parameter set (params.json in the run folder), which the model reads. Prints the range
+rows' figures (transistors), the model's rows (model/rows.py: bandwidth and margin), and cpu_s.
+The ramp and wake rows need the logic in Icarus around the model (bench/logic_runs.py), which
+does not lock on the measured figures until the /8's release is retimed on refd (signoff/pending). Exits non-zero when a simulation, a
+measurement or the model fails.
+"""
+
+import argparse
+import importlib
+import json
+import os
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "bench"))
+from haglo import corners, measure, ngspice  # noqa: E402
+import parts  # noqa: E402
+
+F_REF = 250e6
+# part module, and the section of the parameter set it fills (None: it returns whole sections)
+PARTS = [("vco", "vco"), ("detector", None), ("filter", "filter"), ("helper", None), ("window", "window")]
+SECTIONS = ("vco", "sspd", "filter", "fll", "dividers", "window")
+BLOCKS = ["bias", "coil", "vco", "vco_buf", "ref_buf", "sspd", "loop_filter", "cml_div2", "cml2cmos",
+          "tspc_div8", "pfd", "fll_pump", "tspc_div4", "win_comp", "lane_driver"]
+
+
+def measure_all(ctx, names):
+    params = {}
+    for name, section in PARTS:
+        if name not in names:
+            continue
+        ctx.log(f"measuring part {name}")
+        started = ctx.cpu_s
+        found = importlib.import_module(f"parts.{name}").measure(ctx)
+        if section is None:
+            unknown = set(found) - set(SECTIONS)
+            if unknown:
+                raise measure.MeasureError(f"part {name} returned unknown sections {sorted(unknown)}")
+            for key, value in found.items():
+                params.setdefault(key, {}).update(value)
+        else:
+            params.setdefault(section, {}).update(found)
+        if name == "vco":
+            # the sampler is driven at the tank amplitude that the VCO part measured
+            ctx.tank_amplitude_v = params["vco"]["amplitude_v"]
+        ctx.log(f"part {name}: {ctx.cpu_s - started:.1f} s of ngspice CPU")
+    return params
+
+
+def range_figures(vco):
+    """The range rows, from the VCO's band table on transistors."""
+    return {"f_low_ghz": vco["f_low_hz"] / 1e9, "f_high_ghz": vco["f_high_hz"] / 1e9,
+            "overlap_min": vco["overlap_min"]}
+
+
+def model_rows(path):
+    """The model's rows from the parameter set at path (python3 -m model.rows)."""
+    done = subprocess.run([sys.executable, "-m", "model.rows", str(path)], cwd=ROOT, capture_output=True,
+                          text=True, timeout=900)
+    sys.stderr.write(done.stderr)
+    if done.returncode != 0:
+        raise measure.MeasureError(f"the model failed on {path} (exit {done.returncode})")
+    return ngspice.values(done.stdout)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="bench blocks")
+    parser.add_argument("--corner", choices=sorted(corners.CORNERS), help="by hand: the corner")
+    parser.add_argument("--out", help="by hand: the run folder")
+    parser.add_argument("--write", help="also write the parameter set here (e.g. model/params_tt.json)")
+    parser.add_argument("--parts", default=",".join(name for name, _ in PARTS), help="by hand: a subset")
+    args = parser.parse_args()
+    started = time.time()
+    if "SIGNOFF_HEADER" in os.environ:
+        env = os.environ
+        folder = Path(env["SIGNOFF_DIR"])
+        ctx = parts.Context(env["SIGNOFF_CORNER"], env["SIGNOFF_PROCESS"], env.get("SIGNOFF_RES") or "typ",
+                            float(env["SIGNOFF_VDD"]), Path(env["SIGNOFF_HEADER"]).read_text(),
+                            env["SIGNOFF_NETLIST"], folder)
+        command = "signoff run signoff/haglo.toml (bench blocks)"
+    else:
+        if not (args.corner and args.out):
+            parser.error("by hand, give --corner and --out")
+        folder = Path(args.out)
+        process, passives, vdd, _ = corners.CORNERS[args.corner]
+        ctx = parts.Context(args.corner, process, passives, vdd, corners.corner_header(args.corner),
+                            [ROOT / "netlist" / f"{name}.sp" for name in BLOCKS], folder)
+        command = " ".join(["python3 bench/blocks.py", *sys.argv[1:]])
+    names = args.parts.split(",")
+    try:
+        params = {"generated_by": command, "corner": ctx.corner, "process": ctx.process,
+                  "passives": ctx.passives, "vdd": ctx.vdd, "f_ref_hz": F_REF, "temps_c": list(ctx.temps)}
+        params.update(measure_all(ctx, names))
+        path = folder / "params.json"
+        path.write_text(json.dumps(params, indent=1) + "\n")
+        if args.write:
+            Path(args.write).write_text(json.dumps(params, indent=1) + "\n")
+        figures = {}
+        if "vco" in names:
+            figures.update(range_figures(params["vco"]))
+        if set(names) == {name for name, _ in PARTS}:
+            ctx.log("the model's rows")
+            figures.update(model_rows(path))
+    except (ngspice.SimulationError, measure.MeasureError, KeyError, ValueError) as error:
+        print(f"error: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+    figures["cpu_s"] = (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+                        + resource.getrusage(resource.RUSAGE_SELF).ru_utime)
+    figures["sim_runs"] = ctx.runs
+    figures["wall_s"] = time.time() - started
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,143 @@
+* VCO band table on its real loads and bias
+.include ../netlist/bias.sp
+.include ../netlist/coil.sp
+.include ../netlist/vco.sp
+.include ../netlist/vco_buf.sp
+.include ../netlist/cml_div2.sp
+.include ../netlist/sspd.sp
+
+.param vt=0.6 fine=7 fx=0 c0=0 c1=0 c2=0 c3=0 c4=0
+
+Vdd   vdd 0 {vdd}
+
+* bias, pd low from a logic output
+Vpd   pds 0 0
+Rpd   pds pd 1k
+Xbias vdd 0 pd vptat ib_vco ib_buf ib_div ib_cvt ib_drv ib_ss ib_fll ib_cmp bias
+* the other consumers' input diodes
+XLcvt ib_cvt ib_cvt 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XLdrv ib_drv ib_drv 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XLfll ib_fll ib_fll 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XLcmp ib_cmp ib_cmp 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Cvptat vptat 0 10f
+
+* vtune through 1 kohm onto the filter's C1 + C2, so that it holds as the tank starts
+Vt    vts 0 {vt}
+Rt    vts vtune 1k
+Cvt   vtune 0 34p
+
+* logic outputs through 1 kohm
+Ven   ens 0 {vdd}
+Ren   ens en 1k
+* code levels (0 or 1) scaled to vdd
+Vsel0 sel0 0 {c0}
+Vsel1 sel1 0 {c1}
+Vsel2 sel2 0 {c2}
+Vsel3 sel3 0 {c3}
+Vsel4 sel4 0 {c4}
+Bcb0  cb0s 0 v=v(sel0)*v(vdd)
+Bcb1  cb1s 0 v=v(sel1)*v(vdd)
+Bcb2  cb2s 0 v=v(sel2)*v(vdd)
+Bcb3  cb3s 0 v=v(sel3)*v(vdd)
+Bcb4  cb4s 0 v=v(sel4)*v(vdd)
+Rcb0  cb0s cb0 1k
+Rcb1  cb1s cb1 1k
+Rcb2  cb2s cb2 1k
+Rcb3  cb3s cb3 1k
+Rcb4  cb4s cb4 1k
+
+* fine code: the first fine units in
+Vfb0  fbs0 0 {fine>0 ? vdd : (fine==0 ? fx*vdd : 0)}
+Vfb1  fbs1 0 {fine>1 ? vdd : (fine==1 ? fx*vdd : 0)}
+Vfb2  fbs2 0 {fine>2 ? vdd : (fine==2 ? fx*vdd : 0)}
+Vfb3  fbs3 0 {fine>3 ? vdd : (fine==3 ? fx*vdd : 0)}
+Vfb4  fbs4 0 {fine>4 ? vdd : (fine==4 ? fx*vdd : 0)}
+Vfb5  fbs5 0 {fine>5 ? vdd : (fine==5 ? fx*vdd : 0)}
+Vfb6  fbs6 0 {fine>6 ? vdd : (fine==6 ? fx*vdd : 0)}
+Vfb7  fbs7 0 {fine>7 ? vdd : (fine==7 ? fx*vdd : 0)}
+Vfb8  fbs8 0 {fine>8 ? vdd : (fine==8 ? fx*vdd : 0)}
+Vfb9  fbs9 0 {fine>9 ? vdd : (fine==9 ? fx*vdd : 0)}
+Vfb10 fbs10 0 {fine>10 ? vdd : (fine==10 ? fx*vdd : 0)}
+Vfb11 fbs11 0 {fine>11 ? vdd : (fine==11 ? fx*vdd : 0)}
+Vfb12 fbs12 0 {fine>12 ? vdd : (fine==12 ? fx*vdd : 0)}
+Vfb13 fbs13 0 {fine>13 ? vdd : (fine==13 ? fx*vdd : 0)}
+Vfb14 fbs14 0 {fine>14 ? vdd : (fine==14 ? fx*vdd : 0)}
+Rfb0  fbs0 fb0 1k
+Rfb1  fbs1 fb1 1k
+Rfb2  fbs2 fb2 1k
+Rfb3  fbs3 fb3 1k
+Rfb4  fbs4 fb4 1k
+Rfb5  fbs5 fb5 1k
+Rfb6  fbs6 fb6 1k
+Rfb7  fbs7 fb7 1k
+Rfb8  fbs8 fb8 1k
+Rfb9  fbs9 fb9 1k
+Rfb10 fbs10 fb10 1k
+Rfb11 fbs11 fb11 1k
+Rfb12 fbs12 fb12 1k
+Rfb13 fbs13 fb13 1k
+Rfb14 fbs14 fb14 1k
+
+* oscillator
+Xcoil tankp tankn 0 coil
+Xvco  vdd 0 tankp tankn vtune en cb0 cb1 cb2 cb3 cb4
++     fb0 fb1 fb2 fb3 fb4 fb5 fb6 fb7 fb8 fb9 fb10 fb11 fb12 fb13 fb14 ib_vco vco
+
+* buffer, divider, and cml2cmos's and the lane driver's input gates
+Xbuf  vdd 0 tankp tankn bufp bufn en ib_buf vco_buf
+Xdiv  vdd 0 bufp bufn d2p d2n en ib_div cml_div2
+Ccvp  d2p 0 3f
+Ccvn  d2n 0 3f
+Cdrp  bufp 0 25f
+Cdrn  bufn 0 25f
+
+* sampler and dummy: ref low, refb high, no pulse; out on the filter's level
+Vref  refs 0 0
+Rref  refs ref 1k
+Vrefb refbs 0 {vdd}
+Rrefb refbs refb 1k
+Vlo   los 0 0
+Rlo   los lo 1k
+Xsspd vdd 0 tankp tankn ref refb lo lo en icp ib_ss sspd
+Vicp  icps 0 0.6
+Ricp  icps icp 10k
+
+* kick: 1 pC across the tank at the start of every run, near its full swing
+Ikick tankp tankn pulse(0 25m 0 10p 10p 30p 1)
+.option method=trap noinit
+.save v(tankp) v(tankn) i(vdd)
+
+.control
+set noaskquit
+let cv = 0
+let bit = 0
+* each point from its own operating point: a code switched inside a run settles in about
+* 100 ns (the bank's bottom plates move through 120 kohm)
+foreach vl 25 42 60 78 95
+  let vv = $vl/100
+  alter vt dc = $&vv
+  foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+    let cv = $c
+    let bit = (cv - 2*floor(cv/2))
+    alter vsel0 dc = $&bit
+    let bit = (floor(cv/2) - 2*floor(cv/4))
+    alter vsel1 dc = $&bit
+    let bit = (floor(cv/4) - 2*floor(cv/8))
+    alter vsel2 dc = $&bit
+    let bit = (floor(cv/8) - 2*floor(cv/16))
+    alter vsel3 dc = $&bit
+    let bit = floor(cv/16)
+    alter vsel4 dc = $&bit
+    tran 5p 1.45n 0 5p
+    * two periods from 0.65 ns
+    let vd = v(tankp)-v(tankn)
+    meas tran tp_b{$c}_v{$vl} trig vd val=0 td=0.65n cross=1 targ vd val=0 td=0.65n cross=5
+    meas tran pk_b{$c}_v{$vl} max v(tankp) from=0.65n
+    let fhz_b{$c}_v{$vl} = 2/tp_b{$c}_v{$vl}
+    let vpk_b{$c}_v{$vl} = pk_b{$c}_v{$vl}
+    print fhz_b{$c}_v{$vl} vpk_b{$c}_v{$vl}
+    destroy all
+  end
+end
+.endc
+.end

@@ -1,115 +1,200 @@
 # HAGLO
 
-HAGLO is a 4 GHz forwarded-clock PLL for the transmit side of a die-to-die link on IHP SG13G2:
-it multiplies a 243.75 to 256.25 MHz reference by 16 to give 3.9 to 4.1 GHz on a differential
-CML lane, from 1.2 V (1.14 to 1.26 V) over -40 to 125 C. It is a sub-sampling PLL: the reference
-samples a full-PMOS LC VCO directly (with a dummy sampler against kickback) and a pulsed
-transconductance pump drives a second-order filter; a dead-zone frequency-locked helper (CML
-/2, TSPC /8, tri-state PFD of kit flip-flops, dead-zone pump) sets the ratio and falls silent in
-lock. Band search, drift tracking and a standby that keeps its codes belong to the logic, which
-is not written yet. Every analog block is a hand-written ngspice subcircuit on the kit's
-sg13_lv devices, cap_cmim and rppd (netlist/), with its shortest bench (bench/).
+HAGLO is a 4 GHz forwarded-clock PLL for the transmit side of a die-to-die link on IHP SG13G2.
+It multiplies a 243.75 to 256.25 MHz reference by 16 to give 3.9 to 4.1 GHz on a differential
+CML lane, from 1.2 V (1.14 to 1.26 V) over a junction range of -40 to 125 C.
 
-This is the first cut: the whole loop in transistors, locked at the typical corner. What is not
-built yet is listed in [signoff/pending](signoff/pending), which CI prints.
+It is a sub-sampling PLL: the reference samples a full-PMOS LC VCO directly (after De Astis et
+al., "A 5-GHz fully integrated full PMOS low-phase-noise LC VCO", IEEE JSSC 40(10), 2005), with
+a dummy sampler against kickback. A pump pulsed for two cycles of the VCO's /2 drives a
+second-order filter (after Gao, Klumperink, Bohsali and Nauta, "A low noise sub-sampling PLL in
+which divider noise is eliminated and PD/CP noise is not multiplied by N^2", IEEE JSSC 44(12),
+2009). A dead-zone frequency-locked helper sets the ratio and falls silent in lock: a CML /2, a
+TSPC /8, a tri-state PFD of kit flip-flops and a dead-zone pump. Band search, drift tracking
+and a standby that keeps its codes belong to the logic (rtl/), which is written but does not yet
+close its loops on the measured figures (see Status).
+
+Every analog block is a hand-written ngspice subcircuit on the kit's sg13_lv devices, cap_cmim
+and rppd (netlist/), with its shortest bench (bench/). An edge-by-edge model of the loop
+(model/) takes its parameters from bench `blocks`, which measures every block at the corner's
+process and supply at -40, 27 and 125 C.
 
 ## Block diagram
 
 ```
- refin ─► ref_buf ──ref,refb,pulse──► sspd (sampler + dummy + pulsed gm pump) ───────────────┐ icp
-             │ refd                      ▲ tankp/tankn (own coupling caps)                  ▼
-             ├──────────► pfd ◄── tspc_div8 ◄── cml2cmos ◄── cml_div2 ◄──┐           loop_filter ── vtune ──► vco ─┬─ tank
-             │           up│dn   fdiv (250 MHz)   │                      │    ▲ iso, preset, psel       ▲       │    │
-             │             ▼                      ▼                      │    │                         │     coil   │
-             │         fll_pump (dead zone) ── icp ┘  tspc_div4 (clk_cnt) └── vco_buf ◄──────────────────┼────────────┤
-             │             │ act (latched; act_clr)                          │ ──► lane_driver ─► lanep/lanen
-             └► tspc_div4 (clk_log) ─► logic (not built) ◄── lo, hi ◄── win_comp ◄── vtune / vptat
+ refin ─► ref_buf ──ref,refb,pulse──► sspd (sampler + dummy + degenerated pump, gear x9) ────┐ icp
+             │ refd      ▲ clk2g         ▲ tankp/tankn (own coupling caps)                   ▼
+             │           │               │                                   loop_filter (R/3 in gear) ── vtune ──► vco ─┬─ tank
+             ├──────────►│ pfd ◄── tspc_div8 ◄── cml2cmos ◄── cml_div2 ◄──┐   ▲ iso, preset, psel, gear   ▲       │    │
+             │    (rstn) │up│dn     fdiv (250 MHz) │ clk2g                │   │                           │     coil   │
+             │           │  ▼                      ▼                      │   │                           │            │
+             │           │ fll_pump (dead zone) ─ icp   tspc_div4 (clk_cnt)└── vco_buf ◄─────────────────┼────────────┤
+             │           │  │ act (latched; act_clr)                         │ ──► lane_driver ─► lanep/lanen
+             └► tspc_div4 (clk_log) ─► haglo_ctrl (rtl/) ◄── lo, hi ◄── win_comp ◄── vtune / vptat
  bias (constant-gm, start-up leg) ──► one current a consumer; vptat ──► win_comp
 ```
 
-netlist/haglo.sp joins the blocks (ports and inner nets are listed in its header).
+netlist/haglo.sp joins the blocks.
 
 ## Results
 
 Each figure names the run that made it and its view: **schematic** (transistors with junction
-areas and estimated wire loads), **model**, or **extracted**. Rows are the locked rows of
-signoff/haglo.limits.toml; a row that is not met, or not yet run, says so.
+areas and estimated wire loads), **model** (the edge-by-edge model on figures that bench blocks
+measured on the schematic at the same corner), or **extracted** (none yet). The rows are the
+locked rows of signoff/haglo.limits.toml; a row not met or not run says so, and
+signoff/pending gives its reason.
 
-| Row (locked limit) | Figure | Run | View |
-|---|---|---|---|
-| lock_typical: settled p-p <= 1.0 ps, tt | **0.067 ps** | signoff run, bench loop at tt (`python3 bench/loop.py --corner tt` by hand: 600 ns, gear 300 ns) | schematic |
-| lock_typical_ratio: 15.999..16.001, tt | **16.0000** | same run | schematic |
-| lock_typical_start: start error >= 20 ps, tt | **62.1 ps** | same run | schematic |
-| lock (every corner) | tt 0.067, slow 0.303, fast 0.256 ps | signoff run, bench loop at tt, slow, fast | schematic |
-| lock_ratio (every corner) | tt 16.0000, slow 15.9999, fast 15.9999 | same runs | schematic |
-| lock_start (every corner) | tt 62.1, slow 86.4, fast 60.6 ps | same runs | schematic |
-| power: <= 36 mW, tt | **26.1 mW** (in lock, last 16 cycles) | bench loop, tt | schematic |
-| duty: 46..54 %, 16 mismatch samples at tt, slow, fast | **49.61 to 50.42 %** over the 48 samples | signoff run, bench driver (its fixed-seed samples) | schematic |
-| range_low: <= 3.9 GHz | not run by its bench (blocks, pending) | - | - |
-| range_high: >= 4.1 GHz | not run by its bench (blocks, pending) | - | - |
-| band_overlap: >= 0.3 step | not run by its bench (blocks, pending) | - | - |
-| bandwidth_low, bandwidth_high: 2.5..6 MHz | not run (model pending). The linear loop (model/linear.py) on the blocks' bench gains gives tt 3.8, slow 1.9, fast 5.2 MHz: slow would miss 2.5 MHz (the sspd's K_pd spread, open) | model/linear.py with K_pd from bench sspd and K_vco from bench vco / loop | model (linear only) |
-| phase_margin: >= 50 deg | not run (model pending); the linear loop gives 57 to 61 deg | same | model (linear only) |
-| ramp_slips, ramp_error | not run (model pending) | - | - |
-| wake_error | not run (model pending) | - | - |
-| jitter (and stretch) | not run (noise estimates pending) | - | - |
-| spur (and stretch) | not run (layout and spur bench pending) | - | - |
-| model_agreement | not run (model pending) | - | - |
-| logic_failures, logic_cases, logic_reset | not run (logic pending) | - | - |
-| slack_*, slack_derate, route_violations | not run (OpenROAD flow pending) | - | - |
+@RESULTS@
 
-Also from bench loop at tt (schematic): no FLL pump pulse in the settled window (R5) nor in the
-whole run; CPU 1253 s at tt, 1252 s at slow, 1414 s at fast for the whole bench (band search, lock
-voltage, alignment and the 600 ns lock run), one ngspice thread (R8); bands 15 / 12 / 18, lock
-vtune 0.635 / 0.600 / 0.694 V. At fast one FLL pump pulse fell in the first, geared part of the
-run and none in the settled window. The lock figures above are signoff run's of bench loop at the three corners on a clean
-clone (the same as the bench run by hand with `--corner`, which is deterministic).
+`model_error_pct` (row model_agreement) is defined as the largest difference between the phase
+error of the transistor lock run and that of the model started from the same codes, vtune and
+start error, edge by edge over the whole run, as a percentage of the start error.
 
-Figures of the blocks' own benches (schematic, typical unless stated; `python3 bench/sim.py
-bench/NAME.sp --corner C --out DIR`): VCO 3.57 to 4.55 GHz over the 32 bands at tt (3.47 to
-4.47 slow, 3.67 to 4.61 fast), band step 28.5 MHz, K_vco 164 MHz/V in the 4 GHz band, fine unit
-0.99 MHz (static, bench vco), 7.4 mA, tank coefficient -0.08 MHz/C; f(t) through one fine-unit
-switch (R7, bench/vco_fine_step.sp and scripts/fine_step.py, tt): -1.23 MHz over 10..90 % in
-1.33 us (this step also holds the other units' wells settling after the start);
-detector gain K_pd 2.45 uA/rad (1.22 slow, 2.97 fast: outside the plan's +-35 %, open), gear
-x3.6; dead zone 1.79 ns (1.95 slow, 1.57 fast), FLL pump 15 uA, t_reset 0.38 ns; vptat 0.443 /
-0.598 / 0.871 V at -40 / 27 / 125 C; lane driver 10.6 mA, 434 mVpp, crossing 7.6 V/ns.
+@FIGURES@
 
-![Lock transient](doc/lock_transient.png)
 ![Tuning curves](doc/tuning_curves.png)
 
-Both PNGs are made by scripts/plots.py (it says so in their footers) from the runs named there.
+doc/tuning_curves.png is made by scripts/plots.py (its footer names the run).
+
+## Status
+
+This landing repairs the first cut (findings F1 to F11 of doc/design_review.rst), adds bench
+`blocks` and the model's bandwidth and margin rows, and adds the logic and its bench, not yet
+gated. What is not met or not built stands in [signoff/pending](signoff/pending), which CI
+prints. In short:
+
+- The ramp and wake rows and the logic's rows wait for the /8's release retimed on refd with a
+  matched delay in the PFD's refd path (second review, S2): with the measured figures the
+  re-phase leaves a stale DN every cycle and the logic never declares lock.
+- The comparison of model and transistors (row model_agreement) is written (bench/loop.py, step
+  5) and not yet part of the sign-off run, which would take the loop bench over 40 minutes a
+  corner.
+- The layout, the spur, the noise estimates and jitter, the Verilog-A oscillator, the OpenROAD
+  flow, standby characterisation and the datasheet are later work.
+
+## Ports
+
+The top level, netlist/haglo.sp:
+
+| Port | Direction | Level | Use |
+|---|---|---|---|
+| vdd, vss | supply | 1.2 V (1.14 to 1.26 V), 0 | |
+| refin | in | CMOS 0/vdd, 243.75 to 256.25 MHz | reference, from a 50 ohm source in the benches |
+| lanep, lanen | out | CML, 434 mVpp differential at tt | lane: 0.2 pF pad, 50 ohm line of 50 ps, 0.3 pF and 100 ohm differential far end |
+| en | in | CMOS | 1 = running, 0 = standby (VCO, pumps, driver off; ref_buf's clocks keep running) |
+| pd | in | CMOS | 1 = bias powered down (from reset only) |
+| cb0..cb4 | in | CMOS | coarse band, binary, cb4 the MSB, 1 = capacitor in (lower f) |
+| fb0..fb14 | in | CMOS | fine bank, thermometer, 1 = unit in (lower f) |
+| iso, preset, psel0, psel1 | in | CMOS | filter: open the pump side; tie C1 to the ladder tap psel1:psel0 (00 low 0.40 V, 01 mid 0.60 V, 10 high 0.68 V) |
+| tsel | in | CMOS | win_comp reads vptat (temperature class) in place of vtune |
+| gear | in | CMOS | pump x9 and filter R/3, the first 0.5 us after a wake |
+| fll_en, act_clr | in | CMOS | FLL pump current on; clear the latched act |
+| div_rstn, cnt_rstn, log_rstn | in | CMOS, active low | resets of the /8 (and the PFD), the clk_cnt /4 and the clk_log /4 |
+| lo, hi, act | out | CMOS | window comparator flags; FLL activity (latched) |
+| clk_cnt, clk_log | out | CMOS, about 62.5 MHz | VCO/64 counter clock; ref/4 logic clock |
+
+The blocks (schematic figures at tt unless stated):
+
+| Block | Ports | Levels and loads |
+|---|---|---|
+| bias | vdd vss pd vptat ib_vco ib_buf ib_div ib_cvt ib_drv ib_ss ib_fll ib_cmp | ib_vco sinks 100 uA (output R about 55 kohm); ib_buf, ib_div, ib_cvt, ib_drv source 50 uA (400 to 630 kohm); ib_ss, ib_fll, ib_cmp source 10 uA (2.4 to 3.4 Mohm); vptat 0.44 / 0.60 / 0.87 V at -40 / 27 / 125 C, about 46 kohm with 150 fF; pd about 20 fF |
+| coil | p n ct | tank ends at 0 V DC, 0.43 to 0.47 V peak a side; ct to vss |
+| vco | vdd vss outp outn vtune en cb0..cb4 fb0..fb14 ib | tank 0 V DC, 0.45 V peak a side at tt; vtune 0.25 to 0.95 V, f falls as it rises, 0.2 nA leak; loads: coil, vco_buf 28.6 fF a side, sspd about 2 x 8 fF a side; each fine unit's C ramps 10 to 90 % in 1.9 us (1.35 us at fast) |
+| vco_buf | vdd vss inp inn outp outn en ib | CML out, common mode vdd - 0.28 V, 0.30 V peak a side, into cml_div2 (AC-coupled) and lane_driver (25 fF a side) |
+| ref_buf | vdd vss refin en clk2g ref refb pulse refd | refin about 6 fF; ref falls (the sampling instant) 144 ps after refin; refb within 3.5 ps; pulse: two clk2g cycles from the first after the sampling edge, ends at least 300 ps before the track edge; refd 125 ps after refin into 8 fF; en = 0 clears the pulse counter, the clocks keep running |
+| sspd | vdd vss vcop vcon ref refb pulse gear en out ib | tank load about 8 fF a side (main plus dummy); out 0.25 to 0.95 V; ib 10 uA into a stack at 0.8 to 0.95 V |
+| loop_filter | vdd vss in vtune iso preset psel0 psel1 gear | R 8.56 kohm, C1 31.0 pF, C2 2.0 pF at tt; gear = 1 puts 3.7 kohm and a switch across R (R/3); iso leak <= 0.11 nA at 125 C |
+| cml_div2 | vdd vss inp inn outp outn en ib | in AC-coupled through 96 fF; out 0.15 to 0.23 V peak a side, common mode 0.87 to 1.07 V; divides 3.4 to 6.5 GHz at every crossing |
+| cml2cmos | vdd vss inp inn out en ib | out clk2g, CMOS, duty 47.6 to 50.1 %, into tspc_div8 and ref_buf; up to 2.75 GHz out at ss, 1.14 V, -40 C |
+| tspc_div8 | vdd vss clk rstn out | fdiv into the pfd and a tspc_div4, about 15 fF; ripple 243 / 334 / 181 ps at tt / slow / fast |
+| pfd | vdd vss ref div up dn rstn | up, dn about 12 fF; rstn low holds both flip-flops clear; t_reset 282 to 576 ps |
+| fll_pump | vdd vss up dn en out act act_clr ib | dead zone 1.52 to 2.48 ns (RC timer); up sinks, dn sources 9 to 28 uA; act latched until act_clr |
+| tspc_div4 | vdd vss clk rstn out | out about 62.5 MHz, duty 50 %, into kit flip-flop clock pins |
+| win_comp | vdd vss vtune vptat tsel en lo hi ib | thresholds 0.25 / 0.95 V (vtune) and 0.53 / 0.70 V (vptat, tsel = 1), ratios of vdd; hysteresis 8.5 to 17.8 mV; inputs see gates only |
+| lane_driver | vdd vss inp inn outp outn en ib | input 25 fF a side; lane as above; back 44 ns after en rises |
+
+## Budgets
+
+| Block | Current or power at tt | Devices | Other figures |
+|---|---|---|---|
+| bias | 0.48 mW | 29 MOS | |
+| vco | 7.2 mA | 54 MOS | start-up gm R_p/2 >= 3.35 (slow); band step about 28 MHz; fine unit about 1 MHz |
+| coil | | | L_diff 1.00 nH; Q_diff 10 at 4 GHz and 27 C (7.4 at 125 C, series R tc1 3.53e-3/K, the kit's aluminium figure) |
+| vco_buf | 1.95 mA | 5 MOS | |
+| ref_buf + sspd | 0.52 mW (241 + 190 uA) | 20 MOS + 5 kit cells; 38 MOS | |
+| loop_filter | ladder only while preset = 1 | 21 MOS | |
+| cml_div2 | 2.0 mA | 16 MOS | |
+| cml2cmos | 0.36 mA | 11 MOS | |
+| tspc_div8 | 0.053 mA | 34 MOS | |
+| pfd, fll_pump | | 10 MOS + 2 kit flip-flops; 33 MOS | |
+| tspc_div4 (two) | 3.7 uA each | 22 MOS each | |
+| win_comp | 24.6 uA (12 uA with en = 0) | 34 MOS | |
+| lane_driver | 10.6 mA (12.7 mW) | 11 MOS | |
+
+## Register map
+
+The logic (rtl/, `haglo_ctrl`) runs on clk_log = ref/4. Its bus is synchronous to clk_log: a
+write happens on a rising edge with `we` = 1; `rdata` is registered, valid one edge after
+`addr`.
+
+| Addr | Name | Access | Bits | Reset |
+|---|---|---|---|---|
+| 0x0 | CTRL | RW | [0] run, [1] stby (standby request), [2] restart (write 1: back to RESET, reads 0), [3] track (drift tracking), [4] ovr (skip the search: band and fine from CB_OVR and FINE_OVR, no window check) | 0x09 |
+| 0x1 | STATUS | RO; bit 3 write 1 to clear | [0] locked, [1] band_fail, [2] lost, [3] fine_exhausted, [4] standby, [6:5] class (0 cold, 1 mid, 2 hot) | 0x20 |
+| 0x2 | STATE | RO | [3:0]: 0 RESET, 1 BIAS_WAIT, 2 TEMP_CLASS, 3 BAND_SEARCH, 4 ACQUIRE, 5 REPHASE, 6 LOCK_CHECK, 7 LOCKED, 8 STANDBY, 9 WAKE, 10 BAND_FAIL, 11 LOST | 0 |
+| 0x3 | CB | RO | [4:0] coarse code | 16 |
+| 0x4 | FINE | RO | [3:0] fine units in | 7 |
+| 0x5 | COUNT_LO | RO | last count [7:0] | 0 |
+| 0x6 | COUNT_HI | RO | [3:0] last count [11:8] | 0 |
+| 0x7 | CB_OVR | RW | [4:0] | 16 |
+| 0x8 | FINE_OVR | RW | [3:0] | 7 |
+| 0x9 | WIN_MIN | RW | [4:0] lowest band accepted | 7 |
+| 0xA | WIN_MAX | RW | [4:0] highest band accepted | 23 |
+| 0xB | BAND_TOL | RW | [7:0] largest \|count - 1024\| accepted at the end of the search | 12 |
+| 0xC | SPACING | RW | [7:0] least time between fine steps, in units of 64 clk_log cycles | 8 (8.2 us at 250 MHz) |
+| 0xD to 0xF | | RO | 0 | 0 |
+
+BAND_FAIL and LOST hold until a restart or run = 0; a standby request is taken only in LOCKED.
+The default code window (7 to 23) is an estimate still to be set from bench blocks' band tables.
 
 ## Running it
 
 The project needs, on the machine: ngspice (45), the IHP SG13G2 kit under `$PDK_ROOT`
-(`ihp-sg13g2`), Python 3 with pip, make, and **`signoff`**, the sign-off command that this
-project is judged by (`signoff help`). Its last line is the verdict: only **SIGNOFF PASS** is
-signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+(`ihp-sg13g2`), Icarus Verilog, Python 3 with pip, make, and **`signoff`**, the sign-off command
+that this project is judged by (`signoff help`). Its last line is the verdict: only **SIGNOFF
+PASS** is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Two commands do all the set-up on a fresh machine:
 
-    make loop     # installs the Python packages, then the closed loop at typical, every block as
-                  # transistors, printing its figures (about 21 minutes on one core)
+    make loop     # installs the Python packages, then bench loop at typical: every block as
+                  # transistors, printing its figures (about 40 minutes on one core)
     make test     # installs the Python packages, then the unit tests and `signoff run
                   # signoff/haglo.toml`, whole, and prints signoff/pending (what CI runs)
 
-`.ci/run` calls `make test`. One block bench at one corner, while designing:
+`.ci/run` installs what is missing (make, git, patch, Icarus) and calls `make test`. While
+designing:
 
-    python3 bench/sim.py bench/vco.sp --corner tt --out /tmp/vco_tt
+    make blocks CORNER=slow                                   # bench blocks at one corner
+    python3 bench/sim.py bench/vco.sp --corner tt --out build/runs/vco_tt    # one block bench
+    python3 -m model.rows build/runs/blocks_tt/params.json    # the model's rows on a parameter set
+    python3 bench/logic.py --params tests/cases/params_example.json        # bench logic
+    make crossings                                            # the crossings, doc/crossings.md
 
 ## Layout of the repository
 
-- `netlist/` one block a file (bias, coil, vco, vco_buf, ref_buf, sspd, loop_filter, cml_div2,
-  cml2cmos, tspc_div8, pfd, fll_pump, tspc_div4, win_comp, lane_driver) and haglo.sp, which
-  joins them.
-- `bench/` the blocks' benches (plain ngspice decks), `loop.py` (bench `loop`),
-  `loop_stimulus.sp` (what surrounds the PLL in the loop runs), `driver.sp` (bench `driver`),
-  `loop_dev.sp` with `behavioural/` (the development deck on which the loop was first closed),
-  and `sim.py` (runs a bench by hand at a corner).
-- `haglo/` measurement code (crossings, phase error, ratio, duty, power) and the ngspice runner.
-- `model/` the linear loop that sized the filter; the edge-by-edge model is not written yet.
+- `netlist/` one block a file and haglo.sp, which joins them.
+- `bench/` the blocks' benches (plain ngspice decks); `blocks.py` (bench blocks) with its part
+  modules `parts/` and their decks `blocks_*.sp`; `loop.py` (bench loop) with
+  `loop_stimulus.sp`; `driver.sp` (bench driver); `cold_start.sp` (row cold_start); `logic.py`,
+  `logic_tb/` and `logic_runs.py` (the logic's bench and its ramp and wake runs);
+  `loop_dev.sp` with `behavioural/` (the development deck on which the loop was first closed);
+  `sim.py` (runs a bench by hand at a corner).
+- `rtl/` the logic, one module a file.
+- `model/` the edge-by-edge model, one module a loop element, and `rows.py`, its rows;
+  `linear.py` and `size_filter.py`, the linear loop that sizes the filter.
+- `haglo/` measurement code and the ngspice runner.
 - `signoff/` the locked limits (a byte copy), the configuration, the open items.
-- `doc/` design_review.rst (the review's findings and what covers each), failures.md (each
-  design failure, its cause and fix), the plots.
-- `tests/` unit tests of the measurement code and the loop sizing; `tests/faults/` planted bugs.
+- `doc/` design_review.rst, failures.md, the plot.
+- `tests/` unit tests; `tests/cases/` a parameter set written for the tests; `tests/faults/`
+  planted bugs.
+- `scripts/` plots and the crossings.

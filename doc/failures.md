@@ -148,3 +148,126 @@ One entry a failure met while designing: what failed, its cause, its fix. Newest
   and no gear it had not pulled in from 40 ps by 600 ns (12.9 ps peak-to-peak).
   Open: the pump's saturation (its linear range is about +-20 ps) stays a first-cut limit of
   the sspd; a degenerated pair with a larger tail would widen it.
+
+## The whole deck at the crossings
+
+- **No operating point at ss, 1.14 V, -40 C** (bench/cold_start.sp, the whole PLL free-running
+  in band 16): dynamic and true gmin stepping, source stepping and the transient operating
+  point all failed. Cause: nodes that only leakage ties to a level (off switches' middle nodes,
+  the keeper-held ladder, latches' internal nodes) float once leakage vanishes in the cold.
+  Fix: a 1 Tohm shunt from every node to ground in every run (`[spice] options` in
+  signoff/haglo.toml, `.option rshunt` in the hand runs' header of haglo/corners.py); it adds
+  about 1 pA a node against the filter's 0.5 nA budget. The operating point then converges and
+  the VCO runs at 4.034 GHz (24 s of CPU); the case is row cold_start of signoff/haglo.toml.
+
+## Repairs of the first cut: coil and vco
+
+- **Start-up margin 2.82x at slow once the coil's R had its temperature coefficient** (Q 7.4 at
+  125 C, loaded R_p 182 ohm). Fix: a 480 um pair (gm 31.2 to 36.6 mS) and a smaller fixed cmim to
+  keep the bands; 3.35x. A 400 um pair gave 2.95x, an 80:1 tail 3.05x for 1.1 mA more.
+- **Fine unit's ramp 0.999 us at fast.** The control RC was 1.4 us (1.12 us at fast). Fix: a
+  458 kohm control resistor; the unit's capacitance ramps over 1.35 us at fast, control tau
+  1.65 us.
+- **A second operating point after a transient put the tank at 2.65 V** (the coupled-inductor
+  element's DC state). Fix: the coil written in T form (0.5 nH arms, -0.1875 nH to the tap),
+  the same impedance by AC, differential and common mode.
+- **A coarse code switched inside one transient read up to 500 MHz wrong:** the bank's bottom
+  plates settle over about 100 ns through their 120 kohm pull-ups. Fix: each band of the table
+  from its own operating point.
+- **An .ic kick of +-0.5 V read 43 MHz low:** the operating point charged the coupling caps to
+  the forced level. Fix: a 1 pC current kick at t = 0.
+- **vtune on 1 kohm alone dipped 10 mV as the tank started; short runs read up to 9 MHz high.**
+  Fix: 34 pF on vtune in the VCO decks, as the filter's C1 + C2.
+- **Open: the tank's coefficient is -0.33 to -0.43 MHz/C with the real bias** (-0.08 with an
+  ideal 100 uA): the constant-gm current rises 43 % at 125 C and holds the amplitude, where a
+  constant current let it fall and cancel the intrinsic drift. Over the plan's 0.3 MHz/C.
+- **f(t) through one fine-unit switch showed 0.66 MHz at tt, not the static 0.99 MHz:** the VCO
+  drifts +0.4 MHz over the first 1 to 2 us after a start with nothing switching (the other
+  units' wells settling). A run with no switch subtracted gives the unit: 0.87 MHz, 10..90 % in
+  1.81 us, which the C(t) method of bench blocks (1.88 us) agrees with.
+
+## Repairs of the first cut: detector, reference buffer, filter
+
+- **The pulsed-tail pair delivered almost no current:** the degeneration rppd's capacitance fed
+  the tail through the 1 ns pulse. Fix: tails always on, the current steered at the drains.
+- **nMOS steering switches cut off** (body effect at about 0.76 V). Fix: the steering devices
+  set that node; 20 um wide; mirrors at Vsg about 0.55 V.
+- **Gear devices on the mirror gates (about 500 fF) starved the mirrors.** Fix: the gear
+  switches the output devices only (x9 into out).
+- **-0.5 uA offset:** the sink mirror's node at 0.4 V against out at 0.6 V. Fix: sink mirror
+  trimmed to 10:1.
+- **Gain spread and triode at the ends:** the hold common mode was ib x R, which follows the
+  bias current's temperature rise. Fix: the common mode from a diode stack.
+- **Characteristic flattened (clip/K_pd 0.8):** refb rose in 44 ps, so the sampling instant
+  moved with the tank level. Fix: larger drivers (ref falls in 17 ps, skew 3 ps).
+- **Offset and gain from the slide wrong by about 0.3 uA:** about 38 % of a cycle's charge
+  arrives in the next cycle. Fix: a static phase step at the lock phase, and that spill removed
+  from the slide.
+- **Filter R read 260 ohm high:** the 1 Gohm DC bias at 10 kHz. Fix: admittance at 100 kHz.
+- **The pump pulse ended 23 ps before the track edge at slow, at the worst clk2g phase** (the
+  pulse can end 1.5 clk2g cycles plus clock-to-Q and a gate after the arming edge; the /2's
+  phase against the reference is arbitrary). Fix: the input stage is a NOR of refin and a late
+  copy of it, which delays only the track edge; worst-phase margins 354 / 301 / 387 ps at tt /
+  slow / fast.
+- **Open, F1 (loop-gain spread), attempt 1:** g_m by an rppd degeneration tracking the filter's
+  R and the pulse counted in VCO cycles bring K_pd x R from a spread of 2.4 (K_pd alone) to
+  1.49. **Attempt 2:** the same with the reference buffer's later track edge gives 1.43 (bench
+  blocks, detector and filter parts, three corners, -40/27/125 C); the rest is mostly
+  temperature (K_pd +22 % from -40 to 125 C at tt, R +3 %), which a smaller share of 2/g_m in
+  the degenerated g_m would not remove. The model's bandwidth rows at each corner say whether a
+  third attempt (the 2-bit gain code of the plan) is needed.
+- **Open: clip at ss, 1.14 V, -40 C** is 0.96 / 0.95 of K_pd sin(2 pi 40 ps/T_vco) (gear 0 /
+  1), 1.02 to 1.10 at the three corners; **static phase error at the window ends** +8.6 /
+  -9.0 ps at out = 0.25 / 0.95 V (the output devices' Vds; no headroom for cascodes at 1.14 V).
+
+## Repairs of the first cut: helper chain
+
+- **cml_div2 did not divide at ff, 1.14 V, 125 C:** with a 0.2 V clock the clock pair steers
+  only part of the tail there, and a hold pair equal to the track pair could not regenerate (the
+  threshold lay between 12 and 14 um). Fix: hold pairs 24 um; divides 3.4 to 6.5 GHz at every
+  point tried.
+- **cml2cmos lost full swing above 2.5 GHz out at ss, 1.14 V, -40 C** (a 200 uA tail with the
+  bias 23 % low). Fix: 6:1 tail (300 uA); 2.75 GHz.
+- **The dead zone followed the bias current: 2.7 ns at -40 C, 1.4 ns at 125 C, so the budget
+  failed hot.** Fix: the timer discharges through an rppd into its cmim (an RC timer).
+- **The first RC timer put Vt into the dead zone** (start switches above the resistor acting as
+  source followers: 3.0 ns at ss, -40 C). Fix: switches below the resistor.
+- **The dead zone for UP was 0.15 to 0.25 ns longer than for DN:** the precharge stack's middle
+  node joined only for UP. Fix: two stacks in opposite order.
+- **The timer recovered 0.6 ns after each pulse at ss, -40 C:** a 1 um precharge against the
+  feedback device. Fix: 2 um.
+- **Stale UP through a re-phase (F8).** Fix: pfd port rstn clears both flip-flops while the /8
+  is held.
+- **Open: the dead-zone budget fails by 33 ps with ss transistors and bcs passives** (slow
+  flip-flop reset, short RC dead zone). **Open: fll_pump leaks 1.3 nA (tt), 6.0 nA (fast) at
+  125 C** into the pump node (its switch stacks); in lock about 0.1 ps of static phase, and in
+  standby the iso switch keeps it off C1 and C2.
+
+## bench blocks and the model
+
+- **The model refused the measured charge response:** it took the cumulative share as rising
+  from 0 to 1, and the measured incremental charge of the pulsed pump dips to about -1 of the
+  cycle's charge in the first 0.5 ns (the steering's switching moves charge out and back) before
+  it rises to 1 by 10 ns. Fix: the model takes the measured share as it is, negative pieces
+  included.
+- **A test passed with a planted factor of 2 on charge:** pytest.approx keeps an absolute
+  tolerance of 1e-12 when only rel is given, so femtocoulomb comparisons always passed. Fix:
+  abs=0 on every comparison of a quantity below 1e-12.
+- **The sampler's drive was a fixed 0.5 V sine** while the VCO's amplitude is 0.43 to 0.47 V a
+  side (K_pd about 10 % high). Fix: bench blocks drives the detector's deck at the amplitude its
+  VCO part measured at the same temperature.
+
+## The logic around the measured figures
+
+- **With tt's measured figures every cold start of bench logic ends LOST** (18 cases, 10 miss;
+  the stand-in parameter set of tests/cases locked): after the re-phase, the PFD misses the refd
+  edge that released the /8, the divided edge (0.70 ns after refd at tt) comes first, and DN runs
+  about 3.3 ns every cycle, so act fires at each watch. Cause: the /8's release is not retimed on
+  refd and the PFD's refd path has no matched delay (second review, S2); the first cut's loop
+  bench hides it by placing the release itself. Fix (open): the refd flip-flop beside the /8 and
+  the matched delay in the PFD's refd path, with the logic's landing.
+- **ACQUIRE never ended on "no act for 1024 cycles":** before the re-phase the divided edge can
+  rest where act fires but the FLL pump does not. Fix: ACQUIRE ends on the first 256-window count
+  on target after at least 2 us of FLL, with act held cleared.
+- **The reset test saw 20 unknown outputs:** the bench top started rst_n at 0, so no edge reached
+  the asynchronous resets. Fix: rst_n starts unknown and is driven low. (Bench, not logic.)
