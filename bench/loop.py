@@ -232,17 +232,6 @@ def model_trajectory(p, temp, band, vlock, lead0, n_edges, gear_edges):
     return -np.concatenate(pieces)
 
 
-def model_error_pct(transistor, model):
-    """The largest difference of the two phase-error trajectories over the run, as a share of
-    the start error (README, "model_error_pct")."""
-    transistor, model = np.asarray(transistor, dtype=float), np.asarray(model, dtype=float)
-    if transistor.size != model.size or transistor.size < 2 or transistor[0] == 0:
-        raise measure.MeasureError("the trajectories differ in length or start from no error")
-    if not np.all(np.isfinite(model)):
-        raise measure.MeasureError("the model's trajectory holds a value that is not finite")
-    return 100.0 * float(np.max(np.abs(transistor - model))) / abs(float(transistor[0]))
-
-
 def run(folder, header, netlist, vdd, run_ns, gear_ns=0.0, corner=None, compare=False):
     bench = Bench(folder, header, netlist, vdd)
     target = N * F_REF
@@ -274,7 +263,8 @@ def run(folder, header, netlist, vdd, run_ns, gear_ns=0.0, corner=None, compare=
         modelled = model_trajectory(p, corner["temp"], band, vlock, -float(errors[0]), errors.size,
                                     int(round(gear_ns * 1e-9 * F_REF)))
         columns.append(modelled)
-        extra = {"model_error_pct": model_error_pct(errors, modelled), "model_cpu_s": model_cpu,
+        extra = {"model_error_pct": measure.trajectory_error_pct(errors, modelled, figures["osc_period_s"]),
+                 "model_cpu_s": model_cpu,
                  "kvco_deck_mhz_per_v": slope / 1e6}
     np.savetxt(Path(folder) / "phase_error.csv", np.column_stack(columns), delimiter=",", comments="",
                header="t_s,phase_error_s,vtune_v" + (",model_phase_error_s" if compare else ""))

@@ -65,10 +65,11 @@ Severity: *breaks* (a locked row or a requirement fails), *margin* (a row's marg
      - breaks row 3
      - Re-phase the /8 after every acquisition; the budget t_reset + T_vco/2 + re-phase
        uncertainty + skew drift <= 0.7 DZ at every corner.
-     - DZ from bench/fll_pump.sp: 1.79 ns at tt (1.95 slow, 1.57 fast); bench loop: zero FLL
-       pump pulses in the settled window (figure fll_pulses) at tt, slow and fast, none in the
-       whole run at tt and slow, one in the geared start at fast. The skew drift into the
-       model's ramp: not run yet.
+     - DZ from bench blocks: 1.90 ns at tt (2.32 to 2.48 slow, 1.52 to 1.54 fast), an RC timer
+       now; the budget with measured t_reset and skew drift holds at the three corners and at
+       every crossing but ss transistors with bcs passives (-33 ps, listed). bench loop: no FLL
+       pump pulse in the settled window nor in the whole run at tt, slow and fast. The skew drift
+       into the model's ramp waits for S2 (listed).
    * - R6
      - A reference outside the range locks with no flag: the count sees only f_vco/f_ref.
      - breaks a requirement
@@ -91,9 +92,10 @@ Severity: *breaks* (a locked row or a requirement fails), *margin* (a row's marg
      - breaks row lock, CI time
      - Run length from the loop's settling (>= 0.75 us), one ngspice a corner, corners side by
        side.
-     - bench loop prints run_ns, cpu_s and wall_s: a 600 ns lock run (the error is within
-       0.5 ps by 460 ns at tt), 1253 / 1252 / 1414 s of CPU at tt / slow / fast for the whole
-       bench; the README keeps them.
+     - bench loop prints run_ns, cpu_s and wall_s: a 600 ns lock run with the gear for 300 ns
+       (the model on each corner's figures puts the last 16 cycles within 0.37 ps by then); 2150
+       / 2042 / 2443 s of CPU at tt / slow / fast for the whole bench, over the 30-minute rule
+       (listed: loop_cpu). Rows lock_typical and lock met at every corner.
    * - R9
      - Duty budget off by 2: an offset moves both crossings.
      - margin of row 7
@@ -225,8 +227,9 @@ Severity: *breaks* (a locked row or a requirement fails), *margin* (a row's marg
      - breaks every loop run there
      - A 1 Tohm shunt on every node in every run (about 1 pA a node against the filter's
        0.5 nA).
-     - Row cold_start of signoff/haglo.toml (bench/cold_start.sp at slow, -40 C): 4.03 GHz
-       after 24 s of CPU; without the shunt every stepping fails.
+     - Row cold_start of signoff/haglo.toml (bench/cold_start.sp at slow, -40 C): 3.950 GHz
+       in the sign-off run (wcs passives), 4.034 GHz by hand with typical passives after 24 s of
+       CPU; without the shunt every stepping fails.
    * - F11
      - The divider chain fails at ff, 1.14 V, 125 C; the FLL drives the VCO to 16.23 x.
      - breaks lock there

@@ -153,3 +153,21 @@ def count_pulses(t, v, level, start, stop):
     t, v = _check(t, v)
     edges = crossings(t, v, level, "rise")
     return int(np.count_nonzero((edges >= start) & (edges <= stop))) + int(np.interp(start, t, v) >= level)
+
+
+def trajectory_error_pct(reference, other, period):
+    """The largest difference between two phase-error trajectories, edge by edge, as a
+    percentage of the reference's first error; each difference and that first error are taken
+    within one oscillator period (+-period/2), since errors a period apart are the same lock
+    point of a sub-sampling detector."""
+    reference = np.asarray(reference, dtype=float)
+    other = np.asarray(other, dtype=float)
+    if reference.ndim != 1 or reference.shape != other.shape or reference.size < 2:
+        raise MeasureError("the trajectories differ in length or hold fewer than two edges")
+    if not (np.all(np.isfinite(reference)) and np.all(np.isfinite(other))) or not period > 0:
+        raise MeasureError("a trajectory or the period is not finite and positive")
+    wrap = lambda x: (x + period / 2) % period - period / 2  # noqa: E731
+    start = abs(float(wrap(reference[0])))
+    if start == 0:
+        raise MeasureError("the reference trajectory starts from no error")
+    return 100.0 * float(np.max(np.abs(wrap(reference - other)))) / start

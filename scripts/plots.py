@@ -36,12 +36,14 @@ def footer(fig, text):
 
 def lock(args):
     rows = np.loadtxt(Path(args.run) / "phase_error.csv", delimiter=",", skiprows=1, ndmin=2)
-    t, error, vtune = rows[:, 0] * 1e9, rows[:, 1] * 1e12, rows[:, 2]
+    # errors a VCO period (250 ps) apart are the same lock point: shown within +-125 ps
+    wrap = lambda x: (x + 125.0) % 250.0 - 125.0  # noqa: E731
+    t, error, vtune = rows[:, 0] * 1e9, wrap(rows[:, 1] * 1e12), rows[:, 2]
     fig, (ax1, ax2) = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
     ax1.plot(t, error, ".-", ms=2, lw=0.8, label="transistors")
     if rows.shape[1] > 3:
         # bench/loop.py --compare: the model's trajectory from the same start
-        ax1.plot(t, rows[:, 3] * 1e12, lw=0.8, color="C3", label="model")
+        ax1.plot(t, wrap(rows[:, 3] * 1e12), lw=0.8, color="C3", label="model")
         ax1.legend(fontsize=7)
     ax1.axhline(0, color="0.6", lw=0.5)
     ax1.set_ylabel("phase error (ps)")

@@ -130,3 +130,34 @@ def test_no_oscillation_fails():
     t = uneven_time(100e-9)
     with pytest.raises(measure.MeasureError):
         measure.lock_figures(t, reference(t), np.zeros_like(t) + 0.1, 0.6)
+
+
+def test_trajectory_error_known_answer_and_both_orders():
+    period = 250e-12
+    a = np.array([60e-12, 30e-12, 10e-12, 0.0])
+    b = np.array([60e-12, 24e-12, 10e-12, 0.0])     # 6 ps off at one edge: 10 % of 60 ps
+    assert measure.trajectory_error_pct(a, b, period) == pytest.approx(10.0, rel=1e-9)
+    assert measure.trajectory_error_pct(a, a + 3e-12, period) == pytest.approx(5.0, rel=1e-9)
+    assert measure.trajectory_error_pct(a, a - 3e-12, period) == pytest.approx(5.0, rel=1e-9)
+    # the larger of two differences, wherever it stands
+    c = np.array([60e-12, 27e-12, 22e-12, 0.0])
+    assert measure.trajectory_error_pct(a, c, period) == pytest.approx(20.0, rel=1e-9)
+    assert measure.trajectory_error_pct(c, a, period) == pytest.approx(20.0, rel=1e-9)
+
+
+def test_trajectory_error_a_period_apart_is_the_same_point():
+    period = 250e-12
+    a = np.array([60e-12, 30e-12, 10e-12])
+    assert measure.trajectory_error_pct(a - period, a, period) == pytest.approx(0.0, abs=1e-9)
+    # a start one period off still counts as its error within the period: 61 ps, not 189 ps
+    b = np.array([-189e-12, -219e-12])
+    assert measure.trajectory_error_pct(b, b + 6.1e-12, period) == pytest.approx(10.0, rel=1e-6)
+
+
+def test_trajectory_error_refuses_what_it_cannot_measure():
+    with pytest.raises(measure.MeasureError):
+        measure.trajectory_error_pct([1e-12, 2e-12], [1e-12], 250e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.trajectory_error_pct([0.0, 1e-12], [0.0, 1e-12], 250e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.trajectory_error_pct([1e-12, float("nan")], [1e-12, 0.0], 250e-12)

@@ -44,17 +44,63 @@ measured on the schematic at the same corner), or **extracted** (none yet). The 
 locked rows of signoff/haglo.limits.toml; a row not met or not run says so, and
 signoff/pending gives its reason.
 
-@RESULTS@
+| Row (locked limit) | tt | slow | fast | Run | View |
+|---|---|---|---|---|---|
+| range_low: lowest f reached <= 3.9 GHz, worst of -40/27/125 C | 3.583 GHz | 3.521 | 3.637 | bench blocks | schematic |
+| range_high: highest f reached >= 4.1 GHz, worst of -40/27/125 C | 4.507 GHz | 4.526 | 4.474 | bench blocks | schematic |
+| band_overlap: >= 0.3 of a step | 1.99 | 1.83 | 2.16 | bench blocks | schematic |
+| bandwidth_low: least -3 dB bandwidth >= 2.5 MHz | **2.23 MHz, not met** | **2.03, not met** | **2.44, not met** | bench blocks (model/rows.py) | model |
+| bandwidth_high: greatest -3 dB bandwidth <= 6 MHz | 4.63 MHz | 4.08 | 5.47 | same | model |
+| phase_margin: >= 50 deg | 56.96 deg | 56.94 | 55.36 | same | model |
+| ramp_slips, ramp_error, wake_error | not run on the measured figures (the logic does not lock there yet; S2) | | | bench/logic_runs.py | model |
+| jitter, spur (and stretch) | not built | | | | |
+| duty: 46..54 %, 16 mismatch samples a corner | 49.74 to 50.31 % | 49.61 to 50.33 | 49.73 to 50.42 | signoff run, bench driver | schematic |
+| power: <= 36 mW at tt | 26.64 mW (in lock, last 16 cycles) | | | signoff run, bench loop at tt | schematic |
+| lock_typical, lock: settled p-p <= 1.0 ps | 0.191 ps | 0.147 | 0.453 | signoff run, bench loop | schematic |
+| lock_typical_ratio, lock_ratio: 15.999..16.001 | 16.0000 | 16.0000 | 16.0001 | same | schematic |
+| lock_typical_start, lock_start: start error >= 20 ps | 61.2 ps | 73.2 | 55.1 | same | schematic |
+| model_agreement: <= 20 % | **27.3 %, not met** (by hand, not in the sign-off run) | | | `python3 bench/loop.py --corner tt --out build/runs/loop_tt --compare` | model against schematic |
+| logic_failures, logic_cases, logic_reset | bench logic not gated yet (see Status) | | | | |
+| slack_*, slack_derate, route_violations | OpenROAD flow not built | | | | |
+| cold_start (own row): whole PLL at ss, 1.14 V, -40 C, VCO >= 3.4 GHz | | 3.950 GHz (band 16, mid tap) | | signoff run, bench cold_start | schematic |
+
+Bench blocks by hand (`make blocks CORNER=...`) gives the same figures as the sign-off run: it is
+deterministic.
 
 `model_error_pct` (row model_agreement) is defined as the largest difference between the phase
 error of the transistor lock run and that of the model started from the same codes, vtune and
 start error, edge by edge over the whole run, as a percentage of the start error.
 
-@FIGURES@
+More figures of bench blocks (schematic, at -40 / 27 / 125 C of each corner):
 
+- VCO: tank amplitude 0.45 / 0.45 / 0.45 V a side at tt (0.42 to 0.48 over the corners); fine
+  unit 1.04 / 0.99 / 0.91 MHz at tt; the unit's capacitance ramps 10..90 % in 1.88 us at tt,
+  2.70 at slow, 1.33 at fast; tank coefficient -0.37 (tt), -0.33 (slow), -0.43 (fast) MHz/C.
+- Detector (driven at the tank amplitude the VCO part measured): K_pd 1.69 / 1.73 / 2.06 uA/rad
+  at tt, 1.40 / 1.36 / 1.39 at slow, 2.14 / 2.16 / 2.64 at fast; x9 to x10 in gear; offset at
+  the lock phase -89 to +95 nA (within 1.7 ps); clip 1.15 to 2.62 uA.
+- Filter: R 8.48 kohm, R in gear 2.68 kohm, C1 31.1 pF, C2 2.06 pF at tt (R 9.32 / 7.64 kohm at
+  slow / fast); taps 0.40 / 0.60 / 0.68 V.
+- Helper: dead zone 1.90 ns at tt (2.32 to 2.48 slow, 1.52 to 1.54 fast); FLL pump 16.4 uA at
+  tt; t_reset 414 ps at tt (575 slow, 309 fast); the /8's release-to-edge 0.70 ns at tt.
+- Window: 0.25 / 0.95 V at tt (ratios of vdd); vptat 0.443 / 0.598 / 0.871 V at tt.
+- Model: geared margin 50.6 / 44.0 / 50.9 deg at tt / slow / fast (plan >= 40 deg); the least
+  bandwidth lies at the bands whose lock vtune sits where K_vco is lowest (-93 MHz/V at slow,
+  125 C, band 15, vtune 0.78 V), the greatest where it is highest (-181 MHz/V).
+- CPU: about 12 minutes of one core a corner (VCO part 7.5 to 8 minutes), one ngspice at a time.
+
+More figures of bench loop (schematic, 600 ns lock run with the gear for its first 300 ns):
+bands 15 / 12 / 16 at tt / slow / fast, lock vtune 0.540 / 0.689 V at tt / slow; no FLL pump
+pulse in the settled window nor in the whole run at any corner; CPU 2150 / 2042 / 2443 s of one
+core for the whole bench at tt / slow / fast, nearly all of it the lock run.
+
+![Lock transient](doc/lock_transient.png)
 ![Tuning curves](doc/tuning_curves.png)
 
-doc/tuning_curves.png is made by scripts/plots.py (its footer names the run).
+Both PNGs are made by scripts/plots.py; each footer names its run. The lock transient is the by-hand
+run with `--compare` at tt (schematic, and the model from the same start): the model follows the
+pull-in within about 9 ps and misses the kick at the gear's release (300 ns), where vtune jumps
+13 mV and the transistors' error swings 10 ps; with it, model_error_pct is 27.3 %.
 
 ## Status
 
@@ -66,9 +112,12 @@ prints. In short:
 - The ramp and wake rows and the logic's rows wait for the /8's release retimed on refd with a
   matched delay in the PFD's refd path (second review, S2): with the measured figures the
   re-phase leaves a stale DN every cycle and the logic never declares lock.
-- The comparison of model and transistors (row model_agreement) is written (bench/loop.py, step
-  5) and not yet part of the sign-off run, which would take the loop bench over 40 minutes a
-  corner.
+- The comparison of model and transistors (row model_agreement) is written (bench/loop.py
+  --compare) and was run by hand at tt: 27.3 %, not met (the model lacks the gear release's
+  kick). It is not yet part of the sign-off run, which would take the loop bench over 40
+  minutes a corner.
+- Row bandwidth_low is not met at any corner (2.03 to 2.44 MHz against 2.5): the loop gain
+  still spreads too far (F1).
 - The layout, the spur, the noise estimates and jitter, the Verilog-A oscillator, the OpenROAD
   flow, standby characterisation and the datasheet are later work.
 
@@ -167,7 +216,7 @@ PASS** is signed off; SIGNOFF OPEN means that everything that failed is on the p
 Two commands do all the set-up on a fresh machine:
 
     make loop     # installs the Python packages, then bench loop at typical: every block as
-                  # transistors, printing its figures (about 40 minutes on one core)
+                  # transistors, printing its figures (about 36 minutes on one core)
     make test     # installs the Python packages, then the unit tests and `signoff run
                   # signoff/haglo.toml`, whole, and prints signoff/pending (what CI runs)
 

@@ -271,3 +271,16 @@ One entry a failure met while designing: what failed, its cause, its fix. Newest
   on target after at least 2 us of FLL, with act held cleared.
 - **The reset test saw 20 unknown outputs:** the bench top started rst_n at 0, so no edge reached
   the asynchronous resets. Fix: rst_n starts unknown and is driven low. (Bench, not logic.)
+
+## The model against the transistors
+
+- **model_error_pct read 133 % at tt on the first comparison:** the transistor bench's errors
+  are not wrapped into one VCO period (its first edge read -188.8 ps, which is +61.2 ps less a
+  period). Fix: the difference and the start error are taken within +-T_vco/2
+  (haglo.measure.trajectory_error_pct, with tests); 27.3 %.
+- **Open: 27.3 % against 20 %** (bench/loop.py --compare at tt, doc/lock_transient.png). At the
+  gear's release (300 ns) vtune jumps 13 mV and the transistors' error swings 10 ps; the
+  model's filter switches R/3 to R and x9 to x1 with no charge of its own, so it misses the
+  kick. Between 50 and 300 ns the model also sits about 6 ps below, and its static error is
+  1.2 ps (the characteristic's offset against the static step's, 55 nA). Next: the release's
+  charge measured on bench sspd and loop_filter and taken into the model, or a gentler release.
