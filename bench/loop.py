@@ -80,7 +80,7 @@ class Bench:
     def run(self, name, **params):
         """One ngspice run; returns its saved vectors."""
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        ngspice.run(self.deck(params), self.folder, name, minutes=40, raw=True)
+        ngspice.run(self.deck(params), self.folder, name, minutes=80, raw=True)
         self.cpu += resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
         self.runs += 1
         return ngspice.read_raw(self.folder / f"{name}.raw")

@@ -284,3 +284,10 @@ One entry a failure met while designing: what failed, its cause, its fix. Newest
   kick. Between 50 and 300 ns the model also sits about 6 ps below, and its static error is
   1.2 ps (the characteristic's offset against the static step's, 55 nA). Next: the release's
   charge measured on bench sspd and loop_filter and taken into the model, or a gentler release.
+
+## CI
+
+- **The second clean-clone CI run failed lock at fast:** the fast corner's 600 ns lock run went
+  over bench loop's own 40-minute limit on one ngspice run (the first CI run's whole fast bench
+  took 40.7 minutes of CPU, with eight runs side by side). Fix: 80 minutes a run and 90 for the
+  bench; the cause, a loop bench over the 30-minute rule, stays open (signoff/pending: loop_cpu).
