@@ -11,8 +11,8 @@ Each part module of bench/parts measures its blocks with its own decks; the figu
 corner's parameter set (params.json in the run folder), which the model reads. Prints the range
 rows' figures (transistors), the model's rows (model/rows.py: bandwidth and margin), and cpu_s.
 The ramp and wake rows need the logic in Icarus around the model (bench/logic_runs.py), which
-does not lock on the measured figures until the /8's release is retimed on refd (signoff/pending). Exits non-zero when a simulation, a
-measurement or the model fails.
+does not lock on the measured figures until the /8's release is retimed on refd
+(signoff/pending). Exits non-zero when a simulation, a measurement or the model fails.
 """
 
 import argparse
@@ -106,10 +106,11 @@ def main():
         params = {"generated_by": command, "corner": ctx.corner, "process": ctx.process,
                   "passives": ctx.passives, "vdd": ctx.vdd, "f_ref_hz": F_REF, "temps_c": list(ctx.temps)}
         params.update(measure_all(ctx, names))
+        text = json.dumps(params, indent=1) + "\n"
         path = folder / "params.json"
-        path.write_text(json.dumps(params, indent=1) + "\n")
+        path.write_text(text)
         if args.write:
-            Path(args.write).write_text(json.dumps(params, indent=1) + "\n")
+            Path(args.write).write_text(text)
         figures = {}
         if "vco" in names:
             figures.update(range_figures(params["vco"]))

@@ -59,8 +59,6 @@ VCO_RUN_NS = 4.5        # the kicked VCO is at full swing within 0.5 ns; 3.5 ns 
 MID_TAP = 0.6
 GEAR_NS = 300.0         # the sspd's gear (its wake gain step) from the start for this long, as after
                         # a wake; released at 250 ns the model leaves 0.79 ps at slow by 520 ns
-BLOCKS = ["bias", "coil", "vco", "vco_buf", "ref_buf", "sspd", "loop_filter", "cml_div2", "cml2cmos",
-          "tspc_div8", "pfd", "fll_pump", "tspc_div4", "win_comp", "lane_driver"]
 
 
 class Bench:
@@ -317,7 +315,7 @@ def main():
         header = folder / "header.spice"
         header.write_text(corners.corner_header(args.corner))
         where = ROOT / ("bench/behavioural" if args.behavioural else "netlist")
-        netlist = [where / f"{name}.sp" for name in BLOCKS]
+        netlist = [where / f"{name}.sp" for name in blocks.BLOCKS]
         process, passives, vdd, temp = corners.CORNERS[args.corner]
         corner = {"name": args.corner, "process": process, "passives": passives, "vdd": vdd, "temp": temp,
                   "header_text": header.read_text(), "cells": netlist}
