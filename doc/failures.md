@@ -216,6 +216,21 @@ One entry a failure met while designing: what failed, its cause, its fix. Newest
   temperature (K_pd +22 % from -40 to 125 C at tt, R +3 %), which a smaller share of 2/g_m in
   the degenerated g_m would not remove. The model's bandwidth rows at each corner say whether a
   third attempt (the 2-bit gain code of the plan) is needed.
+- **Open, row bandwidth_low, attempt 3 (a flatter K_vco):** the model's rows put the least
+  bandwidth at the window's ends, where the varactors' C(V) flattens. Measured at tt, 27 C, band
+  15, vtune in 50 mV steps (the VCO bench's deck with its own sweep; scratch decks, not kept):
+  the two sections staggered by 0.35 V give K_vco -88 to -162 MHz/V over 0.25..0.95 V (1.85);
+  staggers of 0.45 / 0.50 / 0.55 V give 1.66 / 1.78 / 1.77; three equal sections at 0, 0.30,
+  0.60 V give 2.01, at 0, 0.25, 0.50 V 1.81; a third half section at 0.70 V 1.78; unequal widths
+  (A 24.5u, B 31.5u at 0.45 / 0.50 V) 1.90 / 1.97. No section can flatten the low end: its
+  transition would need a gate below ground. With K_pd x R at 1.43, even 1.66 leaves a loop-gain
+  spread of about 2.4 against the 2.4 that 2.5..6 MHz allows, with no margin. The plan's 2-bit
+  gain code from two counts at the search sets a band's mean gain, not the change across the
+  window during drift, so it cannot remove this either. What would: a window of 0.35..0.85 V
+  (K_vco 1.48 with the 0.45 V stagger) with a fine bank of about twice its range to keep the
+  drift room; an architecture change (the fine bank's width, the logic's fine code, the model's
+  table), not made. The model's VCO table has 5 vtune points, so its segments at the window's
+  ends average K_vco over 0.17 V and read about 10 % high against the local figure at 0.92 V.
 - **Open: clip at ss, 1.14 V, -40 C** is 0.96 / 0.95 of K_pd sin(2 pi 40 ps/T_vco) (gear 0 /
   1), 1.02 to 1.10 at the three corners; **static phase error at the window ends** +8.6 /
   -9.0 ps at out = 0.25 / 0.95 V (the output devices' Vds; no headroom for cascodes at 1.14 V).
