@@ -1,10 +1,11 @@
 # HAGLO: the two commands of the README, and the targets behind them.
-#   make loop   set up, then the closed loop on transistors at the typical corner, printing its figures
+#   make loop   set up, then bench loop at the typical corner (its two runs and the model), printing its figures
 #   make test   set up, then the unit tests and `signoff run` on signoff/haglo.toml (what CI runs)
 #   make blocks CORNER=tt   bench blocks by hand at one corner
 PYTHON ?= python3
 CORNER ?= tt
 RUNS ?= build/runs
+JOBS ?= 1
 STAMP := build/.setup
 
 .PHONY: setup loop blocks params crossings test unit signoff pending plots clean
@@ -13,6 +14,8 @@ $(STAMP): requirements.txt
 	@mkdir -p build
 	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is not on PATH (the project's sign-off command)"; exit 1; }
+	@command -v openvaf >/dev/null || { echo "openvaf is not on PATH (bench loop compiles its Verilog-A oscillator)"; exit 1; }
+	@command -v iverilog >/dev/null || { echo "iverilog is not on PATH (bench logic runs Icarus under cocotb)"; exit 1; }
 	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "PDK_ROOT does not hold ihp-sg13g2"; exit 1; }
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@touch $@
@@ -31,8 +34,9 @@ params: $(STAMP)
 	$(PYTHON) bench/blocks.py --corner tt --out $(RUNS)/blocks_tt --write model/params_tt.json
 
 # each block's shortest bench at the specification's crossings, outside CI: doc/crossings.md
+# (JOBS=N runs N benches side by side, one ngspice a core)
 crossings: $(STAMP)
-	$(PYTHON) scripts/crossings.py --out $(RUNS)/crossings --jobs 4 --doc doc/crossings.md
+	$(PYTHON) scripts/crossings.py --out $(RUNS)/crossings --jobs $(JOBS) --doc doc/crossings.md
 
 unit: $(STAMP)
 	$(PYTHON) -m pytest -q tests
@@ -47,7 +51,7 @@ pending:
 
 # the lock transient (from a `make loop` run) and the tuning curves of doc/ (see scripts/plots.py)
 plots: $(STAMP)
-	$(PYTHON) scripts/plots.py lock $(RUNS)/loop_tt doc/lock_transient.png --label "make loop (bench/loop.py at tt)"
+	$(PYTHON) scripts/plots.py lock $(RUNS)/loop_tt doc/lock_transient.png --label "make loop (bench/loop.py at tt, settling run and model)"
 	$(PYTHON) scripts/plots.py tuning --corner tt --out $(RUNS)/tuning_tt doc/tuning_curves.png
 
 clean:

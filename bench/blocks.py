@@ -9,10 +9,10 @@ $SIGNOFF_DIR), or by hand:
 
 Each part module of bench/parts measures its blocks with its own decks; the figures go into the
 corner's parameter set (params.json in the run folder), which the model reads. Prints the range
-rows' figures (transistors), the model's rows (model/rows.py: bandwidth and margin), and cpu_s.
-The ramp and wake rows need the logic in Icarus around the model (bench/logic_runs.py), which
-does not lock on the measured figures until the /8's release is retimed on refd
-(signoff/pending). Exits non-zero when a simulation, a measurement or the model fails.
+rows' figures (transistors), the model's rows (model/rows.py: bandwidth and margin), the ramp
+and wake rows (bench/logic_runs.py: the logic in Icarus under cocotb around the model on this
+corner's set), and cpu_s. Exits non-zero when a simulation, a measurement, the model or a logic
+run fails.
 """
 
 import argparse
@@ -29,6 +29,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
 from haglo import corners, measure, ngspice  # noqa: E402
+import logic_runs  # noqa: E402
 import parts  # noqa: E402
 
 F_REF = 250e6
@@ -117,7 +118,11 @@ def main():
         if set(names) == {name for name, _ in PARTS}:
             ctx.log("the model's rows")
             figures.update(model_rows(path))
-    except (ngspice.SimulationError, measure.MeasureError, KeyError, ValueError) as error:
+            ctx.log("the ramp and wake runs (the logic around the model)")
+            figures.update(logic_runs.ramp(path, folder / "ramp"))
+            figures.update(logic_runs.wake(path, folder / "wake"))
+    except (ngspice.SimulationError, measure.MeasureError, KeyError, ValueError, RuntimeError,
+            FileNotFoundError) as error:
         print(f"error: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
     figures["cpu_s"] = (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime

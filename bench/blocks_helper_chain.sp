@@ -3,9 +3,10 @@ divider chain and reference buffer: delays, and the /8's release on a reference 
 * 0.31 V peak a side) through vco_buf's 293 ohm load a side, into the real cml_div2, then the
 * real cml2cmos and tspc_div8. The vco_buf's own delay is not in this deck.
 * Reference: 250 MHz CMOS, 60 ps edges, through 50 ohm into the real ref_buf; ref, refb and
-* pulse carry the sspd's gates as capacitance. refd feeds the real pfd, a tspc_div4 (clk_log)
-* and the retimer of div_rstn (a kit flip-flop clocked by refd), whose output holds the /8
-* and the pfd; fdiv also feeds the clk_cnt tspc_div4. div_rstn from a kit buffer rises at trel.
+* pulse carry the sspd's gates as capacitance. refd feeds the real pfd (with its ref-path
+* delay), a tspc_div4 (clk_log) and the retimer of div_rstn (a kit flip-flop clocked by refd,
+* D and RESET_B on div_rstn, as in netlist/haglo.sp), whose output holds the /8 and the pfd;
+* fdiv also feeds the clk_cnt tspc_div4. div_rstn from a kit buffer rises at trel.
 * Bias: the real bias block.
 .include ../netlist/bias.sp
 .include ../netlist/cml_div2.sp
@@ -41,7 +42,7 @@ Cln bufn 0 25f
 * divider chain
 Xdiv2 vdd 0 bufp bufn d2p d2n en ib_div cml_div2
 Xc2c vdd 0 d2p d2n clk2g en ib_cvt cml2cmos
-Xdiv8 vdd 0 clk2g rstn fdiv tspc_div8
+Xdiv8 vdd 0 clk2g div_rstq fdiv tspc_div8
 Xdivc vdd 0 fdiv vdd clk_cnt tspc_div4
 Ccnt clk_cnt 0 3f
 
@@ -58,13 +59,14 @@ Clog clk_log 0 3f
 * div_rstn and its retimer on refd
 Vdr drs 0 PWL(0 0 {trel} 0 {trel+50p} {vdd})
 Xdrb div_rstn drs vdd 0 sg13g2_buf_1
-Xret rstn refd div_rstn vdd vdd 0 sg13g2_dfrbpq_1
+Xret div_rstq refd div_rstn div_rstn vdd 0 sg13g2_dfrbpq_1
 
 * pfd; the fll_pump's up and dn gates
-Xpfd vdd 0 refd fdiv up dn rstn pfd
+Xpfd vdd 0 refd fdiv up dn div_rstq pfd
 Cup up 0 12f
 Cdn dn 0 12f
 
-.save v(bufp) v(bufn) v(d2p) v(d2n) v(clk2g) v(fdiv) v(refin) v(refd) v(rstn)
+.save v(bufp) v(bufn) v(d2p) v(d2n) v(clk2g) v(fdiv) v(refin) v(refd) v(div_rstq)
++ v(xpfd.ref_dl) v(up) v(dn)
 .tran 2p {tstop} 0 {tmax}
 .end

@@ -35,7 +35,9 @@ Rdiv_a divas div_a 50
 Vclra clr_a 0 PULSE(0 {vdd} {2n+offa+1.1n-tref-dstep} 60p 60p 100p {tref+dstep})
 
 * A: UP sweep
-Xpa vdd 0 ref_a div_a up_a dn_a vdd pfd
+* rstn clears both flip-flops until 1 ns, before the first edges: no state from the operating point
+Vrst rstn 0 PWL(0 0 1n 0 1.06n {vdd})
+Xpa vdd 0 ref_a div_a up_a dn_a rstn pfd
 Xfa vdd 0 up_a dn_a en out_a act_a clr_a ib_a fll_pump
 Vout_a out_a 0 {vout}
 * act load: the logic's synchroniser flip-flop input

@@ -1,4 +1,4 @@
-* sspd characteristic: static, phase step, slide
+* sspd characteristic: static, phase step, slide; gear release
 * ref_buf and sspd biased by the real bias block. Reference: 250 MHz CMOS, 60 ps edges,
 * through 50 ohm; from tstep on, its edges come dstep later (a step of the sampling phase).
 * clk2g: 2 GHz, 40 ps edges through 100 ohm, locked to 8 x f_ref, its first rising edge td2g
@@ -6,17 +6,26 @@
 * Tank: an ideal 4 GHz sine, amp peak a side around 0 V, through 100 ohm a side (the tank's
 * impedance), phase th0; from tslide on it runs fslip above 16 x f_ref, so that the sampled
 * phase slides through a whole period. out held at vout by Vam (i(Vam) > 0: current into out).
+* With kick = 1: gear high, then falling at trel in tgf through 1 kohm as the loop bench drives
+* it, the tank held at th0, and out into the loop filter (gear on both) through Vam at 0 V, the
+* filter started at vout.
 .include ../netlist/bias.sp
 .include ../netlist/ref_buf.sp
 .include ../netlist/sspd.sp
+.include ../netlist/loop_filter.sp
 
 .param gearv=0 vout=0.6 amp=0.5 th0=0 fslip=31.25e6 tstep=12.5n dstep=10p tslide=24.5n
-.param tstop=57n td2g=1.28n
+.param tstop=57n td2g=1.28n kick=0 trel=18.8n tgf=1n tmax=12p
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Ven en 0 {vdd}
 Vpd pd 0 0
+.if (kick == 1)
+Vgear gsrc 0 PWL(0 {vdd} {trel} {vdd} {trel+tgf} 0)
+Rgear gsrc gear 1k
+.else
 Vgear gear 0 {gearv}
+.endif
 Xbias vdd vss pd vptat ib_vco ib_buf ib_div ib_cvt ib_drv ib_ss ib_fll ib_cmp bias
 * other bias outputs into sources at their consumers' levels
 Vbvco ib_vco 0 0.6
@@ -37,7 +46,13 @@ Btp tp 0 V = amp*sin(8e9*pi*time + th0 + (time > tslide ? 2*pi*fslip*(time - tsl
 Btn tn 0 V = -amp*sin(8e9*pi*time + th0 + (time > tslide ? 2*pi*fslip*(time - tslide) : 0))
 Rtp tp vcop 100
 Rtn tn vcon 100
+.if (kick == 1)
+Vam out fin 0
+Xlf vdd vss fin vtune 0 0 0 0 gear loop_filter
+.ic v(vtune)={vout} v(xlf.xc1)={vout}
+.else
 Vam out 0 {vout}
+.endif
 * refd load: kit flip-flop clock pin and a TSPC stage
 Crefd refd 0 8f
 
@@ -46,5 +61,8 @@ Xs vdd vss vcop vcon ref refb pulse gear en out ib_ss sspd
 
 .option method=trap
 .save v(xs.hp) v(xs.hn) i(vam) v(ref) v(pulse) v(refin)
-.tran 5p {tstop} 0 12p
+.if (kick == 1)
+.save v(vtune) v(xlf.xc1)
+.endif
+.tran 5p {tstop} 0 {tmax}
 .end

@@ -7,6 +7,23 @@
 .include ../netlist/sspd.sp
 
 .param vt=0.6 fine=7 fx=0 c0=0 c1=0 c2=0 c3=0 c4=0
+* bands run at each vtune point: lo.. hi (all by default)
+.param lo22=0 hi22=31 lo25=0 hi25=31 lo42=0 hi42=31 lo60=0 hi60=31 lo78=0 hi78=31 lo95=0 hi95=31
++ lo100=0 hi100=31
+.csparam lo22={lo22}
+.csparam hi22={hi22}
+.csparam lo25={lo25}
+.csparam hi25={hi25}
+.csparam lo42={lo42}
+.csparam hi42={hi42}
+.csparam lo60={lo60}
+.csparam hi60={hi60}
+.csparam lo78={lo78}
+.csparam hi78={hi78}
+.csparam lo95={lo95}
+.csparam hi95={hi95}
+.csparam lo100={lo100}
+.csparam hi100={hi100}
 
 Vdd   vdd 0 {vdd}
 
@@ -104,7 +121,8 @@ Ricp  icps icp 10k
 
 * kick: 1 pC across the tank at the start of every run, near its full swing
 Ikick tankp tankn pulse(0 25m 0 10p 10p 30p 1)
-.option method=trap noinit
+* straight to gmin stepping: plain Newton fails here after its 100 iterations
+.option method=trap noinit noopiter
 .save v(tankp) v(tankn) i(vdd)
 
 .control
@@ -113,30 +131,49 @@ let cv = 0
 let bit = 0
 * each point from its own operating point: a code switched inside a run settles in about
 * 100 ns (the bank's bottom plates move through 120 kohm)
-foreach vl 25 42 60 78 95
+foreach vl 22 25 42 60 78 95 100
   let vv = $vl/100
   alter vt dc = $&vv
+  let blo = lo$vl
+  set blo = "$&blo"
+  let bhi = hi$vl
+  set bhi = "$&bhi"
+  set fprev = 0
   foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
     let cv = $c
-    let bit = (cv - 2*floor(cv/2))
-    alter vsel0 dc = $&bit
-    let bit = (floor(cv/2) - 2*floor(cv/4))
-    alter vsel1 dc = $&bit
-    let bit = (floor(cv/4) - 2*floor(cv/8))
-    alter vsel2 dc = $&bit
-    let bit = (floor(cv/8) - 2*floor(cv/16))
-    alter vsel3 dc = $&bit
-    let bit = floor(cv/16)
-    alter vsel4 dc = $&bit
-    tran 5p 1.45n 0 5p
-    * two periods from 0.65 ns
-    let vd = v(tankp)-v(tankn)
-    meas tran tp_b{$c}_v{$vl} trig vd val=0 td=0.65n cross=1 targ vd val=0 td=0.65n cross=5
-    meas tran pk_b{$c}_v{$vl} max v(tankp) from=0.65n
-    let fhz_b{$c}_v{$vl} = 2/tp_b{$c}_v{$vl}
-    let vpk_b{$c}_v{$vl} = pk_b{$c}_v{$vl}
-    print fhz_b{$c}_v{$vl} vpk_b{$c}_v{$vl}
-    destroy all
+    if cv >= $blo & cv <= $bhi
+      let bit = (cv - 2*floor(cv/2))
+      alter vsel0 dc = $&bit
+      let bit = (floor(cv/2) - 2*floor(cv/4))
+      alter vsel1 dc = $&bit
+      let bit = (floor(cv/4) - 2*floor(cv/8))
+      alter vsel2 dc = $&bit
+      let bit = (floor(cv/8) - 2*floor(cv/16))
+      alter vsel3 dc = $&bit
+      let bit = floor(cv/16)
+      alter vsel4 dc = $&bit
+      * end: 2.6 periods of the band above past 0.65 ns (f falls by under 1.5 % a code);
+      * 1.45 ns where the amplitude near 4 GHz is read (0.6 V, band above 3.95..4.12 GHz)
+      let ts = 1.45e-9
+      if $fprev > 0
+        let ts = 0.65e-9 + 2.6/$fprev + 20e-12
+        if $vl eq 60 & $fprev > 3.95e9 & $fprev < 4.12e9
+          let ts = 1.45e-9
+        end
+      end
+      tran 5p $&ts 0 5p
+      * two periods from 0.65 ns
+      let vd = v(tankp)-v(tankn)
+      meas tran tp_b{$c}_v{$vl} trig vd val=0 td=0.65n cross=1 targ vd val=0 td=0.65n cross=5
+      meas tran pk_b{$c}_v{$vl} max v(tankp) from=0.65n
+      let fhz_b{$c}_v{$vl} = 2/tp_b{$c}_v{$vl}
+      let vpk_b{$c}_v{$vl} = pk_b{$c}_v{$vl}
+      let tend_b{$c}_v{$vl} = ts
+      print fhz_b{$c}_v{$vl} vpk_b{$c}_v{$vl} tend_b{$c}_v{$vl}
+      let fcur = fhz_b{$c}_v{$vl}
+      set fprev = "$&fcur"
+      destroy all
+    end
   end
 end
 .endc

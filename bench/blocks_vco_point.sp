@@ -98,7 +98,8 @@ Ricp  icps icp 10k
 
 * kick: 1 pC across the tank at the start of every run, near its full swing
 Ikick tankp tankn pulse(0 25m 0 10p 10p 30p 1)
-.option method=trap noinit
+* straight to gmin stepping: plain Newton fails here after its 100 iterations
+.option method=trap noinit noopiter
 .save v(tankp) v(tankn) i(vdd)
 
 .control

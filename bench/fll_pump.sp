@@ -6,7 +6,9 @@ fll_pump bench: dead zone, pump currents, lock charge, leak and the act latch, f
 *   C: as A with en = 0 (no current; act must still set)
 *   D, E: a pump alone, its up (D) or dn (E) from a kit buffer, 6 ns high every 12 ns: the
 *      pump current once it runs
-* Cycle k: reference edge at 2 ns + k*4 ns, offset = -0.5 ns + k*0.1 ns.
+* Cycle k: reference edge at 2 ns + k*4 ns, offset = -0.5 ns + k*0.1 ns. The pfd delays ref
+* through three kit cells before its flip-flop; each divided input passes the same three
+* cells, so the offsets above are the offsets at the flip-flops.
 * out of each pump is held at {vout} (0.6 V) by a source that is the ammeter: i(Vout_*) > 0 is
 * current INTO out. ib: the real bias blocks' 10 uA outputs, one a pump (two blocks).
 * Figures: DZ is the delay from the leading input edge to fire (dz_up_ns, dz_dn_ns, mean dz_ns).
@@ -45,22 +47,39 @@ Vdivf divfs 0 PULSE(0 {vdd} {2n+0.5n} 60p 60p {(tref-dstep)/2-60p} {tref-dstep})
 Rref_a refs ref_a 50
 Rref_b refs ref_b 50
 Rref_c refs ref_c 50
-Rdiv_a divss div_a 50
-Rdiv_b divfs div_b 50
-Rdiv_c divss div_c 50
+Rdiv_a divss div_a0 50
+Rdiv_b divfs div_b0 50
+Rdiv_c divss div_c0 50
 
-* act_clr from the logic: a clear at start-up, and one at cycle 30 between pulses
-Vclr act_clr 0 PWL(0 0 0.3n 0 0.36n {vdd} 1.5n {vdd} 1.56n 0 125.3n 0 125.36n {vdd} 125.7n {vdd} 125.76n 0)
+* each divided input through a copy of the pfd's ref-path delay
+Xda1 div_a1 div_a0 vdd 0 sg13g2_dlygate4sd3_1
+Xda2 div_a2 div_a1 vdd 0 sg13g2_dlygate4sd3_1
+Xda3 div_a div_a2 vdd 0 sg13g2_buf_1
+Xdb1 div_b1 div_b0 vdd 0 sg13g2_dlygate4sd3_1
+Xdb2 div_b2 div_b1 vdd 0 sg13g2_dlygate4sd3_1
+Xdb3 div_b div_b2 vdd 0 sg13g2_buf_1
+Xdc1 div_c1 div_c0 vdd 0 sg13g2_dlygate4sd3_1
+Xdc2 div_c2 div_c1 vdd 0 sg13g2_dlygate4sd3_1
+Xdc3 div_c div_c2 vdd 0 sg13g2_buf_1
+
+* act_clr from the logic: a clear at start-up, and one between cycle 30's pulse (which ends
+* up to 126.2 ns at the flip-flops, its fire a little later) and cycle 31's firing (not before
+* 127.8 ns)
+Vclr act_clr 0 PWL(0 0 0.3n 0 0.36n {vdd} 1.5n {vdd} 1.56n 0 126.8n 0 126.86n {vdd} 127.2n {vdd} 127.26n 0)
+
+* rstn clears the pfds' flip-flops until 1 ns, before the first edges: no state from the
+* operating point
+Vrst rstn 0 PWL(0 0 1n 0 1.06n {vdd})
 
 * A: UP sweep, en = 1
-Xpa vdd 0 ref_a div_a up_a dn_a vdd pfd
+Xpa vdd 0 ref_a div_a up_a dn_a rstn pfd
 Xfa vdd 0 up_a dn_a en out_a act_a act_clr ib_a fll_pump
 Vout_a out_a 0 {vout}
 * act load: the logic's synchroniser flip-flop input
 Cact_a act_a 0 3f
 
 * B: DN sweep, en = 1
-Xpb vdd 0 ref_b div_b up_b dn_b vdd pfd
+Xpb vdd 0 ref_b div_b up_b dn_b rstn pfd
 Xfb vdd 0 up_b dn_b en out_b act_b act_clr ib_b fll_pump
 Vout_b out_b 0 {vout}
 Cact_b act_b 0 3f
@@ -75,7 +94,7 @@ Xfe vdd 0 0 dn_e en out_e act_e 0 ib_e fll_pump
 Vout_e out_e 0 {vout}
 
 * C: UP sweep, en = 0
-Xpc vdd 0 ref_c div_c up_c dn_c vdd pfd
+Xpc vdd 0 ref_c div_c up_c dn_c rstn pfd
 Xfc vdd 0 up_c dn_c 0 out_c act_c act_clr ib_c fll_pump
 Vout_c out_c 0 {vout}
 Cact_c act_c 0 3f
@@ -84,14 +103,15 @@ Cact_c act_c 0 3f
 .tran 5p 131n
 
 * charge per cycle (fC, into out); cycles 5 (lock), 15 (1 ns), 31 (2.6 ns)
-* UP windows [ref_k-0.2n, ref_k+3.8n], DN [ref_k-3.2n, ref_k+0.8n]
-.meas tran qa_lock  INTEG i(Vout_a) FROM=21.8n TO=25.8n
-.meas tran qb_lock  INTEG i(Vout_b) FROM=18.8n TO=22.8n
-.meas tran qa_10    INTEG i(Vout_a) FROM=61.8n TO=65.8n
-.meas tran qb_10    INTEG i(Vout_b) FROM=58.8n TO=62.8n
-.meas tran qa_26    INTEG i(Vout_a) FROM=125.8n TO=129.8n
-.meas tran qb_26    INTEG i(Vout_b) FROM=122.8n TO=126.8n
-.meas tran qc_26    INTEG i(Vout_c) FROM=125.8n TO=129.8n
+* UP windows [ref_k-0.2n, ref_k+3.8n], DN [ref_k-3.2n, ref_k+0.8n], each 0.75 ns later: the pulses
+* start at the flip-flops, after the ref-path delay (0.75 ns at tt, 0.6 to 1.0 over the corners)
+.meas tran qa_lock  INTEG i(Vout_a) FROM=22.55n TO=26.55n
+.meas tran qb_lock  INTEG i(Vout_b) FROM=19.55n TO=23.55n
+.meas tran qa_10    INTEG i(Vout_a) FROM=62.55n TO=66.55n
+.meas tran qb_10    INTEG i(Vout_b) FROM=59.55n TO=63.55n
+.meas tran qa_26    INTEG i(Vout_a) FROM=126.55n TO=130.55n
+.meas tran qb_26    INTEG i(Vout_b) FROM=123.55n TO=127.55n
+.meas tran qc_26    INTEG i(Vout_c) FROM=126.55n TO=130.55n
 .meas tran q_lock_fc param='max(abs(qa_lock),abs(qb_lock))*1e15'
 .meas tran q_under_fc param='max(abs(qa_10),abs(qb_10))*1e15'
 .meas tran q_en0_fc param='qc_26*1e15'
@@ -100,11 +120,11 @@ Cact_c act_c 0 3f
 .meas tran i_up_ua param='-id_avg*1e6'
 .meas tran i_dn_ua param='ie_avg*1e6'
 
-* leak at out between lock pulses (cycle 5, offset 0: 2.5 to 3.8 ns after the reference edge,
+* leak at out between lock pulses (cycle 5, offset 0: 2.5 to 3.8 ns after the pulse's start,
 * once the timer node has recovered),
 * en = 1 (A) and en = 0 (C), nA
-.meas tran ia_leak AVG i(Vout_a) FROM=24.5n TO=25.8n
-.meas tran ic_leak AVG i(Vout_c) FROM=24.5n TO=25.8n
+.meas tran ia_leak AVG i(Vout_a) FROM=25.25n TO=26.55n
+.meas tran ic_leak AVG i(Vout_c) FROM=25.25n TO=26.55n
 .meas tran leak_na param='max(abs(ia_leak),abs(ic_leak))*1e9'
 
 * t_reset: the later pulse of cycle 7 (offset +0.2 ns, dn is late)
@@ -128,7 +148,7 @@ Cact_c act_c 0 3f
 .meas tran act_pre_clr_v FIND v(act_a) AT=125.2n
 .meas tran tclr_a TRIG v(act_clr) VAL='vdd/2' RISE=2 TARG v(act_a) VAL='vdd/2' FALL=1 TD=125n
 .meas tran act_clr_ps param='tclr_a*1e12'
-.meas tran act_held_v FIND v(act_a) AT=125.9n
+.meas tran act_held_v FIND v(act_a) AT=127.6n
 .meas tran act_reset_v FIND v(act_a) AT=130.5n
 .meas tran act_dn_v FIND v(act_b) AT=125.2n
 .meas tran act_en0_v FIND v(act_c) AT=125.2n

@@ -21,7 +21,7 @@ def _run(test, params_path, folder):
     params = pathlib.Path(params_path)
     if not params.is_file():
         raise FileNotFoundError(f"parameter set {params_path} is missing")
-    rows = _bench().simulate("test_runs", params.resolve(), pathlib.Path(folder), cases=[test])
+    rows = _bench().simulate("test_runs", params.resolve(), pathlib.Path(folder).resolve(), cases=[test])
     runs = [r for r in rows if r.get("run") == test.split("_")[0]]
     if len(runs) != 1:
         raise RuntimeError(f"{test}: no result")

@@ -1,36 +1,70 @@
 #!/usr/bin/env python3
-"""Bench `loop`: the closed loop at one corner, every block as transistors.
+"""Bench `loop`: the closed loop at one corner in two runs, and the model from the same start.
 
 Run by signoff as a command bench (it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in
 $SIGNOFF_DIR), or by hand:
 
     python3 bench/loop.py --corner tt --out build/runs/loop_tt [--run-ns 600] [--gear-ns 300] [--behavioural]
 
-Steps, one ngspice at a time, each on the whole PLL (netlist/haglo.sp) around
-bench/loop_stimulus.sp, with the pump side isolated (iso = 1) until the lock run:
- 1. the band: two short free runs at codes 8 and 24 with vtune at the mid tap (0.6 V) and the
-    fine code at 7; 1/f^2 is linear in the code of a binary cmim bank, so the code whose mid-tap
-    frequency is nearest 16 x f_ref follows, and one run in that band checks it;
+A lock run with every block as transistors takes over 30 minutes of one core a corner, so two
+runs serve in its place, each on the whole PLL (netlist/haglo.sp) around bench/loop_stimulus.sp:
+
+  settling run  the VCO, coil, VCO buffer, /2, CML-to-CMOS, /8 and lane driver are the stand-ins
+                of bench/fitted (the oscillator is veriloga/vco_phase.va, compiled with openvaf
+                into the run folder), fitted at this corner to the transistor runs below; bias,
+                ref_buf, sspd, loop_filter, pfd, fll_pump, the /4s and win_comp stay transistors;
+  check runs    every block as transistors, started in lock from the settling run's end, for the
+                VCO's start-up and CHECK_CYCLES + 1 reference cycles, twice: the first reference
+                edge CHECK_OFFSET after the settling run's lock point and CHECK_OFFSET before it.
+
+Steps, one ngspice at a time, with the pump side isolated (iso = 1) until the closed runs:
+ 1. the band: free runs on transistors at codes 8 and 24 with vtune at the mid tap (0.6 V) and
+    the fine code at 7; 1/f^2 is linear in the code of a binary cmim bank, so the code whose
+    mid-tap frequency is nearest 16 x f_ref follows, and one run in that band checks it;
  2. the lock voltage of that band: secant steps on vtune until the free-running VCO is within
     0.2 MHz of 16 x f_ref;
- 3. an alignment run at that voltage: the VCO's zero crossings and the /16's first edge, from
-    which the reference's first edge is placed START_OFFSET off the lock point and the /8's
-    release puts the divided edge on refd (the FLL then starts silent, as after a re-phase);
- 4. the lock run: pump side connected, FLL live, from those codes and voltages, with the sspd's
-    gear high for the first GEAR_NS as after a wake, for the run length RUN_NS (printed);
- 5. with --compare (by hand; not yet in the sign-off run, whose loop bench it would take over
-    40 minutes a corner): every part of bench blocks measured at the corner's temperature, the
-    band in use from the free runs above, and the edge-by-edge model run from the same codes,
-    vtune and start error; model_error_pct is the largest difference of the two phase-error
-    trajectories over the run, as a share of the start error.
-Prints start_error_ps, settled_pp_ps, ratio, power_mw, and the unlimited figures run_ns,
-cpu_s, fll_pulses (pump pulses in the settled window), fll_pulses_run, vtune_lock_v, band,
-f_free_mhz (and model_error_pct with --compare). Exits non-zero when a simulation or a measurement fails.
+ 3. an alignment run on transistors at that voltage: the tank, clk2g, fdiv, refd and vtune, from
+    which the stand-ins are fitted: f(vtune) a line through the band's free runs, the tank's
+    amplitude and common mode, the tank-to-clk2g and clk2g-to-fdiv delays and the edges of
+    clk2g and fdiv, and vtune's dip as the tank starts;
+ 4. the same alignment run with the stand-ins, which places the settling run's first reference
+    edge START_OFFSET off the lock point and the /8's release on refd (the FLL starts silent);
+ 5. the settling run: pump side connected, FLL live, gear high for the first GEAR_NS, for RUN_NS;
+ 6. the check runs: vtune and C1's node from the settling run's end (vtune raised by the dip),
+    the first reference edge placed CHECK_OFFSET after and before the settling run's lock point;
+    whatever the two runs share (a small frequency miss of the stand-ins' fit, which the loop
+    also corrects) drops out of their difference, which is the correction of the phase offset;
+ 7. the model: every part of bench blocks but the VCO's measured at the corner's temperature,
+    the band in use the fitted line of step 3, and the edge-by-edge model run from the settling
+    run's codes, vtune and start error, the gear falling after the sampling edge that precedes
+    the settling run's gear fall.
+
+Prints, each figure of the run named:
+  settling run  start_error_ps, settled_pp_ps, ratio (VCO cycles per reference cycle over the
+                last 16 cycles), fll_pulses (pump pulses in the last 16 cycles), fll_pulses_run,
+                vtune_end_v, settle_cpu_s, settle_points, settle_ms_per_point
+  check runs    power_mw and check_ratio (the late run, over its last CHECK_CYCLES cycles),
+                check_count_misses (reference cycles of either run without exactly 16 VCO
+                cycles), correction_sign_ok (1 when the difference of the late and the early run
+                moves both C1's node and vtune's mean the way that pulls the phase toward the
+                lock point), check_start_ps and check_end_ps (the late run's error less the
+                settling run's lock point at its first and last edge), check_early_start_ps,
+                check_dxc1_mv and check_dvtune_mv (late less early), check_cpu_s (both runs)
+  model         model_error_pct (measure.trajectory_error_pct of the settling run's trajectory
+                and the model's), model_cpu_s
+  fits          fit_* (the stand-ins' figures), clk2g_delay_ps, fdiv_delay_ps and amplitude_v on
+                transistors and *_fitted on the stand-ins' alignment run
+  the bench     band, vtune_lock_v, f_free_mhz, kvco_mhz_per_v, run_ns, gear_ns, cpu_s (every
+                ngspice run and the parts), wall_s
+and writes phase_error.csv (t_s, phase_error_s, vtune_v, model_phase_error_s: the settling run's
+trajectory and the model's). Exits non-zero when a simulation or a measurement fails, and after
+printing every figure when correction_sign_ok is 0 or check_count_misses is not 0.
 """
 
 import argparse
 import json
 import os
+import re
 import resource
 import sys
 import time
@@ -42,11 +76,12 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
 from haglo import corners, measure, ngspice  # noqa: E402
-from model import vco as model_vco  # noqa: E402
+from model.dividers import refd_offset_s  # noqa: E402
 from model.loop import Controls, Loop  # noqa: E402
 from model.params import Params, ParamsError  # noqa: E402
 import blocks  # noqa: E402
 import parts  # noqa: E402
+from parts import vco as part_vco  # noqa: E402
 
 F_REF = 250e6
 N = 16
@@ -54,45 +89,66 @@ RUN_NS = 600.0          # settling plus 100 ns: the model on each corner's measu
                         # last 16 cycles within 0.37 ps (slow), 0.06 (tt), 0.20 (fast) by 600 ns, from
                         # starts of up to 90 ps, with the gear for the first 300 ns
 SETTLE_CYCLES = 16      # rows lock*: the last 16 reference cycles
-START_OFFSET = 35e-12   # the first sampling edge this far from the VCO's rising zero crossing
+START_OFFSET = 35e-12   # settling run: the first sampling edge this far from the VCO's rising zero crossing
+CHECK_OFFSET = 3e-12    # check runs: the first reference edge this far off the settling run's lock point
+CHECK_CYCLES = 10       # check runs: ten reference cycles on transistors after the VCO's start
 VCO_RUN_NS = 4.5        # the kicked VCO is at full swing within 0.5 ns; 3.5 ns (14 cycles) of crossings after 1 ns
 MID_TAP = 0.6
 GEAR_NS = 300.0         # the sspd's gear (its wake gain step) from the start for this long, as after
                         # a wake; released at 250 ns the model leaves 0.79 ps at slow by 520 ns
+FITTED = ("coil", "vco", "vco_buf", "cml_div2", "cml2cmos", "tspc_div8", "lane_driver")
+OSCILLATOR = ROOT / "veriloga/vco_phase.va"
+FIT_FROM_S = 2e-9       # the fits read the alignment run from here on (tank at full swing)
+DIP_WINDOW_S = (1.0e-9, 1.5e-9)   # vtune once the tank swings, before C1 refills C2
+# the stand-ins' fixed digital delays ahead of each fitted delay: XSPICE's least, 1 ps, for the
+# bridge, and clock plus output of each flip-flop
+CHAIN_D2_S = 3e-12
+CHAIN_D8_S = 7e-12
 
 
 class Bench:
-    def __init__(self, folder, header, netlist, vdd):
+    """Runs of one deck kind: the cells' netlists, fixed .param values and compiled models."""
+
+    def __init__(self, folder, header, netlist, vdd, fixed=None, osdi=()):
         self.folder, self.header, self.netlist, self.vdd = Path(folder), header, netlist, vdd
+        self.fixed, self.osdi = dict(fixed or {}), list(osdi)
         self.runs = 0
         self.cpu = 0.0
+        self.cpu_of = {}
+        self.points_of = {}
         self.points = []    # (band, vtune seen, f) of every free run
 
     def deck(self, params):
         lines = ["HAGLO closed loop bench", f'.include "{self.header}"', f'.include "{corners.stdcell_spice()}"']
         lines += [f'.include "{path}"' for path in self.netlist]
         lines += [f'.include "{ROOT / "netlist/haglo.sp"}"', f'.include "{ROOT / "bench/loop_stimulus.sp"}"']
-        lines += [f".param {name}={value}" for name, value in params.items()]
+        lines += [f".param {name}={value}" for name, value in {**self.fixed, **params}.items()]
         return "\n".join(lines) + "\n.end\n"
 
     def run(self, name, **params):
         """One ngspice run; returns its saved vectors."""
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        ngspice.run(self.deck(params), self.folder, name, minutes=80, raw=True)
-        self.cpu += resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        ngspice.run(self.deck(params), self.folder, name, minutes=80, raw=True, osdi=self.osdi)
+        cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        self.cpu += cpu
+        self.cpu_of[name] = cpu
         self.runs += 1
-        return ngspice.read_raw(self.folder / f"{name}.raw")
+        data = ngspice.read_raw(self.folder / f"{name}.raw")
+        self.points_of[name] = data["time"].size
+        return data
 
     def codes(self, band):
         return {f"cb{bit}v": self.vdd if band >> bit & 1 else 0 for bit in range(5)}
 
-    def free_run(self, name, band, vtune, extra_ns=0.0, **params):
-        """The VCO free-running (pump side isolated), started with vtune at a value: its frequency
-        over the crossings after 1 ns, the run, and vtune's time average over those crossings.
-        That average is not the starting value: as the tank starts to swing, the varactors draw
-        charge from C2 and vtune dips (about 10 mV at tt), then C1 refills it through R."""
-        data = self.run(name, vt0=f"{vtune:.6f}", isov=self.vdd, tstop=f"{VCO_RUN_NS + extra_ns}n",
-                        **self.codes(band), **params)
+    def free_run(self, name, band, vtune, extra_ns=0.0, c1=None, **params):
+        """The VCO free-running (pump side isolated), started with vtune and C1 (c1, else vtune's
+        start) at a value: its
+        frequency over the crossings after 1 ns, the run, and vtune's time average over those
+        crossings. That average is not the starting value: as the tank starts to swing, the
+        varactors draw charge from C2 and vtune dips (about 10 mV at tt), then C1 refills it
+        through R."""
+        data = self.run(name, vt0=f"{vtune:.6f}", vc10=f"{vtune if c1 is None else c1:.6f}", isov=self.vdd,
+                        tstop=f"{VCO_RUN_NS + extra_ns}n", **self.codes(band), **params)
         t = data["time"]
         osc = measure.crossings(t, vdiff(data), 0.0, "rise")
         late = osc[(osc > 1e-9) & (osc < VCO_RUN_NS * 1e-9)]
@@ -146,11 +202,12 @@ def lock_voltage(bench, band, target, start):
     return v1, f1, kvco, s1
 
 
-def align(bench, band, vlock, tref, trel):
-    """Place the first reference edge START_OFFSET after a VCO rising crossing (counted from the
-    sampling instant), and the /8's release so that the divided edge meets refd."""
-    f, data, _ = bench.free_run("align", band, vlock, extra_ns=12.0, tref=f"{tref}", trel=f"{trel}")
-    t, half = data["time"], bench.vdd / 2
+def place(data, vdd, tref, trel, offset):
+    """From an alignment run whose first reference edge was at tref and /8 release at trel: the
+    reference's first edge tref2 such that a VCO rising crossing lies `offset` after the sampling
+    instant that edge makes, and the release trel2 that puts the /16's first edge on the refd
+    edge nearest it. Returns tref2, trel2 and the refin-to-sampling delay."""
+    t, half = data["time"], vdd / 2
     refin = measure.crossings(t, data["v(refin)"], half, "rise")
     sample = measure.crossings(t, data["v(xhaglo.ref)"], half, "fall")
     refd = measure.crossings(t, data["v(xhaglo.refd)"], half, "rise")
@@ -160,16 +217,19 @@ def align(bench, band, vlock, tref, trel):
         raise measure.MeasureError("alignment run: missing reference, sampling, refd or /16 edges")
     d_sample = edge_delay(refin, sample)
     d_refd = edge_delay(refin, refd)
-    # the reference's first edge moves to tref2 so that the crossing after its sampling instant lies START_OFFSET later
-    wanted = tref + d_sample + START_OFFSET
-    crossing = osc[osc >= wanted][0]
-    tref2 = crossing - d_sample - START_OFFSET
+    # the reference's first edge moves to tref2 so that the crossing after its sampling instant lies offset later
+    wanted = tref + d_sample + offset
+    later = osc[osc >= wanted]
+    if later.size == 0:
+        raise measure.MeasureError("alignment run: no VCO crossing after the wanted sampling instant")
+    tref2 = later[0] - d_sample - offset
     # the /16's first edge after the release, and the refd edge it should meet
-    first_div = fdiv[fdiv > trel][0]
-    refd_first = tref2 + d_refd
-    shift = refd_first - first_div
+    first_div = fdiv[fdiv > trel]
+    if first_div.size == 0:
+        raise measure.MeasureError("alignment run: no /16 edge after the release")
+    shift = tref2 + d_refd - first_div[0]
     shift -= round(shift * F_REF) / F_REF  # within half a reference period: meet the nearest refd edge
-    return tref2, trel + shift, d_sample, f
+    return tref2, trel + shift, d_sample
 
 
 def edge_delay(cause, effect, early=100e-12):
@@ -184,42 +244,207 @@ def edge_delay(cause, effect, early=100e-12):
     return float(np.median(delays))
 
 
-def model_parameters(corner, folder, band, points):
-    """The model's parameter set at the corner's temperature: every part of bench blocks measured
-    there, and the band in use taken from the whole deck's own free runs (a straight line through
-    their frequency against the vtune that the VCO saw), since the VCO in the whole PLL, with
-    every load, is what the lock run ran."""
+def delay_after(cause, effect):
+    """Median delay of each effect edge from the latest cause edge at or before it (so within one
+    period of the cause)."""
+    cause, effect = np.asarray(cause, dtype=float), np.asarray(effect, dtype=float)
+    delays = [e - cause[cause <= e][-1] for e in effect if np.any(cause <= e)]
+    if len(delays) < 3:
+        raise measure.MeasureError(f"{len(delays)} effect edges follow a cause edge, 3 needed")
+    return float(np.median(delays))
+
+
+def ramp_2080(t, v, vdd, edge):
+    """Median 20-80 % time of a CMOS waveform's rising or falling edges."""
+    first, second = (0.2 * vdd, 0.8 * vdd) if edge == "rise" else (0.8 * vdd, 0.2 * vdd)
+    a = measure.crossings(t, v, first, edge)
+    b = measure.crossings(t, v, second, edge)
+    times = [b[b > x][0] - x for x in a if np.any(b > x)]
+    if len(times) < 3:
+        raise measure.MeasureError(f"{len(times)} whole {edge} edges, 3 needed")
+    return float(np.median(times))
+
+
+def positive_delay(delay, period, least=1e-12):
+    """A delay moved on by whole periods until it is at least `least`: a divider's steady edges
+    are the same a period of its input later."""
+    while delay < least:
+        delay += period
+    return delay
+
+
+def fit_line(points, band):
+    """The oscillator's f(vtune) in the band in use: a least-squares line through the free runs
+    (vtune seen, f), as fa at va (their mean vtune) and the slope k1."""
+    pts = np.array([(v, f) for b, v, f in points if b == band], dtype=float)
+    if pts.shape[0] < 2 or np.ptp(pts[:, 0]) <= 0:
+        raise measure.MeasureError(f"fewer than two free runs at distinct vtune in band {band}")
+    va = float(np.mean(pts[:, 0]))
+    k1, fa = np.polyfit(pts[:, 0] - va, pts[:, 1], 1)
+    return {"fit_fnom": N * F_REF, "fit_fa": float(fa), "fit_va": va, "fit_k1": float(k1), "fit_k2": 0.0}
+
+
+def chain_figures(data, vdd, start=FIT_FROM_S):
+    """The tank's amplitude (single-ended peak, the median of each cycle's) and common mode, the
+    delays from the tank's rising zero crossing to clk2g's edges and from clk2g's rising edge to
+    fdiv's, and the 20-80 % edges of clk2g and fdiv, over the run from `start`."""
+    t = data["time"]
+    keep = t >= start
+    tk, vd = t[keep], vdiff(data)[keep]
+    cm = 0.5 * (data["v(xhaglo.tankp)"] + data["v(xhaglo.tankn)"])[keep]
+    osc = measure.crossings(tk, vd, 0.0, "rise")
+    if osc.size < 8:
+        raise measure.MeasureError("alignment run: fewer than 8 tank cycles to fit")
+    peaks = [np.max(vd[(tk >= a) & (tk < b)]) for a, b in zip(osc[:-1], osc[1:])]
+    clk, fdiv = data["v(xhaglo.clk2g)"][keep], data["v(xhaglo.fdiv)"][keep]
+    clk_r = measure.crossings(tk, clk, vdd / 2, "rise")
+    clk_f = measure.crossings(tk, clk, vdd / 2, "fall")
+    div_r = measure.crossings(tk, fdiv, vdd / 2, "rise")
+    div_f = measure.crossings(tk, fdiv, vdd / 2, "fall")
+    return {
+        "amplitude_v": 0.5 * float(np.median(peaks)),
+        "vcm_v": measure.mean_value(tk, cm, osc[0], osc[-1]),
+        "period_s": float(np.median(np.diff(osc))),
+        "clk2g_rise_s": delay_after(osc, clk_r), "clk2g_fall_s": delay_after(osc, clk_f),
+        "fdiv_rise_s": delay_after(clk_r, div_r), "fdiv_fall_s": delay_after(clk_r, div_f),
+        "clk2g_tr_s": ramp_2080(tk, clk, vdd, "rise"), "clk2g_tf_s": ramp_2080(tk, clk, vdd, "fall"),
+        "fdiv_tr_s": ramp_2080(tk, fdiv, vdd, "rise"), "fdiv_tf_s": ramp_2080(tk, fdiv, vdd, "fall"),
+    }
+
+
+def fit_chain(chain):
+    """The stand-ins' .param values from the transistor chain's figures: each digital delay is the
+    measured one less the stand-in's fixed element delays and half its output ramp (a linear ramp
+    over the whole swing, which the 20-80 % time is 0.6 of), moved on by whole input periods to
+    stay positive."""
+    period = chain["period_s"]
+    ramps = {key: chain[key] / 0.6 for key in ("clk2g_tr_s", "clk2g_tf_s", "fdiv_tr_s", "fdiv_tf_s")}
+    return {
+        "fit_amp": chain["amplitude_v"], "fit_vcm": chain["vcm_v"],
+        "fit_c2c_rise": positive_delay(chain["clk2g_rise_s"] - CHAIN_D2_S - ramps["clk2g_tr_s"] / 2, period),
+        "fit_c2c_fall": positive_delay(chain["clk2g_fall_s"] - CHAIN_D2_S - ramps["clk2g_tf_s"] / 2, period),
+        "fit_c2c_tr": ramps["clk2g_tr_s"], "fit_c2c_tf": ramps["clk2g_tf_s"],
+        "fit_d8_rise": positive_delay(chain["fdiv_rise_s"] - CHAIN_D8_S - ramps["fdiv_tr_s"] / 2, 2 * period),
+        "fit_d8_fall": positive_delay(chain["fdiv_fall_s"] - CHAIN_D8_S - ramps["fdiv_tf_s"] / 2, 2 * period),
+        "fit_d8_tr": ramps["fdiv_tr_s"], "fit_d8_tf": ramps["fdiv_tf_s"],
+    }
+
+
+def vtune_dip(data, vt0):
+    """How far vtune falls below its start as the tank starts to swing (varactor charge drawn
+    from C2), read once the tank swings and before C1 refills C2."""
+    return vt0 - measure.mean_value(data["time"], data["v(xhaglo.vtune)"], *DIP_WINDOW_S)
+
+
+def strip_subckts(text, names):
+    """A netlist's text without the .subckt blocks of the given names (with their continuation
+    lines); raises when one of them is not there."""
+    lines = text.split("\n")
+    out, skip, found = [], None, set()
+    for i, line in enumerate(lines):
+        match = re.match(r"(?i)^\s*\.subckt\s+(\S+)", line)
+        if skip is None and match and match[1].lower() in names:
+            skip = match[1].lower()
+            found.add(skip)
+            continue
+        if skip is not None:
+            if re.match(rf"(?i)^\s*\.ends\b", line):
+                skip = None
+            continue
+        out.append(line)
+    missing = set(names) - found
+    if missing:
+        raise measure.MeasureError(f"the cell netlist lacks {', '.join(sorted(missing))}")
+    if skip is not None:
+        raise measure.MeasureError(f"subcircuit {skip} has no .ends")
+    return "\n".join(out)
+
+
+def fitted_cells(folder, netlist):
+    """The settling run's cells: the transistor netlist without the fitted blocks, then the
+    stand-ins of bench/fitted."""
+    names = {name.lower() for name in FITTED}
+    if len(netlist) == 1 and Path(netlist[0]).stem.lower() not in names:
+        # signoff's one cell netlist: the fitted blocks cut out of a copy
+        cut = Path(folder) / "cells_without_fitted.sp"
+        cut.write_text(strip_subckts(Path(netlist[0]).read_text(), names))
+        kept = [cut]
+    else:
+        kept = [Path(p) for p in netlist if Path(p).stem.lower() not in names]
+    return kept + [ROOT / "bench/fitted" / f"{name}.sp" for name in FITTED]
+
+
+def model_parameters(corner, folder, band, line, amplitude):
+    """The model's parameter set at the corner's temperature: every part of bench blocks but the
+    VCO's measured there, and the VCO section from this bench: the band in use is the fitted
+    line through the whole deck's free runs (the VCO in the whole PLL, with every load, is what
+    the runs ran), the tank amplitude the alignment run's, and one fine unit's step from two
+    point runs of bench/blocks_vco_point.sp. The fine code stays at 7 through the run, so the
+    model reads no other band and no fine ramp: those rows repeat the band in use and hold a
+    step, as the set's vco.note says."""
+    temp = corner["temp"]
     ctx = parts.Context(corner["name"], corner["process"], corner["passives"], corner["vdd"],
-                        corner["header_text"], corner["cells"], Path(folder) / "model", temps=(corner["temp"],))
+                        corner["header_text"], corner["cells"], Path(folder) / "model", temps=(temp,))
+    ctx.tank_amplitude_v = [amplitude]
     tree = {"generated_by": "bench loop, at its corner's temperature", "corner": ctx.corner,
             "process": ctx.process, "passives": ctx.passives, "vdd": ctx.vdd, "f_ref_hz": F_REF,
             "temps_c": list(ctx.temps)}
-    tree.update(blocks.measure_all(ctx, [name for name, _ in blocks.PARTS]))
-    seen, f = np.array([(v, f) for b, v, f in points if b == band]).T
-    if seen.size < 2:
-        raise measure.MeasureError("fewer than two free runs in the band in use")
-    slope, intercept = np.polyfit(seen, f, 1)
-    vco = tree["vco"]
-    grid = np.asarray(vco["vtune_v"], dtype=float)
-    f7 = slope * grid + intercept
-    # the table stands at its fine code; the runs had code 7 (model/vco.py: f = f_table - (n - code) step)
-    step = model_vco.fine_step_hz(vco["fine_unit_hz"][0], vco["fine_unit_f_hz"][0], f7)
-    vco["f_hz"][0][band] = (f7 + (7 - vco["fine_code"][0]) * step).tolist()
+    tree.update(blocks.measure_all(ctx, [name for name, _ in blocks.PARTS if name != "vco"]))
+    grid = np.array(part_vco.VTUNE)
+    f_band = line["fit_fa"] + line["fit_k1"] * (grid - line["fit_va"])
+    f7 = part_vco.point(ctx, temp, "vco_fine_7", band, 7, vt=line["fit_va"])["f_hz"]
+    f8 = part_vco.point(ctx, temp, "vco_fine_8", band, 8, vt=line["fit_va"])["f_hz"]
+    if f8 >= f7:
+        raise measure.MeasureError("the fine unit does not lower f")
+    tree["vco"] = {
+        "vtune_v": grid.tolist(), "fine_code": [7], "f_hz": [[f_band.tolist()] * part_vco.BANDS],
+        "fine_unit_hz": [f7 - f8], "fine_unit_f_hz": [f7],
+        "fine_ramp_t_s": [0.0, 1e-12], "fine_ramp_share": [1.0, 1.0], "amplitude_v": [amplitude],
+        "band_in_use": band,
+        "note": f"band {band} alone is measured (the line through the loop bench's free runs); every "
+                "other band repeats it and the fine ramp is a step, since the run keeps the band and fine code 7",
+    }
     (Path(folder) / "model_params.json").write_text(json.dumps(tree, indent=1) + "\n")
-    return Params(tree), ctx.cpu_s, slope
+    return Params(tree), ctx.cpu_s
 
 
-def model_trajectory(p, temp, band, vlock, lead0, n_edges, gear_edges):
+def div_lead(data, vdd, d_sample):
+    """Where the settling run's /16 edges lie: their time after the sampling instant of the
+    reference edge before them, the median over its last SETTLE_CYCLES edges."""
+    t = data["time"]
+    refin = measure.crossings(t, data["v(refin)"], vdd / 2, "rise")
+    fdiv = measure.crossings(t, data["v(xhaglo.fdiv)"], vdd / 2, "rise")
+    fdiv = fdiv[fdiv > refin[0]][-SETTLE_CYCLES:]
+    if fdiv.size < SETTLE_CYCLES:
+        raise measure.MeasureError(f"settling run: {fdiv.size} /16 edges, {SETTLE_CYCLES} needed")
+    before = refin[np.searchsorted(refin, fdiv) - 1]
+    return float(np.median((fdiv - before - d_sample) % (1.0 / F_REF)))
+
+
+def model_trajectory(p, temp, band, start_v, lead0, n_edges, gear_edges, lead_div):
     """The model's phase error (the transistor bench's sign: positive when the VCO lags) at each
-    reference edge of a lock run from the same codes, vtune and start error, FLL live, with the
-    /16's edges placed on refd as the lock run's alignment places them."""
+    reference edge of a lock run from the same codes, start error and filter state (start_v: C1's
+    node and vtune at the first sampling instant), FLL live, with the
+    /16's edges lead_div after the sampling instants, as the settling run's lie, and the PFD
+    pairing each /16 edge with the refd edge nearest it at its flip-flops, as in the settling
+    run, where no pump pulse reaches the dead zone."""
     period = 1.0 / F_REF
-    refd_offset = (float(p.at(p.refd_delay_s, temp)) - float(p.at(p.sample_delay_s, temp))) % period
-    # the /16 edge that a VCO crossing c cycles after the first sampling edge makes comes
-    # fdiv_delay later: the cycle whose edge meets refd
-    cycles = (refd_offset - float(p.at(p.fdiv_delay_s, temp))) * N * F_REF
-    loop = Loop(p, temp_c=temp, f_ref_hz=F_REF, band=band, fine=7, vtune_v=vlock, phase_s=lead0, seed=1,
-                div_offset=int(round(cycles)) % N - 1)
+    f = N * F_REF
+    fr = (lead0 * f) % 1.0
+    # the /16 edge that the VCO's crossing c makes (c - fr)/f + fdiv_delay after the first
+    # sampling edge: c = 1 + div_offset
+    fdiv_delay = float(p.at(p.fdiv_delay_s, temp))
+    offset = int(round((lead_div - fdiv_delay) * f + fr)) - 1
+    loop = Loop(p, temp_c=temp, f_ref_hz=F_REF, band=band, fine=7, vtune_v=start_v[1], phase_s=lead0, seed=1,
+                div_offset=offset % N)
+    loop.v1, loop.v2 = start_v
+    # the model's first /16 edge comes from the first crossing after the first sampling edge or
+    # later; a refd edge at the PFD more than half a period before it is not its pair
+    first = (1 + offset % N - fr) / f + fdiv_delay
+    t_ref = refd_offset_s(float(p.at(p.refd_delay_s, temp)) + float(p.at(p.pfd_ref_delay_s, temp)),
+                          float(p.at(p.sample_delay_s, temp)), period)
+    if first - t_ref > period / 2:
+        loop.pfd_from_s = t_ref
     ctl = dict(en=1, cb=band, fb=7, iso=0, preset=0, psel=1, tsel=0, fll_en=1, act_clr=0, div_rstn=1)
     gear_edges = min(max(gear_edges, 0), n_edges)
     pieces = []
@@ -230,75 +455,182 @@ def model_trajectory(p, temp, band, vlock, lead0, n_edges, gear_edges):
     return -np.concatenate(pieces)
 
 
-def run(folder, header, netlist, vdd, run_ns, gear_ns=0.0, corner=None, compare=False):
+def wrap(x, period):
+    return (np.asarray(x) + period / 2) % period - period / 2
+
+
+def correction(start_s, dxc1, dvtune, k1):
+    """1 when C1's node and vtune's mean both move the way that pulls the phase toward the lock
+    point: a VCO that lags (positive error) needs f to rise, so vtune moves by the sign of
+    error times df/dvtune."""
+    wanted = np.sign(start_s) * np.sign(k1)
+    return int(wanted != 0 and np.sign(dxc1) == wanted and np.sign(dvtune) == wanted)
+
+
+def check_figures(data, vdd, tref, lock_point, period):
+    """A check run's figures: its phase error less the settling run's lock point at each
+    reference edge, the ratio and power over the last CHECK_CYCLES cycles, the VCO's whole
+    cycles in each reference cycle, and how C1's node and vtune's mean over a reference cycle
+    moved from the first cycle to the last."""
+    t = data["time"]
+    figures = measure.lock_figures(t, data["v(refin)"], vdiff(data), vdd / 2, CHECK_CYCLES,
+                                   first_after=tref - 0.1e-9)
+    ref = measure.crossings(t, data["v(refin)"], vdd / 2, "rise")
+    osc = measure.crossings(t, vdiff(data), 0.0, "rise")
+    times, raw = measure.phase_error(ref[ref >= tref - 0.1e-9], osc)
+    errors = wrap(raw - lock_point, period)
+    window = (times[-CHECK_CYCLES - 1], times[-1])
+    counts = np.diff(np.searchsorted(osc, times))
+    vt, xc1 = data["v(xhaglo.vtune)"], data["v(xhaglo.xlf.xc1)"]
+    return {
+        "check_ratio": figures["ratio"],
+        "check_count_misses": int(np.count_nonzero(counts != N)),
+        "power_mw": measure.mean_power(t, vdd, -data["i(vdd)"], *window) * 1e3,
+        "check_start_ps": float(errors[0]) * 1e12,
+        "check_end_ps": float(errors[-1]) * 1e12,
+        "check_dxc1_mv": (np.interp(times[-1], t, xc1) - np.interp(times[0], t, xc1)) * 1e3,
+        "check_dvtune_mv": (measure.mean_value(t, vt, times[-2], times[-1])
+                            - measure.mean_value(t, vt, times[0], times[1])) * 1e3,
+    }
+
+
+def run(folder, header, netlist, vdd, run_ns, gear_ns=0.0, corner=None):
+    folder = Path(folder)
+    started = time.time()
     bench = Bench(folder, header, netlist, vdd)
     target = N * F_REF
-    started = time.time()
+
+    # the band and its lock voltage, on transistors
     band, search = band_choice(bench, target)
     for code, f, seen in search:
         print(f"* band: cb={code:2d} f = {f/1e9:.5f} GHz (vtune seen {seen:.4f} V)", flush=True)
     _, f_free, kvco, vlock = lock_voltage(bench, band, target, (MID_TAP, search[-1][1], search[-1][2]))
-    # the lock run starts at the vtune the VCO saw at 16 x f_ref: C1 holds it, vtune dips as in
-    # the VCO runs and comes back to it through R within a few R*C2
-    tref, trel = 6e-9, 5e-9
-    tref, trel, d_sample, f_align = align(bench, band, vlock, tref, trel)
+
+    # the alignment run on transistors, and the stand-ins fitted to it
+    tref0, trel0 = 6e-9, 5e-9
+    _, talign, _ = bench.free_run("align", band, vlock, extra_ns=16.0, tref=f"{tref0}", trel=f"{trel0}")
+    chain = chain_figures(talign, vdd)
+    dip = vtune_dip(talign, vlock)
+    line = fit_line(bench.points, band)
+    fit = {**line, **fit_chain(chain)}
+    for name, value in fit.items():
+        print(f"* {name} = {value:.6g}", flush=True)
+    osdi = ngspice.compile_va(OSCILLATOR, folder)
+    fitted = Bench(folder, header, fitted_cells(folder, netlist), vdd,
+                   fixed={k: f"{v:.9g}" for k, v in fit.items()}, osdi=[osdi])
+
+    # the settling run, placed by the stand-ins' own alignment run
+    _, falign, _ = fitted.free_run("fitted_align", band, vlock - dip, extra_ns=16.0, c1=vlock,
+                                    tref=f"{tref0}", trel=f"{trel0}")
+    fchain = chain_figures(falign, vdd)
+    tref, trel, d_sample = place(falign, vdd, tref0, trel0, START_OFFSET)
+    print(f"* settling run: {run_ns:g} ns, gear for {gear_ns:g} ns", flush=True)
     tstop = tref + run_ns * 1e-9
-    data = bench.run("lock", vt0=f"{vlock:.6f}", isov=0, tstop=f"{tstop:.4e}", tref=f"{tref:.6e}",
-                     trel=f"{trel:.6e}", tgear=f"{gear_ns * 1e-9:.4e}", **bench.codes(band))
+    data = fitted.run("settle", vt0=f"{vlock - dip:.6f}", vc10=f"{vlock:.6f}", isov=0, tstop=f"{tstop:.4e}",
+                      tref=f"{tref:.6e}", trel=f"{trel:.6e}", tgear=f"{gear_ns * 1e-9:.4e}", **fitted.codes(band))
     t = data["time"]
     figures = measure.lock_figures(t, data["v(refin)"], vdiff(data), vdd / 2, SETTLE_CYCLES,
                                    first_after=tref - 0.1e-9)
     times, errors = figures["errors"]
+    period = figures["osc_period_s"]
     window = (times[-SETTLE_CYCLES - 1], times[-1])
-    power = measure.mean_power(t, vdd, -data["i(vdd)"], *window)
     fire = data["v(xhaglo.xfll.fire)"]
-    pulses = measure.count_pulses(t, fire, vdd / 2, *window)
-    pulses_run = measure.count_pulses(t, fire, vdd / 2, tref, t[-1])
-    columns = [times, errors, np.interp(times, t, data["v(xhaglo.vtune)"])]
-    extra = {}
-    if compare:
-        p, model_cpu, slope = model_parameters(corner, Path(folder), band, bench.points)
-        modelled = model_trajectory(p, corner["temp"], band, vlock, -float(errors[0]), errors.size,
-                                    int(round(gear_ns * 1e-9 * F_REF)))
-        columns.append(modelled)
-        extra = {"model_error_pct": measure.trajectory_error_pct(errors, modelled, figures["osc_period_s"]),
-                 "model_cpu_s": model_cpu,
-                 "kvco_deck_mhz_per_v": slope / 1e6}
-    np.savetxt(Path(folder) / "phase_error.csv", np.column_stack(columns), delimiter=",", comments="",
-               header="t_s,phase_error_s,vtune_v" + (",model_phase_error_s" if compare else ""))
-    out = {
+    vt_end = measure.mean_value(t, data["v(xhaglo.vtune)"], times[-2], times[-1])
+    xc1_end = float(np.interp(times[-1], t, data["v(xhaglo.xlf.xc1)"]))
+    settle = {
         "start_error_ps": figures["start_error_s"] * 1e12,
         "settled_pp_ps": figures["settled_pp_s"] * 1e12,
+        "fll_pulses": measure.count_pulses(t, fire, vdd / 2, *window),
+        "fll_pulses_run": measure.count_pulses(t, fire, vdd / 2, tref, t[-1]),
         "ratio": figures["ratio"],
-        "power_mw": power * 1e3,
-        "run_ns": run_ns,
-        "gear_ns": gear_ns,
-        "cpu_s": bench.cpu,  # the lock run and its VCO runs; model_cpu_s: the parts at the corner
-        "wall_s": time.time() - started,
-        "sim_runs": bench.runs,
-        "fll_pulses": pulses,
-        "fll_pulses_run": pulses_run,
+        "vtune_end_v": vt_end,
+        "settle_cpu_s": fitted.cpu_of["settle"],
+        "settle_points": fitted.points_of["settle"],
+        "settle_ms_per_point": fitted.cpu_of["settle"] / fitted.points_of["settle"] * 1e3,
+    }
+    show(settle)
+
+    # the check runs on transistors, started in lock from the settling run's end, the first
+    # reference edge CHECK_OFFSET after the lock point and CHECK_OFFSET before it
+    lock_point = figures["lock_point_s"]
+    runs = {}
+    for name, offset in (("check", CHECK_OFFSET), ("check_early", -CHECK_OFFSET)):
+        tref_c, trel_c, _ = place(talign, vdd, tref0, trel0, lock_point + offset - d_sample)
+        tstop_c = tref_c + (CHECK_CYCLES + 1.5) / F_REF
+        print(f"* {name} run: {tstop_c * 1e9:.1f} ns from vtune {vt_end:.5f} V (+{dip * 1e3:.2f} mV dip), "
+              f"C1 {xc1_end:.5f} V", flush=True)
+        cdata = bench.run(name, vt0=f"{vt_end + dip:.6f}", vc10=f"{xc1_end:.6f}", isov=0, tstop=f"{tstop_c:.4e}",
+                          tref=f"{tref_c:.6e}", trel=f"{trel_c:.6e}", tgear=0, **bench.codes(band))
+        runs[name] = check_figures(cdata, vdd, tref_c, lock_point, period)
+    late, early = runs["check"], runs["check_early"]
+    check = {
+        "check_ratio": late["check_ratio"], "power_mw": late["power_mw"],
+        "check_count_misses": late["check_count_misses"] + early["check_count_misses"],
+        "check_start_ps": late["check_start_ps"], "check_end_ps": late["check_end_ps"],
+        "check_early_start_ps": early["check_start_ps"],
+        "check_dxc1_mv": late["check_dxc1_mv"] - early["check_dxc1_mv"],
+        "check_dvtune_mv": late["check_dvtune_mv"] - early["check_dvtune_mv"],
+    }
+    check["correction_sign_ok"] = correction(late["check_start_ps"] - early["check_start_ps"],
+                                             check["check_dxc1_mv"], check["check_dvtune_mv"], line["fit_k1"])
+    check["check_cpu_s"] = bench.cpu_of["check"] + bench.cpu_of["check_early"]
+    show(check)
+
+    # the model from the settling run's start
+    p, model_cpu = model_parameters(corner, folder, band, line, chain["amplitude_v"])
+    # the gear falls (tgear, from time zero) after the sampling edge of reference edge
+    # gear_edges, from which the model's release is timed
+    gear_edges = int(np.floor((gear_ns * 1e-9 - tref - d_sample) * F_REF)) if gear_ns > 0 else 0
+    lead_div = div_lead(data, vdd, d_sample)
+    # the filter at the first sampling instant: vtune still recovering its start's dip through R
+    t_first = times[0] + d_sample
+    start_v = (float(np.interp(t_first, t, data["v(xhaglo.xlf.xc1)"])), float(np.interp(t_first, t, data["v(xhaglo.vtune)"])))
+    modelled = model_trajectory(p, corner["temp"], band, start_v, -float(errors[0]), errors.size, gear_edges,
+                                lead_div)
+    np.savetxt(folder / "phase_error.csv", np.column_stack([times, errors, np.interp(times, t, data["v(xhaglo.vtune)"]),
+                                                            modelled]),
+               delimiter=",", comments="", header="t_s,phase_error_s,vtune_v,model_phase_error_s")
+
+    out = {
+        "model_error_pct": measure.trajectory_error_pct(errors, modelled, period),
+        "model_cpu_s": model_cpu,
+        **fit,
+        "clk2g_delay_ps": chain["clk2g_rise_s"] * 1e12, "clk2g_delay_fitted_ps": fchain["clk2g_rise_s"] * 1e12,
+        "fdiv_delay_ps": chain["fdiv_rise_s"] * 1e12, "fdiv_delay_fitted_ps": fchain["fdiv_rise_s"] * 1e12,
+        "amplitude_v": chain["amplitude_v"], "amplitude_fitted_v": fchain["amplitude_v"],
+        "vtune_dip_mv": dip * 1e3,
         "band": band,
         "vtune_lock_v": vlock,
-        "vtune_end_v": float(np.interp(t[-1], t, data["v(xhaglo.vtune)"])),
         "f_free_mhz": f_free / 1e6,
         "kvco_mhz_per_v": kvco / 1e6,
         "sample_delay_ps": d_sample * 1e12,
-        **extra,
+        "run_ns": run_ns,
+        "gear_ns": gear_ns,
+        "gear_edges": gear_edges,
+        "div_lead_ps": lead_div * 1e12,
+        "free_cpu_s": bench.cpu - check["check_cpu_s"],
+        "fitted_align_cpu_s": fitted.cpu_of["fitted_align"],
+        "cpu_s": bench.cpu + fitted.cpu + model_cpu,
+        "wall_s": time.time() - started,
+        "sim_runs": bench.runs + fitted.runs,
     }
-    for name, value in out.items():
-        print(f"{name} = {value:.6g}")
-    return out
+    show(out)
+    return {**settle, **check, **out}
+
+
+def show(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
 
 
 def main():
     parser = argparse.ArgumentParser(description="the closed-loop bench")
     parser.add_argument("--corner", choices=sorted(corners.CORNERS), help="by hand: the corner")
     parser.add_argument("--out", help="by hand: the run folder")
-    parser.add_argument("--run-ns", type=float, default=RUN_NS)
+    parser.add_argument("--run-ns", type=float, default=RUN_NS, help="the settling run's length")
     parser.add_argument("--gear-ns", type=float, default=GEAR_NS, help="gear high for this long from the start")
-    parser.add_argument("--behavioural", action="store_true", help="by hand: the behavioural stand-ins of bench/behavioural")
-    parser.add_argument("--compare", action="store_true", help="step 5: the model's comparison (by hand only, for now)")
+    parser.add_argument("--behavioural", action="store_true",
+                        help="by hand: the development stand-ins of bench/behavioural in place of transistors")
     args = parser.parse_args()
     if "SIGNOFF_HEADER" in os.environ:
         env = os.environ
@@ -320,9 +652,16 @@ def main():
         corner = {"name": args.corner, "process": process, "passives": passives, "vdd": vdd, "temp": temp,
                   "header_text": header.read_text(), "cells": netlist}
     try:
-        run(folder, header, netlist, vdd, args.run_ns, args.gear_ns, corner, args.compare)
+        out = run(folder, header, netlist, vdd, args.run_ns, args.gear_ns, corner)
     except (ngspice.SimulationError, measure.MeasureError, ParamsError) as error:
         print(f"error: {error}", file=sys.stderr)
+        return 1
+    if not out["correction_sign_ok"]:
+        print("error: the check runs' correction has the wrong sign", file=sys.stderr)
+        return 1
+    if out["check_count_misses"]:
+        print(f"error: {out['check_count_misses']} reference cycles of the check runs without {N} VCO cycles",
+              file=sys.stderr)
         return 1
     return 0
 

@@ -2,6 +2,7 @@
 * netlists and netlist/haglo.sp (by bench/loop.py for sign-off, by bench/loop_dev.sp by hand).
 * Its parameters are defaults that bench/loop.py overrides for each run:
 *   vt0     vtune at the start (the lock voltage of the preset band, from the VCO run)
+*   vc10    C1's node at the start
 *   tref    time of the reference's first rising edge (places the first sampling edge off lock)
 *   trel    release of the /8 (places the divided edge on refd, so that the FLL starts silent)
 *   isov    vdd to isolate the pump side (the VCO run), 0 for the closed loop
@@ -9,8 +10,9 @@
 *   cbN fbN codes as levels (0 or vdd), from the preset band and the fine start code 7
 *   tgear   the sspd's gain step (gear) is high from the start until tgear, as after a wake
 *           (0: never)
+*   tmax    largest time step
 
-.param vt0=0.6 tref=6n trel=5.2n isov=0 tstop=40n fref=250e6 tgear=0
+.param vt0=0.6 vc10=0.6 tmax=5p tref=6n trel=5.2n isov=0 tstop=40n fref=250e6 tgear=0
 .param cb0v=0 cb1v=0 cb2v=0 cb3v=0 cb4v={vdd}
 .param fblo={vdd} fbhi=0
 
@@ -90,9 +92,9 @@ Xhaglo vdd 0 refin lanep lanen en pd cb0 cb1 cb2 cb3 cb4
 + lo hi act clk_cnt clk_log haglo
 
 * start: the filter at vt0, the tank kicked so that the VCO starts at once
-.ic v(xhaglo.vtune)={vt0} v(xhaglo.xlf.xc1)={vt0} v(xhaglo.tankp)=0.05 v(xhaglo.tankn)=-0.05
+.ic v(xhaglo.vtune)={vt0} v(xhaglo.xlf.xc1)={vc10} v(xhaglo.tankp)=0.05 v(xhaglo.tankn)=-0.05
 
 .option method=trap reltol=1e-3
 .save v(refin) v(xhaglo.tankp) v(xhaglo.tankn) v(xhaglo.vtune) v(xhaglo.refd) v(xhaglo.fdiv)
-+ v(xhaglo.xfll.fire) v(xhaglo.ref) i(vdd)
-.tran 1p {tstop} 0 5p
++ v(xhaglo.xfll.fire) v(xhaglo.ref) i(vdd) v(xhaglo.xlf.xc1) v(xhaglo.clk2g)
+.tran 1p {tstop} 0 {tmax}

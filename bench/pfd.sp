@@ -1,18 +1,23 @@
-pfd bench: up/dn widths at offsets of 0, +-0.5 and +-2 ns, t_reset, and the release from rstn
+pfd bench: up/dn widths at offsets of 0, +-0.5 and +-2 ns, t_reset, the ref-path delay and the release from rstn
 * Five pfd instances share one reference (250 MHz CMOS, 50 ohm, 60 ps edges); each has its own
-* divider source, the same waveform delayed by its offset (positive: ref before div, so up).
-* A sixth, R, is held clear by rstn through three reference edges and then released: rstn
-* comes from a kit flip-flop (the retimer of div_rstn) clocked by refd, 0.6 ns ahead of the
-* pfd's reference (the matched delay in the refd path); R's divider source is held low until
-* the release and then runs in phase with the reference.
-* Each pfd is loaded by a fll_pump, biased by the real bias block (two instances: each has
+* divider source, the same waveform delayed by dref plus its offset (positive: ref before div, so
+* up). dref stands for the pfd's own ref-path delay (0.75 ns, about tt's), so the offsets are
+* those at the flip-flops to within the corner's difference from it; the delay itself is printed.
+* RA..RD share refd, which clocks the retimer of div_rstn (a kit flip-flop, D and RESET_B on
+* div_rstn, as in netlist/haglo.sp) and is the pfd's ref. Each has its own tspc_div8 held by the
+* retimer's output, clocked at 2 GHz (50 ps edges, 50 ohm) with its rising edges 0.1, 0.225,
+* 0.35 or 0.475 ns after each 0.5 ns from 0, so the four first divided edges span the /8's
+* release window. Held clear through the refd edges at 2, 6 and 10 ns, released by div_rstn at
+* 11 ns, so the refd edge at 14 ns releases them.
+* Each pfd is loaded by a fll_pump, biased by the real bias block (four instances: each has
 * three 10 uA outputs); out held at 0.6 V, en = 1.
 * Widths are measured on the fifth cycle (reference edge at 18 ns), at vdd/2.
 .include ../netlist/bias.sp
 .include ../netlist/pfd.sp
 .include ../netlist/fll_pump.sp
+.include ../netlist/tspc_div8.sp
 
-.param tref=4n
+.param tref=4n dref=0.75n
 
 Vdd vdd 0 {vdd}
 Vpd pd 0 0
@@ -34,7 +39,7 @@ Xb2 vdd pd ibp2 ibm2 ibr bias_load
 
 * one divider source at offset off, the pfd and its fll_pump
 .subckt pfd_load vdd ref div up dn rstn act_clr out ib off=0
-Vdiv divs 0 PULSE(0 {vdd} {2n+off} 60p 60p {tref/2-60p} {tref})
+Vdiv divs 0 PULSE(0 {vdd} {2n+dref+off} 60p 60p {tref/2-60p} {tref})
 Rdiv divs div 50
 Xp vdd 0 ref div up dn rstn pfd
 Xf vdd 0 up dn vdd out act act_clr ib fll_pump
@@ -52,33 +57,45 @@ Xm1 vdd rm1 dm1 upm1 dnm1 vdd act_clr out ibm1 pfd_load off=-0.5n
 Xp2 vdd rp2 dp2 upp2 dnp2 vdd act_clr out ibp2 pfd_load off=2n
 Xm2 vdd rm2 dm2 upm2 dnm2 vdd act_clr out ibm2 pfd_load off=-2n
 
-* R: release; refd leads the pfd's reference by 0.6 ns, div_rstn rises at 11 ns
-Vrefd refds 0 PULSE(0 {vdd} 1.4n 60p 60p {tref/2-60p} {tref})
-Rrefd refds refd 50
+* RA..RD: release; div_rstn rises at 11 ns, the retimer releases on the refd edge at 14 ns
+Rrd refs rd 50
 Vdr drs 0 PWL(0 0 11n 0 11.05n {vdd})
 Xdrb div_rstn drs vdd 0 sg13g2_buf_1
-Xret rstn refd div_rstn vdd vdd 0 sg13g2_dfrbpq_1
-Vdivr divrs 0 PULSE(0 {vdd} 14n 60p 60p {tref/2-60p} {tref})
-Rdivr divrs divr 50
-Rrr refs rr 50
-Xpr vdd 0 rr divr upr dnr rstn pfd
-Xfr vdd 0 upr dnr vdd out actr act_clr ibr fll_pump
-Cactr actr 0 3f
+Xret rstq rd div_rstn div_rstn vdd 0 sg13g2_dfrbpq_1
+Xb3 vdd pd ibra ibrb ibrc bias_load
+Xb4 vdd pd ibrd ibx1 ibx2 bias_load
+XLx1 ibx1 ibx1 0 0 sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XLx2 ibx2 ibx2 0 0 sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+
+* a released pfd: its /8 on a 2 GHz clock of phase ph, the pfd, its fll_pump
+.subckt rel_load vdd ref rstn up dn act_clr out ib ph=0
+Vck cks 0 PULSE(0 {vdd} {ph} 50p 50p 200p 500p)
+Rck cks clk 50
+Xd8 vdd 0 clk rstn div tspc_div8
+Xp vdd 0 ref div up dn rstn pfd
+Xf vdd 0 up dn vdd out act act_clr ib fll_pump
+Cact act 0 3f
+.ends rel_load
+
+Xra vdd rd rstq upa dna act_clr out ibra rel_load ph=0.1n
+Xrb vdd rd rstq upb dnb act_clr out ibrb rel_load ph=0.225n
+Xrc vdd rd rstq upc dnc act_clr out ibrc rel_load ph=0.35n
+Xrd vdd rd rstq upd dnd act_clr out ibrd rel_load ph=0.475n
 
 .option method=trap
 .tran 2p 22n
 
-* pulses of cycle 4: for ref first, search from 17.8 ns; for div first, from 15.5 ns
-.meas tran tu0   TRIG v(up0)  VAL='vdd/2' RISE=1 TD=15.5n TARG v(up0)  VAL='vdd/2' FALL=1 TD=15.5n
-.meas tran td0   TRIG v(dn0)  VAL='vdd/2' RISE=1 TD=15.5n TARG v(dn0)  VAL='vdd/2' FALL=1 TD=15.5n
+* pulses of cycle 4: for ref first, search from 17.8 ns; for div first, from 16.2 ns
+.meas tran tu0   TRIG v(up0)  VAL='vdd/2' RISE=1 TD=16.2n TARG v(up0)  VAL='vdd/2' FALL=1 TD=16.2n
+.meas tran td0   TRIG v(dn0)  VAL='vdd/2' RISE=1 TD=16.2n TARG v(dn0)  VAL='vdd/2' FALL=1 TD=16.2n
 .meas tran tup1  TRIG v(upp1) VAL='vdd/2' RISE=1 TD=17.8n TARG v(upp1) VAL='vdd/2' FALL=1 TD=17.8n
 .meas tran tdp1  TRIG v(dnp1) VAL='vdd/2' RISE=1 TD=17.8n TARG v(dnp1) VAL='vdd/2' FALL=1 TD=17.8n
-.meas tran tum1  TRIG v(upm1) VAL='vdd/2' RISE=1 TD=15.5n TARG v(upm1) VAL='vdd/2' FALL=1 TD=15.5n
-.meas tran tdm1  TRIG v(dnm1) VAL='vdd/2' RISE=1 TD=15.5n TARG v(dnm1) VAL='vdd/2' FALL=1 TD=15.5n
+.meas tran tum1  TRIG v(upm1) VAL='vdd/2' RISE=1 TD=16.2n TARG v(upm1) VAL='vdd/2' FALL=1 TD=16.2n
+.meas tran tdm1  TRIG v(dnm1) VAL='vdd/2' RISE=1 TD=16.2n TARG v(dnm1) VAL='vdd/2' FALL=1 TD=16.2n
 .meas tran tup2  TRIG v(upp2) VAL='vdd/2' RISE=1 TD=17.8n TARG v(upp2) VAL='vdd/2' FALL=1 TD=17.8n
 .meas tran tdp2  TRIG v(dnp2) VAL='vdd/2' RISE=1 TD=17.8n TARG v(dnp2) VAL='vdd/2' FALL=1 TD=17.8n
-.meas tran tum2  TRIG v(upm2) VAL='vdd/2' RISE=1 TD=15.5n TARG v(upm2) VAL='vdd/2' FALL=1 TD=15.5n
-.meas tran tdm2  TRIG v(dnm2) VAL='vdd/2' RISE=1 TD=15.5n TARG v(dnm2) VAL='vdd/2' FALL=1 TD=15.5n
+.meas tran tum2  TRIG v(upm2) VAL='vdd/2' RISE=1 TD=16.2n TARG v(upm2) VAL='vdd/2' FALL=1 TD=16.2n
+.meas tran tdm2  TRIG v(dnm2) VAL='vdd/2' RISE=1 TD=16.2n TARG v(dnm2) VAL='vdd/2' FALL=1 TD=16.2n
 .meas tran up_0_ps     param='tu0*1e12'
 .meas tran dn_0_ps     param='td0*1e12'
 .meas tran up_p0p5_ps  param='tup1*1e12'
@@ -96,17 +113,43 @@ Cactr actr 0 3f
 * the gain: width difference over offset (1 = linear), from +-2 ns
 .meas tran gain_pd param='((tup2-tdp2)-(tum2-tdm2))/4n'
 
-* release: up stays low through the reference edges at 2, 6 and 10 ns while held
-.meas tran up_hold_max_v max v(upr) from=0.5n to=13.5n
-.meas tran dn_hold_max_v max v(dnr) from=0.5n to=13.5n
-* rstn's rise (retimer clock-to-Q) ahead of the first reference edge after it (14 ns)
-.meas tran t_rstn_s WHEN v(rstn)='vdd/2' RISE=1
-.meas tran t_ref14_s WHEN v(rr)='vdd/2' RISE=1 TD=13.5n
-.meas tran rel_lead_ps param='(t_ref14_s-t_rstn_s)*1e12'
-* the first pair after the release: both t_reset wide
-.meas tran tur TRIG v(upr) VAL='vdd/2' RISE=1 TD=13.5n TARG v(upr) VAL='vdd/2' FALL=1 TD=13.5n
-.meas tran tdr TRIG v(dnr) VAL='vdd/2' RISE=1 TD=13.5n TARG v(dnr) VAL='vdd/2' FALL=1 TD=13.5n
-.meas tran up_rel_ps param='tur*1e12'
-.meas tran dn_rel_ps param='tdr*1e12'
-.meas tran rel_diff_ps param='(tur-tdr)*1e12'
+* the ref-path delay: ref at the pfd's port to its flip-flop's clock
+.meas tran trefdl TRIG v(r0) VAL='vdd/2' RISE=1 TD=17.5n TARG v(x0.xp.ref_dl) VAL='vdd/2' RISE=1 TD=17.5n
+.meas tran ref_delay_ps param='trefdl*1e12'
+
+* release: up and dn stay low through the refd edges at 2, 6 and 10 ns while held
+.meas tran up_hold_max_v max v(upa) from=0.5n to=14n
+.meas tran dn_hold_max_v max v(dna) from=0.5n to=14n
+* rstn's rise (retimer clock-to-Q) and the pfd's reset release, ahead of the releasing edge at
+* the flip-flop's clock
+.meas tran t_rd14_s WHEN v(rd)='vdd/2' RISE=1 TD=13.5n
+.meas tran t_rstq_s WHEN v(rstq)='vdd/2' RISE=1
+.meas tran t_rstb_s WHEN v(xra.xp.rstb)='vdd/2' RISE=1 TD=13.5n
+.meas tran t_refdl_s WHEN v(xra.xp.ref_dl)='vdd/2' RISE=1 TD=13.5n
+.meas tran rstq_delay_ps param='(t_rstq_s-t_rd14_s)*1e12'
+.meas tran rel_lead_ps param='(t_refdl_s-t_rstq_s)*1e12'
+.meas tran rstb_lead_ps param='(t_refdl_s-t_rstb_s)*1e12'
+* the first pair after the release: the leading pulse the offset plus t_reset, the other t_reset
+.meas tran tua TRIG v(upa) VAL='vdd/2' RISE=1 TD=13.5n TARG v(upa) VAL='vdd/2' FALL=1 TD=13.5n
+.meas tran tda TRIG v(dna) VAL='vdd/2' RISE=1 TD=13.5n TARG v(dna) VAL='vdd/2' FALL=1 TD=13.5n
+.meas tran tub TRIG v(upb) VAL='vdd/2' RISE=1 TD=13.5n TARG v(upb) VAL='vdd/2' FALL=1 TD=13.5n
+.meas tran tdb TRIG v(dnb) VAL='vdd/2' RISE=1 TD=13.5n TARG v(dnb) VAL='vdd/2' FALL=1 TD=13.5n
+.meas tran tuc TRIG v(upc) VAL='vdd/2' RISE=1 TD=13.5n TARG v(upc) VAL='vdd/2' FALL=1 TD=13.5n
+.meas tran tdc TRIG v(dnc) VAL='vdd/2' RISE=1 TD=13.5n TARG v(dnc) VAL='vdd/2' FALL=1 TD=13.5n
+.meas tran tud TRIG v(upd) VAL='vdd/2' RISE=1 TD=13.5n TARG v(upd) VAL='vdd/2' FALL=1 TD=13.5n
+.meas tran tdd TRIG v(dnd) VAL='vdd/2' RISE=1 TD=13.5n TARG v(dnd) VAL='vdd/2' FALL=1 TD=13.5n
+* the first divided edge after the releasing refd edge, and up minus dn width (the pair's offset)
+.meas tran t_da_s WHEN v(xra.div)='vdd/2' RISE=1 TD=13.5n
+.meas tran t_db_s WHEN v(xrb.div)='vdd/2' RISE=1 TD=13.5n
+.meas tran t_dc_s WHEN v(xrc.div)='vdd/2' RISE=1 TD=13.5n
+.meas tran t_dd_s WHEN v(xrd.div)='vdd/2' RISE=1 TD=13.5n
+.meas tran release_a_ps param='(t_da_s-t_rd14_s)*1e12'
+.meas tran release_b_ps param='(t_db_s-t_rd14_s)*1e12'
+.meas tran release_c_ps param='(t_dc_s-t_rd14_s)*1e12'
+.meas tran release_d_ps param='(t_dd_s-t_rd14_s)*1e12'
+.meas tran rel_a_diff_ps param='(tua-tda)*1e12'
+.meas tran rel_b_diff_ps param='(tub-tdb)*1e12'
+.meas tran rel_c_diff_ps param='(tuc-tdc)*1e12'
+.meas tran rel_d_diff_ps param='(tud-tdd)*1e12'
+.meas tran rel_width_max_ps param='max(max(max(tua,tda),max(tub,tdb)),max(max(tuc,tdc),max(tud,tdd)))*1e12'
 .end

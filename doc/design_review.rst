@@ -116,17 +116,23 @@ Severity: *breaks* (a locked row or a requirement fails), *margin* (a row's marg
        (netlist/fll_pump.sp, netlist/haglo.sp).
      - bench/fll_pump.sp shows the latch set by a pulse beyond DZ and cleared by act_clr; bench
        blocks measures act's shortest setting width (2.0 to 3.0 ns) for the model, and bench
-       logic's slip_2mhz case uses it (not gated yet, listed).
+       logic's slip_2mhz case uses it on tt's measured figures (model/params_tt.json): 213
+       slips, never LOCKED; rows logic_failures and logic_cases in the sign-off run.
    * - S2
      - The /8 is released by a late logic signal, about 0.8 ns after refd, plus ripple delay:
        the dead-zone budget fails.
      - breaks row 3, lock
      - Retime div_rstn with a refd flop beside the /8 and match the fixed delay in the PFD's
        refd path.
-     - bench blocks measures the release-to-edge delay (0.38 to 1.06 ns). With tt's measured
-       figures the model shows the failure: the PFD misses the releasing refd edge and DN runs
-       3.3 ns every cycle, so bench logic's cold starts end LOST. The retiming flop and the
-       matched delay are not built yet (listed: review2_div8_retime).
+     - Built: a kit flip-flop (sg13g2_dfrbpq_1) clocked by refd beside the /8 retimes div_rstn
+       and drives the /8's and the PFD's rstn (netlist/haglo.sp); two sg13g2_dlygate4sd3_1 and a
+       buffer in the PFD's refd path (749 / 937 / 619 ps at tt / slow / fast) outlast the
+       retimer (206 / 279 / 156 ps), so the PFD pairs the releasing refd edge with the first
+       divided edge. bench pfd's release instances; bench blocks' helper part measures the
+       retimer, the ref-path delay and the release (dividers.div8_rstn_s, pfd_ref_delay_s,
+       div8_first_s) for the model; tests/test_model_release.py on slow's and fast's measured
+       delays (no pulse reaches 0.7 DZ); bench logic's cold starts lock on tt's measured
+       figures (rows logic_failures, logic_cases).
    * - S3
      - A cold start presets vtune near V_hi with code 15: a residual of one band step drives
        vtune above the supply, and the fine bank is already exhausted.
@@ -134,16 +140,18 @@ Severity: *breaks* (a locked row or a requirement fails), *margin* (a row's marg
      - The high tap sits below V_hi by one worst coarse step plus the cold class's drift; the
        low tap above V_lo by the hot class's drift.
      - bench/loop_filter.sp and bench blocks print the taps (0.40 / 0.60 / 0.68 V at tt);
-       bench/logic_runs.py runs the ramp from both extreme residuals, on the measured figures
-       after S2 (listed).
+       bench blocks runs the ramp (bench/logic_runs.py, the logic in Icarus around the model)
+       from the least and the largest band residual at -40 and at 125 C, both ways: rows
+       ramp_slips and ramp_error at tt, slow and fast.
    * - S4
      - vptat spans a ratio of 1.7 over temperature, so the vtune thresholds (ratio 3.8) class
        every start as mid.
      - breaks row 3
      - win_comp switches to thresholds inside vptat's span when tsel is high.
      - bench blocks measures vptat (0.443 / 0.599 / 0.871 V at tt) and the tsel thresholds
-       (0.53 / 0.70 V) at each temperature; the model's comparators take them, and bench logic's
-       three cold starts are classed cold, mid and hot from them (stand-in set).
+       (0.53 / 0.70 V) at each temperature; the model's comparators take them, bench logic's
+       three cold starts are classed from them on tt's measured figures, and the ramp runs of
+       bench blocks class each start from its own corner's figures.
    * - S5
      - Range rows measured with vtune anywhere in the window and code 7, while band search
        presets by class: an in-range reference ends in BAND_FAIL.
@@ -179,9 +187,12 @@ Severity: *breaks* (a locked row or a requirement fails), *margin* (a row's marg
      - breaks row phase_margin
      - A 6 uA keep-alive holds the mirrors on; the gear switches the output devices (x9) and
        loop_filter's port gear puts 3.7 kohm and a transmission gate across R (R/3). 98.3 to
-       99.4 % of the charge within 10 ns.
-     - bench/sspd.sp charge against time; bench blocks' response into the model's filter map;
-       row phase_margin and the geared margin that model/rows.py prints.
+       99.4 % of the charge within 10 ns. The x9 legs reach out through drain switches that open
+       before their source switches, so the gear's fall puts -0.9 to 5.0 fC into the filter
+       (31 to 55 fC when the legs were switched at their sources alone).
+     - bench/sspd.sp charge against time; bench blocks' response and the gear's release (a kick
+       mode of bench/blocks_sspd.sp) into the model's filter map; row phase_margin and the
+       geared margin that model/rows.py prints; row wake_error (bench blocks' wake runs).
    * - F4
      - The coil's series R has no temperature coefficient: Q stays 10 at 125 C.
      - margin (start-up at slow)
@@ -210,9 +221,9 @@ Severity: *breaks* (a locked row or a requirement fails), *margin* (a row's marg
      - breaks lock
      - pfd port rstn (div_rstn) clears both flip-flops while the /8 is held; the logic gives
        act_clr after the first paired edges and ignores act for two cycles.
-     - bench pfd's release instance at seven points (UP <= 1 mV while held, first-pair widths
-       within 1.1 ps); bench logic's case rephase_up_held (stand-in set). The measured figures
-       show that rstn alone is not enough without S2's retiming (listed).
+     - bench pfd's release instances (held, then released on the retimed rstn); bench logic's
+       case rephase_up_held (the divided edge 0.38 ns ahead of refd at the re-phase, LOCKED
+       16.5 us later) on tt's measured figures, in the sign-off run.
    * - F9
      - CI time: the first loop bench spent about 8 min before its lock run; a blocks bench of
        192 band runs would take 24..46 min a corner.
@@ -220,14 +231,17 @@ Severity: *breaks* (a locked row or a requirement fails), *margin* (a row's marg
      - bench loop takes its band from runs at codes 8 and 24 (1/f^2 linear in the code) and its
        vtune from two or three runs in that band; bench blocks runs its band table from short
        runs started at their own operating points and the fine ramp as C(t) of one unit.
-     - cpu_s of bench blocks (about 12 min a corner, over the 8 of the plan: listed) and of
-       bench loop (its lock run 36 min at tt: listed, loop_cpu).
+     - cpu_s of bench blocks: about 10 min a corner by hand, the VCO part's band table in two
+       passes (every band at three vtune points, the inner points only in the bands in use),
+       over the 8 of the plan (listed, blocks_cpu). bench loop in the specification's two-run
+       form (a settling run with the VCO and dividers fitted at the corner, the oscillator in
+       Verilog-A; two check runs of 17 cycles on transistors): its cpu_s a corner in the README.
    * - F10
      - No operating point for the whole PLL at ss, 1.14 V, -40 C.
      - breaks every loop run there
      - A 1 Tohm shunt on every node in every run (about 1 pA a node against the filter's
        0.5 nA).
-     - Row cold_start of signoff/haglo.toml (bench/cold_start.sp at slow, -40 C): 3.950 GHz
+     - Row cold_start of signoff/haglo.toml (bench/cold_start.sp at slow, -40 C): 3.934 GHz
        in the sign-off run (wcs passives), 4.034 GHz by hand with typical passives after 24 s of
        CPU; without the shunt every stepping fails.
    * - F11

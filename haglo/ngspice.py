@@ -40,12 +40,15 @@ def values(text):
     return {name: float(number) for name, number in VALUE.findall(text)}
 
 
-def run(deck_text, folder, name="run", minutes=30, raw=False):
+def run(deck_text, folder, name="run", minutes=30, raw=False, osdi=()):
     """Write the deck into the folder, run ngspice there in batch, return the checked log text.
-    With raw, ngspice also writes the saved vectors to NAME.raw in the folder."""
+    With raw, ngspice also writes the saved vectors to NAME.raw in the folder. osdi: compiled
+    Verilog-A models that ngspice loads beside the kit's."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     corners.spiceinit(folder)
+    if osdi:
+        add_osdi(folder, osdi)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
@@ -60,6 +63,33 @@ def run(deck_text, folder, name="run", minutes=30, raw=False):
     if done.returncode != 0:
         raise SimulationError(f"ngspice exit {done.returncode} on {deck}; see {log}")
     return check_log(text)
+
+
+def add_osdi(folder, paths):
+    """Add compiled models to the start-up file of the run folder (a missing one raises)."""
+    lines = []
+    for path in paths:
+        path = Path(path).resolve()
+        if not path.is_file():
+            raise SimulationError(f"no compiled model {path}")
+        lines.append(f"osdi {path}")
+    init = Path(folder, ".spiceinit")
+    init.write_text(init.read_text() + "\n".join(lines) + "\n")
+
+
+def compile_va(source, folder):
+    """Compile a Verilog-A file with openvaf into the folder; returns the .osdi path."""
+    source, folder = Path(source).resolve(), Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    out = folder / f"{source.stem}.osdi"
+    try:
+        done = subprocess.run(["openvaf", str(source), "-o", str(out)], cwd=folder, capture_output=True,
+                              text=True, timeout=300)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise SimulationError(f"openvaf on {source}: {error}") from None
+    if done.returncode != 0 or not out.is_file():
+        raise SimulationError(f"openvaf on {source} failed (exit {done.returncode}): {done.stderr.strip()[-400:]}")
+    return out
 
 
 def _env(folder):

@@ -1,9 +1,11 @@
 """Dividers: the helper's /16 and the counter clock
 
-fdiv rises fdiv_delay after every 16th VCO zero crossing (CML /2, then the TSPC /8, whose reset is
-retimed by a flip-flop on refd); clk_cnt = fdiv/4 = VCO/64. A release of div_rstn takes effect
-at a refd edge, and the first fdiv edge comes div8_release later, within one /8 input cycle (two
-VCO cycles, on the /2's own phase) (netlist/tspc_div8.sp, netlist/pfd.sp).
+fdiv rises fdiv_delay after every 16th VCO zero crossing (CML /2, then the TSPC /8); clk_cnt =
+fdiv/4 = VCO/64. div_rstn is retimed by a kit flip-flop on refd, whose output (rstn) holds the /8
+and the pfd: a release takes effect at a refd edge, rstn rises div8_rstn later, and the /8 starts
+on the first clk2g edge after it, so the first fdiv edge falls in a window of one /8 input cycle
+(two VCO cycles, on the /2's own phase) around refd + div8_release (netlist/haglo.sp,
+netlist/tspc_div8.sp, netlist/pfd.sp).
 """
 
 import math
@@ -20,6 +22,15 @@ def first_cycle_after_release(theta_release, f_hz, release_s, fdiv_delay_s, pari
     if (c - parity) % 2:
         c += 1
     return c
+
+
+def release_centre_s(release_s, rstn_s, first_s, f_hz):
+    """The middle of the window of the first fdiv edge after a release, from one measured release:
+    the window is two VCO periods long, starts no earlier than rstn plus the first edge's own delay
+    from its clk2g edge, and holds the measured edge; the middle of the centres both allow."""
+    period = 1.0 / f_hz
+    low = max(release_s - period, rstn_s + first_s + period)
+    return 0.5 * (low + release_s + period)
 
 
 def crossing_time_s(cycle, theta_start, t_start_s, f_hz):

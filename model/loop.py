@@ -1,7 +1,8 @@
 """The loop, one step a reference edge
 
 At each sampling edge k the VCO's lead phi_k = 2 pi (theta_k - round(theta_k)) gives the pump's
-charge q_k = i_mean(phi_k) T_b, delivered over the following periods by the measured response;
+charge q_k = (i_mean(phi_k) + g_out (vtune_k - v_out)) T_b, delivered over the following periods by
+the measured response, and the period in which the gear falls adds the gear's release charge;
 the filter's exact period map gives vtune's state and its integral, theta_{k+1} = theta_k +
 f(band, n, mean vtune, T) T_ref, and the /16, the PFD and the dead-zone pump run on the same
 period's edges.
@@ -86,10 +87,13 @@ class Loop:
         self.rstn_wanted = True
         self.pfd_from_s = -math.inf
         self.pfd = Pfd()
+        self.pfd_widest_s = 0.0     # the widest finished pfd pulse so far (a bench may reset it)
         self.fll = fll_.Fll()
         self.window = window_.Window()
         self.en = True
         self.charges = []
+        self.release_charges = []   # the gear's release, on its way to the filter
+        self.gear_last = None
         self._last_ctl = None
         self.restart_phase = None
 
@@ -109,14 +113,20 @@ class Loop:
         e = {}
         for name in ("filter_r_ohm", "filter_r_gear_ohm", "filter_c1_f", "filter_c2_f", "filter_leak_a",
                      "fll_dz_s", "fll_i_pump_a", "fll_t_reset_s", "fll_act_min_s", "div8_release_s",
+                     "div8_rstn_s", "div8_first_s", "pfd_ref_delay_s",
                      "fdiv_delay_s", "refd_delay_s", "sample_delay_s", "window_v_lo_v", "window_v_hi_v",
                      "window_hyst_v", "window_t_lo_v", "window_t_hi_v", "window_vptat_v"):
             e[name] = float(interp_temp(p.temps_c, getattr(p, name), t))
         e["taps"] = [float(interp_temp(p.temps_c, p.filter_taps_v[name], t)) for name in TAPS]
         e["char"] = [self.sampler.characteristic(t, g) for g in (0, 1)]
         e["pieces"] = self.sampler.pieces(t)
+        e["g_out"] = [self.sampler.conductance(t, g) for g in (0, 1)]
+        e["release_q"], e["release_pieces"] = self.sampler.release(t)
         e["period"] = 1.0 / self.f_ref_hz
         e["refd_offset"] = dividers.refd_offset_s(e["refd_delay_s"], e["sample_delay_s"], e["period"])
+        # the pfd's flip-flop sees refd after its own ref-path delay
+        e["pfd_ref_offset"] = dividers.refd_offset_s(e["refd_delay_s"] + e["pfd_ref_delay_s"],
+                                                     e["sample_delay_s"], e["period"])
         if self._elements_key is not None and self.en:
             # the sampling edge moves with its delay from refin: the VCO is sampled that much later
             shift = e["sample_delay_s"] - self.el["sample_delay_s"]
@@ -139,6 +149,19 @@ class Loop:
             tap = e["taps"][min(psel, 2)] if preset else None
             m = loop_filter.PeriodMap(r, e["filter_c1_f"], e["filter_c2_f"], e["period"], e["pieces"],
                                       joined=not iso, preset_tap=tap,
+                                      i_const=-e["filter_leak_a"] if iso else 0.0)
+            self._maps[key] = m
+        return m
+
+    def release_map(self, iso=0, preset=0, psel=1):
+        """The filter's map over one period in gear 0 for the gear's release charge."""
+        key = ("release", iso, preset, psel)
+        m = self._maps.get(key)
+        if m is None:
+            e = self.el
+            tap = e["taps"][min(psel, 2)] if preset else None
+            m = loop_filter.PeriodMap(e["filter_r_ohm"], e["filter_c1_f"], e["filter_c2_f"], e["period"],
+                                      e["release_pieces"], joined=not iso, preset_tap=tap,
                                       i_const=-e["filter_leak_a"] if iso else 0.0)
             self._maps[key] = m
         return m
@@ -174,7 +197,10 @@ class Loop:
         """Advance n_edges reference edges with the controls held; returns an Output.
 
         clk_cnt is fdiv/4, so it stops while div_rstn holds the /8; a change of div_rstn takes
-        effect at the step's first refd edge. en = 0 is standby: the VCO, the pump and the
+        effect at the step's first refd edge (the retimer's clock). A release raises rstn at that
+        edge + div8_rstn; the pfd counts the refd edges that reach its flip-flop (pfd_ref_delay
+        later) after that, and the first fdiv edge falls within a VCO period of the release
+        window's middle. en = 0 is standby: the VCO, the pump and the
         dividers stop and the comparators are off; the filter holds, with the leak while iso = 1;
         at en = 1 the VCO restarts at a random phase from the seeded generator."""
         n = int(n_edges)
@@ -212,6 +238,7 @@ class Loop:
         self.c_next = self.cyc + 1 + int(self.rng.integers(16))
         self.pending = []
         self.charges = []
+        self.release_charges = []
 
     def _standby(self, n, ctl):
         e = self.el
@@ -222,6 +249,8 @@ class Loop:
         self.v1, self.v2 = loop_filter.hold(self.v1, self.v2, h, r, e["filter_c1_f"], e["filter_c2_f"],
                                             leak, tap)
         self.en = False
+        self.gear_last = int(ctl.gear)
+        self.release_charges = []
         self.t_s += h
         self._settle_ramps(self.t_s)
         self.window.off()
@@ -243,6 +272,13 @@ class Loop:
         charges = (self.charges + [0.0] * lags)[:lags] if joined else [0.0] * lags
         grid = self.sampler.grid
         char = e["char"][1 if ctl.gear else 0]
+        g_out, v_out = e["g_out"][1 if ctl.gear else 0], self.p.sspd_vout_v
+        # the gear's release: its charge enters at this step's first sampling edge when gear falls
+        rel = self.release_charges if joined else []
+        if joined and self.gear_last == 1 and not ctl.gear and e["release_q"] != 0.0:
+            rm = self.release_map(ctl.iso, ctl.preset, ctl.psel)
+            rel = [e["release_q"]] + [0.0] * (rm.lags - 1)
+        rel_gammas = self.release_map(ctl.iso, ctl.preset, ctl.psel).gamma if rel else ()
         p0, p1 = grid[0], grid[-1]
         t_b = self.sampler.t_bench_s
         vgrid, va, vb = self.vgrid, self.va, self.vb
@@ -250,8 +286,8 @@ class Loop:
         rail_lo, rail_hi = self.p.rail_v
         c2 = e["filter_c2_f"]
         fdiv_delay = e["fdiv_delay_s"]
-        release = e["div8_release_s"]
-        refd_off = e["refd_offset"]
+        release, rstn_delay, first = e["div8_release_s"], e["div8_rstn_s"], e["div8_first_s"]
+        refd_off, pfd_off = e["refd_offset"], e["pfd_ref_offset"]
         dz, i_pump = e["fll_dz_s"], e["fll_i_pump_a"]
         t_reset, act_min = e["fll_t_reset_s"], e["fll_act_min_s"]
         quiet = min(dz, act_min - t_reset)
@@ -290,6 +326,7 @@ class Loop:
                     i_mean = char[j] + (phi - grid[j]) * (char[j + 1] - char[j]) / (grid[j + 1] - grid[j])
                 else:
                     i_mean = mean_current(phi, grid, char)
+                i_mean += g_out * (v2 - v_out)
                 if lags == 1:
                     charges[0] = i_mean * t_b
                 else:
@@ -304,6 +341,14 @@ class Loop:
                     n1 += g1 * q
                     n2 += g2 * q
                     s += g * q
+                if rel:
+                    for (g1, g2, g), q in zip(rel_gammas, rel):
+                        n1 += g1 * q
+                        n2 += g2 * q
+                        s += g * q
+                    rel = [0.0] + rel[:-1]
+                    if not any(rel):
+                        rel = []
             vbar = s / T
             # VCO over the period
             if ramps:
@@ -318,15 +363,19 @@ class Loop:
                 f = va[j] + x * (va[j + 1] - va[j]) - fine * (vb[j] + x * (vb[j + 1] - vb[j]))
             dth = f * T
             t_end = t + T
-            # refd edge of this period; a change of div_rstn takes effect there (retimed on refd)
+            # refd edge of this period; a change of div_rstn takes effect there (retimed on refd);
+            # tp: the refd edge of this period at the pfd's flip-flop
             tr = t + refd_off
+            tp = t + pfd_off
             if rstn != self.rstn_wanted:
                 rstn = self.rstn_wanted
                 if rstn:
                     theta_r = fr + (tr - t) * f
-                    c_next = cyc + dividers.first_cycle_after_release(theta_r, f, release, fdiv_delay,
+                    centre = dividers.release_centre_s(release, rstn_delay, first, f)
+                    c_next = cyc + dividers.first_cycle_after_release(theta_r, f, centre, fdiv_delay,
                                                                       (self.parity - cyc) % 2)
-                    self.pfd_from_s = tr
+                    # the pfd leaves reset when the retimer's output rises
+                    self.pfd_from_s = tr + rstn_delay
                 else:
                     pending = []
                 pfd.clear()
@@ -355,21 +404,23 @@ class Loop:
                     pending.sort()
                     due = [x for x in pending if x < t_end]
                     pending = pending[len(due):]
-                ref_done = tr <= self.pfd_from_s
+                ref_done = tp <= self.pfd_from_s
                 if len(due) == 1 and not ref_done and pfd.up_since is None and pfd.dn_since is None \
-                        and -quiet < due[0] - tr < quiet:
+                        and -quiet < due[0] - tp < quiet:
                     # a pair of edges closer than the dead zone and act_min: no charge, no act
-                    pass
+                    width = abs(due[0] - tp) + t_reset
+                    if width > self.pfd_widest_s:
+                        self.pfd_widest_s = width
                 else:
                     for te in due:
-                        if not ref_done and tr <= te:
-                            q_fll += self._pfd_edge(pfd.ref_edge(tr), tr, "up", dz, i_pump, t_reset,
+                        if not ref_done and tp <= te:
+                            q_fll += self._pfd_edge(pfd.ref_edge(tp), tp, "up", dz, i_pump, t_reset,
                                                     act_min, clearing)
                             ref_done = True
                         q_fll += self._pfd_edge(pfd.div_edge(te), te, "dn", dz, i_pump, t_reset,
                                                 act_min, clearing)
                     if not ref_done:
-                        q_fll += self._pfd_edge(pfd.ref_edge(tr), tr, "up", dz, i_pump, t_reset,
+                        q_fll += self._pfd_edge(pfd.ref_edge(tp), tp, "up", dz, i_pump, t_reset,
                                                 act_min, clearing)
                     # a pulse still high conducts to the end of the period
                     if pfd.up_since is not None:
@@ -416,6 +467,8 @@ class Loop:
         self.c_next, self.fdiv_count, self.pending = c_next, fdiv_count, pending
         self.rstn = rstn
         self.charges = charges if joined else []
+        self.release_charges = rel
+        self.gear_last = int(ctl.gear)
         win.lo, win.hi = lo, hi
         return Output(int(lo), int(hi), int(fll.act), cnt, v2, np.array(errors), slips, f_last)
 
@@ -429,5 +482,7 @@ class Loop:
             return 0.0
         kind, rise, end = done
         charge = self.fll.conduct(kind, rise, end, dz, i_pump)
-        self.fll.flag(leading_width_s(end - rise, t_reset), act_min, clearing)
+        width = leading_width_s(end - rise, t_reset)
+        self.pfd_widest_s = max(self.pfd_widest_s, width)
+        self.fll.flag(width, act_min, clearing)
         return charge

@@ -10,6 +10,8 @@ BANDS = 32
 FINE_UNITS = 15
 GEARS = 2
 WINDOW_EDGES_V = (0.25, 0.95)
+# refd edge -> retimer output (rstn), -> first fdiv edge; that edge from its clk2g edge; pfd ref path
+RELEASE_KEYS = ("div8_rstn_s", "div8_release_s", "div8_first_s", "pfd_ref_delay_s")
 
 
 class ParamsError(ValueError):
@@ -91,6 +93,17 @@ class Params:
         if self.sspd_response_t_s[0] < 0 or np.any(np.abs(rs[:, 0]) > 0.05) or np.any(np.abs(rs) > 4.0) \
                 or np.any(rs[:, -1] < 0.9) or np.any(rs[:, -1] > 1.1):
             raise ParamsError("sspd.response_share must go from 0 to between 0.9 and 1.1 of the cycle's charge")
+        # the pump's output conductance in each gear, about the level v_out of i_mean_a
+        self.sspd_vout_v = float(_array(tree, "sspd.vout_v", (), positive=True))
+        self.sspd_out_conductance_s = _array(tree, "sspd.out_conductance_s", (n, GEARS))
+        # the gear's release: its charge, its delay after the sampling edge and its share in time
+        self.sspd_release_q_c = _array(tree, "sspd.release_q_c", (n,))
+        self.sspd_release_delay_s = _array(tree, "sspd.release_delay_s", (n,))
+        self.sspd_release_t_s = _array(tree, "sspd.release_t_s", (None,), ascending=True)
+        self.sspd_release_share = _array(tree, "sspd.release_share", (n, self.sspd_release_t_s.size))
+        if self.sspd_release_t_s[0] < 0 or np.any(self.sspd_release_delay_s < 0) \
+                or np.any(np.abs(self.sspd_release_share) > 4.0):
+            raise ParamsError("sspd.release_* must give a share against time from the release, after the sampling edge")
         # the reference frequency at which bench sspd averaged i_mean_a
         if "f_ref_hz" in _get(tree, "sspd"):
             self.sspd_f_ref_hz = float(_array(tree, "sspd.f_ref_hz", (), positive=True))
@@ -117,8 +130,16 @@ class Params:
         self.fll_t_reset_s = _array(tree, "fll.t_reset_s", (n,), positive=True)
         self.fll_act_min_s = _array(tree, "fll.act_min_s", (n,), positive=True)
 
-        # dividers
+        # dividers, the retimer of div_rstn and the pfd's ref-path delay
+        for key in RELEASE_KEYS:
+            if not isinstance(tree.get("dividers"), dict) or key not in tree["dividers"]:
+                raise ParamsError(f"parameter dividers.{key} is missing: the /8's release is retimed on "
+                                  "refd and matched in the pfd's ref path, and bench blocks' helper part "
+                                  "measures it (a set measured before that cannot run the re-phase)")
         self.div8_release_s = _array(tree, "dividers.div8_release_s", (n,), positive=True)
+        self.div8_rstn_s = _array(tree, "dividers.div8_rstn_s", (n,), positive=True)
+        self.div8_first_s = _array(tree, "dividers.div8_first_s", (n,), positive=True)
+        self.pfd_ref_delay_s = _array(tree, "dividers.pfd_ref_delay_s", (n,), positive=True)
         self.fdiv_delay_s = _array(tree, "dividers.fdiv_delay_s", (n,), positive=True)
         self.refd_delay_s = _array(tree, "dividers.refd_delay_s", (n,), positive=True)
         self.sample_delay_s = _array(tree, "dividers.sample_delay_s", (n,), positive=True)

@@ -3,8 +3,9 @@
 The first of refd and fdiv to rise raises its output (UP for refd, DN for fdiv); the other's edge
 raises the second, and both clear t_reset later, so the leading output is high for the offset
 plus t_reset and the other for t_reset alone. An edge of the input already high does nothing
-(the detector saturates under a frequency error). rstn low holds both clear
-(netlist/pfd.sp).
+(the detector saturates under a frequency error). refd reaches its flip-flop through the ref-path
+delay; rstn (the retimed div_rstn) low holds both clear, and a refd edge that reaches the
+flip-flop before rstn rises is not seen (netlist/pfd.sp).
 """
 
 

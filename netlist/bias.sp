@@ -21,8 +21,8 @@ Cwpb   pb vdd 15f
 Cwnb   nb vss 10f
 
 *** outputs, one mirror a consumer
-* VCO sink, 100 uA; no cascode, the VCO's diode follows vdd
-XMvco  ib_vco nb vss vss sg13_lv_nmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+* VCO sink, PTAT share, 62.5 uA; no cascode, the VCO's diode follows vdd
+XMvco  ib_vco nb vss vss sg13_lv_nmos w=10u l=2u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u
 * 50 uA sources; no room for a cascode at 1.14 V
 XMbuf  ib_buf pb vdd vdd sg13_lv_pmos w=24u l=2u ng=10 as=5.28p ad=4.56p ps=33.2u pd=27.8u
 XMdiv  ib_div pb vdd vdd sg13_lv_pmos w=24u l=2u ng=10 as=5.28p ad=4.56p ps=33.2u pd=27.8u
@@ -51,11 +51,29 @@ XR2    vptat vss vss rppd w=0.5u l=88u
 * holds vptat against comparator kickback
 XCvp   vptat vss cap_cmim w=10u l=10u
 
+*** V_GS/R leg, 5 uA: the VCO's falling share
+* ib_vco 62.5 % PTAT, 37.5 % V_GS/R: the tank's C follows the tail current
+* W/L 1: V_GS 0.40 V at 27 C, -0.3 mV/C; a wider Mr1 leaks in pd
+XMr1   rd rg vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* R3, 76 kohm: I = V_GS(Mr1)/R3
+XR3    rg vss vss rppd w=0.5u l=146u
+* follower closes the loop
+XMr2   rp rd rg vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* 2 x 10u: low Vsg keeps Mr2 saturated at 1.14 V, -40 C
+XMp6   rp rp vdd vdd sg13_lv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XMp7   rd rp vdd vdd sg13_lv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+* loop's dominant pole, 1 pF
+XCrd   rd vss cap_cmim w=26u l=26u
+* VCO sink, V_GS/R share: 8 x Mr1, 40 uA
+XMvco2 ib_vco rg vss vss sg13_lv_nmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+
 *** start-up, kicked by pdb, released by the run detector
 * 37 fF: about 20 x st's own C
 XCst   pdb st cap_cmim w=5u l=5u
 * pull both cores on while st is high
 XMs1   pb st vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* the leg's kick; weak, or ib_vco overshoots
+XMs1c  rp st vss vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMs1b  pb2 st vss vss sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * run detector: st discharged once nb and vptat are up
 XMs3   st nb sx vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -70,7 +88,10 @@ XMipp  pdb pd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.
 * core gates clamped: nMOS gates low, pMOS gates high
 XMpd1  nb pd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMpd2  nb2 pd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMpd3  rg pd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMpd4  rd pd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMpu1  pb pdb vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMpu2  pb2 pdb vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpu3  rp pdb vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 .ends bias

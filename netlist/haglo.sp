@@ -21,8 +21,10 @@ Xlf    vdd vss icp vtune iso preset psel0 psel1 gear loop_filter
 * frequency-locked helper
 Xdiv2  vdd vss bufp bufn d2p d2n en ib_div cml_div2
 Xc2c   vdd vss d2p d2n clk2g en ib_cvt cml2cmos
-Xdiv8  vdd vss clk2g div_rstn fdiv tspc_div8
-Xpfd   vdd vss refd fdiv up dn div_rstn pfd
+* div_rstn retimed on refd: holds at once, releases on a refd edge
+Xret   div_rstq refd div_rstn div_rstn vdd vss sg13g2_dfrbpq_1
+Xdiv8  vdd vss clk2g div_rstq fdiv tspc_div8
+Xpfd   vdd vss refd fdiv up dn div_rstq pfd
 Xfll   vdd vss up dn fll_en icp act act_clr ib_fll fll_pump
 
 * logic clocks, window, lane

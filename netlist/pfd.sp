@@ -2,8 +2,14 @@
 
 .subckt pfd vdd vss ref div up dn rstn
 
+* ref-path delay, about the /8's release after refd: the releasing refd edge
+* reaches the flip-flop after rstn, beside the first div edge
+Xdl_ref1 ref_d1 ref vdd vss sg13g2_dlygate4sd3_1
+Xdl_ref2 ref_d2 ref_d1 vdd vss sg13g2_dlygate4sd3_1
+Xdl_ref3 ref_dl ref_d2 vdd vss sg13g2_buf_1
+
 * flip-flops, D tied high
-Xff_up up ref vdd rstb vdd vss sg13g2_dfrbpq_1
+Xff_up up ref_dl vdd rstb vdd vss sg13g2_dfrbpq_1
 Xff_dn dn div vdd rstb vdd vss sg13g2_dfrbpq_1
 
 * NAND of up and dn

@@ -59,22 +59,43 @@ XMPd  dd dd vdd vdd sg13_lv_pmos w=36u l=0.5u ng=6 as=6.1p ad=6.1p ps=42u pd=42u
 XMk1  d1 gb te vss sg13_lv_nmos w=4u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMk2  d2 gb te vss sg13_lv_nmos w=4u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* gear select
-XMgin gearb gear vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMgip gearb gear vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* gear select: a pMOS-heavy first stage, so the legs leave out early in gear's fall
+XMg1p g1 gear vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+XMg1n g1 gear vss vss sg13_lv_nmos w=0.15u l=3u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u   $ weak: g1 flips near vdd - |Vtp|
+XMg2n g2 g1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMg2p g2 g1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMg3n g3 g2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMg3p g3 g2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMgcn gearc g3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMgcp gearc g3 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMgbn gearb gearc vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMgbp gearb gearc vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMgdn gd gearb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMgdp gd gearb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * source mirror: 9:1 into out, 9:10 with gear (the switch's drop takes the tenth)
 XMP1  d1 d1 vdd vdd sg13_lv_pmos w=54u l=1u ng=9 as=9.2p ad=9.2p ps=62u pd=62u   $ Vsg 0.55 V at the clip: leaves the pair its drain
 XMP1o out d1 vdd vdd sg13_lv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMP1g out d1 vp1 vdd sg13_lv_pmos w=54u l=1u ng=9 as=9.2p ad=9.2p ps=62u pd=62u
+XMP1g c1 d1 vp1 vdd sg13_lv_pmos w=54u l=1u ng=9 as=9.2p ad=9.2p ps=62u pd=62u
 XMsp1 vp1 gearb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=2.72p ad=2.72p ps=19u pd=19u
+
+* source gear leg's drain: off out before its source opens, so vp1's charge stays off out;
+* in gear 0 it rests on d1, which holds the open switch in reverse Vgs
+XMo1n c1 gearc out vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMo1p c1 gearb out vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMh1  c1 gd d1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * sink mirrors: 9:9, then 10:1 into out (the tenth trims d3's lower Vds), 10:10 with gear
 XMP2  d2 d2 vdd vdd sg13_lv_pmos w=54u l=1u ng=9 as=9.2p ad=9.2p ps=62u pd=62u
 XMP2o d3 d2 vdd vdd sg13_lv_pmos w=54u l=1u ng=9 as=9.2p ad=9.2p ps=62u pd=62u
 XMN3  d3 d3 vss vss sg13_lv_nmos w=10u l=1u ng=10 as=1.7p ad=1.7p ps=14.4u pd=14.4u
 XMN3o out d3 vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMN3g out d3 vn3 vss sg13_lv_nmos w=9u l=1u ng=9 as=1.53p ad=1.53p ps=13.06u pd=13.06u
-XMsn3 vn3 gear vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.4u pd=9.4u
+XMN3g c3 d3 vn3 vss sg13_lv_nmos w=9u l=1u ng=9 as=1.53p ad=1.53p ps=13.06u pd=13.06u
+XMsn3 vn3 gearc vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.4u pd=9.4u
+
+* sink gear leg's drain: as the source leg's, resting on d3 in gear 0
+XMo3n c3 gearc out vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMo3p c3 gearb out vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMh3  c3 gearb d3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 .ends sspd

@@ -40,18 +40,18 @@ def lock(args):
     wrap = lambda x: (x + 125.0) % 250.0 - 125.0  # noqa: E731
     t, error, vtune = rows[:, 0] * 1e9, wrap(rows[:, 1] * 1e12), rows[:, 2]
     fig, (ax1, ax2) = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
-    ax1.plot(t, error, ".-", ms=2, lw=0.8, label="transistors")
+    ax1.plot(t, error, ".-", ms=2, lw=0.8, label="settling run")
     if rows.shape[1] > 3:
-        # bench/loop.py --compare: the model's trajectory from the same start
+        # the model's trajectory from the same start
         ax1.plot(t, wrap(rows[:, 3] * 1e12), lw=0.8, color="C3", label="model")
         ax1.legend(fontsize=7)
     ax1.axhline(0, color="0.6", lw=0.5)
     ax1.set_ylabel("phase error (ps)")
-    ax1.set_title("Lock transient at typical, every block as transistors (schematic)")
+    ax1.set_title("Lock at tt: settling run (VCO, dividers fitted) and model", fontsize=10)
     ax2.plot(t, vtune * 1e3, lw=0.8, color="C1")
     ax2.set_ylabel("vtune (mV)")
     ax2.set_xlabel("time (ns)")
-    footer(fig, f"run {args.label or args.run} (bench/loop.py, schematic)")
+    footer(fig, f"run {args.label or args.run}")
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     fig.savefig(args.png, dpi=110)
 

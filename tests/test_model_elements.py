@@ -195,3 +195,100 @@ def test_a_response_that_dips_keeps_its_negative_piece():
     fractions = [f for _, _, f in pieces]
     assert fractions == pytest.approx([-0.5, 1.3, 0.2], rel=1e-12, abs=0)
     assert sum(fractions) == pytest.approx(1.0, rel=1e-12, abs=0)
+
+
+def with_release(tree, q=(30e-15, 40e-15, 20e-15), delay=1.6e-9, t=(0.0, 1e-9, 2e-9), share=(0.0, 0.5, 1.0)):
+    """A parameter set with a gear's release: charge q at each temperature, delivered as share
+    against time t from the release, delay after the sampling edge (and no output conductance
+    unless the set has one)."""
+    tree["sspd"].update({"release_q_c": list(q), "release_delay_s": [delay] * 3, "release_t_s": list(t),
+                         "release_share": [list(share)] * 3})
+    tree["sspd"].setdefault("vout_v", 0.6)
+    tree["sspd"].setdefault("out_conductance_s", [[0.0, 0.0]] * 3)
+    return tree
+
+
+def test_release_pieces_start_at_the_release():
+    """The release's share against time from the release, moved by its delay after the sampling
+    edge, at a temperature between two measured ones."""
+    s = sampler.Sampler(Params(with_release(synthetic())))
+    q, pieces = s.release(76.0)
+    assert q == pytest.approx(0.5 * (40e-15 + 20e-15), rel=1e-12, abs=0)
+    want = [(1.6e-9, 2.6e-9, 0.5), (2.6e-9, 3.6e-9, 0.5)]
+    for got, (a, b, f) in zip(pieces, want):
+        assert got == pytest.approx((a, b, f), rel=1e-12, abs=1e-21)
+    assert len(pieces) == 2
+
+
+def test_release_charge_lands_on_c2_and_spreads_to_c1():
+    """An impulse q at t_rel after the sampling edge: C2 takes it, and by the period's end the
+    difference u = v2 - v1 = q/C2 has decayed as exp(-(T - t_rel)/tau), tau = R C1 C2/(C1 + C2),
+    while the charge-weighted mean has risen by q/(C1 + C2)."""
+    period, delay, q = 4e-9, 1.6e-9, 40e-15
+    pieces = sampler.release_pieces([0.0, 20e-9], [1.0, 1.0], delay)
+    m = loop_filter.PeriodMap(R, C1, C2, period, pieces)
+    g1, g2, _ = m.gamma[0]
+    c = C1 + C2
+    tau = R * C1 * C2 / c
+    u = q / C2 * math.exp(-(period - delay) / tau)
+    assert (g1 * q, g2 * q) == pytest.approx((q / c - u * C2 / c, q / c + u * C1 / c), rel=1e-9, abs=0)
+
+
+def test_release_delivered_over_periods_keeps_its_charge():
+    """A release share spread over 20 ns reaches C1 and C2 whole over its periods."""
+    period, q = 4e-9, 40e-15
+    pieces = sampler.release_pieces([0.0, 2e-9, 20e-9], [0.0, 0.7, 1.0], 1.6e-9)
+    m = loop_filter.PeriodMap(R, C1, C2, period, pieces)
+    assert m.lags == 6
+    v1, v2 = 0.6, 0.6
+    p11, p12, p21, p22 = m.phi
+    for g1, g2, _ in m.gamma:
+        v1, v2 = p11 * v1 + p12 * v2 + g1 * q, p21 * v1 + p22 * v2 + g2 * q
+    assert C1 * (v1 - 0.6) + C2 * (v2 - 0.6) == pytest.approx(q, rel=1e-9, abs=0)
+
+
+def test_loop_adds_the_release_charge_when_gear_falls():
+    """Two loops alike but for the release charge: after the first period in gear 0 their
+    filters differ by the release map's first lag times the charge, and not before."""
+    from model.loop import Controls, Loop
+    runs = []
+    for q in (0.0, 40e-15):
+        p = Params(with_release(synthetic(), q=(q, q, q), t=(0.0, 20e-9), share=(1.0, 1.0)))
+        loop = Loop(p, temp_c=27.0, vtune_v=0.6, phase_s=5e-12, div_offset=0)
+        loop.step(5, Controls(gear=1, fll_en=0))
+        before = (loop.v1, loop.v2)
+        loop.step(1, Controls(gear=0, fll_en=0))
+        runs.append((before, (loop.v1, loop.v2), loop))
+    assert runs[1][0] == runs[0][0]
+    g1, g2, _ = runs[1][2].release_map().gamma[0]
+    q = 40e-15
+    assert runs[1][1][0] - runs[0][1][0] == pytest.approx(g1 * q, rel=1e-9, abs=1e-15)
+    assert runs[1][1][1] - runs[0][1][1] == pytest.approx(g2 * q, rel=1e-9, abs=1e-15)
+
+
+def test_output_conductance_moves_the_mean_current():
+    """i(phi, v) = i_mean(phi) + g_out (v - v_out), g_out between temperatures linearly."""
+    assert sampler.at_vtune(1e-7, -11e-6, 0.5, 0.6) == pytest.approx(1e-7 + 1.1e-6, rel=1e-12, abs=0)
+    tree = with_release(synthetic())
+    tree["sspd"]["out_conductance_s"] = [[-1e-6, -10e-6], [-2e-6, -20e-6], [-4e-6, -40e-6]]
+    s = sampler.Sampler(Params(tree))
+    assert s.conductance(76.0, 1) == pytest.approx(-30e-6, rel=1e-12, abs=0)
+    assert s.conductance(-50.0, 0) == pytest.approx(-1e-6, rel=1e-12, abs=0)
+
+
+def test_loop_charge_follows_the_output_conductance():
+    """Two loops alike but for g_out, vtune 0.1 V below v_out: after one period their filters
+    differ by the period map's first lag times g_out (v - v_out) T_b."""
+    from model.loop import Controls, Loop
+    ends = []
+    for g in (0.0, -10e-6):
+        tree = with_release(synthetic())
+        tree["sspd"]["out_conductance_s"] = [[g, g]] * 3
+        p = Params(tree)
+        loop = Loop(p, temp_c=27.0, vtune_v=0.5, phase_s=5e-12, div_offset=0)
+        loop.step(1, Controls(gear=0, fll_en=0))
+        ends.append((loop.v1, loop.v2, loop))
+    g1, g2, _ = ends[1][2].period_map(0, 0, 0, 1).gamma[0]
+    q = -10e-6 * (0.5 - 0.6) * 4e-9
+    assert ends[1][0] - ends[0][0] == pytest.approx(g1 * q, rel=1e-9, abs=1e-15)
+    assert ends[1][1] - ends[0][1] == pytest.approx(g2 * q, rel=1e-9, abs=1e-15)

@@ -149,7 +149,7 @@ def test_rephase_silences_act_and_a_stale_divider_phase_does_not():
     """Locked at 16 x with the /16 half a reference period off, act fires every cycle; after a
     re-phase (div_rstn low then high, act_clr) no act in 4096 reference cycles (the lock watch)."""
     p = Params(synthetic())
-    loop = Loop(p, band=16, fine=7, vtune_v=0.6, seed=3, div_offset=14)   # fdiv 2.25 ns after refd
+    loop = Loop(p, band=16, fine=7, vtune_v=0.6, seed=3, div_offset=14)   # fdiv 2.25 ns after the pfd's refd
     out = loop.step(16, LOCK)
     assert out.act
     held = loop.step(8, Controls(cb=16, fb=7, div_rstn=0))
@@ -162,9 +162,9 @@ def test_rephase_silences_act_and_a_stale_divider_phase_does_not():
 
 
 def test_act_sets_from_the_offset_plus_the_reset_width():
-    """With t_reset = 0.3 ns and act_min = 1.7 ns, refd 1.8 ns after the sampling edge: fdiv 1.5 ns
-    after refd sets act (1.8 ns of UP), 1.25 ns does not (1.55 ns); neither is beyond the pump's
-    dead zone, so vtune does not move."""
+    """With t_reset = 0.3 ns and act_min = 1.7 ns, refd at the pfd's flip-flop 1.8 ns after the
+    sampling edge: fdiv 1.5 ns after it sets act (1.8 ns of UP), 1.25 ns does not (1.55 ns);
+    neither is beyond the pump's dead zone, so vtune does not move."""
     p = Params(synthetic(t_reset=0.3e-9))
     for offset, act in ((11, True), (10, False)):
         loop = Loop(p, band=16, fine=7, vtune_v=0.6, seed=3, div_offset=offset)

@@ -18,11 +18,13 @@ TEMPS = [-40.0, 27.0, 125.0]
 
 def synthetic(kpd=2.2e-6, offset=0.0, kvco=-150e6, f_mid=4.0e9, band_step=30e6, r=8.0e3, c1=32e-12,
               c2=2.1e-12, gear_gain=4.0, r_gear=None, leak=0.0, pulse=(1.0e-9, 1.2e-9), unit=1e6,
-              clip=None, tc_hz_per_c=0.0, t_reset=0.15e-9):
+              clip=None, tc_hz_per_c=0.0, t_reset=0.15e-9, pfd_ref_delay=0.85e-9):
     """A parameter set with figures chosen for known answers: a linear VCO f = f_mid + kvco (v -
     0.6) - (band - 16) band_step, the same at every temperature unless tc_hz_per_c, fine code 7;
     a detector kpd sin(phi) + offset (clipped at clip if given), x gear_gain in gear; a pump
-    delivering its charge evenly over pulse after the sampling edge."""
+    delivering its charge evenly over pulse after the sampling edge; refd 0.95 ns after the
+    sampling edge, at the pfd's flip-flop pfd_ref_delay later (1.8 ns), the retimer's output
+    0.15 ns after refd and the /8's release window 0.65 .. 1.15 ns after it."""
     v = [round(0.1 * k, 3) for k in range(13)]
     f = []
     for temp in TEMPS:
@@ -44,15 +46,19 @@ def synthetic(kpd=2.2e-6, offset=0.0, kvco=-150e6, f_mid=4.0e9, band_step=30e6, 
                 "fine_ramp_share": [0.0, 0.5, 1.0], "amplitude_v": [0.5] * 3},
         "sspd": {"phase_rad": list(phase), "i_mean_a": [gears] * 3,
                  "kpd_a_per_rad": [[kpd, kpd * gear_gain]] * 3, "offset_a": [offset] * 3,
-                 "response_t_s": t_resp, "response_share": [[0.0, 0.0, 1.0, 1.0]] * 3},
+                 "response_t_s": t_resp, "response_share": [[0.0, 0.0, 1.0, 1.0]] * 3,
+                 "vout_v": 0.6, "out_conductance_s": [[0.0, 0.0]] * 3, "release_q_c": [0.0] * 3,
+                 "release_delay_s": [1.6e-9] * 3, "release_t_s": [0.0, 20e-9], "release_share": [[1.0, 1.0]] * 3},
         "filter": {"r_ohm": [r] * 3, "r_gear_ohm": [r_gear or r / 3] * 3, "c1_f": [c1] * 3,
                    "c2_f": [c2] * 3,
                    "taps_v": {"low": [0.4] * 3, "mid": [0.6] * 3, "high": [0.8] * 3},
                    "leak_a": [leak] * 3},
         "fll": {"dz_s": [1.7e-9] * 3, "i_pump_a": [15e-6] * 3, "t_reset_s": [t_reset] * 3,
                 "act_min_s": [1.7e-9] * 3},
-        "dividers": {"div8_release_s": [4.1e-9] * 3, "fdiv_delay_s": [0.3e-9] * 3,
-                     "refd_delay_s": [0.1e-9] * 3, "sample_delay_s": [2.3e-9] * 3},
+        "dividers": {"div8_release_s": [0.9e-9] * 3, "div8_rstn_s": [0.15e-9] * 3,
+                     "div8_first_s": [0.2e-9] * 3, "pfd_ref_delay_s": [pfd_ref_delay] * 3,
+                     "fdiv_delay_s": [0.3e-9] * 3, "refd_delay_s": [0.1e-9] * 3,
+                     "sample_delay_s": [3.15e-9] * 3},
         "window": {"v_lo_v": [0.25] * 3, "v_hi_v": [0.95] * 3, "hyst_v": [0.015] * 3,
                    "t_lo_v": [0.53] * 3, "t_hi_v": [0.70] * 3, "vptat_v": [0.44, 0.60, 0.87]},
     }
@@ -117,6 +123,16 @@ def test_garbled_values_fail(path, value):
     tree = synthetic()
     set_path(tree, path, value)
     with pytest.raises(ParamsError):
+        Params(tree)
+
+
+@pytest.mark.parametrize("key", ["pfd_ref_delay_s", "div8_rstn_s", "div8_first_s"])
+def test_a_set_without_the_release_figures_says_so(key):
+    """A set measured before the /8's release was retimed on refd has no retimer or ref-path
+    delay: it is refused, naming the key."""
+    tree = synthetic()
+    del tree["dividers"][key]
+    with pytest.raises(ParamsError, match=rf"dividers\.{key} is missing: the /8's release is retimed"):
         Params(tree)
 
 

@@ -12,6 +12,7 @@ from cocotb.types import Logic
 from closed import (CB, CB_OVR, COUNT_HI, COUNT_LO, CTRL, FINE, FINE_OVR, SPACING, STATE, STATUS,
                     WIN_MAX, WIN_MIN, BAND_TOL, STATES, Closed, class_of, code_window, f_table,
                     write_events)
+from model.dividers import release_centre_s
 from model.params import load
 
 P = load(os.environ["LOGIC_PARAMS"])
@@ -292,10 +293,15 @@ async def rephase_up_held(dut):
         p = copy.deepcopy(P)
         period = 1.0 / F_REF
         t_vco = period / 16
-        # divided edges on a whole VCO cycle 0.5 ns ahead of refd; the release picks the first
-        refd_off = (float(P.at(P.refd_delay_s, 27.0)) - float(P.at(P.sample_delay_s, 27.0))) % period
-        p.fdiv_delay_s[:] = (refd_off - 0.5e-9) % t_vco + 2 * t_vco
-        p.div8_release_s[:] = period - 0.5e-9 + 0.5 * t_vco
+        # the pfd's ref path 0.5 ns longer than the middle of the /8's release window, and the
+        # divided edges half a VCO period off it: the first after the release leads the pfd's
+        # refd by 0.5 ns +- T_vco/2, whichever /2 parity
+        centre = release_centre_s(float(P.at(P.div8_release_s, 27.0)), float(P.at(P.div8_rstn_s, 27.0)),
+                                  float(P.at(P.div8_first_s, 27.0)), 16 * F_REF)
+        p.pfd_ref_delay_s[:] = centre + 0.5e-9
+        pfd_off = (float(P.at(P.refd_delay_s, 27.0)) + centre + 0.5e-9
+                   - float(P.at(P.sample_delay_s, 27.0))) % period
+        p.fdiv_delay_s[:] = (pfd_off - 0.5e-9 + 0.5 * t_vco) % t_vco + 2 * t_vco
         cl = Closed(dut, p, F_REF, 27.0)
         state = {"armed": True, "lead": None, "act_at_release": None}
 
@@ -309,7 +315,7 @@ async def rephase_up_held(dut):
                 return 1
             if s.ctl["state_name"] == "LOCK_CHECK" and state["lead"] is None:
                 lp = s.loop
-                off = lp.el["refd_offset"]
+                off = lp.el["pfd_ref_offset"]
                 te = lp.pending[0] if lp.pending else \
                     lp.t_s + (lp.c_next - lp.cyc - lp.fr) / lp.f_last + lp.el["fdiv_delay_s"]
                 lead = (lp.t_s + off - te) % period
@@ -429,7 +435,7 @@ async def wake_large_offset(dut):
 
 # a drift of the wanted frequency runs the fine bank to each end
 
-async def drift(dut, misses, end_code, spacing):
+async def drift(dut, misses, end_code, spacing, ramp_us=200):
     cl = Closed(dut, P, F_REF, 27.0)
     await cl.start()
     await cl.write(SPACING, spacing)
@@ -441,7 +447,7 @@ async def drift(dut, misses, end_code, spacing):
     v_end = v_lo - 0.07 if end_code == 0 else v_hi + 0.07
     f_end = f_table(P, cl.ctl["cb"], end_code, v_end, 27.0) / 16
     least = spacing * 64 * 4 / max(F_REF, f_end)
-    n = 200
+    n = ramp_us
     for i in range(1, n + 1):
         cl.set_ref(F_REF + (f_end - F_REF) * i / n)
         await cl.run(1e-6)
@@ -482,6 +488,18 @@ async def drift_to_code_0(dut):
 @cocotb.test()
 async def drift_to_code_15(dut):
     await case(dut, "drift_to_code_15", lambda d, m: drift(d, m, 15, 12))
+
+
+# the same drifts ten times slower (2 ms each way): within what one unit per least spacing follows
+
+@cocotb.test()
+async def drift_slow_to_code_0(dut):
+    await case(dut, "drift_slow_to_code_0", lambda d, m: drift(d, m, 0, 8, ramp_us=2000))
+
+
+@cocotb.test()
+async def drift_slow_to_code_15(dut):
+    await case(dut, "drift_slow_to_code_15", lambda d, m: drift(d, m, 15, 12, ramp_us=2000))
 
 
 # a reset in the middle of band search

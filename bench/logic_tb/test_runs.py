@@ -126,6 +126,4 @@ async def wake_run(dut):
             cl.pe_hook = None
             await cl.write(CTRL, 0x0B)
             await cl.run(2e-6, until=lambda s: s.ctl["state_name"] == "STANDBY" and not s.ctl["en"])
-            if not ok:
-                break
     record(dict(run="wake", rows=rows))

@@ -1,11 +1,13 @@
 """Detector figures of bench `blocks`: the sub-sampling detector's mean pump current against the
-VCO's phase at the sampling instant, in each gear, its gain and offset at the lock phase, and
-the share of one cycle's charge that has reached the filter against time.
+VCO's phase at the sampling instant, in each gear, its gain and offset at the lock phase, its
+output conductance, the share of one cycle's charge that has reached the filter against time,
+and the charge that the gear's release puts into the filter.
 
     bench/blocks_sspd.sp   ref_buf and sspd on the real bias; an ideal 4 GHz tank sine through
                            the tank's impedance; held at a fixed phase, then the sampling phase
                            stepped by dstep, then the tank slid fslip above 16 x f_ref so that
-                           the sampled phase runs through a whole period in eight cycles
+                           the sampled phase runs through a whole period in eight cycles; with
+                           kick = 1, out into the loop filter and gear falling at trel
 
 Each reference cycle, from one sampling (ref falling) edge to the next, gives its mean current
 into out, its held voltage (v(hp) - v(hn) while pulse is high) and the tank's phase at its edge.
@@ -15,12 +17,23 @@ phase, at which gear 0 then holds, so that the offset is read where the loop loc
 
 The mirrors hand part of a cycle's charge to the next cycles; the phase step gives those shares
 (h_j), and the slide's per-cycle charges are freed of them (q_k = sum_j h_j Q_(k-j)) before the
-characteristic is fitted by three harmonics.
+characteristic is fitted by three harmonics. The slide's fit still misses the static current at
+the lock phase (by 0.085 rad in gear 1 at tt, 27 C), so each gear's fit is moved in phase until
+it passes through the static current measured there: gear 0's offset from the phase step, gear
+1's from the hold before the release below.
+
+The release run holds the tank at the lock phase in gear 1 with out into the loop filter and
+lets gear fall as bench loop does (RELEASE_S after refin's edge, through 1 kohm in 1 ns): the x9
+output devices, their gear switches opened, go on conducting from their source nodes, and the
+charge beyond gear 0's static current reaches the filter within some ns. It gives the release's
+charge, its share against time from the release, and the release's delay after the sampling
+edge. Two short holds at the lock phase with out at VLO, one a gear, give with the static
+currents at VOUT the output conductance of each gear (the mean current's change with vtune).
 """
 
 import numpy as np
 
-from haglo.measure import MeasureError, crossings
+from haglo.measure import MeasureError, crossings, mean_value
 
 F_REF = 250e6
 F_VCO = 16 * F_REF
@@ -31,6 +44,16 @@ DSTEP_S = 10e-12                  # the phase step: 0.25 rad at 4 GHz
 SLIP_HZ = 31.25e6                 # 45 degrees a reference cycle
 GEAR0 = {"tstep": "16.5n", "tslide": "28.9n", "tstop": "61.5n"}
 GEAR1 = {"tstep": "1", "tslide": "8.5n", "tstop": "41.5n"}
+VOUT, VLO = 0.6, 0.45             # out in the runs above, and in a hold of each gear at the lock phase
+LOW = [{"tstep": "1", "tslide": "1", "tstop": "17.3n"},                  # time steps as gear 0's run
+       {"tstep": "1", "tslide": "1", "tstop": "17.3n", "tmax": "25p"}]   # and as the release's
+RELEASE_S = 1.8e-9                # gear falls this long after refin's rising edge (bench loop at tt)
+HOLD_CYCLES = 4                   # in gear 1 before it: two to settle, two for the static current
+RELEASE_T = np.arange(0.0, 20.01e-9, 0.25e-9)
+RELEASE_SHAPE_C = 2e-15  # below this the release's share in time is not resolved
+KICK = {"kick": 1, "tstep": "1", "tslide": "1", "tgf": "1n", "tmax": "25p",
+        "trel": f"{1e-9 + HOLD_CYCLES / F_REF + RELEASE_S:.4e}",
+        "tstop": f"{1e-9 + HOLD_CYCLES / F_REF + RELEASE_S + RELEASE_T[-1]:.4e}"}
 HARMONICS = 3
 GRID = np.linspace(-np.pi, np.pi, 73)
 RESPONSE_T = np.arange(0.0, 11.51e-9, 0.25e-9)
@@ -124,6 +147,10 @@ def slope_at_zero(c):
     return sum(k * c[2 * k - 1] for k in range(1, HARMONICS + 1))
 
 
+def slope_at(c, x):
+    return sum(k * (c[2 * k - 1] * np.cos(k * x) - c[2 * k] * np.sin(k * x)) for k in range(1, HARMONICS + 1))
+
+
 def slide(edges, current, held, phase, tslide, h, before, p0):
     """The characteristic over one period, from the slide's cycles, as a harmonic fit."""
     m = edges > tslide + 0.05e-9
@@ -134,9 +161,66 @@ def slide(edges, current, held, phase, tslide, h, before, p0):
     return harmonic_fit(x, q)
 
 
+def anchored(c, value):
+    """The phase shift d that moves the fit to pass through value at phase 0 (i(x) = fit(x - d)),
+    by Newton steps from 0."""
+    d = 0.0
+    for _ in range(20):
+        miss = evaluate(c, -d) - value
+        d += miss / slope_at(c, -d)
+        if abs(miss) < 1e-12:
+            break
+    if abs(d) > 0.5 or abs(evaluate(c, -d) - value) > 1e-10:
+        raise MeasureError(f"the fit lies {d:.2f} rad from the static current")
+    return float(d)
+
+
+def release(raw, vdd, trel, i0, g0):
+    """The gear's release: the static current per cycle before it (gear 1, the last two whole
+    cycles) and vtune's mean over them; the charge into the filter beyond gear 0's static
+    current (i0 + g0 (vtune - VOUT)) against time from the release; the release's delay after
+    the sampling edge before it."""
+    t, i, v = raw["time"], raw["i(vam)"], raw["v(vtune)"]
+    edges = crossings(t, raw["v(ref)"], vdd / 2, "fall")
+    before = edges[edges < trel]
+    if before.size < 3 or edges[-1] < trel:
+        raise MeasureError("too few sampling edges around the gear's release")
+    if t[-1] < trel + RELEASE_T[-1] - 1e-12:
+        raise MeasureError("the run ends before the release's window")
+    base = i0 + g0 * (v - VOUT)
+    q = np.concatenate([[0.0], np.cumsum(0.5 * ((i - base)[1:] + (i - base)[:-1]) * np.diff(t))])
+    static = mean_value(t, i, before[-3], before[-1])
+    held = mean_value(t, v, before[-3], before[-1])
+    extra = np.interp(trel + RELEASE_T, t, q) - np.interp(trel, t, q)
+    if not np.all(np.isfinite(extra)):
+        raise MeasureError("the release's charge is not finite")
+    return static, held, float(extra[-1]), release_share(extra), float(trel - before[-1])
+
+
+def release_share(extra):
+    """The release's charge against time as a share of its end value; a release under
+    RELEASE_SHAPE_C has no shape worth the name (the run's own step error is about 0.5 fC), so
+    its charge is taken as arriving at the release."""
+    if abs(extra[-1]) < RELEASE_SHAPE_C:
+        return np.ones_like(extra)
+    return extra / extra[-1]
+
+
+def low_static(raw, vdd):
+    """The static current of a hold at VLO: the mean of its third and fourth cycles."""
+    t, i = raw["time"], raw["i(vam)"]
+    edges = crossings(t, raw["v(ref)"], vdd / 2, "fall")
+    if edges.size < 5:
+        raise MeasureError(f"only {edges.size} sampling edges in the hold at {VLO} V")
+    q = np.interp(edges[[2, 4]], t, np.concatenate([[0.0], np.cumsum(0.5 * (i[1:] + i[:-1]) * np.diff(t))]))
+    return float((q[1] - q[0]) / (edges[4] - edges[2]))
+
+
 def run(ctx, temp, gear, th0, timing, drive):
-    params = {"gearv": ctx.vdd if gear else 0, "th0": f"{th0:.6f}", "amp": f"{drive:.4f}", **timing}
-    result = ctx.run(DECK, f"sspd_g{gear}_{temp:g}", temp, params, raw=True)
+    params = {"gearv": ctx.vdd if gear else 0, "th0": f"{th0:.6f}", "amp": f"{drive:.4f}",
+              "vout": f"{VLO if timing in LOW else VOUT}", **timing}
+    name = "sspd_release" if "kick" in timing else f"sspd_g{gear}" + ("_low" if timing in LOW else "")
+    result = ctx.run(DECK, f"{name}_{temp:g}", temp, params, raw=True)
     if result.raw is None:
         raise MeasureError(f"{DECK} wrote no vectors at {temp:g} C")
     tslide = float(timing["tslide"].rstrip("n")) * 1e-9
@@ -171,7 +255,9 @@ def measure(ctx):
     out = {"phase_rad": GRID.tolist(), "i_mean_a": [], "kpd_a_per_rad": [], "offset_a": [],
            "response_t_s": RESPONSE_T.tolist(), "response_share": [], "kpd_step_a_per_rad": [],
            "kpd_fit_a_per_rad": [], "clip_a": [], "clip_phase_s": [], "clip_low_a": [], "held_v_per_rad": [],
-           "lock_phase_rad": [], "drive_amplitude_v": []}
+           "lock_phase_rad": [], "drive_amplitude_v": [], "static_a": [], "anchor_shift_rad": [],
+           "release_q_c": [], "release_delay_s": [], "release_t_s": RELEASE_T.tolist(), "release_share": [],
+           "vout_v": VOUT, "out_conductance_s": []}
     delays = []
     guess = LOCK_PHASE_RAD - 2 * np.pi * F_VCO * SAMPLE_EDGE_S
     for temp in ctx.temps:
@@ -206,17 +292,33 @@ def measure(ctx):
         before1 = i1[(e1 > tslide1 - 2.2 / F_REF) & (e1 < tslide1)].mean()
         fits.append(slide(e1, i1, h1, ph1, tslide1, h, before1, p0))
 
+        # each gear held at that phase with out at VLO; gear 1 held there at VOUT, then released
+        # into the filter: the output conductances and the release
+        ctx.log(f"sspd at {temp:g} C, holds at {VLO} V, gear release")
+        low = [low_static(run(ctx, temp, g, th0, LOW[g], drive)[0], ctx.vdd) for g in (0, 1)]
+        g0 = (before - low[0]) / (VOUT - VLO)
+        rawk, _ = run(ctx, temp, 1, th0, KICK, drive)
+        static1, held1, q_rel, share_rel, delay_rel = release(rawk, ctx.vdd, float(KICK["trel"]), before, g0)
+        g_out = [g0, (static1 - low[1]) / (held1 - VLO)]
+        # gear 1's static current at the held voltage's zero and VOUT: the hold's miss taken out as
+        # in gear 0, and vtune's drift in the hold through the output conductance
+        miss = held_before / held_slope
+        static = [offset, static1 - kstep * miss * slope_at_zero(fits[1]) / slope_at_zero(fits[0])
+                  - g_out[1] * (held1 - VOUT)]
+        shifts = [anchored(c, value) for c, value in zip(fits, static)]
+
         # figures of this temperature
-        curves = [evaluate(c, GRID) for c in fits]
+        curves = [evaluate(c, GRID - d) for c, d in zip(fits, shifts)]
         fine = np.linspace(-np.pi, np.pi, 1441)
-        clips = [evaluate(c, fine) for c in fits]
+        clips = [evaluate(c, fine - d) for c, d in zip(fits, shifts)]
         out["i_mean_a"].append([curve.tolist() for curve in curves])
         # the gain at the lock phase from the step (a sine's secant over dphi is sin(dphi)/dphi
         # of its slope); gear 1 scaled from the fits in the ratio of the gears' slopes
         kpd0 = kstep * dphi / np.sin(dphi)
-        out["kpd_a_per_rad"].append([float(kpd0), float(kpd0 * slope_at_zero(fits[1]) / slope_at_zero(fits[0]))])
+        slopes = [float(slope_at(c, -d)) for c, d in zip(fits, shifts)]
+        out["kpd_a_per_rad"].append([float(kpd0), float(kpd0 * slopes[1] / slopes[0])])
         out["kpd_step_a_per_rad"].append(float(kstep))
-        out["kpd_fit_a_per_rad"].append([float(slope_at_zero(c)) for c in fits])
+        out["kpd_fit_a_per_rad"].append(slopes)
         out["offset_a"].append(float(offset))
         out["response_share"].append(share.tolist())
         out["clip_a"].append([float(c.max()) for c in clips])
@@ -225,7 +327,15 @@ def measure(ctx):
         out["held_v_per_rad"].append(float(held_slope))
         out["lock_phase_rad"].append(p0)
         out["drive_amplitude_v"].append(drive)
-        ctx.log(f"sspd at {temp:g} C: K_pd {kstep * 1e6:.3f} (step) / {slope_at_zero(fits[0]) * 1e6:.3f} / "
-                f"{slope_at_zero(fits[1]) * 1e6:.3f} uA/rad, offset {offset * 1e9:.1f} nA, "
-                f"share at 10 ns {np.interp(10e-9, RESPONSE_T, share):.3f}")
+        out["static_a"].append([float(x) for x in static])
+        out["out_conductance_s"].append(g_out)
+        out["anchor_shift_rad"].append(shifts)
+        out["release_q_c"].append(q_rel)
+        out["release_delay_s"].append(delay_rel)
+        out["release_share"].append(share_rel.tolist())
+        ctx.log(f"sspd at {temp:g} C: K_pd {kstep * 1e6:.3f} (step) / {slopes[0] * 1e6:.3f} / "
+                f"{slopes[1] * 1e6:.3f} uA/rad, offset {offset * 1e9:.1f} nA, "
+                f"share at 10 ns {np.interp(10e-9, RESPONSE_T, share):.3f}; gear 1 static {static[1] * 1e9:.1f} nA, "
+                f"output conductance {g_out[0] * 1e6:.3f} and {g_out[1] * 1e6:.3f} uA/V, "
+                f"fits moved {shifts[0]:.3f} and {shifts[1]:.3f} rad; release {q_rel * 1e15:.2f} fC")
     return {"sspd": out, "dividers": {"sample_delay_s": delays}}

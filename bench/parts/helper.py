@@ -7,13 +7,16 @@
     bench/blocks_helper_chain.sp  a 4 GHz drive at vco_buf's output levels through the real
                                   cml_div2, cml2cmos and tspc_div8, the reference through the
                                   real ref_buf, div_rstn retimed on refd releasing the /8 and
-                                  the pfd
+                                  the real pfd
 
-Dead zone: leading input edge to the timer's fire. Pump current: the mean current of a pump
+Dead zone: leading pfd output's rise to the timer's fire. Pump current: the mean current of a pump
 driven alone by a long up (or dn) pulse, once it runs. t_reset: the later pulse's width.
 act_min: the width of the first UP pulse of the sweep that leaves act set (the one before it
 did not). Leak: the current into out of an idle pump (up and dn low) at its operating point,
 positive into out.
+Release: the refd edge that clocks the retimer to the retimer's output (div8_rstn_s), to the
+first fdiv edge (div8_release_s); the pfd's ref-path delay (pfd_ref_delay_s): its ref input to
+its flip-flop's clock, on every reference edge; the first UP and DN pulses after the release.
 Divider delay: the falling differential zero crossing of bufp - bufn (the edge that opens the
 /2's slave latch; vco_buf's own delay is not in it) to the fdiv edge it makes, traced stage by
 stage (each stage's delay is shorter than its input period, so the edge that causes each output
@@ -66,10 +69,13 @@ def running(t, r, pump, drive, half):
     return float(np.mean(means))
 
 
-def fll_at(ctx, temp):
-    """Dead zone, pump current, act and leak at one temperature."""
+def fll_at(ctx, temp, ref_delay_s):
+    """Dead zone, pump current, act and leak at one temperature. The sweep's divider lags the
+    reference by OFFA plus the pfd's ref-path delay (ref_delay_s, from the chain run), so the
+    offset at the pfd's flip-flops starts at OFFA."""
+    offa = OFFA + ref_delay_s
     run = ctx.run("bench/blocks_helper_fll.sp", f"helper_fll_{temp:g}", temp,
-                  {"tref": TREF, "dstep": DSTEP, "offa": OFFA, "ncyc": NCYC}, raw=True)
+                  {"tref": TREF, "dstep": DSTEP, "offa": offa, "ncyc": NCYC}, raw=True)
     r, half = run.raw, ctx.vdd / 2
     t = r["time"]
     ref = crossings(t, r["v(ref_a)"], half, "rise")
@@ -81,8 +87,8 @@ def fll_at(ctx, temp):
     # per cycle of the sweep: UP, fire, act before its clear, the quiet current after it
     rows = []
     for k in range(NCYC):
-        off = OFFA + k * DSTEP
-        lead = in_window(up, ref[k] - 0.2e-9, ref[k] + 0.5e-9)
+        off = offa + k * DSTEP
+        lead = in_window(up, ref[k] + ref_delay_s - 0.2e-9, ref[k] + ref_delay_s + 0.5e-9)
         late = in_window(dn, ref[k] + off - 0.2e-9, ref[k] + off + 0.5e-9)
         if lead is None or late is None:
             raise MeasureError(f"fll at {temp:g} C: a pfd pulse of cycle {k} is missing")
@@ -153,7 +159,8 @@ def dividers_at(ctx, temp):
     t = r["time"]
     refin = crossings(t, r["v(refin)"], half, "rise")
     refd = crossings(t, r["v(refd)"], half, "rise")
-    rstn = crossings(t, r["v(rstn)"], half, "rise")
+    rstn = crossings(t, r["v(div_rstq)"], half, "rise")
+    ref_dl = crossings(t, r["v(xpfd.ref_dl)"], half, "rise")
     fdiv = crossings(t, r["v(fdiv)"], half, "rise")
     clk = crossings(t, r["v(clk2g)"], half, "rise")
     d2 = crossings(t, r["v(d2p)"] - r["v(d2n)"], 0.0, "rise")
@@ -164,6 +171,11 @@ def dividers_at(ctx, temp):
     # refin -> refd, every reference edge
     refd_delay = [d - last_before(refin, d) for d in refd if d > refin[0]]
 
+    # the pfd's ref-path delay, every reference edge
+    pfd_ref_delay = [d - last_before(refd, d) for d in ref_dl if d > refd[0]]
+    if not pfd_ref_delay:
+        raise MeasureError(f"chain at {temp:g} C: no delayed reference edge in the pfd")
+
     # release: the refd edge that clocked the retimer, rstn, the first fdiv edge
     if np.any(fdiv < rstn[0]):
         raise MeasureError(f"chain at {temp:g} C: fdiv rose while the /8 was held")
@@ -172,6 +184,12 @@ def dividers_at(ctx, temp):
         raise MeasureError(f"chain at {temp:g} C: {after.size} fdiv edges after the release")
     t_refd = last_before(refd, rstn[0])
     first_clk = last_before(clk, after[0])
+
+    # the pfd's first pulses after the release: both rise, the first pair of edges
+    up, dn = pulses(t, r["v(up)"], half), pulses(t, r["v(dn)"], half)
+    up, dn = up[up[:, 0] > rstn[0]], dn[dn[:, 0] > rstn[0]]
+    if not up.size or not dn.size:
+        raise MeasureError(f"chain at {temp:g} C: the pfd gave no UP and DN pair after the release")
 
     # the chain's delay on the later fdiv edges, stage by stage
     parts = []
@@ -186,6 +204,8 @@ def dividers_at(ctx, temp):
         raise MeasureError(f"chain at {temp:g} C: a stage delay {parts} is not inside its input period")
     return dict(refd_delay_s=float(np.mean(refd_delay)), div8_release_s=after[0] - t_refd,
                 div8_rstn_s=rstn[0] - t_refd, div8_first_s=after[0] - first_clk,
+                pfd_ref_delay_s=float(np.mean(pfd_ref_delay)), release_up_s=float(up[0, 1]),
+                release_dn_s=float(dn[0, 1]),
                 fdiv_delay_s=float(parts.sum()), div8_ripple_s=float(parts[0]),
                 cvt_delay_s=float(parts[1]), div2_delay_s=float(parts[2]))
 
@@ -194,13 +214,14 @@ def measure(ctx):
     """bench blocks' entry: the \"fll\" and \"dividers\" sections of the parameter set."""
     fll, dividers = {}, {}
     for temp in ctx.temps:
+        # divider chain, reference buffer, retimer and the pfd's ref-path delay
+        ctx.log(f"helper: divider chain at {temp:g} C")
+        chain = dividers_at(ctx, temp)
+        for key, value in chain.items():
+            dividers.setdefault(key, []).append(float(value))
+
         # pfd and pump
         ctx.log(f"helper: pfd and fll_pump at {temp:g} C")
-        for key, value in fll_at(ctx, temp).items():
+        for key, value in fll_at(ctx, temp, chain["pfd_ref_delay_s"]).items():
             fll.setdefault(key, []).append(value)
-
-        # divider chain and reference buffer
-        ctx.log(f"helper: divider chain at {temp:g} C")
-        for key, value in dividers_at(ctx, temp).items():
-            dividers.setdefault(key, []).append(float(value))
     return {"fll": fll, "dividers": dividers}

@@ -6,9 +6,23 @@ sspd's sampler and dummy) and the real bias block, at the corner's process and s
     bench/blocks_vco.sp        f of a kicked VCO for each coarse code at each vtune point, one
                                transient of 1.45 ns a point from its own operating point (codes
                                switched inside one run take about 100 ns to settle: the bank's
-                               bottom plates move through their 120 kohm pull-ups)
+                               bottom plates move through their 120 kohm pull-ups); a run ends
+                               2.6 periods of the band above past 0.65 ns, or at 1.45 ns near
+                               4 GHz at 0.6 V, where the amplitude is read
     bench/blocks_vco_point.sp  the same at one setting, with one fine unit's control at a level
     bench/blocks_vco_unit.sp   one fine unit switching in, on the coil, at ns steps
+
+The table is run in two passes at each temperature. Every band is run at 0.25, 0.6 and 0.95 V,
+the points of the range and overlap rows. The inner points, 0.42 and 0.78 V, are run in the
+bands whose tuning on either side of the point can reach the output range (with 10 MHz of
+margin), and in their neighbours: the bands in use, whose segments give the loop's gain. In the
+other bands an inner point comes from its varactor's share of the tuning between the points
+beside it, in 1/f^2 (the tank's capacitance): the mean share of the bands run there. The points
+beyond the window, 0.22 and 1.00 V, are run in the bands in use too: the comparators' edges
+follow the supply (V_hi up to 0.9975 V at 1.26 V, V_lo down to 0.2375 V at 1.14 V), and the
+loop tracks up to them; the varactor flattens there, so the step beyond an edge is kept short. In the other bands they come from the varactor's share of the step beyond
+the window's edge, against the segment inside it, in the same way. "f_measured" marks which
+entries were run.
 
 At each temperature the fine code is its class's (15 at -40 C, 7 at 27 C, 0 at 125 C), as band
 search presets it. The unit's ramp C(t) is its well voltage against time, turned into a share
@@ -21,11 +35,20 @@ import numpy as np
 
 from haglo.measure import MeasureError
 
-VTUNE = (0.25, 0.42, 0.60, 0.78, 0.95)  # the points of bench/blocks_vco.sp's table
+VTUNE = (0.22, 0.25, 0.42, 0.60, 0.78, 0.95, 1.00)  # the points of bench/blocks_vco.sp's table
+OUTER = (1, 3, 5)  # run in every band
+MID = 3
+INNER = (2, 4)  # run in the bands in use, filled elsewhere
+BEYOND = {0: (1, 2), 6: (5, 4)}  # run in the bands in use; filled elsewhere from (edge, inside)
+LOW, HIGH = VTUNE.index(0.25), VTUNE.index(0.95)  # the window's edges: the range rows
 BANDS = 32
+F_OUT = (3.9e9, 4.1e9)
+MARGIN = 10e6
+FILL_TOL = 2e-3  # the share model must hold every inner point run to 0.2 %
 CLASS_CODE = {-40.0: 15, 27.0: 7, 125.0: 0}
 LEVELS = (0.125, 0.25, 0.375, 0.5, 0.625, 0.75, 0.875)
 TARGET = 4.0e9
+AMPLITUDE_END_S = 1.45e-9  # the amplitude's window, 0.65 ns to this end
 RAMP_T = np.arange(0.0, 10.0e-6, 50e-9)
 
 
@@ -33,21 +56,116 @@ def codes(band):
     return {f"c{bit}": band >> bit & 1 for bit in range(5)}
 
 
+def key(v):
+    return f"{round(v * 100):02d}"
+
+
+def run_table(ctx, name, temp, fine, ranges):
+    """Run bench/blocks_vco.sp over ranges {vtune index: (first band, last band)}; returns the
+    printed f and peak as {(band, vtune index): value}."""
+    params = {"fine": fine}
+    for j, v in enumerate(VTUNE):
+        lo, hi = ranges.get(j, (1, 0))
+        params[f"lo{key(v)}"], params[f"hi{key(v)}"] = lo, hi
+    run = ctx.run("bench/blocks_vco.sp", name, temp, params)
+    f, pk, end = {}, {}, {}
+    for j, (lo, hi) in ranges.items():
+        for b in range(lo, hi + 1):
+            point_key = f"b{b}_v{key(VTUNE[j])}"
+            names = [f"{figure}_{point_key}" for figure in ("fhz", "vpk", "tend")]
+            missing = [name for name in names if name not in run.values]
+            if missing:
+                raise MeasureError(f"band table at {temp:g} C lacks {', '.join(missing)}")
+            f[b, j], pk[b, j], end[b, j] = (run.values[name] for name in names)
+    return f, pk, end
+
+
+def bands_in_use(f_before, f_after, f_out=F_OUT, margin=MARGIN):
+    """(first, last) band whose f between the outer points beside an inner point (f_before at the
+    lower vtune, f_after at the higher) can reach the output range, with one neighbour each side;
+    every band when none can, so that the table stays whole for the range rows."""
+    reach = [b for b in range(len(f_before))
+             if f_before[b] >= f_out[0] - margin and f_after[b] <= f_out[1] + margin]
+    if not reach:
+        return 0, len(f_before) - 1
+    return max(min(reach) - 1, 0), min(max(reach) + 1, len(f_before) - 1)
+
+
+def fill_inner(f, measured, j):
+    """Fill vtune point j where it was not run, from the mean share s of the bands run there:
+    1/f_j^2 = 1/f_(j-1)^2 + s (1/f_(j+1)^2 - 1/f_(j-1)^2). Returns the filled column and the
+    largest relative deviation of the bands run from that share."""
+    run = np.asarray(measured)[:, j]
+    if not run.any():
+        raise MeasureError(f"no band was run at {VTUNE[j]} V to give the varactor's share")
+    f = np.asarray(f, dtype=float)
+    y = 1.0 / np.where(np.asarray(measured), f, 1.0) ** 2
+    share = (y[:, j] - y[:, j - 1]) / (y[:, j + 1] - y[:, j - 1])
+    model = 1.0 / np.sqrt(y[:, j - 1] + share[run].mean() * (y[:, j + 1] - y[:, j - 1]))
+    deviation = float(np.max(np.abs(model[run] / f[run, j] - 1.0)))
+    return np.where(run, f[:, j], model), deviation
+
+
+def fill_beyond(f, measured, j, edge, inside):
+    """Fill vtune point j beyond the window where it was not run, from the mean share s of the
+    bands run there: 1/f_j^2 = 1/f_edge^2 + s (1/f_edge^2 - 1/f_inside^2). Returns the filled
+    column and the largest relative deviation of the bands run from that share."""
+    run = np.asarray(measured)[:, j]
+    if not run.any():
+        raise MeasureError(f"no band was run at {VTUNE[j]} V to give the varactor's share")
+    f = np.asarray(f, dtype=float)
+    y = 1.0 / np.where(np.asarray(measured)[:, j], f[:, j], 1.0) ** 2
+    ye, yi = 1.0 / f[:, edge] ** 2, 1.0 / f[:, inside] ** 2
+    share = (y - ye) / (ye - yi)
+    model = 1.0 / np.sqrt(ye + share[run].mean() * (ye - yi))
+    deviation = float(np.max(np.abs(model[run] / f[run, j] - 1.0)))
+    return np.where(run, f[:, j], model), deviation
+
+
 def table(ctx, temp, fine):
-    """f and single-ended peak of every band at every vtune point: [band][vtune]."""
-    run = ctx.run("bench/blocks_vco.sp", f"vco_table_{temp:g}", temp, {"fine": fine})
+    """f, single-ended peak, which entries were run, and the fill's deviation: [band][vtune]."""
     f = np.zeros((BANDS, len(VTUNE)))
     pk = np.zeros_like(f)
-    for j, v in enumerate(VTUNE):
-        for b in range(BANDS):
-            key = f"b{b}_v{round(v * 100):02d}"
-            if f"fhz_{key}" not in run.values:
-                raise MeasureError(f"band table at {temp:g} C lacks fhz_{key}")
-            f[b, j] = run.values[f"fhz_{key}"]
-            pk[b, j] = run.values[f"vpk_{key}"]
+    measured = np.zeros(f.shape, dtype=bool)
+
+    # every band at the outer points
+    got_f, got_pk, end = run_table(ctx, f"vco_table_{temp:g}", temp, fine, {j: (0, BANDS - 1) for j in OUTER})
+    band = int(np.argmin([abs(got_f[b, MID] - TARGET) for b in range(BANDS)]))
+    if end[band, MID] < AMPLITUDE_END_S:
+        raise MeasureError(f"at {temp:g} C the run of band {band} at 0.6 V, where the amplitude is read, "
+                           f"ended at {end[band, MID] * 1e9:.2f} ns")
+
+    # the bands in use at the inner points
+    for (b, j), value in got_f.items():
+        f[b, j], pk[b, j], measured[b, j] = value, got_pk[b, j], True
+    ranges = {j: bands_in_use(f[:, j - 1], f[:, j + 1]) for j in INNER}
+    in_use = (min(lo for lo, _ in ranges.values()), max(hi for _, hi in ranges.values()))
+    ranges.update({j: in_use for j in BEYOND})
+    got_f, got_pk, _ = run_table(ctx, f"vco_inner_{temp:g}", temp, fine, ranges)
+    for (b, j), value in got_f.items():
+        f[b, j], pk[b, j], measured[b, j] = value, got_pk[b, j], True
+
+    # the other bands' inner points from the varactor's share
+    deviation = 0.0
+    for j in INNER:
+        f[:, j], dev = fill_inner(f, measured, j)
+        deviation = max(deviation, dev)
+        if dev > FILL_TOL:
+            raise MeasureError(f"at {temp:g} C the varactor's share misses a band run at {VTUNE[j]} V "
+                               f"by {dev:.2%}")
+        w = (VTUNE[j] - VTUNE[j - 1]) / (VTUNE[j + 1] - VTUNE[j - 1])
+        pk[:, j] = np.where(measured[:, j], pk[:, j], (1 - w) * pk[:, j - 1] + w * pk[:, j + 1])
+    # the points beyond the window, from the varactor's share beyond its edges
+    for j, (edge, inside) in BEYOND.items():
+        f[:, j], dev = fill_beyond(f, measured, j, edge, inside)
+        deviation = max(deviation, dev)
+        if dev > FILL_TOL:
+            raise MeasureError(f"at {temp:g} C the varactor's share misses a band run at {VTUNE[j]} V "
+                               f"by {dev:.2%}")
+        pk[:, j] = np.where(measured[:, j], pk[:, j], pk[:, edge])
     if np.any(np.diff(f, axis=0) >= 0):
         raise MeasureError(f"at {temp:g} C f does not fall with the coarse code at every vtune")
-    return f, pk
+    return f, pk, measured, deviation
 
 
 def point(ctx, temp, name, band, fine, fx=0.0, vt=0.6):
@@ -61,18 +179,23 @@ def measure(ctx):
     f falls as vtune rises), tank_coeff_hz_per_c, band_4g [T] (the band nearest 4 GHz at vtune
     0.6, where the fine unit and amplitude are read), amplitude_table_v [T][band][vtune point],
     fine_ramp_10_90_s (27 C), fine_share_levels and fine_share (the unit's share against its
-    control level, 27 C)."""
+    control level, 27 C), f_measured [T][band][vtune point] (true where the table was run;
+    amplitude_table_v is interpolated in vtune where it was not) and f_fill_deviation [T] (the
+    largest relative miss of the share model at the inner points run)."""
     temps = list(ctx.temps)
     mid = VTUNE.index(0.60)
     f_all, pk_all, fine_code, unit, unit_f, amp, bands4g = [], [], [], [], [], [], []
+    measured_all, deviation_all = [], []
 
     # band table at each temperature, with its class's fine code
     for temp in temps:
         fine = CLASS_CODE[temp]
         ctx.log(f"vco: band table at {temp:g} C, fine code {fine}")
-        f, pk = table(ctx, temp, fine)
+        f, pk, measured, deviation = table(ctx, temp, fine)
         f_all.append(f)
         pk_all.append(pk)
+        measured_all.append(measured)
+        deviation_all.append(deviation)
         fine_code.append(fine)
         band = int(np.argmin(np.abs(f[:, mid] - TARGET)))
         bands4g.append(band)
@@ -127,10 +250,10 @@ def measure(ctx):
 
     # range rows: band 31 at the window's top, band 0 at its bottom; overlap of adjacent bands
     f_arr = np.array(f_all)
-    f_low = float(np.max(f_arr[:, BANDS - 1, -1]))
-    f_high = float(np.min(f_arr[:, 0, 0]))
+    f_low = float(np.max(f_arr[:, BANDS - 1, HIGH]))
+    f_high = float(np.min(f_arr[:, 0, LOW]))
     step = f_arr[:, :-1, mid] - f_arr[:, 1:, mid]
-    overlap = (f_arr[:, 1:, 0] - f_arr[:, :-1, -1]) / step
+    overlap = (f_arr[:, 1:, LOW] - f_arr[:, :-1, HIGH]) / step
     kvco = -np.gradient(f_arr, np.array(VTUNE), axis=2)
 
     return {
@@ -152,4 +275,6 @@ def measure(ctx):
         "fine_ramp_10_90_s": float(t90 - t10),
         "fine_share_levels": levels.tolist(),
         "fine_share": shares.tolist(),
+        "f_measured": np.array(measured_all).tolist(),
+        "f_fill_deviation": deviation_all,
     }

@@ -1,0 +1,114 @@
+"""The crossings script's reading and judging: hand-written run folders with known answers
+(tests/cases/crossings), a crash, a failed measure, a missing figure and a missing run."""
+
+import importlib.util
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases/crossings"
+spec = importlib.util.spec_from_file_location("crossings", ROOT / "scripts/crossings.py")
+crossings = importlib.util.module_from_spec(spec)
+sys.modules["crossings"] = crossings
+spec.loader.exec_module(crossings)
+
+
+def by_figure(results):
+    return {check.expr: (value, ok) for check, value, ok, _ in results}
+
+
+def test_a_clean_run_passes_with_its_figures():
+    verdict, results, notes, stamp = crossings.judge("tspc_div4", "A", CASES)
+    assert verdict == "pass" and notes == []
+    got = by_figure(results)
+    assert got["f_out_mhz"] == (pytest.approx(62.5), True)
+    assert got["duty_pct"] == (pytest.approx(50.13), True)
+    assert got["vout_rst_max_v / vdd"][0] == pytest.approx(2.827e-5 / 1.14)
+    assert got["i_ua"] == (pytest.approx(3.307), None)  # shown, not judged
+    assert stamp["cpu_s"] == 6.5
+
+
+def test_a_figure_outside_its_budget_fails_and_says_what_was_seen():
+    verdict, results, notes, _ = crossings.judge("tspc_div4", "B", CASES)
+    assert verdict == "FAIL"
+    assert by_figure(results)["duty_pct"] == (pytest.approx(58.0), False)
+    assert len(notes) == 1 and notes[0].startswith("duty_pct = 58, outside 45 .. 55")
+
+
+def test_a_figure_not_printed_fails():
+    verdict, _, notes, _ = crossings.judge("tspc_div4", "C", CASES)
+    assert verdict == "FAIL" and notes == ["tpd_ps not printed"]
+
+
+def test_a_failed_measure_fails_the_run():
+    verdict, results, notes, _ = crossings.judge("tspc_div4", "D", CASES)
+    assert verdict == "FAIL" and results == []
+    assert "measure failed: t_o1_s" in notes[0]
+
+
+def test_a_crash_or_time_out_fails_and_a_missing_run_is_not_a_pass():
+    verdict, _, notes, stamp = crossings.judge("cold_start", "A", CASES)
+    assert verdict == "FAIL" and "ran over 30 minutes" in notes[0] and stamp["cpu_s"] == 1800.0
+    assert crossings.judge("cold_start", "B", CASES)[0] == "not run"
+
+
+def test_a_limit_scales_with_the_crossings_supply_and_applies_at_its_temperature():
+    # A (1.14 V, -40 C): 0.51 V is above the cold threshold 0.53 x 1.14/1.2 = 0.5035 V
+    verdict, results, notes, _ = crossings.judge("bias", "A", CASES)
+    vptat = [(value, ok) for check, value, ok, _ in results if check.figure == "vptat_v"]
+    assert verdict == "FAIL" and vptat == [(pytest.approx(0.51), False)]
+    assert "outside <= 0.5035" in notes[0]
+    # B (1.14 V, 125 C): 0.67 V is above the hot threshold 0.70 x 1.14/1.2 = 0.665 V
+    verdict, results, _, _ = crossings.judge("bias", "B", CASES)
+    vptat = [(value, ok) for check, value, ok, _ in results if check.figure == "vptat_v"]
+    assert verdict == "pass" and vptat == [(pytest.approx(0.67), True)]
+
+
+@pytest.mark.parametrize("up, dn", [(5.0, 20.0), (20.0, 5.0)])
+def test_the_worst_of_two_figures_is_judged_in_either_order(up, dn):
+    check = crossings.Check("i_up_ua", "min(i_up_ua, i_dn_ua)", 9, None, "test")
+    where = crossings.point("fll_pump", "A")
+    [(_, value, ok, _)] = crossings.judge_checks([check], {"i_up_ua": up, "i_dn_ua": dn}, where)
+    assert value == 5.0 and ok is False
+
+
+def test_a_limit_that_is_another_figure():
+    check = crossings.BENCHES["loop_filter"].checks[1]  # tap_mid_v between tap_lo_v and tap_hi_v
+    where = crossings.point("loop_filter", "A")
+    figures = {"tap_lo_v": 0.40, "tap_mid_v": 0.60, "tap_hi_v": 0.68}
+    assert crossings.judge_checks([check], figures, where)[0][2] is True
+    figures = {"tap_lo_v": 0.40, "tap_mid_v": 0.70, "tap_hi_v": 0.68}
+    assert crossings.judge_checks([check], figures, where)[0][2] is False
+
+
+def test_the_worst_point_of_a_block_replaces_its_crossings_default():
+    assert crossings.point("vco", "D")[:4] == ("ff", "wcs", 1.14, 125.0)
+    assert crossings.point("pfd", "D")[:4] == ("ff", "wcs", 1.26, -40.0)
+    assert crossings.point("pfd", "C")[:4] == ("ss", "bcs", 1.14, 125.0)
+
+
+def test_every_check_names_a_budget_and_a_valid_range():
+    for name, bench in crossings.BENCHES.items():
+        assert (ROOT / bench.deck).is_file(), name
+        assert bench.checks, name
+        for check in bench.checks:
+            assert check.budget, (name, check.figure)
+            if isinstance(check.low, (int, float)) and isinstance(check.high, (int, float)):
+                assert check.low < check.high, (name, check.figure)
+
+
+def test_the_document_says_who_wrote_it_and_counts_every_run(tmp_path):
+    out = tmp_path / "runs"
+    shutil.copytree(CASES, out)
+    doc = tmp_path / "crossings.md"
+    count, cpu = crossings.write_doc(doc, out, "python3 scripts/crossings.py --judge-only")
+    text = doc.read_text()
+    assert text.splitlines()[2].startswith("Generated by scripts/crossings.py")
+    runs = len(crossings.BENCHES) * len(crossings.CROSSINGS)
+    assert count == {"pass": 2, "FAIL": 5, "not run": runs - 7}
+    assert cpu == pytest.approx(6.5 + 6.0 + 11.0 + 7.0 + 1800.0 + 2.0)
+    assert "| duty_pct | 45 .. 55: duty 50 % (README Ports) | 50.13 pass | 58 **FAIL** |" in text
+    assert "- B: duty_pct = 58, outside 45 .. 55" in text

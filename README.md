@@ -11,8 +11,8 @@ second-order filter (after Gao, Klumperink, Bohsali and Nauta, "A low noise sub-
 which divider noise is eliminated and PD/CP noise is not multiplied by N^2", IEEE JSSC 44(12),
 2009). A dead-zone frequency-locked helper sets the ratio and falls silent in lock: a CML /2, a
 TSPC /8, a tri-state PFD of kit flip-flops and a dead-zone pump. Band search, drift tracking
-and a standby that keeps its codes belong to the logic (rtl/), which is written but does not yet
-close its loops on the measured figures (see Status).
+and a standby that keeps its codes belong to the logic (rtl/), whose bench closes its loops
+around the model on the figures measured at the typical corner.
 
 Every analog block is a hand-written ngspice subcircuit on the kit's sg13_lv devices, cap_cmim
 and rppd (netlist/), with its shortest bench (bench/). An edge-by-edge model of the loop
@@ -46,80 +46,120 @@ signoff/pending gives its reason.
 
 | Row (locked limit) | tt | slow | fast | Run | View |
 |---|---|---|---|---|---|
-| range_low: lowest f reached <= 3.9 GHz, worst of -40/27/125 C | 3.583 GHz | 3.521 | 3.637 | bench blocks | schematic |
-| range_high: highest f reached >= 4.1 GHz, worst of -40/27/125 C | 4.507 GHz | 4.526 | 4.474 | bench blocks | schematic |
-| band_overlap: >= 0.3 of a step | 1.99 | 1.83 | 2.16 | bench blocks | schematic |
-| bandwidth_low: least -3 dB bandwidth >= 2.5 MHz | **2.23 MHz, not met** | **2.03, not met** | **2.44, not met** | bench blocks (model/rows.py) | model |
-| bandwidth_high: greatest -3 dB bandwidth <= 6 MHz | 4.63 MHz | 4.08 | 5.47 | same | model |
-| phase_margin: >= 50 deg | 56.96 deg | 56.94 | 55.36 | same | model |
-| ramp_slips, ramp_error, wake_error | not run on the measured figures (the logic does not lock there yet; S2) | | | bench/logic_runs.py | model |
+| range_low: lowest f reached <= 3.9 GHz, worst of -40/27/125 C | 3.575 GHz | 3.513 | 3.630 | bench blocks | schematic |
+| range_high: highest f reached >= 4.1 GHz, worst of -40/27/125 C | 4.520 GHz | 4.531 | 4.496 | bench blocks | schematic |
+| band_overlap: >= 0.3 of a step | 2.08 | 1.86 | 2.19 | bench blocks | schematic |
+| bandwidth_low: least -3 dB bandwidth >= 2.5 MHz | **1.41 MHz, not met** | **1.76, not met** | **1.42, not met** | bench blocks (model/rows.py) | model |
+| bandwidth_high: greatest -3 dB bandwidth <= 6 MHz | 4.14 MHz | 4.06 | 4.85 | same | model |
+| phase_margin: >= 50 deg | 51.1 deg | 56.5 | **46.9, not met** | same | model |
+| ramp_slips: no slip, -40 to 125 C and back at 20 C/ms | 0 | 0 | 0 | bench blocks (bench/logic_runs.py, the logic in Icarus) | model |
+| ramp_error: peak phase error <= 20 ps | 7.55 ps | 4.86 | 9.94 | same | model |
+| wake_error: <= 5 ps 1 to 2 us after a wake, 10 C from where it slept | 3.39 ps | 3.16 | **8.98, not met** | same | model |
 | jitter, spur (and stretch) | not built | | | | |
-| duty: 46..54 %, 16 mismatch samples a corner | 49.74 to 50.31 % | 49.61 to 50.33 | 49.73 to 50.42 | signoff run, bench driver | schematic |
-| power: <= 36 mW at tt | 26.64 mW (in lock, last 16 cycles) | | | signoff run, bench loop at tt | schematic |
-| lock_typical, lock: settled p-p <= 1.0 ps | 0.191 ps | 0.147 | 0.453 | signoff run, bench loop | schematic |
-| lock_typical_ratio, lock_ratio: 15.999..16.001 | 16.0000 | 16.0000 | 16.0001 | same | schematic |
-| lock_typical_start, lock_start: start error >= 20 ps | 61.2 ps | 73.2 | 55.1 | same | schematic |
-| model_agreement: <= 20 % | **27.3 %, not met** (by hand, not in the sign-off run) | | | `python3 bench/loop.py --corner tt --out build/runs/loop_tt --compare` | model against schematic |
-| logic_failures, logic_cases, logic_reset | bench logic not gated yet (see Status) | | | | |
+| duty: 46..54 %, 16 mismatch samples a corner | 49.74 to 50.31 % | 49.61 to 50.33 | 49.73 to 50.42 | bench driver, in the last sign-off run (the driver and its bias unchanged since) | schematic |
+| power: <= 36 mW at tt | 27.06 mW (in lock, the later check run's last 10 cycles) | | | bench loop at tt (check run) | schematic |
+| lock_typical, lock: settled p-p <= 1.0 ps | 0.087 ps | 0.210 | 0.068 | bench loop (settling run) | schematic, VCO and dividers fitted |
+| lock_typical_ratio, lock_ratio: 15.999..16.001 | 16.0000 | 15.9999 | 16.0000 | same | same |
+| lock_typical_start, lock_start: start error >= 20 ps | 59.2 ps | 68.4 | 53.3 | same | same |
+| model_agreement: <= 20 % | 6.3 % | 7.8 | 9.3 | bench loop (settling run against the model) | model against schematic |
+| logic_failures: 0 | 0 (2 listed misses) | | | bench logic (model/params_tt.json) | model |
+| logic_cases: >= 8 | 20 | | | same | model |
+| logic_reset: no unknown output after reset | 0 | | | same | RTL in Icarus |
 | slack_*, slack_derate, route_violations | OpenROAD flow not built | | | | |
-| cold_start (own row): whole PLL at ss, 1.14 V, -40 C, VCO >= 3.4 GHz | | 3.950 GHz (band 16, mid tap) | | signoff run, bench cold_start | schematic |
+| cold_start (own row): whole PLL at ss, 1.14 V, -40 C, VCO >= 3.4 GHz | | 3.934 GHz (band 16, mid tap) | | bench cold_start | schematic |
 
-Bench blocks by hand (`make blocks CORNER=...`) gives the same figures as the sign-off run: it is
-deterministic.
+The check runs of bench loop (transistors alone, ten reference cycles after the VCO's start):
+every reference cycle holds 16 VCO cycles at every corner (check_count_misses 0) and the
+correction has the right sign (correction_sign_ok 1); check_ratio 15.9999 / 15.9992 / 15.9991.
+
+The figures of benches blocks, loop, logic and cold_start come from by-hand runs of the
+commands that the sign-off run runs (`python3 bench/blocks.py --corner C --out
+build/runs/blocks4_C`, `python3 bench/loop.py --corner C --out build/runs/loop4_C`, `python3
+bench/logic.py`, `python3 bench/sim.py bench/cold_start.sp --corner slow --temp -40 --out
+build/runs/cold_slow`), on the tree of this landing; every run is deterministic, so the sign-off
+run gives the same figures.
 
 `model_error_pct` (row model_agreement) is defined as the largest difference between the phase
-error of the transistor lock run and that of the model started from the same codes, vtune and
-start error, edge by edge over the whole run, as a percentage of the start error.
+error of bench loop's settling run and that of the model started from the same codes, start
+error and filter state (C1 and vtune at the first sampling instant), with its /16 edges where the
+settling run's lie and its gear falling after the same reference edge, taken edge by edge over
+the whole run (600 ns, a phase step of 55 to 73 ps pulled in with the gear for its first
+300 ns), both wrapped into one VCO period, as a percentage of the start error.
+
+Bench loop is in the specification's two-run form, since one lock run with every block as
+transistors takes over 30 minutes of one core a corner:
+
+- the **settling run** (600 ns, the gear for the first 300 ns) has bias, ref_buf, sspd,
+  loop_filter, pfd, fll_pump, the /4s and win_comp as transistors, and the VCO, coil, VCO buffer,
+  CML /2, CML-to-CMOS, /8 and lane driver as stand-ins fitted at the corner to transistor runs of
+  the whole deck in the band in use (bench/fitted; the oscillator is veriloga/vco_phase.va,
+  compiled with openvaf, which integrates its phase from a frequency line in vtune);
+  rows lock, lock_ratio and lock_start (and their typical-corner rows) read it;
+- two **check runs** on transistors alone, started in lock from the settling run's end with the
+  first reference edge 3 ps after and 3 ps before its lock point, each for ten reference
+  cycles after the VCO's start: every reference cycle holds exactly 16 VCO cycles
+  (check_count_misses 0), and the difference of the two runs moves C1 and vtune the way that
+  pulls the phase back (correction_sign_ok 1); row power reads the later run.
 
 More figures of bench blocks (schematic, at -40 / 27 / 125 C of each corner):
 
-- VCO: tank amplitude 0.45 / 0.45 / 0.45 V a side at tt (0.42 to 0.48 over the corners); fine
-  unit 1.04 / 0.99 / 0.91 MHz at tt; the unit's capacitance ramps 10..90 % in 1.88 us at tt,
-  2.70 at slow, 1.33 at fast; tank coefficient -0.37 (tt), -0.33 (slow), -0.43 (fast) MHz/C.
-- Detector (driven at the tank amplitude the VCO part measured): K_pd 1.69 / 1.73 / 2.06 uA/rad
-  at tt, 1.40 / 1.36 / 1.39 at slow, 2.14 / 2.16 / 2.64 at fast; x9 to x10 in gear; offset at
-  the lock phase -89 to +95 nA (within 1.7 ps); clip 1.15 to 2.62 uA.
+- VCO: tank amplitude 0.48 / 0.45 / 0.42 V a side at tt (0.41 to 0.49 over the corners); fine
+  unit 1.07 / 1.02 / 0.94 MHz at tt; the unit's capacitance ramps 10..90 % in 1.89 us at tt,
+  2.80 at slow, 1.32 at fast; tank coefficient -0.249 (tt), -0.226 (slow), -0.266 (fast) MHz/C,
+  with ib_vco 62.5 % constant-gm and 37.5 % from a V_GS/R leg; the band table runs to 0.22 and
+  1.00 V, the window's reach at the supply's ends.
+- Detector (driven at the tank amplitude the VCO part measured): K_pd 1.79 / 1.75 / 1.90 uA/rad
+  at tt, 1.48 / 1.43 / 1.36 at slow, 2.23 / 2.13 / 2.41 at fast; x8.7 to x10.2 in gear; offset
+  at the lock phase -89 to +28 nA; clip 1.24 to 2.34 uA; the gear's release -0.9 to 5.0 fC.
 - Filter: R 8.48 kohm, R in gear 2.68 kohm, C1 31.1 pF, C2 2.06 pF at tt (R 9.32 / 7.64 kohm at
   slow / fast); taps 0.40 / 0.60 / 0.68 V.
 - Helper: dead zone 1.90 ns at tt (2.32 to 2.48 slow, 1.52 to 1.54 fast); FLL pump 16.4 uA at
-  tt; t_reset 414 ps at tt (575 slow, 309 fast); the /8's release-to-edge 0.70 ns at tt.
-- Window: 0.25 / 0.95 V at tt (ratios of vdd); vptat 0.443 / 0.598 / 0.871 V at tt.
-- Model: geared margin 50.6 / 44.0 / 50.9 deg at tt / slow / fast (plan >= 40 deg); the least
-  bandwidth lies at the bands whose lock vtune sits where K_vco is lowest (-93 MHz/V at slow,
-  125 C, band 15, vtune 0.78 V), the greatest where it is highest (-181 MHz/V).
-- CPU: about 12 minutes of one core a corner (VCO part 7.5 to 8 minutes), one ngspice at a time.
+  tt; t_reset 414 ps at tt (575 slow, 309 fast); the /8's release, refd to its first edge,
+  0.71 ns at tt; the retimer 175 ps and the PFD's ref-path delay 761 ps at tt (959 slow, 625
+  fast).
+- Window: 0.250 / 0.949 V at tt (ratios of vdd: 0.237 / 0.902 at slow, 0.263 / 0.997 at fast);
+  vptat 0.443 / 0.598 / 0.871 V at tt.
+- Model: geared margin 48.2 / 48.0 / 43.9 deg at tt / slow / fast (plan >= 40 deg); the least
+  bandwidth and margin lie at the window's top at 125 C, where the varactor flattens (K_vco
+  -46 MHz/V at tt, -36 at fast).
+- Logic around the model (bench/logic_runs.py, cocotb and Icarus): the ramp from the least and
+  the largest band residual at -40 and 125 C, both ways; the wake at 32 restart phases from
+  -30, 27 and 115 C, 10 C warmer and colder.
+- CPU: 13 to 14 minutes of one core a corner (the VCO part about 6, the ramp and wake runs
+  about 2), with nine runs side by side on eight cores.
 
-More figures of bench loop (schematic, 600 ns lock run with the gear for its first 300 ns):
-bands 15 / 12 / 16 at tt / slow / fast, lock vtune 0.540 / 0.689 V at tt / slow; no FLL pump
-pulse in the settled window nor in the whole run at any corner; CPU 2150 / 2042 / 2443 s of one
-core for the whole bench at tt / slow / fast, nearly all of it the lock run.
+More figures of bench loop (schematic; the settling run 600 ns with the gear for its first
+300 ns): bands 15 / 13 / 16 at tt / slow / fast, lock vtune 0.522 / 0.515 / 0.568 V; no FLL
+pump pulse in the whole settling run at any corner; the model's /16 edges 824 / 961 ps after
+the sampling instant, as the settling run's; CPU 1730 / 1734 / 1889 s of one core a corner by
+hand (the settling run about 1000 s at 7 to 8 ms a time point, the two check runs about
+400 s, the stand-ins' fits and free runs about 200 s, the model's parameters about 110 s), with
+nine runs side by side on eight cores.
 
 ![Lock transient](doc/lock_transient.png)
 ![Tuning curves](doc/tuning_curves.png)
 
-Both PNGs are made by scripts/plots.py; each footer names its run. The lock transient is the by-hand
-run with `--compare` at tt (schematic, and the model from the same start): the model follows the
-pull-in within about 9 ps and misses the kick at the gear's release (300 ns), where vtune jumps
-13 mV and the transistors' error swings 10 ps; with it, model_error_pct is 27.3 %.
+Both PNGs are made by scripts/plots.py; each footer names its run. The lock transient is
+`make loop` at tt: the settling run (the VCO and dividers fitted, the rest schematic) and the
+model from the same start (model_error_pct 6.3 %).
 
 ## Status
 
-This landing repairs the first cut (findings F1 to F11 of doc/design_review.rst), adds bench
-`blocks` and the model's bandwidth and margin rows, and adds the logic and its bench, not yet
-gated. What is not met or not built stands in [signoff/pending](signoff/pending), which CI
-prints. In short:
+This landing closes the logic around the model on the measured figures and gates it (bench
+`logic` and its fault), puts the ramp and wake runs into bench `blocks` at every corner, brings
+bench `loop` to the specification's two-run form with the model's comparison in it, retimes the
+/8's release on refd (S2), flattens the VCO's temperature coefficient through its bias, and runs
+each block's shortest bench at the four crossings (doc/crossings.md). What is not met or not
+built stands in [signoff/pending](signoff/pending), which CI prints. In short:
 
-- The ramp and wake rows and the logic's rows wait for the /8's release retimed on refd with a
-  matched delay in the PFD's refd path (second review, S2): with the measured figures the
-  re-phase leaves a stale DN every cycle and the logic never declares lock.
-- The comparison of model and transistors (row model_agreement) is written (bench/loop.py
-  --compare) and was run by hand at tt: 27.3 %, not met (the model lacks the gear release's
-  kick). It is not yet part of the sign-off run, which would take the loop bench over 40
-  minutes a corner.
-- Row bandwidth_low is not met at any corner (2.03 to 2.44 MHz against 2.5): the loop gain
-  still spreads too far (F1).
-- The layout, the spur, the noise estimates and jitter, the Verilog-A oscillator, the OpenROAD
-  flow, standby characterisation and the datasheet are later work.
+- Rows bandwidth_low and phase_margin: the loop gain spreads with K_vco over the window, and the
+  window's edges follow the supply, so at 1.26 V its top reaches 0.9975 V, where the varactor
+  flattens (K_vco about 40 MHz/V); bandwidth_low has three attempts recorded.
+- Row wake_error at fast: the gear's release puts 38 to 45 fC into the filter at every wake
+  (measured on transistors, taken into the model), a kick of about K_vco x q x R.
+- The crossings show a few blocks off their budgets at single points (signoff/pending).
+- The layout, the spur, the noise estimates and jitter, the Verilog-A oscillator's own fit, the
+  OpenROAD flow, standby characterisation and the datasheet are later work.
 
 ## Ports
 
@@ -146,12 +186,12 @@ The blocks (schematic figures at tt unless stated):
 
 | Block | Ports | Levels and loads |
 |---|---|---|
-| bias | vdd vss pd vptat ib_vco ib_buf ib_div ib_cvt ib_drv ib_ss ib_fll ib_cmp | ib_vco sinks 100 uA (output R about 55 kohm); ib_buf, ib_div, ib_cvt, ib_drv source 50 uA (400 to 630 kohm); ib_ss, ib_fll, ib_cmp source 10 uA (2.4 to 3.4 Mohm); vptat 0.44 / 0.60 / 0.87 V at -40 / 27 / 125 C, about 46 kohm with 150 fF; pd about 20 fF |
+| bias | vdd vss pd vptat ib_vco ib_buf ib_div ib_cvt ib_drv ib_ss ib_fll ib_cmp | ib_vco sinks 102 uA at tt, 27 C (62.5 % constant-gm, 37.5 % from a V_GS/R leg that falls with temperature); ib_buf, ib_div, ib_cvt, ib_drv source 50 uA (400 to 630 kohm); ib_ss, ib_fll, ib_cmp source 10 uA (2.4 to 3.4 Mohm); vptat 0.44 / 0.60 / 0.87 V at -40 / 27 / 125 C, about 46 kohm with 150 fF; pd about 20 fF |
 | coil | p n ct | tank ends at 0 V DC, 0.43 to 0.47 V peak a side; ct to vss |
 | vco | vdd vss outp outn vtune en cb0..cb4 fb0..fb14 ib | tank 0 V DC, 0.45 V peak a side at tt; vtune 0.25 to 0.95 V, f falls as it rises, 0.2 nA leak; loads: coil, vco_buf 28.6 fF a side, sspd about 2 x 8 fF a side; each fine unit's C ramps 10 to 90 % in 1.9 us (1.35 us at fast) |
 | vco_buf | vdd vss inp inn outp outn en ib | CML out, common mode vdd - 0.28 V, 0.30 V peak a side, into cml_div2 (AC-coupled) and lane_driver (25 fF a side) |
 | ref_buf | vdd vss refin en clk2g ref refb pulse refd | refin about 6 fF; ref falls (the sampling instant) 144 ps after refin; refb within 3.5 ps; pulse: two clk2g cycles from the first after the sampling edge, ends at least 300 ps before the track edge; refd 125 ps after refin into 8 fF; en = 0 clears the pulse counter, the clocks keep running |
-| sspd | vdd vss vcop vcon ref refb pulse gear en out ib | tank load about 8 fF a side (main plus dummy); out 0.25 to 0.95 V; ib 10 uA into a stack at 0.8 to 0.95 V |
+| sspd | vdd vss vcop vcon ref refb pulse gear en out ib | tank load about 8 fF a side (main plus dummy); out 0.25 to 0.95 V; ib 10 uA into a stack at 0.8 to 0.95 V; gear about 10 fF, the x9 legs reach out through drain switches that open before their source switches |
 | loop_filter | vdd vss in vtune iso preset psel0 psel1 gear | R 8.56 kohm, C1 31.0 pF, C2 2.0 pF at tt; gear = 1 puts 3.7 kohm and a switch across R (R/3); iso leak <= 0.11 nA at 125 C |
 | cml_div2 | vdd vss inp inn outp outn en ib | in AC-coupled through 96 fF; out 0.15 to 0.23 V peak a side, common mode 0.87 to 1.07 V; divides 3.4 to 6.5 GHz at every crossing |
 | cml2cmos | vdd vss inp inn out en ib | out clk2g, CMOS, duty 47.6 to 50.1 %, into tspc_div8 and ref_buf; up to 2.75 GHz out at ss, 1.14 V, -40 C |
@@ -166,7 +206,7 @@ The blocks (schematic figures at tt unless stated):
 
 | Block | Current or power at tt | Devices | Other figures |
 |---|---|---|---|
-| bias | 0.48 mW | 29 MOS | |
+| bias | 0.50 mW | 36 MOS | |
 | vco | 7.2 mA | 54 MOS | start-up gm R_p/2 >= 3.35 (slow); band step about 28 MHz; fine unit about 1 MHz |
 | coil | | | L_diff 1.00 nH; Q_diff 10 at 4 GHz and 27 C (7.4 at 125 C, series R tc1 3.53e-3/K, the kit's aluminium figure) |
 | vco_buf | 1.95 mA | 5 MOS | |
@@ -215,8 +255,8 @@ PASS** is signed off; SIGNOFF OPEN means that everything that failed is on the p
 
 Two commands do all the set-up on a fresh machine:
 
-    make loop     # installs the Python packages, then bench loop at typical: every block as
-                  # transistors, printing its figures (about 36 minutes on one core)
+    make loop     # installs the Python packages, then bench loop at typical: the settling run,
+                  # the two check runs and the model, printing its figures (about 30 minutes)
     make test     # installs the Python packages, then the unit tests and `signoff run
                   # signoff/haglo.toml`, whole, and prints signoff/pending (what CI runs)
 
@@ -226,24 +266,27 @@ designing:
     make blocks CORNER=slow                                   # bench blocks at one corner
     python3 bench/sim.py bench/vco.sp --corner tt --out build/runs/vco_tt    # one block bench
     python3 -m model.rows build/runs/blocks_tt/params.json    # the model's rows on a parameter set
-    python3 bench/logic.py --params tests/cases/params_example.json        # bench logic
-    make crossings                                            # the crossings, doc/crossings.md
+    python3 bench/logic.py --params model/params_tt.json                   # bench logic
+    make params                                               # rewrite model/params_tt.json
+    make crossings JOBS=3                                     # the crossings, doc/crossings.md
 
 ## Layout of the repository
 
 - `netlist/` one block a file and haglo.sp, which joins them.
 - `bench/` the blocks' benches (plain ngspice decks); `blocks.py` (bench blocks) with its part
   modules `parts/` and their decks `blocks_*.sp`; `loop.py` (bench loop) with
-  `loop_stimulus.sp`; `driver.sp` (bench driver); `cold_start.sp` (row cold_start); `logic.py`,
+  `loop_stimulus.sp` and the settling run's fitted stand-ins `fitted/`; `driver.sp` (bench driver); `cold_start.sp` (row cold_start); `logic.py`,
   `logic_tb/` and `logic_runs.py` (the logic's bench and its ramp and wake runs);
   `loop_dev.sp` with `behavioural/` (the development deck on which the loop was first closed);
   `sim.py` (runs a bench by hand at a corner).
+- `veriloga/` the settling run's oscillator (Verilog-A, compiled by openvaf into the run folder).
 - `rtl/` the logic, one module a file.
 - `model/` the edge-by-edge model, one module a loop element, and `rows.py`, its rows;
-  `linear.py` and `size_filter.py`, the linear loop that sizes the filter.
+  `linear.py` and `size_filter.py`, the linear loop that sizes the filter; `params_tt.json`,
+  the parameter set that bench logic runs on, generated by `make params` (bench blocks at tt).
 - `haglo/` measurement code and the ngspice runner.
 - `signoff/` the locked limits (a byte copy), the configuration, the open items.
-- `doc/` design_review.rst, failures.md, the plot.
+- `doc/` design_review.rst, failures.md, crossings.md (generated by scripts/crossings.py), the plots.
 - `tests/` unit tests; `tests/cases/` a parameter set written for the tests; `tests/faults/`
   planted bugs.
 - `scripts/` plots and the crossings.

@@ -178,9 +178,14 @@ One entry a failure met while designing: what failed, its cause, its fix. Newest
   the forced level. Fix: a 1 pC current kick at t = 0.
 - **vtune on 1 kohm alone dipped 10 mV as the tank started; short runs read up to 9 MHz high.**
   Fix: 34 pF on vtune in the VCO decks, as the filter's C1 + C2.
-- **Open: the tank's coefficient is -0.33 to -0.43 MHz/C with the real bias** (-0.08 with an
+- **The tank's coefficient was -0.33 to -0.43 MHz/C with the real bias** (-0.08 with an
   ideal 100 uA): the constant-gm current rises 43 % at 125 C and holds the amplitude, where a
-  constant current let it fall and cancel the intrinsic drift. Over the plan's 0.3 MHz/C.
+  constant current let it fall and cancel the intrinsic drift. Over the plan's 0.3 MHz/C, and
+  at fast the model's ramp from 125 to -40 C ran the fine bank out (72 MHz of drift against
+  68 MHz of room, 12645 slips). Fix: ib_vco is 62.5 % constant-gm and 37.5 % from a V_GS/R leg
+  that falls with temperature (netlist/bias.sp): -0.239 / -0.216 / -0.250 MHz/C at tt / slow /
+  fast (bench vco), start-up 3.26 at slow, the other outputs of bias unchanged (1.7e-5). A first
+  cut of the leg (W/L 4) leaked 1.7 uA with pd high at fast and 125 C: W/L 1 and an 8x output.
 - **f(t) through one fine-unit switch showed 0.66 MHz at tt, not the static 0.99 MHz:** the VCO
   drifts +0.4 MHz over the first 1 to 2 us after a start with nothing switching (the other
   units' wells settling). A run with no switch subtracted gives the unit: 0.87 MHz, 10..90 % in
@@ -279,8 +284,19 @@ One entry a failure met while designing: what failed, its cause, its fix. Newest
   edge that released the /8, the divided edge (0.70 ns after refd at tt) comes first, and DN runs
   about 3.3 ns every cycle, so act fires at each watch. Cause: the /8's release is not retimed on
   refd and the PFD's refd path has no matched delay (second review, S2); the first cut's loop
-  bench hides it by placing the release itself. Fix (open): the refd flip-flop beside the /8 and
-  the matched delay in the PFD's refd path, with the logic's landing.
+  bench hides it by placing the release itself. Fix: a kit flip-flop on refd beside the /8
+  retimes div_rstn, and two delay cells and a buffer in the PFD's refd path (749 ps at tt)
+  outlast it (206 ps), so the PFD pairs the releasing refd edge with the first divided edge; on
+  tt's measured figures bench logic's cold starts lock (20 cases, no failure).
+- **drift_to_code_0 and drift_to_code_15 end LOST after two fine steps** (listed misses of bench
+  logic): the cases move the reference by 4.8 MHz (76 MHz at the VCO) in 200 us, 0.38 MHz/us at
+  the VCO, three times what one fine unit (about 0.9 MHz) every least spacing (8.2 us) can
+  follow, and fifty times the specification's ramp; vtune leaves the window and the loop slips.
+  The same cases ten times slower (drift_slow_to_code_0 and _15, added beside them) run the bank
+  to each end and back. Cause: the cases' rate, not the logic; they stay in as listed misses.
+- **The wake run stopped at the first restart that did not relock** (fast: 161 of 192 restarts
+  run, then an error): the bench broke its loop on a miss. Fix: every restart phase runs, and a
+  miss is a figure (wake_relock_misses), not an error.
 - **ACQUIRE never ended on "no act for 1024 cycles":** before the re-phase the divided edge can
   rest where act fires but the FLL pump does not. Fix: ACQUIRE ends on the first 256-window count
   on target after at least 2 us of FLL, with act held cleared.
@@ -297,8 +313,79 @@ One entry a failure met while designing: what failed, its cause, its fix. Newest
   gear's release (300 ns) vtune jumps 13 mV and the transistors' error swings 10 ps; the
   model's filter switches R/3 to R and x9 to x1 with no charge of its own, so it misses the
   kick. Between 50 and 300 ns the model also sits about 6 ps below, and its static error is
-  1.2 ps (the characteristic's offset against the static step's, 55 nA). Next: the release's
-  charge measured on bench sspd and loop_filter and taken into the model, or a gentler release.
+  1.2 ps (the characteristic's offset against the static step's, 55 nA). Fix: bench blocks'
+  detector part measures the release (31 to 55 fC over the corners and temperatures, a kick
+  mode of bench/blocks_sspd.sp) and the pump's output conductance, and the model adds the
+  release charge in the period where the gear falls: 8.4 % on the same run.
+- **model_error_pct read 205 % at tt in the two-run bench:** the model's /16 edges were placed on
+  refd, and with the PFD's new ref-path delay its first pairing came out UP-first by 3.2 ns, so
+  the model's FLL fired every cycle and, once the gear fell, pulled the model off frequency.
+  Fix: the model's /16 edges are placed where the settling run's lie (div_lead_ps, measured on
+  its last 16 edges, with tests), and its filter starts from the settling run's C1 and vtune at
+  the first sampling instant (vtune is still recovering the tank's start dip there): 3.9 % at
+  tt and 6.4 % at slow on the same runs. At fast it still read 227 %: the settling run's /16
+  edges lie 0.23 ns after the sampling instant, before the first VCO crossing that the model
+  can divide, so the model's first /16 edge came a period late and its PFD paired across the
+  period. Fix: the model's PFD skips a refd edge more than half a period ahead of its first /16
+  edge, as the transistors pair each edge with the nearest (test on three placements): 8.9 %.
+
+## Bench loop in two runs
+
+- **The check run's ratio read 15.9988 at slow** (row lock_ratio wants 15.999 to 16.001): the
+  transistor VCO, started from the stand-ins' lock vtune, runs about 0.3 MHz off the fitted line,
+  and 17 cycles are too few for the loop to pull that in. Cause: the specification's two-run form
+  asks the check run for the right count and a correction of the right sign, not the settled
+  ratio, which belongs to the settling run like the settled error. Fix: row lock_ratio reads the
+  settling run's ratio; the check runs print check_ratio and check_count_misses (reference cycles
+  without exactly 16 VCO cycles, 0 at every corner run).
+- **The check run's correction sign was not conclusive:** with the same frequency miss the phase
+  drifts during the check run whatever its start, so C1's and vtune's moves showed the drift as
+  much as the correction. Fix: two check runs, the first edge 3 ps after and 3 ps before the lock
+  point; their difference is the correction (right sign at tt and slow: C1 -0.35 mV and vtune
+  -1.6 mV for a +6 ps start difference, K_vco negative).
+
+## The gear's release
+
+- **Row wake_error read 5.05 ps at tt and a cycle slip at fast** once the model took the gear's
+  release (attempt 1: the charge measured and modelled, not removed): the x9 legs were switched at
+  their sources, and when gear fell they went on conducting from those nodes into out, 31 to
+  55 fC, a phase kick of about K_vco x q x R (13 ps at tt). Fix (attempt 2): each leg's drain
+  reaches out through its own complementary switch, which opens before the source switch (gear
+  through a buffer that switches near vdd), and rests on d1 or d3 in gear 0: -0.8 to 5.3 fC over
+  the corners and temperatures, every other detector figure within about 3 %. Two designs before
+  it were dropped: the legs' current steered into the mirror diode (10 to 13 fC at fast, 125 C,
+  the diode's node moving 20 to 70 mV), and the legs' gates switched to the rails (the gear ratio
+  spread to x8.7 .. x11).
+- **Open: wake_error still reads 8.98 ps at fast** (3.39 at tt, 3.16 at slow) with the release
+  cut: the cold cases (asleep at -30 C, woken at -40 and -20 C) read 8.5 to 9 ps at every restart
+  phase, so it is the 10 C step's 2.7 MHz, not the phase, that the loop is still pulling in at
+  1 us; at fast the cold lock point sits high in the window (its top 0.997 V at 1.26 V), where
+  K_vco and the bandwidth are lowest. Next: the window's top from a supply-independent
+  reference (signoff/pending: window_supply).
+- **A release under a femtocoulomb broke the model's parameter set:** bench blocks divided the
+  release's charge against time by its end value, and 0.2 fC through the run's own step error
+  (about 0.5 fC) gave shares of several times the whole, which the model refuses. Fix: a release
+  under 2 fC is taken as arriving at once (with tests).
+
+## Benches at the crossings
+
+- **bench fll_pump found no dead zone at three crossings** and little charge at 2.6 ns at the
+  fourth: the PFD's new ref-path delay (619 to 937 ps) moves every offset the bench sets at the
+  PFD's pins by that much at its flip-flops, so the UP sweep never reached DZ. Fix: each divided
+  input passes a copy of the ref-path delay (the same three kit cells), so the offsets are the
+  flip-flops'.
+- **bench pfd's release pairs read 229 to 279 ps apart against a check of 100 ps** at the
+  crossings: the check assumed equal widths, while the pair differs by the offset of the first
+  divided edge from the delayed reference, one VCO period with the /2's other parity. Fix: the
+  check allows two VCO periods (500 ps); a stale UP differs by ns.
+- **The model's VCO table stopped at 0.95 V** while the comparators' V_hi follows the supply to
+  about 1.0 V at 1.26 V (and V_lo falls to 0.24 V at 1.14 V): beyond the table the model held f
+  flat, so the loop ran open where drift tracking takes its steps (fine steps peaked at 78 to
+  96 ps in a what-if run at fast). Fix: the VCO part runs points beyond the window too, in the
+  bands in use, and fills the other bands from the varactor's share beyond the window's edge.
+  At 0.20 and 1.05 V the segment beyond 0.95 V averaged the varactor's flat end (K_vco 36 to
+  46 MHz/V) and put it on the window's top few mV (0.9535 V at tt, 125 C): phase margin 48.3 deg
+  at tt; the points are 0.22 and 1.00 V, the window's reach at the supply's ends.
 
 ## CI
 
