@@ -158,6 +158,8 @@ built stands in [signoff/pending](signoff/pending), which CI prints. In short:
 - Row wake_error at fast: the gear's release puts 38 to 45 fC into the filter at every wake
   (measured on transistors, taken into the model), a kick of about K_vco x q x R.
 - The crossings show a few blocks off their budgets at single points (signoff/pending).
+- The model-row fault (filter_r_half) moves phase_margin at every corner (26 to 36 deg), but
+  stands open in signoff/pending while that row fails at fast without it.
 - The layout, the spur, the noise estimates and jitter, the Verilog-A oscillator's own fit, the
   OpenROAD flow, standby characterisation and the datasheet are later work.
 
