@@ -1,14 +1,14 @@
 # HAGLO: the two commands of the README, and the targets behind them.
 #   make loop   set up, then bench loop at the typical corner (its two runs and the model), printing its figures
 #   make test   set up, then the unit tests and `signoff run` on signoff/haglo.toml (what CI runs)
-#   make blocks CORNER=tt   bench blocks by hand at one corner
+#   make blocks CORNER=tt   bench blocks by hand at one corner (make check CORNER=tt: bench check)
 PYTHON ?= python3
 CORNER ?= tt
 RUNS ?= build/runs
 JOBS ?= 1
 STAMP := build/.setup
 
-.PHONY: setup loop blocks params crossings test unit signoff pending plots clean
+.PHONY: setup loop check blocks params crossings test unit signoff pending plots clean
 
 $(STAMP): requirements.txt
 	@mkdir -p build
@@ -24,6 +24,10 @@ setup: $(STAMP)
 
 loop: $(STAMP)
 	$(PYTHON) bench/loop.py --corner $(CORNER) --out $(RUNS)/loop_$(CORNER)
+
+# the two check runs on transistors, started in lock from their own VCO runs
+check: $(STAMP)
+	$(PYTHON) bench/check.py --corner $(CORNER) --out $(RUNS)/check_$(CORNER)
 
 # every block at the corner at -40, 27 and 125 C, and the model's rows on those figures
 blocks: $(STAMP)

@@ -63,8 +63,34 @@ def measure_all(ctx, names):
     return params
 
 
-def range_figures(vco):
-    """The range rows, from the VCO's band table on transistors."""
+def range_figures(params):
+    """The range rows, from the VCO's band table on transistors (at fine code 7: the table's code,
+    or moved there by the measured unit as the model does) with vtune between the window's
+    thresholds measured at each temperature, each band's f interpolated in vtune: the lowest f
+    reached (worst: the highest over temperature), the highest f reached (worst: the lowest) and
+    the least overlap of adjacent bands as a share of their step at the window's middle. Writes
+    f_low_hz, f_high_hz and overlap_min into the vco section."""
+    import numpy as np
+    vco, window = params["vco"], params["window"]
+    grid = np.asarray(vco["vtune_v"], dtype=float)
+    f_all = np.asarray(vco["f_hz"], dtype=float)
+    lows, highs, overlaps = [], [], []
+    for i in range(f_all.shape[0]):
+        v_lo, v_hi = float(window["v_lo_v"][i]), float(window["v_hi_v"][i])
+        if not grid[0] <= v_lo < v_hi <= grid[-1]:
+            raise measure.MeasureError(f"the window {v_lo:.3f} .. {v_hi:.3f} V lies outside the VCO's "
+                                       f"table {grid[0]:.3f} .. {grid[-1]:.3f} V")
+        step = vco["fine_unit_hz"][i] * (f_all[i] / vco["fine_unit_f_hz"][i]) ** 3
+        f = f_all[i] - (7 - vco["fine_code"][i]) * step
+        inside = grid[(grid > v_lo) & (grid < v_hi)]
+        at = lambda v: np.array([np.interp(v, grid, band) for band in f])  # noqa: E731
+        reached = np.column_stack([at(v) for v in (v_lo, *inside, v_hi)])
+        lows.append(reached.min())
+        highs.append(reached.max())
+        top, bottom, middle = at(v_lo), at(v_hi), at(0.5 * (v_lo + v_hi))
+        overlaps.append(np.min((top[1:] - bottom[:-1]) / (middle[:-1] - middle[1:])))
+    vco.update({"f_low_hz": float(max(lows)), "f_high_hz": float(min(highs)),
+                "overlap_min": float(min(overlaps))})
     return {"f_low_ghz": vco["f_low_hz"] / 1e9, "f_high_ghz": vco["f_high_hz"] / 1e9,
             "overlap_min": vco["overlap_min"]}
 
@@ -107,14 +133,14 @@ def main():
         params = {"generated_by": command, "corner": ctx.corner, "process": ctx.process,
                   "passives": ctx.passives, "vdd": ctx.vdd, "f_ref_hz": F_REF, "temps_c": list(ctx.temps)}
         params.update(measure_all(ctx, names))
+        figures = {}
+        if {"vco", "window"} <= set(names):
+            figures.update(range_figures(params))
         text = json.dumps(params, indent=1) + "\n"
         path = folder / "params.json"
         path.write_text(text)
         if args.write:
             Path(args.write).write_text(text)
-        figures = {}
-        if "vco" in names:
-            figures.update(range_figures(params["vco"]))
         if set(names) == {name for name, _ in PARTS}:
             ctx.log("the model's rows")
             figures.update(model_rows(path))

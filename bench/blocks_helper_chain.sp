@@ -17,7 +17,8 @@ divider chain and reference buffer: delays, and the /8's release on a reference 
 .include ../netlist/pfd.sp
 .option method=trap
 
-.param fvco=4e9 tref={16/fvco} trel=6.3n tstop=14.5n tmax=10p
+* tmax 20p: every delay within 7 ps of 10p steps at tt, slow and fast
+.param fvco=4e9 tref={16/fvco} trel=6.3n tstop=14.5n tmax=20p
 
 Vdd vdd 0 {vdd}
 Vpd pd 0 0

@@ -48,7 +48,7 @@ Rtp tp vcop 100
 Rtn tn vcon 100
 .if (kick == 1)
 Vam out fin 0
-Xlf vdd vss fin vtune 0 0 0 0 gear loop_filter
+Xlf vdd vss fin vtune 0 0 0 0 gear vss loop_filter
 .ic v(vtune)={vout} v(xlf.xc1)={vout}
 .else
 Vam out 0 {vout}

@@ -1,4 +1,4 @@
-* VCO band table on its real loads and bias
+* VCO tuning sweeps on its real loads and bias
 .include ../netlist/bias.sp
 .include ../netlist/coil.sp
 .include ../netlist/vco.sp
@@ -6,24 +6,19 @@
 .include ../netlist/cml_div2.sp
 .include ../netlist/sspd.sp
 
-.param vt=0.6 fine=7 fx=0 c0=0 c1=0 c2=0 c3=0 c4=0
-* bands run at each vtune point: lo.. hi (all by default)
-.param lo22=0 hi22=31 lo25=0 hi25=31 lo42=0 hi42=31 lo60=0 hi60=31 lo78=0 hi78=31 lo95=0 hi95=31
-+ lo100=0 hi100=31
-.csparam lo22={lo22}
-.csparam hi22={hi22}
-.csparam lo25={lo25}
-.csparam hi25={hi25}
-.csparam lo42={lo42}
-.csparam hi42={hi42}
-.csparam lo60={lo60}
-.csparam hi60={hi60}
-.csparam lo78={lo78}
-.csparam hi78={hi78}
-.csparam lo95={lo95}
-.csparam hi95={hi95}
-.csparam lo100={lo100}
-.csparam hi100={hi100}
+* one sweep (leg) a band: vtune held at va for thold while the tank starts, then ramped
+* straight to vb in tramp; up legs for the bands in upmask (bit b = band b), down legs (vb to
+* va) for those in dnmask; each leg writes vco_sweep_TAG_bB_d0.raw (up) or _d1.raw (down)
+.param fine=7 tag=0 upmask=65536 dnmask=0 va=0.14 vb=1.08 thold=2.225n tramp=4.7n
+.param rt=1k cvt=34p
+.csparam tag={tag}
+.csparam upmask={upmask}
+.csparam dnmask={dnmask}
+.csparam va={va}
+.csparam vb={vb}
+.csparam thold={thold}
+.csparam tramp={tramp}
+.csparam rc={rt*cvt}
 
 Vdd   vdd 0 {vdd}
 
@@ -38,20 +33,21 @@ XLfll ib_fll ib_fll 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u p
 XLcmp ib_cmp ib_cmp 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Cvptat vptat 0 10f
 
-* vtune through 1 kohm onto the filter's C1 + C2, so that it holds as the tank starts
-Vt    vts 0 {vt}
-Rt    vts vtune 1k
-Cvt   vtune 0 34p
+* vtune through 1 kohm onto the filter's C1 + C2, so that it holds as the tank starts; the
+* source leads the ramp by its rate x rt x cvt, so that vtune itself ramps straight
+Vt    vts 0 pwl(0 {va} 1 {va})
+Rt    vts vtune {rt}
+Cvt   vtune 0 {cvt}
 
 * logic outputs through 1 kohm
 Ven   ens 0 {vdd}
 Ren   ens en 1k
 * code levels (0 or 1) scaled to vdd
-Vsel0 sel0 0 {c0}
-Vsel1 sel1 0 {c1}
-Vsel2 sel2 0 {c2}
-Vsel3 sel3 0 {c3}
-Vsel4 sel4 0 {c4}
+Vsel0 sel0 0 0
+Vsel1 sel1 0 0
+Vsel2 sel2 0 0
+Vsel3 sel3 0 0
+Vsel4 sel4 0 0
 Bcb0  cb0s 0 v=v(sel0)*v(vdd)
 Bcb1  cb1s 0 v=v(sel1)*v(vdd)
 Bcb2  cb2s 0 v=v(sel2)*v(vdd)
@@ -64,21 +60,21 @@ Rcb3  cb3s cb3 1k
 Rcb4  cb4s cb4 1k
 
 * fine code: the first fine units in
-Vfb0  fbs0 0 {fine>0 ? vdd : (fine==0 ? fx*vdd : 0)}
-Vfb1  fbs1 0 {fine>1 ? vdd : (fine==1 ? fx*vdd : 0)}
-Vfb2  fbs2 0 {fine>2 ? vdd : (fine==2 ? fx*vdd : 0)}
-Vfb3  fbs3 0 {fine>3 ? vdd : (fine==3 ? fx*vdd : 0)}
-Vfb4  fbs4 0 {fine>4 ? vdd : (fine==4 ? fx*vdd : 0)}
-Vfb5  fbs5 0 {fine>5 ? vdd : (fine==5 ? fx*vdd : 0)}
-Vfb6  fbs6 0 {fine>6 ? vdd : (fine==6 ? fx*vdd : 0)}
-Vfb7  fbs7 0 {fine>7 ? vdd : (fine==7 ? fx*vdd : 0)}
-Vfb8  fbs8 0 {fine>8 ? vdd : (fine==8 ? fx*vdd : 0)}
-Vfb9  fbs9 0 {fine>9 ? vdd : (fine==9 ? fx*vdd : 0)}
-Vfb10 fbs10 0 {fine>10 ? vdd : (fine==10 ? fx*vdd : 0)}
-Vfb11 fbs11 0 {fine>11 ? vdd : (fine==11 ? fx*vdd : 0)}
-Vfb12 fbs12 0 {fine>12 ? vdd : (fine==12 ? fx*vdd : 0)}
-Vfb13 fbs13 0 {fine>13 ? vdd : (fine==13 ? fx*vdd : 0)}
-Vfb14 fbs14 0 {fine>14 ? vdd : (fine==14 ? fx*vdd : 0)}
+Vfb0  fbs0 0 {fine>0 ? vdd : 0}
+Vfb1  fbs1 0 {fine>1 ? vdd : 0}
+Vfb2  fbs2 0 {fine>2 ? vdd : 0}
+Vfb3  fbs3 0 {fine>3 ? vdd : 0}
+Vfb4  fbs4 0 {fine>4 ? vdd : 0}
+Vfb5  fbs5 0 {fine>5 ? vdd : 0}
+Vfb6  fbs6 0 {fine>6 ? vdd : 0}
+Vfb7  fbs7 0 {fine>7 ? vdd : 0}
+Vfb8  fbs8 0 {fine>8 ? vdd : 0}
+Vfb9  fbs9 0 {fine>9 ? vdd : 0}
+Vfb10 fbs10 0 {fine>10 ? vdd : 0}
+Vfb11 fbs11 0 {fine>11 ? vdd : 0}
+Vfb12 fbs12 0 {fine>12 ? vdd : 0}
+Vfb13 fbs13 0 {fine>13 ? vdd : 0}
+Vfb14 fbs14 0 {fine>14 ? vdd : 0}
 Rfb0  fbs0 fb0 1k
 Rfb1  fbs1 fb1 1k
 Rfb2  fbs2 fb2 1k
@@ -123,55 +119,61 @@ Ricp  icps icp 10k
 Ikick tankp tankn pulse(0 25m 0 10p 10p 30p 1)
 * straight to gmin stepping: plain Newton fails here after its 100 iterations
 .option method=trap noinit noopiter
-.save v(tankp) v(tankn) i(vdd)
+* the varactors' AC-coupled gates and their bias: the ramp moves them through 10 kohm
+.save v(tankp) v(tankn) v(vtune) v(xvco.gbp) v(xvco.gbn) v(xvco.vb)
 
 .control
 set noaskquit
+* the masks and tag to whole numbers: a parameter may arrive a few ulp off
+let upm = floor(upmask + 0.5)
+let dnm = floor(dnmask + 0.5)
+let tg = floor(tag + 0.5)
+set tgs = "$&tg"
 let cv = 0
 let bit = 0
-* each point from its own operating point: a code switched inside a run settles in about
+let dir = 0
+let v0 = 0
+let v1 = 0
+let lead = 0
+let t1 = thold
+let t1b = thold + 1e-12
+let t2 = thold + tramp
+let t2b = thold + tramp + 1e-12
+let tstop = thold + tramp + 0.1e-9
+* each leg from its own operating point: a code switched inside a run settles in about
 * 100 ns (the bank's bottom plates move through 120 kohm)
-foreach vl 22 25 42 60 78 95 100
-  let vv = $vl/100
-  alter vt dc = $&vv
-  let blo = lo$vl
-  set blo = "$&blo"
-  let bhi = hi$vl
-  set bhi = "$&bhi"
-  set fprev = 0
-  foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-    let cv = $c
-    if cv >= $blo & cv <= $bhi
-      let bit = (cv - 2*floor(cv/2))
-      alter vsel0 dc = $&bit
-      let bit = (floor(cv/2) - 2*floor(cv/4))
-      alter vsel1 dc = $&bit
-      let bit = (floor(cv/4) - 2*floor(cv/8))
-      alter vsel2 dc = $&bit
-      let bit = (floor(cv/8) - 2*floor(cv/16))
-      alter vsel3 dc = $&bit
-      let bit = floor(cv/16)
-      alter vsel4 dc = $&bit
-      * end: 2.6 periods of the band above past 0.65 ns (f falls by under 1.5 % a code);
-      * 1.45 ns where the amplitude near 4 GHz is read (0.6 V, band above 3.95..4.12 GHz)
-      let ts = 1.45e-9
-      if $fprev > 0
-        let ts = 0.65e-9 + 2.6/$fprev + 20e-12
-        if $vl eq 60 & $fprev > 3.95e9 & $fprev < 4.12e9
-          let ts = 1.45e-9
-        end
-      end
-      tran 5p $&ts 0 5p
-      * two periods from 0.65 ns
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  let cv = $c
+  let bit = cv - 2*floor(cv/2)
+  alter vsel0 dc = $&bit
+  let bit = floor(cv/2) - 2*floor(cv/4)
+  alter vsel1 dc = $&bit
+  let bit = floor(cv/4) - 2*floor(cv/8)
+  alter vsel2 dc = $&bit
+  let bit = floor(cv/8) - 2*floor(cv/16)
+  alter vsel3 dc = $&bit
+  let bit = floor(cv/16)
+  alter vsel4 dc = $&bit
+  foreach d 0 1
+    if $d eq 0
+      let dir = floor(upm/2^cv) - 2*floor(upm/2^(cv+1))
+      let v0 = va
+      let v1 = vb
+    else
+      let dir = floor(dnm/2^cv) - 2*floor(dnm/2^(cv+1))
+      let v0 = vb
+      let v1 = va
+    end
+    if dir > 0.5
+      let lead = (v1 - v0)/tramp*rc
+      let s1 = v0 + lead
+      let s2 = v1 + lead
+      alter vt pwl = [ 0 $&v0 $&t1 $&v0 $&t1b $&s1 $&t2 $&s2 $&t2b $&v1 ]
+      tran 5p $&tstop 0 5p
       let vd = v(tankp)-v(tankn)
-      meas tran tp_b{$c}_v{$vl} trig vd val=0 td=0.65n cross=1 targ vd val=0 td=0.65n cross=5
-      meas tran pk_b{$c}_v{$vl} max v(tankp) from=0.65n
-      let fhz_b{$c}_v{$vl} = 2/tp_b{$c}_v{$vl}
-      let vpk_b{$c}_v{$vl} = pk_b{$c}_v{$vl}
-      let tend_b{$c}_v{$vl} = ts
-      print fhz_b{$c}_v{$vl} vpk_b{$c}_v{$vl} tend_b{$c}_v{$vl}
-      let fcur = fhz_b{$c}_v{$vl}
-      set fprev = "$&fcur"
+      let gate = (v(xvco.gbp)+v(xvco.gbn))/2
+      write vco_sweep_{$tgs}_b{$c}_d{$d}.raw vd v(vtune) v(tankp) gate v(xvco.vb)
+      echo "leg_b{$c}_d{$d} = 1"
       destroy all
     end
   end

@@ -4,6 +4,7 @@ import argparse
 import importlib.util
 import math
 import pathlib
+import resource
 import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
@@ -25,24 +26,44 @@ def _run(test, params_path, folder):
     runs = [r for r in rows if r.get("run") == test.split("_")[0]]
     if len(runs) != 1:
         raise RuntimeError(f"{test}: no result")
-    return runs[0]["rows"]
+    return runs[0]["rows"], runs[0].get("planned", len(runs[0]["rows"]))
 
 
 def ramp(params_path, folder="build/logic_runs/ramp"):
-    """-40 -> 125 C and 125 -> -40 C at 20 C/ms from the least and the largest band residual:
-    cycle slips and the peak phase error, fine-bank steps included."""
-    rows = _run("ramp_run", params_path, folder)
-    if len(rows) != 4 or any(not math.isfinite(r["pe"]) for r in rows):
+    """-40 -> 125 C and 125 -> -40 C at 20 C/ms from the least and the largest band residual,
+    from each edge of each temperature class's span (from its lowest temperature to 125 C, from
+    its highest to -40 C), and once from a lock point on V_lo set by register override: cycle
+    slips, the peak phase error, the fine steps taken, the runs that end with fine_exhausted,
+    and the least drift room left (MHz of VCO frequency, scaled as f^3 to 3.9 and 4.1 GHz).
+    Writes one line a run to ramp_runs.txt in the folder."""
+    folder = pathlib.Path(folder)
+    rows, planned = _run("ramp_run", params_path, folder)
+    if len(rows) != planned or planned < 5 or any("fail" in r or not math.isfinite(r["pe"]) for r in rows):
         raise RuntimeError(f"ramp: incomplete runs {rows}")
+    lines = []
+    for r in rows:
+        a = r["room_at"]
+        lines.append(f"{r['kind']:22s} {r['t_from']:7.2f} -> {r['t_to']:7.2f} C  f_ref {r['f_ref_hz']/1e6:9.4f} MHz  "
+                     f"start band {r['start']['band']:2d} fine {r['start']['fine']:2d} vtune {r['start']['vtune']:.4f} V  "
+                     f"steps {r['steps']:2d}  fine_end {r['fine_end']:2d}  exhausted {r['exhausted']}  "
+                     f"slips {r['slips']}  lost {r['lost']}  pe {r['pe']*1e12:.2f} ps  "
+                     f"room {r['room_hz']/1e6:.2f} MHz at {a['t']:.1f} C (vtune {a['vtune']:.4f} V, fine {a['fine']})")
+    (folder / "ramp_runs.txt").write_text("\n".join(lines) + "\n")
     return {"ramp_slips": int(sum(r["slips"] for r in rows)),
             "ramp_error_ps": max(r["pe"] for r in rows) * 1e12,
-            "ramp_lost": int(sum(r["lost"] for r in rows))}
+            "ramp_lost": int(sum(r["lost"] for r in rows)),
+            "ramp_runs": len(rows),
+            "ramp_fine_steps_min": min(r["steps"] for r in rows),
+            "ramp_fine_steps_max": max(r["steps"] for r in rows),
+            "ramp_exhausted": int(sum(r["exhausted"] for r in rows)),
+            "room_min_mhz_3g9": min(r["room_3g9_hz"] for r in rows) / 1e6,
+            "room_min_mhz_4g1": min(r["room_4g1_hz"] for r in rows) / 1e6}
 
 
 def wake(params_path, folder="build/logic_runs/wake"):
     """500 us of standby at -30, 27 and 115 C with the die 10 C warmer and 10 C colder at wake,
     32 restart phases each: the worst phase error from 1 to 2 us after wake."""
-    rows = _run("wake_run", params_path, folder)
+    rows, _ = _run("wake_run", params_path, folder)
     if len(rows) != 6 * 32 or any("fail" in r for r in rows):
         raise RuntimeError(f"wake: incomplete runs ({len(rows)} of {6 * 32})")
     return {"wake_error_ps": max(r["pe"] for r in rows) * 1e12,
@@ -63,6 +84,8 @@ def main():
     figures.update(wake(params, out / "wake"))
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    cpu = sum(resource.getrusage(who).ru_utime for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+    print(f"cpu_s = {cpu:.1f}")
     return 0
 
 

@@ -1,23 +1,21 @@
 #!/usr/bin/env python3
-"""Bench `loop`: the closed loop at one corner in two runs, and the model from the same start.
+"""Bench `loop`: the settling run of the closed loop at one corner, and the model from the same start.
 
 Run by signoff as a command bench (it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in
 $SIGNOFF_DIR), or by hand:
 
-    python3 bench/loop.py --corner tt --out build/runs/loop_tt [--run-ns 600] [--gear-ns 300] [--behavioural]
+    python3 bench/loop.py --corner tt --out build/runs/loop_tt [--run-ns 600] [--gear-ns 300] [--tmax-ps 10] [--behavioural]
 
 A lock run with every block as transistors takes over 30 minutes of one core a corner, so two
-runs serve in its place, each on the whole PLL (netlist/haglo.sp) around bench/loop_stimulus.sp:
+runs serve in its place: this bench's settling run, and the check runs of bench `check`
+(bench/check.py, which takes this bench's band and lock-voltage steps by import). The settling
+run is the whole PLL (netlist/haglo.sp) around bench/loop_stimulus.sp with the VCO, coil, VCO
+buffer, /2, CML-to-CMOS, /8 and lane driver as the stand-ins of bench/fitted (the oscillator is
+veriloga/vco_phase.va, compiled with openvaf into the run folder), fitted at this corner to the
+transistor runs below; bias, ref_buf, sspd, loop_filter, pfd, fll_pump, the /4s and win_comp stay
+transistors.
 
-  settling run  the VCO, coil, VCO buffer, /2, CML-to-CMOS, /8 and lane driver are the stand-ins
-                of bench/fitted (the oscillator is veriloga/vco_phase.va, compiled with openvaf
-                into the run folder), fitted at this corner to the transistor runs below; bias,
-                ref_buf, sspd, loop_filter, pfd, fll_pump, the /4s and win_comp stay transistors;
-  check runs    every block as transistors, started in lock from the settling run's end, for the
-                VCO's start-up and CHECK_CYCLES + 1 reference cycles, twice: the first reference
-                edge CHECK_OFFSET after the settling run's lock point and CHECK_OFFSET before it.
-
-Steps, one ngspice at a time, with the pump side isolated (iso = 1) until the closed runs:
+Steps, one ngspice at a time, with the pump side isolated (iso = 1) until the settling run:
  1. the band: free runs on transistors at codes 8 and 24 with vtune at the mid tap (0.6 V) and
     the fine code at 7; 1/f^2 is linear in the code of a binary cmim bank, so the code whose
     mid-tap frequency is nearest 16 x f_ref follows, and one run in that band checks it;
@@ -26,15 +24,16 @@ Steps, one ngspice at a time, with the pump side isolated (iso = 1) until the cl
  3. an alignment run on transistors at that voltage: the tank, clk2g, fdiv, refd and vtune, from
     which the stand-ins are fitted: f(vtune) a line through the band's free runs, the tank's
     amplitude and common mode, the tank-to-clk2g and clk2g-to-fdiv delays and the edges of
-    clk2g and fdiv, and vtune's dip as the tank starts;
+    clk2g and fdiv, and vtune's dip as the tank starts; its supply current over the whole
+    reference cycles after the /16's first edge gives power_mw: the whole deck on transistors
+    running at 16 x f_ref, every divider and the lane driver switching, the pump side isolated
+    (its pump pulses go to the keeper, not the filter) and the PFD's pairs unaligned;
  4. the same alignment run with the stand-ins, which places the settling run's first reference
     edge START_OFFSET off the lock point and the /8's release on refd (the FLL starts silent);
- 5. the settling run: pump side connected, FLL live, gear high for the first GEAR_NS, for RUN_NS;
- 6. the check runs: vtune and C1's node from the settling run's end (vtune raised by the dip),
-    the first reference edge placed CHECK_OFFSET after and before the settling run's lock point;
-    whatever the two runs share (a small frequency miss of the stand-ins' fit, which the loop
-    also corrects) drops out of their difference, which is the correction of the phase offset;
- 7. the model: every part of bench blocks but the VCO's measured at the corner's temperature,
+ 5. the settling run: pump side connected, FLL live, gear high for the first GEAR_NS, for RUN_NS,
+    with a largest time step of SETTLE_TMAX_PS (the stand-ins' alignment run too); the
+    transistor runs keep TMAX_PS;
+ 6. the model: every part of bench blocks but the VCO's measured at the corner's temperature,
     the band in use the fitted line of step 3, and the edge-by-edge model run from the settling
     run's codes, vtune and start error, the gear falling after the sampling edge that precedes
     the settling run's gear fall.
@@ -42,23 +41,18 @@ Steps, one ngspice at a time, with the pump side isolated (iso = 1) until the cl
 Prints, each figure of the run named:
   settling run  start_error_ps, settled_pp_ps, ratio (VCO cycles per reference cycle over the
                 last 16 cycles), fll_pulses (pump pulses in the last 16 cycles), fll_pulses_run,
-                vtune_end_v, settle_cpu_s, settle_points, settle_ms_per_point
-  check runs    power_mw and check_ratio (the late run, over its last CHECK_CYCLES cycles),
-                check_count_misses (reference cycles of either run without exactly 16 VCO
-                cycles), correction_sign_ok (1 when the difference of the late and the early run
-                moves both C1's node and vtune's mean the way that pulls the phase toward the
-                lock point), check_start_ps and check_end_ps (the late run's error less the
-                settling run's lock point at its first and last edge), check_early_start_ps,
-                check_dxc1_mv and check_dvtune_mv (late less early), check_cpu_s (both runs)
+                vtune_end_v, lock_point_ps (refin's edge to the VCO's rising crossing, the mean
+                over the last 16 cycles), settle_cpu_s, settle_points, settle_ms_per_point
+  alignment     power_mw, power_window_ns (transistors, step 3)
   model         model_error_pct (measure.trajectory_error_pct of the settling run's trajectory
                 and the model's), model_cpu_s
   fits          fit_* (the stand-ins' figures), clk2g_delay_ps, fdiv_delay_ps and amplitude_v on
                 transistors and *_fitted on the stand-ins' alignment run
-  the bench     band, vtune_lock_v, f_free_mhz, kvco_mhz_per_v, run_ns, gear_ns, cpu_s (every
-                ngspice run and the parts), wall_s
+  the bench     band, vtune_lock_v, f_free_mhz, kvco_mhz_per_v, run_ns, gear_ns, settle_tmax_ps, free_cpu_s
+                (the transistor runs), fitted_align_cpu_s, cpu_s (every ngspice run and the
+                parts), wall_s
 and writes phase_error.csv (t_s, phase_error_s, vtune_v, model_phase_error_s: the settling run's
-trajectory and the model's). Exits non-zero when a simulation or a measurement fails, and after
-printing every figure when correction_sign_ok is 0 or check_count_misses is not 0.
+trajectory and the model's). Exits non-zero when a simulation or a measurement fails.
 """
 
 import argparse
@@ -90,8 +84,11 @@ RUN_NS = 600.0          # settling plus 100 ns: the model on each corner's measu
                         # starts of up to 90 ps, with the gear for the first 300 ns
 SETTLE_CYCLES = 16      # rows lock*: the last 16 reference cycles
 START_OFFSET = 35e-12   # settling run: the first sampling edge this far from the VCO's rising zero crossing
-CHECK_OFFSET = 3e-12    # check runs: the first reference edge this far off the settling run's lock point
-CHECK_CYCLES = 10       # check runs: ten reference cycles on transistors after the VCO's start
+TMAX_PS = 5.0           # the transistor runs' largest time step: 50 steps a VCO cycle
+SETTLE_TMAX_PS = 10.0   # the settling run's: its oscillator's phase is integrated, not stepped, so 25
+                        # steps a VCO cycle serve the sampler; at tt against 5 ps, start error
+                        # 59.52 / 59.22 ps, settled p-p 0.089 / 0.087 ps, trajectories within 0.46 ps,
+                        # 72 k points in 832 s against 132 k in 1032 s
 VCO_RUN_NS = 4.5        # the kicked VCO is at full swing within 0.5 ns; 3.5 ns (14 cycles) of crossings after 1 ns
 MID_TAP = 0.6
 GEAR_NS = 300.0         # the sspd's gear (its wake gain step) from the start for this long, as after
@@ -109,20 +106,23 @@ CHAIN_D8_S = 7e-12
 class Bench:
     """Runs of one deck kind: the cells' netlists, fixed .param values and compiled models."""
 
-    def __init__(self, folder, header, netlist, vdd, fixed=None, osdi=()):
+    def __init__(self, folder, header, netlist, vdd, fixed=None, osdi=(), saves=()):
         self.folder, self.header, self.netlist, self.vdd = Path(folder), header, netlist, vdd
-        self.fixed, self.osdi = dict(fixed or {}), list(osdi)
+        self.fixed, self.osdi, self.saves = dict(fixed or {}), list(osdi), list(saves)
         self.runs = 0
         self.cpu = 0.0
         self.cpu_of = {}
         self.points_of = {}
         self.points = []    # (band, vtune seen, f) of every free run
+        self.last = None    # the saved vectors of the last free run
 
     def deck(self, params):
         lines = ["HAGLO closed loop bench", f'.include "{self.header}"', f'.include "{corners.stdcell_spice()}"']
         lines += [f'.include "{path}"' for path in self.netlist]
         lines += [f'.include "{ROOT / "netlist/haglo.sp"}"', f'.include "{ROOT / "bench/loop_stimulus.sp"}"']
         lines += [f".param {name}={value}" for name, value in {**self.fixed, **params}.items()]
+        if self.saves:
+            lines.append(".save " + " ".join(self.saves))
         return "\n".join(lines) + "\n.end\n"
 
     def run(self, name, **params):
@@ -157,6 +157,7 @@ class Bench:
         seen = measure.mean_value(t, data["v(xhaglo.vtune)"], late[0], late[-1])
         f = (late.size - 1) / (late[-1] - late[0])
         self.points.append((band, seen, f))
+        self.last = data
         return f, data, seen
 
 
@@ -459,45 +460,25 @@ def wrap(x, period):
     return (np.asarray(x) + period / 2) % period - period / 2
 
 
-def correction(start_s, dxc1, dvtune, k1):
-    """1 when C1's node and vtune's mean both move the way that pulls the phase toward the lock
-    point: a VCO that lags (positive error) needs f to rise, so vtune moves by the sign of
-    error times df/dvtune."""
-    wanted = np.sign(start_s) * np.sign(k1)
-    return int(wanted != 0 and np.sign(dxc1) == wanted and np.sign(dvtune) == wanted)
-
-
-def check_figures(data, vdd, tref, lock_point, period):
-    """A check run's figures: its phase error less the settling run's lock point at each
-    reference edge, the ratio and power over the last CHECK_CYCLES cycles, the VCO's whole
-    cycles in each reference cycle, and how C1's node and vtune's mean over a reference cycle
-    moved from the first cycle to the last."""
+def alignment_power(data, vdd, trel):
+    """Power from the supply over the whole reference cycles (refin's rising edges) after the
+    /16's first edge following the /8's release at trel, and that window's length."""
     t = data["time"]
-    figures = measure.lock_figures(t, data["v(refin)"], vdiff(data), vdd / 2, CHECK_CYCLES,
-                                   first_after=tref - 0.1e-9)
-    ref = measure.crossings(t, data["v(refin)"], vdd / 2, "rise")
-    osc = measure.crossings(t, vdiff(data), 0.0, "rise")
-    times, raw = measure.phase_error(ref[ref >= tref - 0.1e-9], osc)
-    errors = wrap(raw - lock_point, period)
-    window = (times[-CHECK_CYCLES - 1], times[-1])
-    counts = np.diff(np.searchsorted(osc, times))
-    vt, xc1 = data["v(xhaglo.vtune)"], data["v(xhaglo.xlf.xc1)"]
-    return {
-        "check_ratio": figures["ratio"],
-        "check_count_misses": int(np.count_nonzero(counts != N)),
-        "power_mw": measure.mean_power(t, vdd, -data["i(vdd)"], *window) * 1e3,
-        "check_start_ps": float(errors[0]) * 1e12,
-        "check_end_ps": float(errors[-1]) * 1e12,
-        "check_dxc1_mv": (np.interp(times[-1], t, xc1) - np.interp(times[0], t, xc1)) * 1e3,
-        "check_dvtune_mv": (measure.mean_value(t, vt, times[-2], times[-1])
-                            - measure.mean_value(t, vt, times[0], times[1])) * 1e3,
-    }
+    refin = measure.crossings(t, data["v(refin)"], vdd / 2, "rise")
+    fdiv = measure.crossings(t, data["v(xhaglo.fdiv)"], vdd / 2, "rise")
+    fdiv = fdiv[fdiv > trel]
+    if fdiv.size == 0:
+        raise measure.MeasureError("alignment run: no /16 edge after the release")
+    edges = refin[refin > fdiv[0]]
+    if edges.size < 2:
+        raise measure.MeasureError("alignment run: no whole reference cycle after the /16's first edge")
+    return measure.mean_power(t, vdd, -data["i(vdd)"], edges[0], edges[-1]), edges[-1] - edges[0]
 
 
-def run(folder, header, netlist, vdd, run_ns, gear_ns=0.0, corner=None):
+def run(folder, header, netlist, vdd, run_ns, gear_ns=0.0, corner=None, settle_tmax_ps=SETTLE_TMAX_PS):
     folder = Path(folder)
     started = time.time()
-    bench = Bench(folder, header, netlist, vdd)
+    bench = Bench(folder, header, netlist, vdd, fixed={"tmax": f"{TMAX_PS:g}p"})
     target = N * F_REF
 
     # the band and its lock voltage, on transistors
@@ -506,18 +487,20 @@ def run(folder, header, netlist, vdd, run_ns, gear_ns=0.0, corner=None):
         print(f"* band: cb={code:2d} f = {f/1e9:.5f} GHz (vtune seen {seen:.4f} V)", flush=True)
     _, f_free, kvco, vlock = lock_voltage(bench, band, target, (MID_TAP, search[-1][1], search[-1][2]))
 
-    # the alignment run on transistors, and the stand-ins fitted to it
+    # the alignment run on transistors, the stand-ins fitted to it, and the power of the whole deck
     tref0, trel0 = 6e-9, 5e-9
     _, talign, _ = bench.free_run("align", band, vlock, extra_ns=16.0, tref=f"{tref0}", trel=f"{trel0}")
     chain = chain_figures(talign, vdd)
     dip = vtune_dip(talign, vlock)
+    power, power_window = alignment_power(talign, vdd, trel0)
     line = fit_line(bench.points, band)
     fit = {**line, **fit_chain(chain)}
     for name, value in fit.items():
         print(f"* {name} = {value:.6g}", flush=True)
     osdi = ngspice.compile_va(OSCILLATOR, folder)
     fitted = Bench(folder, header, fitted_cells(folder, netlist), vdd,
-                   fixed={k: f"{v:.9g}" for k, v in fit.items()}, osdi=[osdi])
+                   fixed={**{k: f"{v:.9g}" for k, v in fit.items()}, "tmax": f"{settle_tmax_ps:g}p"}, osdi=[osdi])
+    show({"power_mw": power * 1e3, "power_window_ns": power_window * 1e9})
 
     # the settling run, placed by the stand-ins' own alignment run
     _, falign, _ = fitted.free_run("fitted_align", band, vlock - dip, extra_ns=16.0, c1=vlock,
@@ -535,46 +518,19 @@ def run(folder, header, netlist, vdd, run_ns, gear_ns=0.0, corner=None):
     period = figures["osc_period_s"]
     window = (times[-SETTLE_CYCLES - 1], times[-1])
     fire = data["v(xhaglo.xfll.fire)"]
-    vt_end = measure.mean_value(t, data["v(xhaglo.vtune)"], times[-2], times[-1])
-    xc1_end = float(np.interp(times[-1], t, data["v(xhaglo.xlf.xc1)"]))
     settle = {
         "start_error_ps": figures["start_error_s"] * 1e12,
         "settled_pp_ps": figures["settled_pp_s"] * 1e12,
         "fll_pulses": measure.count_pulses(t, fire, vdd / 2, *window),
         "fll_pulses_run": measure.count_pulses(t, fire, vdd / 2, tref, t[-1]),
         "ratio": figures["ratio"],
-        "vtune_end_v": vt_end,
+        "vtune_end_v": measure.mean_value(t, data["v(xhaglo.vtune)"], times[-2], times[-1]),
+        "lock_point_ps": figures["lock_point_s"] * 1e12,
         "settle_cpu_s": fitted.cpu_of["settle"],
         "settle_points": fitted.points_of["settle"],
         "settle_ms_per_point": fitted.cpu_of["settle"] / fitted.points_of["settle"] * 1e3,
     }
     show(settle)
-
-    # the check runs on transistors, started in lock from the settling run's end, the first
-    # reference edge CHECK_OFFSET after the lock point and CHECK_OFFSET before it
-    lock_point = figures["lock_point_s"]
-    runs = {}
-    for name, offset in (("check", CHECK_OFFSET), ("check_early", -CHECK_OFFSET)):
-        tref_c, trel_c, _ = place(talign, vdd, tref0, trel0, lock_point + offset - d_sample)
-        tstop_c = tref_c + (CHECK_CYCLES + 1.5) / F_REF
-        print(f"* {name} run: {tstop_c * 1e9:.1f} ns from vtune {vt_end:.5f} V (+{dip * 1e3:.2f} mV dip), "
-              f"C1 {xc1_end:.5f} V", flush=True)
-        cdata = bench.run(name, vt0=f"{vt_end + dip:.6f}", vc10=f"{xc1_end:.6f}", isov=0, tstop=f"{tstop_c:.4e}",
-                          tref=f"{tref_c:.6e}", trel=f"{trel_c:.6e}", tgear=0, **bench.codes(band))
-        runs[name] = check_figures(cdata, vdd, tref_c, lock_point, period)
-    late, early = runs["check"], runs["check_early"]
-    check = {
-        "check_ratio": late["check_ratio"], "power_mw": late["power_mw"],
-        "check_count_misses": late["check_count_misses"] + early["check_count_misses"],
-        "check_start_ps": late["check_start_ps"], "check_end_ps": late["check_end_ps"],
-        "check_early_start_ps": early["check_start_ps"],
-        "check_dxc1_mv": late["check_dxc1_mv"] - early["check_dxc1_mv"],
-        "check_dvtune_mv": late["check_dvtune_mv"] - early["check_dvtune_mv"],
-    }
-    check["correction_sign_ok"] = correction(late["check_start_ps"] - early["check_start_ps"],
-                                             check["check_dxc1_mv"], check["check_dvtune_mv"], line["fit_k1"])
-    check["check_cpu_s"] = bench.cpu_of["check"] + bench.cpu_of["check_early"]
-    show(check)
 
     # the model from the settling run's start
     p, model_cpu = model_parameters(corner, folder, band, line, chain["amplitude_v"])
@@ -607,15 +563,16 @@ def run(folder, header, netlist, vdd, run_ns, gear_ns=0.0, corner=None):
         "run_ns": run_ns,
         "gear_ns": gear_ns,
         "gear_edges": gear_edges,
+        "settle_tmax_ps": settle_tmax_ps,
         "div_lead_ps": lead_div * 1e12,
-        "free_cpu_s": bench.cpu - check["check_cpu_s"],
+        "free_cpu_s": bench.cpu,
         "fitted_align_cpu_s": fitted.cpu_of["fitted_align"],
         "cpu_s": bench.cpu + fitted.cpu + model_cpu,
         "wall_s": time.time() - started,
         "sim_runs": bench.runs + fitted.runs,
     }
     show(out)
-    return {**settle, **check, **out}
+    return {**settle, "power_mw": power * 1e3, **out}
 
 
 def show(figures):
@@ -629,6 +586,8 @@ def main():
     parser.add_argument("--out", help="by hand: the run folder")
     parser.add_argument("--run-ns", type=float, default=RUN_NS, help="the settling run's length")
     parser.add_argument("--gear-ns", type=float, default=GEAR_NS, help="gear high for this long from the start")
+    parser.add_argument("--tmax-ps", type=float, default=SETTLE_TMAX_PS,
+                        help="the settling run's largest time step (and its alignment run's)")
     parser.add_argument("--behavioural", action="store_true",
                         help="by hand: the development stand-ins of bench/behavioural in place of transistors")
     args = parser.parse_args()
@@ -652,16 +611,9 @@ def main():
         corner = {"name": args.corner, "process": process, "passives": passives, "vdd": vdd, "temp": temp,
                   "header_text": header.read_text(), "cells": netlist}
     try:
-        out = run(folder, header, netlist, vdd, args.run_ns, args.gear_ns, corner)
+        run(folder, header, netlist, vdd, args.run_ns, args.gear_ns, corner, args.tmax_ps)
     except (ngspice.SimulationError, measure.MeasureError, ParamsError) as error:
         print(f"error: {error}", file=sys.stderr)
-        return 1
-    if not out["correction_sign_ok"]:
-        print("error: the check runs' correction has the wrong sign", file=sys.stderr)
-        return 1
-    if out["check_count_misses"]:
-        print(f"error: {out['check_count_misses']} reference cycles of the check runs without {N} VCO cycles",
-              file=sys.stderr)
         return 1
     return 0
 

@@ -1,10 +1,11 @@
-* VCO bench: bands, gain, fine unit, start-up
+* VCO bench: bands, gain, fine unit, start-up, vtune ripple
 .include ../netlist/bias.sp
 .include ../netlist/coil.sp
 .include ../netlist/vco.sp
 .include ../netlist/vco_buf.sp
 .include ../netlist/cml_div2.sp
 .include ../netlist/sspd.sp
+.include ../netlist/loop_filter.sp
 
 .param vt=0.6 fine=7 fx=0 c0=0 c1=0 c2=0 c3=0 c4=0
 
@@ -27,6 +28,20 @@ Cvptat vptat 0 10f
 Vt    vts 0 pwl(0 {vt} 1 {vt})
 Rt    vts vtune 1k
 Cvt   vtune 0 34p
+
+* the loop filter on vtune with the pump's output (the sspd's out) on its input; iso high
+* (pump side open) but in the ripple runs, where Rt and Ricp only set the DC (1 Mohm: tens of
+* microseconds on C1 + C2)
+Xlf   vdd 0 icp vtune iso fpre fps0 fps1 fgear fref loop_filter
+Visol isol 0 1
+Biso  isos 0 v=v(isol)*v(vdd)
+Riso  isos iso 1k
+Vfpre fpre 0 0
+Vfps0 fps0 0 0
+Vfps1 fps1 0 0
+Vfgr  fgear 0 0
+* the window's reference at its top, 0.78 V at tt (the taps are off here)
+Vfref fref 0 0.78
 
 * logic outputs through 1 kohm; code levels (0 or 1) scaled to vdd
 Vena  ena 0 1
@@ -86,7 +101,7 @@ Ricp  icps icp 10k
 * kick: 1 pC across the tank at the start of every run, near its full swing
 Ikick tankp tankn pulse(0 25m 0 10p 10p 30p 1)
 .option method=trap noinit
-.save v(tankp) v(tankn) i(vddv) v(vtune) v(xvco.w7) v(vdd) v(xvco.tail)
+.save v(tankp) v(tankn) i(vddv) v(vtune) v(xvco.w7) v(vdd) v(xvco.tail) v(icp)
 
 .control
 set noaskquit
@@ -107,6 +122,11 @@ let vt4 = 0
 let x10 = 0
 let x90 = 1
 let rpv = 0
+let fr = vector(2)
+let ar = vector(2)
+let vr = vector(2)
+let rr = vector(2)
+let ir = vector(2)
 
 * table: coarse codes against vtune, fine code 7
 foreach c 0 8 15 16 24 31
@@ -302,6 +322,57 @@ let sux = gmp*rpv/2
 echo "gm_ms = $&gms"
 echo "startup_x = $&sux"
 destroy all
+
+* vtune ripple: vtune on the loop filter alone (R + C1, C2) against vtune held by 1 nF, the
+* 4 GHz codes at vtune 0.6 V, fine code 7; 40 ns each, read over the last 10 ns (the last
+* 1 ns, four cycles, for the ripple peak to peak)
+alter visol dc = 0
+alter rt = 1e6
+alter ricp = 1e6
+let k = 0
+foreach cv 1e-15 1e-9
+  alter cvt = $cv
+  tran 5p 40n 0 5p
+  let vd = v(tankp)-v(tankn)
+  set ks = "$&k"
+  meas tran tp_r{$ks} trig vd val=0 td=30n rise=1 targ vd val=0 td=30n rise=37
+  meas tran pk_r{$ks} max v(tankp) from=30n to=40n
+  meas tran va_r{$ks} avg v(vtune) from=30n to=40n
+  meas tran vp_r{$ks} pp v(vtune) from=39n to=40n
+  meas tran ip_r{$ks} pp v(icp) from=39n to=40n
+  let fr[k] = 36/tp_r{$ks}
+  let ar[k] = pk_r{$ks}
+  let vr[k] = va_r{$ks}
+  let rr[k] = vp_r{$ks}
+  let ir[k] = ip_r{$ks}
+  let k = k + 1
+  destroy all
+end
+alter cvt = 34p
+alter rt = 1k
+alter ricp = 10k
+alter visol dc = 1
+let rip = rr[0]*1000
+let riph = rr[1]*1000
+let ripi = ir[0]*1000
+let ff = fr[0]/1e9
+let fh = fr[1]/1e9
+let af = ar[0]
+let ah = ar[1]
+* the shift at equal mean vtune: the filter's run moved vtune by dv, worth K_vco dv
+let dvm = (vr[0]-vr[1])*1000
+let fsh = (fr[0] - fr[1] + kvco*1e6*(vr[0]-vr[1]))/fr[1]*1e6
+let ash = (ar[0]-ar[1])*1000
+echo "vtune_ripple_mv = $&rip"
+echo "vtune_ripple_held_mv = $&riph"
+echo "pump_ripple_mv = $&ripi"
+echo "f_filter_ghz = $&ff"
+echo "f_held_ghz = $&fh"
+echo "amp_filter_v = $&af"
+echo "amp_held_v = $&ah"
+echo "vtune_mean_shift_mv = $&dvm"
+echo "f_ripple_shift_ppm = $&fsh"
+echo "amp_ripple_shift_mv = $&ash"
 
 * tank coefficient at the 4 GHz codes, vtune 0.6, fine code 7
 let k = 0

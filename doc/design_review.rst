@@ -5,7 +5,7 @@ The review of the plan (the specification's section "The check (CI)", paragraph 
 found the cases below; the plan (architecture, all sections) carries each fix. R1 to R10 are the
 first review's findings; S1 to S5 the cases of a second reading of the plan, each checked here
 with the shortest simulation that shows it where its part exists; F1 to F11 the findings of the
-review of the first cut. Each row names the test or run
+review of the first cut; G1 to G9 the findings of the review of the corners' run. Each row names the test or run
 that covers it, or says plainly that none runs yet and which part will run it.
 
 Severity: *breaks* (a locked row or a requirement fails), *margin* (a row's margin is cut),
@@ -251,3 +251,74 @@ Severity: *breaks* (a locked row or a requirement fails), *margin* (a row's marg
      - Benches cml_div2 and cml2cmos at tt, slow, fast and the four crossings, 3.4 to 6.5 GHz
        in: divides everywhere, clk2g up to 2.75 GHz at ss, 1.14 V, -40 C. bench loop at that
        crossing: not run yet (listed with the crossings).
+   * - G1
+     - The loop gain follows K_vco across a 0.25..0.95 V window whose top follows vdd; the model's
+       bandwidth ran 1.41..4.85 MHz, margin 46.9 deg at fast, wake error 8.98 ps at fast.
+     - breaks three rows
+     - The window is the varactors' steep part: win_comp's thresholds from a pMOS V_SG reference
+       (port vref) that does not follow vdd and moves about -0.9 mV/C; the filter's preset taps
+       from vref; bench blocks' VCO table at 25 mV steps from one vtune sweep a band; the model's
+       rows over every lock point inside the window at every fine code.
+     - bench blocks by hand at tt / slow / fast: bandwidth 2.92..4.32 / 2.64..4.09 / 3.29..5.02
+       MHz, least margin 59.6 / 58.0 / 59.1 deg, wake error 3.81 / 4.65 / 4.48 ps; bench
+       win_comp prints the thresholds at 1.14 and 1.26 V and their coefficient (tt: 0.9 / 2.0 mV
+       over the supply, -0.85 / -0.93 mV/C). The plan's design band 2.9..5.2 MHz is left at slow
+       (the gain code is listed, sspd_gain_code).
+   * - G2
+     - The search kept the band counting above target, so cold starts locked above V_hi and set
+       fine_exhausted at once; taps from vdd and thresholds from a fixed reference moved apart.
+     - breaks wake and ramp rows
+     - Taps from vref about 35..60 mV inside the window's ends; the band chosen by the sign of its
+       count (cold: at least one below target, hot: at least one above, mid: the smaller error,
+       one more count at the neighbour).
+     - bench logic's cold_start_cold / _mid / _hot print each lock point and fail outside the
+       window; the ramp runs of bench blocks end with fine_exhausted low (ramp_exhausted 0 at
+       every corner by hand).
+   * - G3
+     - The drift room was budgeted against the tank's whole drift, and the ramp stepped no fine
+       unit.
+     - breaks or leaves untested row ramp
+     - Room counted against the drift relative to the window at 3.9 and 4.1 GHz; one more ramp
+       run from a lock point on V_lo by register override.
+     - bench blocks prints room_min_mhz_3g9 / _4g1 (2.65 / 3.08 MHz at tt by hand) and
+       ramp_fine_steps_min / _max (0 / 12 at tt; the override run and the hot edge step).
+   * - G4
+     - Start codes 15 / 7 / 0 left room one way only.
+     - breaks row ramp
+     - Start codes 14 / 14 / 6 (cold / mid / hot) from the drift relative to the window, which is
+       nearly all on heating (doc/failures.md); ramp runs from each class's inner edges.
+     - The ramp runs of bench blocks from the class edges, at every corner.
+   * - G5
+     - The rule on A g_m D K_vco within +-35 % cannot pass.
+     - a plan error
+     - The rows' rule: the model's -3 dB bandwidth at every lock point held while fine_exhausted
+       is low.
+     - model/rows.py lock_points (every band, fine code 0..15 and window segment); rows
+       bandwidth_low and bandwidth_high.
+   * - G6
+     - With the reset window 7..23 a reference 8 MHz outside the range locked at 16x.
+     - breaks the out-of-range requirement
+     - Reset window 9..20 from bench blocks' band tables over three corners and -40/27/125 C and
+       the class edges; the window narrowed at test from the bands kept at 243.75 and 256.25 MHz.
+     - bench logic's cases 4 MHz outside each end with the reset window (260.25 MHz locks at tt:
+       a listed miss, reset_window_reach; 239.75 MHz ends in BAND_FAIL) and with the window set at test (both BAND_FAIL);
+       scripts/reach.py states the reach at each corner (README).
+   * - G7
+     - 8 GHz ripple on vtune from the varactors' wells.
+     - a hazard for noise, spur and the window
+     - None yet: the ripple is measured and does move the VCO.
+     - bench vco: 35.7 mV p-p through the filter's impedance, +424 ppm against vtune held
+       (listed, vco_ripple_g7).
+   * - G8
+     - CI time: bench loop 26 min of wall time a corner, the fault reran a 14-minute bench blocks.
+     - CI over its aim
+     - The check runs are bench check, started in lock from its own VCO runs; bench blocks' VCO
+       part from one sweep a band (600 s to about 190 s), the helper part's runs shortened.
+     - cpu_s of benches blocks, loop and check, and CI's wall time in the README.
+   * - G9
+     - The whole deck's transient stood on the edge of convergence (check run at slow with a
+       4 ps largest step; the PFD's reset node).
+     - a hazard for every loop run
+     - Estimated wire loads on the PFD's reset loop (rstb 3 fF and its internal nodes), which
+       keep a linear capacitance on the reset node.
+     - The check run at slow with a 4 ps largest step, by hand (doc/failures.md).

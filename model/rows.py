@@ -23,48 +23,57 @@ from model.params import interp_temp, load
 
 F_OUT_MIN_HZ, F_OUT_MAX_HZ = 3.9e9, 4.1e9   # the specification's output range
 RATIO = 16
+FINE_CODES = 16   # fine codes 0..15: the bank is exhausted only beyond them
 
 
 class LockPoint:
-    def __init__(self, temp_c, band, vtune_v, f_hz, kvco_hz_per_v):
+    def __init__(self, temp_c, band, vtune_v, f_hz, kvco_hz_per_v, fine=None):
         self.temp_c, self.band, self.vtune_v = temp_c, band, vtune_v
-        self.f_hz, self.kvco_hz_per_v = f_hz, kvco_hz_per_v
+        self.f_hz, self.kvco_hz_per_v, self.fine = f_hz, kvco_hz_per_v, fine
 
     def __repr__(self):
-        return (f"LockPoint(T={self.temp_c:g} C, band {self.band}, vtune {self.vtune_v:.3f} V, "
+        return (f"LockPoint(T={self.temp_c:g} C, band {self.band}, fine {self.fine}, vtune {self.vtune_v:.3f} V, "
                 f"f {self.f_hz / 1e9:.4f} GHz, K_vco {self.kvco_hz_per_v / 1e6:.1f} MHz/V)")
 
 
 def lock_points(p):
-    """Every lock point of the bands in use: on each segment of the VCO's table that lies in the
-    window and reaches 3.9..4.1 GHz, the middle of the part that does, with that segment's gain."""
+    """Every lock point the loop can hold while the fine bank is not exhausted: for each measured
+    temperature, band and fine code 0..15, on each segment of the VCO's table that lies in the
+    window v_lo..v_hi and reaches 3.9..4.1 GHz, the middle of the part that does, with that
+    segment's gain (the table's points lie at 25 to 50 mV over the window)."""
     vco = vco_.Vco(p)
     points = []
     for i, temp in enumerate(p.temps_c):
-        fine = float(p.vco_fine_code[i])
         v_lo, v_hi = float(p.window_v_lo_v[i]), float(p.window_v_hi_v[i])
         for band in range(p.vco_f_hz.shape[1]):
-            grid = vco.vgrid
-            for j in range(len(grid) - 1):
-                a, b = max(grid[j], v_lo), min(grid[j + 1], v_hi)
-                if b <= a:
-                    continue
-                fa = vco.frequency_hz(band, fine, a, temp)
-                fb = vco.frequency_hz(band, fine, b, temp)
-                gain = (fb - fa) / (b - a)
-                if gain == 0:
-                    continue
-                # the part of [a, b] where f lies in the output range
-                va = a + (min(max(F_OUT_MIN_HZ, min(fa, fb)), F_OUT_MAX_HZ) - fa) / gain
-                vb = a + (max(min(F_OUT_MAX_HZ, max(fa, fb)), F_OUT_MIN_HZ) - fa) / gain
-                lo, hi = max(a, min(va, vb)), min(b, max(va, vb))
-                if hi <= lo:
-                    continue
-                v = 0.5 * (lo + hi)
-                points.append(LockPoint(float(temp), band, v, vco.frequency_hz(band, fine, v, temp), gain))
+            for fine in range(FINE_CODES):
+                points.extend(_segment_points(vco, float(temp), band, float(fine), v_lo, v_hi))
     if not points:
         raise ValueError("no band reaches 3.9..4.1 GHz inside the window at any temperature")
     return points
+
+
+def _segment_points(vco, temp, band, fine, v_lo, v_hi):
+    grid = vco.vgrid
+    found = []
+    for j in range(len(grid) - 1):
+        a, b = max(grid[j], v_lo), min(grid[j + 1], v_hi)
+        if b <= a:
+            continue
+        fa = vco.frequency_hz(band, fine, a, temp)
+        fb = vco.frequency_hz(band, fine, b, temp)
+        gain = (fb - fa) / (b - a)
+        if gain == 0:
+            continue
+        # the part of [a, b] where f lies in the output range
+        va = a + (min(max(F_OUT_MIN_HZ, min(fa, fb)), F_OUT_MAX_HZ) - fa) / gain
+        vb = a + (max(min(F_OUT_MAX_HZ, max(fa, fb)), F_OUT_MIN_HZ) - fa) / gain
+        lo, hi = max(a, min(va, vb)), min(b, max(va, vb))
+        if hi <= lo:
+            continue
+        v = 0.5 * (lo + hi)
+        found.append(LockPoint(temp, band, v, vco.frequency_hz(band, fine, v, temp), gain, fine))
+    return found
 
 
 class LinearLoop:
@@ -232,7 +241,7 @@ def main(argv=None):
         print(f"{name} = {value:.4g}")
     for name in ("at_bw_min", "at_bw_max", "at_pm_min", "at_pm_geared_min"):
         point, bw, pm, pmg, _, kpd, _ = result[name]
-        print(f"* {name}: T {point.temp_c:g} C, band {point.band}, vtune {point.vtune_v:.3f} V, "
+        print(f"* {name}: T {point.temp_c:g} C, band {point.band}, fine {point.fine}, vtune {point.vtune_v:.3f} V, "
               f"f {point.f_hz / 1e9:.4f} GHz, K_vco {point.kvco_hz_per_v / 1e6:.1f} MHz/V, "
               f"K_pd {kpd * 1e6:.3f} uA/rad, bw {bw / 1e6:.3f} MHz, pm {pm:.1f} deg, geared pm {pmg:.1f} deg")
     return 0

@@ -16,7 +16,7 @@ Xvbuf  vdd vss tankp tankn bufp bufn en ib_buf vco_buf
 * sub-sampling path
 Xrbuf  vdd vss refin en clk2g ref refb pulse refd ref_buf
 Xsspd  vdd vss tankp tankn ref refb pulse gear en icp ib_ss sspd
-Xlf    vdd vss icp vtune iso preset psel0 psel1 gear loop_filter
+Xlf    vdd vss icp vtune iso preset psel0 psel1 gear vref loop_filter
 
 * frequency-locked helper
 Xdiv2  vdd vss bufp bufn d2p d2n en ib_div cml_div2
@@ -30,7 +30,7 @@ Xfll   vdd vss up dn fll_en icp act act_clr ib_fll fll_pump
 * logic clocks, window, lane
 Xdivc  vdd vss fdiv cnt_rstn clk_cnt tspc_div4
 Xdivl  vdd vss refd log_rstn clk_log tspc_div4
-Xwin   vdd vss vtune vptat tsel en lo hi ib_cmp win_comp
+Xwin   vdd vss vtune vptat tsel en lo hi ib_cmp vref win_comp
 Xdrv   vdd vss bufp bufn lanep lanen en ib_drv lane_driver
 
 .ends haglo

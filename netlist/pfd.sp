@@ -29,4 +29,11 @@ XMrs_nr rs_x rstn vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p p
 XMd2_p rstb nd1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMd2_n rstb nd1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
+* estimated wire loads; rstb's also keeps a linear capacitance on the reset node, whose gate
+* load alone let the solver diverge there between resets (ss, 125 C)
+Cw_rstb  rstb vss 3f     $ driver to twelve RESET_B gates in two flip-flops
+Cw_nd1   nd1 vss 1f
+Cw_nr    nr vss 1f
+Cw_refdl ref_dl vss 1f
+
 .ends pfd

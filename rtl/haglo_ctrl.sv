@@ -13,7 +13,12 @@ module haglo_ctrl #(
   parameter int unsigned GEAR_CYC     = 32,    // 0.5 us geared after wake
   parameter int unsigned RETRIES      = 4,     // failed lock checks before LOST
   parameter int unsigned TARGET_LONG  = 1024,  // clk_cnt edges at 16 x in 1024 clk_log
-  parameter int unsigned TARGET_SHORT = 256    // clk_cnt edges at 16 x in 256 clk_log
+  parameter int unsigned TARGET_SHORT = 256,   // clk_cnt edges at 16 x in 256 clk_log
+  parameter int unsigned FINE_COLD    = 14,    // fine start code of each class: room both ways
+  parameter int unsigned FINE_MID     = 14,    //   over the class's span of temperature
+  parameter int unsigned FINE_HOT     = 6,
+  parameter logic [4:0]  WIN_MIN      = 5'd9,  // reset code window, the bands for 3.9..4.1 GHz
+  parameter logic [4:0]  WIN_MAX      = 5'd20  //   over corners and temperature
 ) (
   input  logic        clk_log,
   input  logic        rst_n,
@@ -71,6 +76,11 @@ module haglo_ctrl #(
   localparam logic [1:0] MID  = 2'd1;
   localparam logic [1:0] HOT  = 2'd2;
 
+  // band search steps
+  localparam logic [1:0] B_SAR   = 2'd0;  // five SAR steps on cb
+  localparam logic [1:0] B_FOUND = 2'd1;  // count at the code found
+  localparam logic [1:0] B_NEIGH = 2'd2;  // count at its neighbour
+
   // re-phase steps, counted down
   localparam logic [12:0] RP_START   = 13'd8;   // div_rstn low for 8, 7, 6, 5
   localparam logic [12:0] RP_RELEASE = 13'd4;   // released; first paired edges within 2 cycles
@@ -96,7 +106,10 @@ module haglo_ctrl #(
   state_t      state, state_d;
   logic [12:0] tmr, tmr_d;
   logic [2:0]  sar_bit, sar_bit_d;
-  logic        verify, verify_d;
+  logic [1:0]  bstep, bstep_d;
+  logic [4:0]  cb_found, cb_found_d;  // code the SAR found
+  logic [11:0] n_found, n_found_d;    // and its count
+  logic        v_found, v_found_d;
   logic        waiting, waiting_d;      // a count of this state is pending
   logic [4:0]  cb_r, cb_d;
   logic [3:0]  fine, fine_d;
@@ -117,8 +130,12 @@ module haglo_ctrl #(
   logic        locked_d, lost_d, standby_d;
 
   // helpers
-  logic        act_ev, count_ok_long, count_ok_lock, count_ok_track, in_window;
-  logic [11:0] err_long, err_short;
+  logic        act_ev, count_ok_lock, count_ok_track;
+  logic [11:0] err_long, err_short, err_found;
+  logic        step_up, step_dn, back;
+  logic [4:0]  keep_cb;
+  logic [11:0] keep_err;
+  logic        keep_ok;
 
   haglo_reset_sync u_rst_log (.clk(clk_log), .rst_n(rst_n), .rst_sync_n(rst_log_n));
 
@@ -127,7 +144,7 @@ module haglo_ctrl #(
   haglo_sync2 #(.WIDTH(1)) u_sync_hi  (.clk(clk_log), .rst_n(rst_log_n), .d(hi),  .q(hi_s));
   haglo_sync2 #(.WIDTH(1)) u_sync_act (.clk(clk_log), .rst_n(rst_log_n), .d(act), .q(act_s));
 
-  haglo_regs u_regs (
+  haglo_regs #(.WIN_MIN_DEFAULT(WIN_MIN), .WIN_MAX_DEFAULT(WIN_MAX)) u_regs (
     .clk(clk_log), .rst_n(rst_log_n),
     .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
     .run(run), .stby(stby), .restart(restart), .track(track), .ovr(ovr),
@@ -154,10 +171,27 @@ module haglo_ctrl #(
   always_comb begin
     err_long  = (cnt_val > 12'(TARGET_LONG))  ? cnt_val - 12'(TARGET_LONG)  : 12'(TARGET_LONG)  - cnt_val;
     err_short = (cnt_val > 12'(TARGET_SHORT)) ? cnt_val - 12'(TARGET_SHORT) : 12'(TARGET_SHORT) - cnt_val;
-    count_ok_long  = cnt_valid && (err_long <= 12'(band_tol));
+    err_found = (n_found > 12'(TARGET_LONG))  ? n_found - 12'(TARGET_LONG)  : 12'(TARGET_LONG)  - n_found;
     count_ok_lock  = cnt_valid && (err_short <= 12'd1);
     count_ok_track = cnt_valid && (err_short <= 12'd2);
-    in_window      = (cb_r >= win_min) && (cb_r <= win_max);
+  end
+
+  // band choice by the sign of the count at the code found: cold keeps a band at least one count
+  // below target, hot one at least one above, mid the smaller error of the code and its
+  // neighbour across the target; more counts than target -> one code up (more capacitance)
+  always_comb begin
+    step_up = cnt_valid && (cb_r != 5'd31) &&
+              (((tclass == COLD) && (cnt_val >= 12'(TARGET_LONG))) ||
+               ((tclass == MID)  && (cnt_val >  12'(TARGET_LONG))));
+    step_dn = cnt_valid && (cb_r != 5'd0) &&
+              (((tclass == HOT)  && (cnt_val <= 12'(TARGET_LONG))) ||
+               ((tclass == MID)  && (cnt_val <  12'(TARGET_LONG))));
+    // at the neighbour, mid goes back when the code found was closer (a tie keeps it)
+    back     = (bstep == B_NEIGH) && (tclass == MID) && !(cnt_valid && (err_long < err_found));
+    keep_cb  = back ? cb_found : cb_r;
+    keep_err = back ? err_found : err_long;
+    keep_ok  = (back ? v_found : cnt_valid) && (keep_err <= 12'(band_tol)) &&
+               (keep_cb >= win_min) && (keep_cb <= win_max);
   end
 
   // act: a new event once the last clear has passed the synchroniser
@@ -165,24 +199,27 @@ module haglo_ctrl #(
 
   // sequencer
   always_comb begin
-    state_d   = state;
-    tmr_d     = (tmr != '0) ? tmr - 13'd1 : '0;
-    sar_bit_d = sar_bit;
-    verify_d  = verify;
-    waiting_d = waiting;
-    cb_d      = cb_r;
-    fine_d    = fine;
-    tclass_d  = tclass;
-    retry_d   = retry;
-    good_d    = good;
-    blank_d   = (blank != '0) ? blank - 2'd1 : '0;
-    recent_d  = (recent != '0) ? recent - 11'd1 : '0;
-    woke_d    = woke;
-    parked_d  = parked;
-    bf_d      = bf;
-    fe_d      = (fe || exhaust) && !fe_clear;
-    cnt_start = 1'b0;
-    cnt_long  = 1'b0;
+    state_d    = state;
+    tmr_d      = (tmr != '0) ? tmr - 13'd1 : '0;
+    sar_bit_d  = sar_bit;
+    bstep_d    = bstep;
+    cb_found_d = cb_found;
+    n_found_d  = n_found;
+    v_found_d  = v_found;
+    waiting_d  = waiting;
+    cb_d       = cb_r;
+    fine_d     = fine;
+    tclass_d   = tclass;
+    retry_d    = retry;
+    good_d     = good;
+    blank_d    = (blank != '0) ? blank - 2'd1 : '0;
+    recent_d   = (recent != '0) ? recent - 11'd1 : '0;
+    woke_d     = woke;
+    parked_d   = parked;
+    bf_d       = bf;
+    fe_d       = (fe || exhaust) && !fe_clear;
+    cnt_start  = 1'b0;
+    cnt_long   = 1'b0;
 
     case (state)
       RESET: begin
@@ -210,9 +247,9 @@ module haglo_ctrl #(
           else if (hi_s && !lo_s) tclass_d = HOT;
           else                    tclass_d = MID;
           case (tclass_d)
-            COLD:    fine_d = 4'd15;
-            HOT:     fine_d = 4'd0;
-            default: fine_d = 4'd7;
+            COLD:    fine_d = 4'(FINE_COLD);
+            HOT:     fine_d = 4'(FINE_HOT);
+            default: fine_d = 4'(FINE_MID);
           endcase
           if (ovr) begin
             cb_d   = cb_ovr;
@@ -223,12 +260,13 @@ module haglo_ctrl #(
           state_d   = BAND_SEARCH;
           tmr_d     = 13'(SETTLE_CYC - 1);
           sar_bit_d = 3'd4;
-          verify_d  = 1'b0;
+          bstep_d   = B_SAR;
           waiting_d = 1'b0;
         end
       end
 
-      // SAR on cb from the MSB; count > target keeps the bit (more capacitance)
+      // SAR on cb from the MSB, count > target keeps the bit (more capacitance); then the count
+      // at the code found, one more at a neighbour if the class asks, and the end checks
       BAND_SEARCH: begin
         if (!waiting) begin
           if (tmr == '0 && !cnt_busy) begin
@@ -245,21 +283,30 @@ module haglo_ctrl #(
         end else if (cnt_done) begin
           waiting_d = 1'b0;
           tmr_d     = 13'(SETTLE_CYC - 1);
-          if (!verify) begin
+          if (bstep == B_SAR) begin
             cb_d[sar_bit] = cnt_valid && (cnt_val > 12'(TARGET_LONG));
             if (sar_bit == 3'd0) begin
-              verify_d = 1'b1;
+              bstep_d = B_FOUND;
             end else begin
               sar_bit_d         = sar_bit - 3'd1;
               cb_d[sar_bit - 1] = 1'b1;
             end
-          end else if (count_ok_long && in_window) begin
-            state_d = ACQUIRE;
-            tmr_d   = 13'(ACQ_MAX_CYC - 1);
-            retry_d = '0;
+          end else if (bstep == B_FOUND && (step_up || step_dn)) begin
+            cb_found_d = cb_r;
+            n_found_d  = cnt_val;
+            v_found_d  = cnt_valid;
+            cb_d       = step_up ? cb_r + 5'd1 : cb_r - 5'd1;
+            bstep_d    = B_NEIGH;
           end else begin
-            state_d = BAND_FAIL;
-            bf_d    = 1'b1;
+            cb_d = keep_cb;
+            if (keep_ok) begin
+              state_d = ACQUIRE;
+              tmr_d   = 13'(ACQ_MAX_CYC - 1);
+              retry_d = '0;
+            end else begin
+              state_d = BAND_FAIL;
+              bf_d    = 1'b1;
+            end
           end
         end
       end
@@ -457,7 +504,10 @@ module haglo_ctrl #(
       state    <= RESET;
       tmr      <= '0;
       sar_bit  <= 3'd4;
-      verify   <= 1'b0;
+      bstep    <= B_SAR;
+      cb_found <= 5'd16;
+      n_found  <= '0;
+      v_found  <= 1'b0;
       waiting  <= 1'b0;
       cb_r     <= 5'd16;
       fine     <= 4'd7;
@@ -489,7 +539,10 @@ module haglo_ctrl #(
       state    <= state_d;
       tmr      <= tmr_d;
       sar_bit  <= sar_bit_d;
-      verify   <= verify_d;
+      bstep    <= bstep_d;
+      cb_found <= cb_found_d;
+      n_found  <= n_found_d;
+      v_found  <= v_found_d;
       waiting  <= waiting_d;
       cb_r     <= cb_d;
       fine     <= fine_d;

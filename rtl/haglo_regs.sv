@@ -2,8 +2,8 @@
 `timescale 1ns / 1ps
 
 module haglo_regs #(
-  parameter logic [4:0] WIN_MIN_DEFAULT  = 5'd7,   // lowest band for 3.9..4.1 GHz over the corners
-  parameter logic [4:0] WIN_MAX_DEFAULT  = 5'd23,  // highest band for 3.9..4.1 GHz over the corners
+  parameter logic [4:0] WIN_MIN_DEFAULT,          // reset code window, from haglo_ctrl
+  parameter logic [4:0] WIN_MAX_DEFAULT,
   parameter logic [7:0] BAND_TOL_DEFAULT = 8'd12,  // counts; one band step is 7..8 counts
   parameter logic [7:0] SPACING_DEFAULT  = 8'd8    // 8 x 64 clk_log = 8.2 us, over 5 x 1.5 us
 ) (

@@ -1,5 +1,5 @@
-"""Bench loop's fits of the stand-ins, the settling run's cell list and the check run's sign,
-on waveforms and netlists with known answers."""
+"""Bench loop's fits of the stand-ins, the settling run's cell list and the alignment run's
+power, on waveforms and netlists with known answers."""
 
 import sys
 from pathlib import Path
@@ -112,16 +112,6 @@ def test_fitted_cells_swap_the_six_blocks_and_the_lane(tmp_path):
     assert ".subckt sspd" in cut[0].read_text() and ".subckt vco " not in cut[0].read_text()
 
 
-def test_correction_sign():
-    # a lagging VCO (positive error) with f falling as vtune rises needs vtune and C1 to fall
-    assert loop.correction(3.0, -0.2, -0.1, -200e6) == 1
-    assert loop.correction(3.0, 0.2, -0.1, -200e6) == 0
-    assert loop.correction(3.0, -0.2, 0.1, -200e6) == 0
-    assert loop.correction(-3.0, 0.2, 0.1, -200e6) == 1
-    assert loop.correction(3.0, 0.2, 0.1, 200e6) == 1
-    assert loop.correction(0.0, 0.2, 0.1, -200e6) == 0
-
-
 def test_osdi_lines_join_the_start_up_file(tmp_path):
     model = tmp_path / "m.osdi"
     model.write_bytes(b"\0")
@@ -130,6 +120,22 @@ def test_osdi_lines_join_the_start_up_file(tmp_path):
     assert (tmp_path / ".spiceinit").read_text().splitlines() == ["set num_threads=1", f"osdi {model.resolve()}"]
     with pytest.raises(ngspice.SimulationError):
         ngspice.add_osdi(tmp_path, [tmp_path / "missing.osdi"])
+
+
+def test_alignment_power_takes_whole_reference_cycles_after_the_first_divided_edge():
+    """refin every 4 ns from 1 ns, the /16's first edge at 9.3 ns after a release at 5 ns: the
+    window runs from refin's edge at 13 ns to its last at 21 ns; the supply draws 20 mA with a
+    spike of 1 pC once a reference cycle, inside the window and before it."""
+    t = np.arange(0, 22e-9, 1e-12)
+    refin = square(t, 1e-9 - 20e-12, 4e-9, 2e-9, 40e-12)
+    fdiv = square(t, 9.3e-9 - 20e-12, 4e-9, 2e-9, 40e-12)
+    current = np.full_like(t, 20e-3) + 1e-12 / 100e-12 * ((t % 4e-9 > 2.0e-9) & (t % 4e-9 < 2.1e-9))
+    data = {"time": t, "v(refin)": refin, "v(xhaglo.fdiv)": fdiv, "i(vdd)": -current}
+    power, window = loop.alignment_power(data, VDD, 5e-9)
+    assert window == pytest.approx(8e-9, abs=1e-12)
+    assert power == pytest.approx(VDD * (20e-3 + 1e-12 / 4e-9), rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        loop.alignment_power(data, VDD, 19.5e-9)
 
 
 def div_data(lead, d_sample=150e-12, cycles=20, ramp=40e-12):

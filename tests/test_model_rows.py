@@ -83,12 +83,14 @@ def test_state_space_is_the_same_loop():
 
 
 def test_bands_in_use_and_worst_in_both_orders():
-    """Bands 11 to 21 reach 3.9..4.1 GHz inside 0.25..0.95 V; the lowest gain sets bw_min wherever
-    it lies in temperature."""
+    """Bands 11 to 21 reach 3.9..4.1 GHz inside 0.25..0.95 V at every fine code 0..15 (the unit's
+    step goes as f^3, so the gain moves by under 1 % with the code); the lowest gain sets bw_min
+    wherever it lies in temperature."""
     tree = synthetic()
     points = rows.lock_points(Params(tree))
     assert sorted({pt.band for pt in points}) == list(range(11, 22))
-    assert all(pt.kvco_hz_per_v == pytest.approx(KVCO) for pt in points)
+    assert sorted({pt.fine for pt in points}) == list(range(16))
+    assert all(pt.kvco_hz_per_v == pytest.approx(KVCO, rel=0.01) for pt in points)
     for weak in (0, 2):
         tree = synthetic()
         tree["sspd"]["i_mean_a"][weak] = [list(0.5 * np.array(g)) for g in tree["sspd"]["i_mean_a"][weak]]
@@ -105,3 +107,15 @@ def test_rows_on_the_example(capsys):
     assert 30.0 < float(lines["pm_min_deg"]) < 90.0
     assert float(lines["pm_geared_min_deg"]) > 0.0
     assert int(lines["unstable_points"]) == 0
+
+
+def test_lock_points_lie_inside_the_window():
+    """A narrower window holds every lock point: none outside v_lo..v_hi at any temperature."""
+    tree = synthetic()
+    tree["window"]["v_lo_v"] = [0.48, 0.42, 0.33]
+    tree["window"]["v_hi_v"] = [0.82, 0.76, 0.67]
+    points = rows.lock_points(Params(tree))
+    for i, temp in enumerate(tree["temps_c"]):
+        inside = [pt.vtune_v for pt in points if pt.temp_c == temp]
+        assert inside and min(inside) >= tree["window"]["v_lo_v"][i]
+        assert max(inside) <= tree["window"]["v_hi_v"][i]

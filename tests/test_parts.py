@@ -60,65 +60,167 @@ def test_run_at_a_temperature(tmp_path):
     assert ctx.runs == 1
 
 
-# the VCO part's table: the bands in use and the fill of the inner points
+# the VCO part: counting cycles on a vtune sweep, the bands swept, the code model
 
-def tank_table(c_bank, c_var, inductance=1e-9):
-    """f of an ideal tank: f = 1/(2 pi sqrt(L (C_band + C_var(vtune)))), [band][vtune]."""
+def tank_f(v, c_bank=1.6e-12, inductance=1e-9):
+    """f of an ideal tank whose varactor adds 0.02 .. 0.10 pF as vtune rises (steepest near 0.5
+    and 0.85 V, as the two staggered sections; K_vco 30 to 130 MHz/V)."""
     import numpy as np
-    c = np.add.outer(np.asarray(c_bank), np.asarray(c_var))
-    return 1.0 / (2 * np.pi * np.sqrt(inductance * c))
+    v = np.asarray(v, dtype=float)
+    c_var = 0.06e-12 + 0.02e-12 * (np.tanh((v - 0.5) / 0.2) + np.tanh((v - 0.85) / 0.2))
+    return 1.0 / (2 * np.pi * np.sqrt(inductance * (np.add.outer(np.atleast_1d(c_bank), c_var))))
 
 
-# the varactor's C at the part's seven vtune points, 0.22 .. 1.00 V
-VAR7 = [0.29e-12, 0.30e-12, 0.33e-12, 0.37e-12, 0.41e-12, 0.43e-12, 0.44e-12]
+def gate_slope(v):
+    """df/dgate of the synthetic VCO: hats on the part's SKNOTS_V (Hz/V)."""
+    import numpy as np
+    from parts import vco
+    return np.interp(v, vco.SKNOTS_V, np.linspace(10e6, 80e6, len(vco.SKNOTS_V)))
+
+
+def synthetic_leg(c_bank=1.6e-12, up=True, scale=1.0, jump_s=None):
+    """A leg as bench/blocks_vco.sp writes it: vtune held, then ramped; the section-B gates
+    dragged by the ramp (tau d' + d = k tau v'); the tank's phase the integral of
+    f(v) + S(v) d, S scaled as f^3; jump_s: the phase jumps half a cycle there (garbled)."""
+    import numpy as np
+    from parts import vco
+    t = np.arange(0.0, vco.LEG_HOLD_S + vco.LEG_RAMP_S + 0.1e-9, 5e-12)
+    v0, v1 = vco.LEG_V if up else vco.LEG_V[::-1]
+    v = v0 + (v1 - v0) * np.clip((t - vco.LEG_HOLD_S) / vco.LEG_RAMP_S, 0.0, 1.0)
+    dv = np.gradient(v, t)
+    d = np.zeros_like(t)
+    for i in range(1, t.size):
+        d[i] = d[i - 1] + (t[i] - t[i - 1]) * (0.13 * dv[i - 1] - d[i - 1] / 11e-9)
+    f_static = tank_f(v, c_bank)[0]
+    f = f_static + scale * gate_slope(v) * (f_static / tank_f(v, 1.6e-12)[0]) ** 3 * d
+    phase = np.concatenate([[0.0], np.cumsum(0.5 * (f[1:] + f[:-1]) * np.diff(t))])
+    if jump_s is not None:
+        phase += 0.5 * (t > jump_s)
+    vd = 0.9 * np.sin(2 * np.pi * phase + 0.3)
+    return t, vd, v, 0.35 + d, np.full_like(t, 0.35), 0.45 * np.sin(2 * np.pi * phase + 0.3)
+
+
+def test_a_leg_pair_gives_the_static_curve_and_the_gate_slope():
+    import numpy as np
+    from parts import vco
+    legs = [vco.Leg(*synthetic_leg(up=True)), vco.Leg(*synthetic_leg(up=False))]
+    coef, slope, residual = vco.fit_legs(legs)
+    grid = np.array(vco.VTUNE)
+    f, truth = vco.curve(coef, grid), tank_f(grid)[0]
+    assert np.max(np.abs(f / truth - 1)) < 1e-4
+    kvco, kvco_truth = -np.gradient(f, grid), -np.gradient(truth, grid)
+    assert np.max(np.abs(kvco / kvco_truth - 1)) < 0.03
+    assert slope == pytest.approx(gate_slope(np.array(vco.SKNOTS_V)), rel=0.05)
+    assert residual < 1e-5
+
+
+def test_one_leg_with_the_pairs_slope_scaled_as_f_cubed():
+    import numpy as np
+    from parts import vco
+    pair = [vco.Leg(*synthetic_leg(up=True)), vco.Leg(*synthetic_leg(up=False))]
+    coef_pair, slope, _ = vco.fit_legs(pair)
+    leg = vco.Leg(*synthetic_leg(c_bank=1.4e-12))   # 7 % higher f: S 23 % larger
+    coef, _ = vco.fit_band(leg, slope, coef_pair)
+    grid = np.array(vco.VTUNE)
+    f, truth = vco.curve(coef, grid), tank_f(grid, 1.4e-12)[0]
+    assert np.max(np.abs(f / truth - 1)) < 1e-4
+    assert np.max(np.abs(np.gradient(f, grid) / np.gradient(truth, grid) - 1)) < 0.03
+    # without the gate's correction the same leg reads some 0.1 % high at the top
+    plain, _, _ = vco.fit_legs([leg], [np.zeros_like(leg.t)])
+    assert np.max(vco.curve(plain, grid) / truth - 1) > 5e-4
+
+
+def test_the_leg_amplitude_is_its_cycles_peak():
+    import numpy as np
+    from parts import vco
+    leg = vco.Leg(*synthetic_leg())
+    # the largest of a cycle's 50 points reads up to 0.2 % under its peak
+    assert vco.curve(leg.amplitude(), np.array(vco.VTUNE)) == pytest.approx(0.4495, rel=2e-3)
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "jump", "length"])
+def test_a_garbled_leg_fails(garble):
+    import numpy as np
+    from parts import vco
+    from haglo.measure import MeasureError
+    t, vd, v, gate, vb, tankp = synthetic_leg(jump_s=5e-9 if garble == "jump" else None)
+    if garble == "nan":
+        vd[700] = np.nan
+    if garble == "short":
+        v = np.minimum(v, 0.8)
+    if garble == "length":
+        gate = gate[:-1]
+    with pytest.raises(MeasureError):
+        leg = vco.Leg(t, vd, v, gate, vb, tankp)
+        vco.fit_legs([leg], [np.zeros_like(leg.t)])
+
+
+def test_a_pair_without_opposite_gate_offsets_cannot_give_the_slope():
+    from parts import vco
+    from haglo.measure import MeasureError
+    with pytest.raises(MeasureError):
+        vco.fit_legs([vco.Leg(*synthetic_leg()), vco.Leg(*synthetic_leg(c_bank=1.61e-12))])
 
 
 def test_bands_in_use_with_their_neighbours():
     from parts import vco
-    f_before = [4.30e9, 4.20e9, 4.12e9, 4.05e9, 3.95e9, 3.85e9, 3.70e9, 3.60e9]
-    f_after = [4.20e9, 4.10e9, 4.02e9, 3.95e9, 3.85e9, 3.75e9, 3.60e9, 3.50e9]
-    # bands 1..4 reach 3.89..4.11 GHz between the two points; 0 and 5 are their neighbours
-    assert vco.bands_in_use(f_before, f_after) == (0, 5)
-    assert vco.bands_in_use(f_before[3:], f_after[3:]) == (0, 2)
+    f_lo = [4.30e9, 4.20e9, 4.12e9, 4.05e9, 3.95e9, 3.85e9, 3.70e9, 3.60e9]
+    f_hi = [4.20e9, 4.10e9, 4.02e9, 3.95e9, 3.85e9, 3.75e9, 3.60e9, 3.50e9]
+    # bands 1..4 reach 3.9..4.1 GHz between the two points; 0 and 5 are their neighbours
+    assert vco.reaching(f_lo, f_hi) == [0, 1, 2, 3, 4, 5]
+    assert vco.reaching(f_lo[3:], f_hi[3:]) == [0, 1, 2]
+    assert vco.reaching([5e9, 4.9e9, 4.8e9], [4.9e9, 4.8e9, 4.7e9]) == [0, 1, 2]
 
 
-def test_no_band_in_use_runs_every_band():
-    from parts import vco
-    assert vco.bands_in_use([5e9, 4.9e9, 4.8e9], [4.9e9, 4.8e9, 4.7e9]) == (0, 2)
-
-
-def test_fill_inner_is_exact_on_a_tank_whose_varactor_adds_to_every_band():
+def binary_tank(bands=32):
+    """f[band][VTUNE] of a tank whose bank adds 25 fF a code step."""
     import numpy as np
     from parts import vco
-    f = tank_table(np.linspace(1.4e-12, 1.9e-12, 32), [0.30e-12, 0.33e-12, 0.37e-12, 0.41e-12, 0.43e-12])
-    measured = np.zeros(f.shape, dtype=bool)
-    measured[:, [0, 2, 4]] = True
-    measured[10:16, 1] = True
-    column, deviation = vco.fill_inner(np.where(measured, f, 0.0), measured, 1)  # entries not run unread
-    assert deviation < 1e-12
-    assert np.allclose(column, f[:, 1], rtol=1e-12)
+    return tank_f(np.array(vco.VTUNE), 1.3e-12 + 25e-15 * np.arange(bands))
 
 
-def test_fill_inner_reports_how_far_the_bands_run_miss_the_mean_share():
+def test_the_code_model_is_exact_on_a_binary_bank_and_reports_its_miss():
     import numpy as np
     from parts import vco
-    f = tank_table(np.linspace(1.4e-12, 1.9e-12, 8), [0.30e-12, 0.33e-12, 0.37e-12, 0.41e-12, 0.43e-12])
-    measured = np.zeros(f.shape, dtype=bool)
-    measured[:, [0, 2, 4]] = True
-    measured[2:4, 3] = True
-    f[3, 3] *= 1.001  # one band run 0.1 % high
-    _, deviation = vco.fill_inner(f, measured, 3)
-    # the mean share lies half-way: each band run misses it by about 0.05 %
-    assert deviation == pytest.approx(5e-4, rel=0.1)
+    f = binary_tank()
+    swept = [0, 9, 10, 11, 12, 13, 14, 15, 16, 17, 18, 19, 20, 31]
+    model, deviation = vco.code_model(np.where(np.isin(np.arange(32), swept)[:, None], f, 1.0), swept)
+    assert deviation < 1e-12 and np.allclose(model, f, rtol=1e-12)
+    f[12] *= 1.001
+    _, deviation = vco.code_model(f, swept)
+    assert 5e-4 < deviation < 1e-3
 
 
-def test_fill_inner_without_a_band_run_fails():
+def write_raw(path, vectors):
+    """An ngspice binary raw file of the given vectors (time first), as read_raw reads them."""
     import numpy as np
-    from parts import vco
-    from haglo.measure import MeasureError
-    f = tank_table(np.linspace(1.4e-12, 1.9e-12, 4), [0.30e-12, 0.33e-12, 0.37e-12, 0.41e-12, 0.43e-12])
-    with pytest.raises(MeasureError):
-        vco.fill_inner(f, np.zeros(f.shape, dtype=bool), 1)
+    names = list(vectors)
+    head = ["Title: synthetic", "Date: -", "Plotname: Transient Analysis", "Flags: real",
+            f"No. Variables: {len(names)}", f"No. Points: {len(vectors['time'])}", "Variables:"]
+    head += [f"\t{i}\t{name}\t{'time' if i == 0 else 'voltage'}" for i, name in enumerate(names)]
+    data = np.stack([np.asarray(vectors[name], dtype="<f8") for name in names], axis=1)
+    path.write_bytes(("\n".join(head) + "\nBinary:\n").encode() + data.tobytes())
+
+
+class SweepContext:
+    """Stands in for parts.Context: writes the legs that bench/blocks_vco.sp's masks ask for, of
+    a tank whose bank adds 25 fF a code step, and reports them (less any left out)."""
+
+    def __init__(self, folder, missing=()):
+        self.folder, self.missing, self.calls = folder, set(missing), []
+
+    def run(self, deck, name, temp, params=None, raw=False):
+        self.calls.append((deck, name, dict(params)))
+        values = {}
+        for d, mask in ((0, params["upmask"]), (1, params["dnmask"])):
+            for b in range(32):
+                if mask >> b & 1 and (b, d) not in self.missing:
+                    t, vd, v, gate, vb, tankp = synthetic_leg(1.3e-12 + 25e-15 * b, up=d == 0)
+                    write_raw(self.folder / f"vco_sweep_{params['tag']}_b{b}_d{d}.raw",
+                              {"time": t, "vd": vd, "v(vtune)": v, "v(tankp)": tankp, "gate": gate,
+                               "v(xvco.vb)": vb})
+                    values[f"leg_b{b}_d{d}"] = 1.0
+        return FakeRun(values)
 
 
 class FakeRun:
@@ -126,98 +228,59 @@ class FakeRun:
         self.values, self.raw = values, None
 
 
-class FakeContext:
-    """Stands in for parts.Context: prints the figures of the points asked for, less any left out."""
-
-    def __init__(self, f, missing=(), end_s=1.45e-9):
-        self.f, self.missing, self.end_s, self.calls = f, set(missing), end_s, []
-
-    def run(self, deck, name, temp, params=None, raw=False):
-        from parts import vco
-        self.calls.append((deck, name, dict(params)))
-        values = {}
-        for j, v in enumerate(vco.VTUNE):
-            lo, hi = params[f"lo{vco.key(v)}"], params[f"hi{vco.key(v)}"]
-            for b in range(lo, hi + 1):
-                point = f"b{b}_v{vco.key(v)}"
-                if point not in self.missing:
-                    values[f"fhz_{point}"] = float(self.f[b, j])
-                    values[f"vpk_{point}"] = 0.45
-                    values[f"tend_{point}"] = self.end_s
-        return FakeRun(values)
-
-
-def test_table_runs_the_outer_points_then_the_bands_in_use():
+def test_table_sweeps_the_first_bands_then_the_bands_in_use(tmp_path):
     import numpy as np
     from parts import vco
-    # 4.38 GHz (band 0, 0.25 V) down to 3.57 GHz (band 31, 0.95 V)
-    f = tank_table(np.linspace(1.35e-12, 2.05e-12, 32), VAR7, inductance=0.8e-9)
-    ctx = FakeContext(f)
-    table, pk, measured, deviation = vco.table(ctx, 27.0, 7)
-    assert [call[1] for call in ctx.calls] == ["vco_table_27", "vco_inner_27"]
-    first, second = ctx.calls[0][2], ctx.calls[1][2]
-    assert (first["lo25"], first["hi25"], first["lo42"], first["hi42"]) == (0, 31, 1, 0)
-    assert (first["lo22"], first["hi22"], first["lo100"], first["hi100"]) == (1, 0, 1, 0)
-    assert (second["lo25"], second["hi25"]) == (1, 0) and second["lo42"] <= second["hi42"]
-    # beyond the window: the bands in use of both inner points
-    assert (second["lo22"], second["hi22"]) == (second["lo100"], second["hi100"])
-    assert second["lo22"] == min(second["lo42"], second["lo78"]) and second["hi22"] == max(second["hi42"], second["hi78"])
-    assert measured[:, [1, 3, 5]].all() and 0 < measured[:, 2].sum() < 32 and 0 < measured[:, 0].sum() < 32
-    assert np.allclose(table, f, rtol=1e-9) and deviation < 1e-9
-    assert np.all(pk == pytest.approx(0.45))
+    ctx = SweepContext(tmp_path)
+    f, amp, measured, deviation, slope, pair = vco.table(ctx, 27.0, 1)
+    truth = binary_tank()
+    lo, hi = (vco.VTUNE.index(v) for v in vco.REACH_V)
+    in_use = vco.reaching(truth[:, lo], truth[:, hi])
+    first = ctx.calls[0][2]
+    assert first["upmask"] == sum(1 << b for b in vco.FIRST) and first["dnmask"] == 0
+    assert ctx.calls[1][2]["dnmask"] == 1 << pair
+    assert sorted(np.nonzero(measured[:, 0])[0]) == sorted(set(in_use) | set(vco.FIRST))
+    assert measured.all(axis=1).sum() == measured[:, 0].sum()
+    assert np.max(np.abs(f / truth - 1)) < 1e-4 and deviation < 1e-4
+    assert abs(tank_f([0.6], 1.3e-12 + 25e-15 * pair)[0, 0] - 4e9) < 60e6
+    assert np.all(np.abs(amp - 0.4495) < 3e-3)
 
 
-def test_table_lacking_a_point_fails():
-    import numpy as np
+def test_table_lacking_a_leg_fails(tmp_path):
     from parts import vco
     from haglo.measure import MeasureError
-    f = tank_table(np.linspace(1.35e-12, 2.05e-12, 32), VAR7)
     with pytest.raises(MeasureError):
-        vco.table(FakeContext(f, missing={"b31_v95"}), 27.0, 7)
+        vco.table(SweepContext(tmp_path, missing={(16, 0)}), 27.0, 1)
 
 
-def test_table_whose_amplitude_run_ended_early_fails():
+def test_range_rows_read_the_window_thresholds_at_fine_code_7():
     import numpy as np
-    from parts import vco
+    import blocks
     from haglo.measure import MeasureError
-    f = tank_table(np.linspace(1.35e-12, 2.05e-12, 32), VAR7, inductance=0.8e-9)
+    from parts import vco
+    f = binary_tank()
+    window = {"v_lo_v": [0.42, 0.41, 0.40], "v_hi_v": [0.78, 0.77, 0.76]}
+    vco_section = {"vtune_v": list(vco.VTUNE), "f_hz": [f.tolist()] * 3, "fine_code": [7, 7, 7],
+                   "fine_unit_hz": [1e6] * 3, "fine_unit_f_hz": [4e9] * 3}
+    params = {"vco": vco_section, "window": window}
+    rows = blocks.range_figures(params)
+    at = lambda band, v: tank_f([v], 1.3e-12 + 25e-15 * band)[0, 0]  # noqa: E731
+    # f is linear between the table's 25 mV points: within 0.01 % of the tank there
+    assert rows["f_low_ghz"] == pytest.approx(max(at(31, v) for v in (0.78, 0.77, 0.76)) / 1e9, rel=1e-4)
+    assert rows["f_high_ghz"] == pytest.approx(min(at(0, v) for v in (0.42, 0.41, 0.40)) / 1e9, rel=1e-4)
+    overlap = min((at(b + 1, lo) - at(b, hi)) / (at(b, (lo + hi) / 2) - at(b + 1, (lo + hi) / 2))
+                  for b in range(31) for lo, hi in ((0.42, 0.78), (0.41, 0.77), (0.40, 0.76)))
+    assert rows["overlap_min"] == pytest.approx(overlap, rel=1e-2)
+    assert params["vco"]["f_low_hz"] == pytest.approx(rows["f_low_ghz"] * 1e9)
+    # the table at code 8 reads one unit (f^3 scaled) lower: the rows move it back to code 7
+    moved = dict(vco_section, fine_code=[8, 8, 8],
+                 f_hz=[(f - 1e6 * (f / 4e9) ** 3).tolist()] * 3)
+    assert blocks.range_figures({"vco": moved, "window": window})["f_low_ghz"] == pytest.approx(
+        rows["f_low_ghz"], rel=1e-6)
     with pytest.raises(MeasureError):
-        vco.table(FakeContext(f, end_s=1.3e-9), 27.0, 7)
-
-
-def test_fill_beyond_is_exact_on_a_tank_whose_varactor_adds_to_every_band():
-    import numpy as np
-    from parts import vco
-    f = tank_table(np.linspace(1.4e-12, 1.9e-12, 32), VAR7)
-    measured = np.ones(f.shape, dtype=bool)
-    measured[:, [0, 6]] = False
-    measured[12:17, [0, 6]] = True
-    for j, (edge, inside) in vco.BEYOND.items():
-        column, deviation = vco.fill_beyond(np.where(measured, f, 0.0), measured, j, edge, inside)
-        assert deviation < 1e-12
-        assert np.allclose(column, f[:, j], rtol=1e-12)
-
-
-def test_fill_beyond_reports_a_band_off_the_mean_share_and_fails_with_none_run():
-    import numpy as np
-    from parts import vco
-    from haglo.measure import MeasureError
-    f = tank_table(np.linspace(1.4e-12, 1.9e-12, 8), VAR7)
-    measured = np.ones(f.shape, dtype=bool)
-    measured[:, 6] = False
-    measured[2:4, 6] = True
-    f[3, 6] *= 1.001  # one band run 0.1 % high
-    _, deviation = vco.fill_beyond(f, measured, 6, 5, 4)
-    assert deviation == pytest.approx(5e-4, rel=0.1)
-    measured[:, 0] = False
-    with pytest.raises(MeasureError):
-        vco.fill_beyond(f, measured, 0, 1, 2)
-
-
-def test_range_rows_read_the_window_edges_not_the_points_beyond():
-    from parts import vco
-    assert vco.VTUNE[vco.LOW] == 0.25 and vco.VTUNE[vco.HIGH] == 0.95
-    assert vco.VTUNE[vco.MID] == 0.60 and [vco.VTUNE[j] for j in vco.OUTER] == [0.25, 0.60, 0.95]
+        blocks.range_figures({"vco": dict(vco_section), "window": dict(window, v_hi_v=[1.1] * 3)})
+    with pytest.raises(KeyError):
+        blocks.range_figures({"vco": dict(vco_section)})
 
 
 # the detector part's gear release
@@ -236,3 +299,126 @@ def test_release_share_of_a_release_below_resolution_arrives_at_once():
     from parts import detector
     extra = np.array([0.0, 0.9e-15, -0.5e-15, 0.2e-15])
     assert detector.release_share(extra).tolist() == [1.0, 1.0, 1.0, 1.0]
+
+
+class _HandContext:
+    corner, temps = "tt", (-40.0, 27.0, 125.0)
+
+    def log(self, text):
+        pass
+
+
+def _earlier_set(tmp_path, corner="tt"):
+    import json
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps({"corner": corner, "temps_c": [-40.0, 27.0, 125.0],
+                                "vco": {"amplitude_v": [0.48, 0.45, 0.42]}}))
+    return path
+
+
+def test_by_hand_drive_reads_the_tank_amplitude_of_an_earlier_set(tmp_path, monkeypatch):
+    from parts import detector
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("HAGLO_VCO_PARAMS", str(_earlier_set(tmp_path)))
+    assert detector.tank_amplitude(_HandContext(), 27.0) == 0.45
+
+
+def test_by_hand_drive_of_another_corner_fails(tmp_path, monkeypatch):
+    from parts import detector
+    from haglo.measure import MeasureError
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("HAGLO_VCO_PARAMS", str(_earlier_set(tmp_path, corner="slow")))
+    with pytest.raises(MeasureError):
+        detector.tank_amplitude(_HandContext(), 27.0)
+
+
+def test_by_hand_drive_is_never_read_under_signoff(tmp_path, monkeypatch):
+    from parts import detector
+    monkeypatch.setenv("SIGNOFF_HEADER", "header")
+    monkeypatch.setenv("HAGLO_VCO_PARAMS", str(_earlier_set(tmp_path)))
+    assert detector.tank_amplitude(_HandContext(), 27.0) == 0.5
+
+
+# the helper part's pumps driven alone
+
+def _pumps_alone(cycles, current=16e-6, dead_zone=1.9e-9):
+    """The alone run's vectors of pump d: dn 3.4 ns high from 2 ns + k*4 ns, the timer firing
+    dead_zone after each rise, the current flowing from fire to the pulse's end."""
+    import numpy as np
+    t = np.arange(0.0, 2e-9 + cycles * 4e-9 + 1e-9, 5e-12)
+    phase = t - 2e-9 - np.floor((t - 2e-9) / 4e-9) * 4e-9
+    on = (t >= 2e-9) & (t < 2e-9 + cycles * 4e-9)
+    high = on & (phase < 3.4e-9)
+    fired = high & (phase >= dead_zone)
+    return t, {"v(dn_d)": 1.2 * high, "v(xfd.fire)": 1.2 * fired, "i(vout_d)": current * fired}
+
+
+def test_pump_current_is_the_mean_over_every_pulse_but_the_first():
+    from parts import helper
+    t, r = _pumps_alone(helper.PUMP_CYCLES)
+    assert helper.running(t, r, "d", "dn_d", 0.6) == pytest.approx(16e-6, rel=1e-9)
+
+
+def test_pump_current_from_one_pulse_past_the_first_fails():
+    from parts import helper
+    from haglo.measure import MeasureError
+    t, r = _pumps_alone(2)
+    with pytest.raises(MeasureError):
+        helper.running(t, r, "d", "dn_d", 0.6)
+
+
+# the window and filter parts: what they take from their decks
+
+class _FakeRuns:
+    """A part's context whose decks print the given values at every temperature."""
+
+    def __init__(self, values, temps=(-40.0, 27.0, 125.0)):
+        self.temps, self.values, self.decks = temps, values, []
+
+    def log(self, text):
+        pass
+
+    def run(self, deck, name, temp):
+        self.decks.append((deck, temp))
+        return parts.Run(dict(self.values), None)
+
+
+WINDOW_RUN = {"lo_on_v": 0.415, "lo_off_v": 0.422, "hi_on_v": 0.741, "hi_off_v": 0.733,
+              "cold_on_v": 0.532, "cold_off_v": 0.540, "hot_on_v": 0.697, "hot_off_v": 0.689,
+              "vptat_v": 0.598, "vref_v": 0.732}
+
+
+def test_window_part_takes_the_thresholds_and_the_reference_at_each_temperature():
+    from parts import window
+    found = window.measure(_FakeRuns(WINDOW_RUN))
+    assert found["v_lo_v"] == [0.415] * 3 and found["v_hi_v"] == [0.741] * 3
+    assert found["vref_v"] == [0.732] * 3
+    assert found["hyst_lo_v"][0] == pytest.approx(0.007) and found["hyst_hi_v"][0] == pytest.approx(0.008)
+
+
+def test_window_part_without_the_reference_or_with_no_hysteresis_fails():
+    from haglo.measure import MeasureError
+    from parts import window
+    with pytest.raises(MeasureError):
+        window.measure(_FakeRuns({k: v for k, v in WINDOW_RUN.items() if k != "vref_v"}))
+    with pytest.raises(MeasureError):
+        window.measure(_FakeRuns(dict(WINDOW_RUN, hi_off_v=0.741)))
+
+
+def test_filter_part_recovers_its_elements_and_takes_the_taps():
+    import math
+    from parts import filter as filter_part
+    r, c1, c2 = 8.5e3, 31e-12, 2e-12
+
+    def z(f, resistance):
+        w = 2 * math.pi * f
+        return 1 / (1j * w * c2 + 1 / (resistance + 1 / (1j * w * c1)))
+    lo, lo_g, hi = z(100e3, r), z(100e3, r / 3), z(100e6, r)
+    values = {"tap_low_v": 0.439, "tap_mid_v": 0.577, "tap_high_v": 0.698, "leak_a": 6e-12,
+              "zar_lo": lo.real, "zai_lo": lo.imag, "zgr_lo": lo_g.real, "zgi_lo": lo_g.imag,
+              "zar_hi": hi.real, "zai_hi": hi.imag}
+    found = filter_part.measure(_FakeRuns(values))
+    assert found["r_ohm"][0] == pytest.approx(r, rel=1e-3)  # C2 from 100 MHz, where C1 is nearly a short
+    assert found["r_gear_ohm"][0] == pytest.approx(r / 3, rel=1e-3)
+    assert found["c1_f"][0] == pytest.approx(c1, rel=1e-3) and found["c2_f"][0] == pytest.approx(c2, rel=1e-3)
+    assert found["taps_v"] == {"low": [0.439] * 3, "mid": [0.577] * 3, "high": [0.698] * 3}

@@ -1,11 +1,17 @@
 """The logic in Icarus closed around the edge-by-edge model."""
 
+import math
+import pathlib
+import re
+
 import numpy as np
 from cocotb.triggers import FallingEdge, First, Timer, ValueChange
 from cocotb.utils import get_sim_time
 
-from model.loop import Controls, Loop
+from model.loop import ELEMENT_TEMP_STEP_C, Controls, Loop
 from model.vco import Vco
+
+CTRL_SV = pathlib.Path(__file__).resolve().parents[2] / "rtl" / "haglo_ctrl.sv"
 
 # the control vector of the bench top, most significant first
 FIELDS = (("cb", 5), ("fb", 15), ("iso", 1), ("preset", 1), ("psel1", 1), ("psel0", 1),
@@ -253,22 +259,137 @@ def class_of(p, temp_c):
     return 1
 
 
-def search_code(p, f_target, temp_c):
-    """Band the search ends on: the largest code still above the target at the class preset."""
+def rtl_defaults(path=CTRL_SV):
+    """The parameter defaults of haglo_ctrl, read from its source (the one place they are set)."""
+    text = path.read_text()
+    head = text[text.index("module haglo_ctrl"):]
+    head = head[:head.index(") (")]
+    found = {}
+    for name, value in re.findall(r"parameter\s+[\w\s\[\]:]*?\b(\w+)\s*=\s*([0-9']+[dhb]?[0-9a-fA-F_]*)", head):
+        if "'" in value:
+            _, _, digits = value.partition("'")
+            base = {"d": 10, "h": 16, "b": 2}[digits[0]]
+            found[name] = int(digits[1:].replace("_", ""), base)
+        else:
+            found[name] = int(value)
+    for name in ("FINE_COLD", "FINE_MID", "FINE_HOT", "WIN_MIN", "WIN_MAX", "TARGET_LONG"):
+        if name not in found:
+            raise ValueError(f"{path.name}: parameter {name} not found")
+    return found
+
+
+RTL = rtl_defaults()
+FINE_START = (RTL["FINE_COLD"], RTL["FINE_MID"], RTL["FINE_HOT"])   # by class: cold, mid, hot
+TAP_OF_CLASS = ("high", "mid", "low")
+COUNT_SPREAD = 1.5        # counts; a ramp run's search at -40 C kept, as one count below
+                          # target, a band that counts 1024.06 at the tap by the table
+
+
+def _band_choices(p, f_target, temp_c, quantized):
+    """Bands the logic can keep, at the class's preset tap and fine start code: the SAR (a count
+    above target keeps the bit), then the class's choice by the sign of the count at the code
+    found (cold: at least one count below target, else one code up; hot: at least one above,
+    else one code down; mid: the smaller |count - target| of the code and its neighbour across
+    the target, the code found on a tie). A count is 1024 f / f_target at the tap; quantized,
+    each count may be any integer within COUNT_SPREAD of that (the gate's phase at each end and
+    vtune's settling on the tap), and every outcome is kept."""
     cls = class_of(p, temp_c)
-    tap = float(p.at(p.filter_taps_v[("high", "mid", "low")[cls]], temp_c))
-    fine = (15, 7, 0)[cls]
-    code = 0
-    for bit in (16, 8, 4, 2, 1):
-        trial = code | bit
-        if f_table(p, trial, fine, tap, temp_c) > f_target:
-            code = trial
-    return code, tap, fine
+    tap = float(p.at(p.filter_taps_v[TAP_OF_CLASS[cls]], temp_c))
+    fine = FINE_START[cls]
+    target = RTL["TARGET_LONG"]
+    kept = set()
+
+    def counts(code):
+        x = target * f_table(p, code, fine, tap, temp_c) / f_target
+        if not quantized:
+            return [x]
+        return list(range(math.ceil(x - COUNT_SPREAD), math.floor(x + COUNT_SPREAD) + 1))
+
+    def choose(code, n):
+        if cls == 0:
+            kept.add(code + 1 if n >= target and code < 31 else code)
+        elif cls == 2:
+            kept.add(code - 1 if n <= target and code > 0 else code)
+        elif n == target:
+            kept.add(code)
+        else:
+            other = code + 1 if n > target else code - 1
+            if not 0 <= other <= 31:
+                kept.add(code)
+                return
+            for m in counts(other):
+                kept.add(other if abs(m - target) < abs(n - target) else code)
+
+    def sar(code, bits):
+        if not bits:
+            for n in counts(code):
+                choose(code, n)
+            return
+        trial = code | bits[0]
+        for n in counts(trial):
+            sar(trial if n > target else code, bits[1:])
+
+    sar(0, (16, 8, 4, 2, 1))
+    return kept, tap, fine
+
+
+def search_code(p, f_target, temp_c):
+    """The band the logic keeps (see _band_choices), with exact counts: (band, tap, fine)."""
+    kept, tap, fine = _band_choices(p, f_target, temp_c, False)
+    return kept.pop(), tap, fine
+
+
+def search_codes(p, f_target, temp_c):
+    """Every band the logic can keep when each count may lie anywhere in its spread."""
+    return _band_choices(p, f_target, temp_c, True)[0]
+
+
+def class_spans(p, step_c=ELEMENT_TEMP_STEP_C):
+    """Each class's span of temperature from vptat against the tsel thresholds, as
+    (class, lowest, highest) over -40..125 C on a step_c grid (the model refreshes the
+    comparators' figures on ELEMENT_TEMP_STEP_C, so its grid points are classed as here)."""
+    temps = np.round(np.arange(-40.0, 125.0 + step_c / 2, step_c), 6)
+    classes = [class_of(p, t) for t in temps]
+    spans = []
+    first = 0
+    for i in range(1, len(temps) + 1):
+        if i == len(temps) or classes[i] != classes[first]:
+            spans.append((classes[first], float(temps[first]), float(temps[i - 1])))
+            first = i
+    return spans
+
+
+def lock_vtune(p, code, fine, f_target, temp_c, v_lo=0.0, v_hi=1.2):
+    """vtune at which the band and fine code give f_target (the table's f falls as vtune rises);
+    None when the target lies outside the band's reach over v_lo..v_hi."""
+    f_a, f_b = f_table(p, code, fine, v_lo, temp_c), f_table(p, code, fine, v_hi, temp_c)
+    if not (f_b <= f_target <= f_a):
+        return None
+    a, b = v_lo, v_hi
+    for _ in range(40):
+        m = 0.5 * (a + b)
+        if f_table(p, code, fine, m, temp_c) > f_target:
+            a = m
+        else:
+            b = m
+    return 0.5 * (a + b)
+
+
+def window_at(p, temp_c):
+    """The window's thresholds V_lo, V_hi at temp_c."""
+    return float(p.at(p.window_v_lo_v, temp_c)), float(p.at(p.window_v_hi_v, temp_c))
 
 
 def code_window(p, f_lo=3.9e9, f_hi=4.1e9):
-    """Codes the search picks for f_lo..f_hi over -40, 27 and 125 C."""
-    codes = [search_code(p, f, t)[0] for f in (f_lo, f_hi) for t in (-40.0, 27.0, 125.0)]
+    """Codes the logic can keep for f_lo and f_hi at -40, 27 and 125 C and at each edge of each
+    class's span (the preset tap and start code change there), counts quantized."""
+    temps = {-40.0, 27.0, 125.0}
+    for _, t_min, t_max in class_spans(p):
+        temps.update((t_min, t_max))
+    codes = set()
+    for f in (f_lo, f_hi):
+        for t in sorted(temps):
+            codes |= search_codes(p, f, t)
     return min(codes), max(codes)
 
 

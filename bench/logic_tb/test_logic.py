@@ -9,9 +9,9 @@ import cocotb
 from cocotb.triggers import FallingEdge, Timer
 from cocotb.types import Logic
 
-from closed import (CB, CB_OVR, COUNT_HI, COUNT_LO, CTRL, FINE, FINE_OVR, SPACING, STATE, STATUS,
-                    WIN_MAX, WIN_MIN, BAND_TOL, STATES, Closed, class_of, code_window, f_table,
-                    write_events)
+from closed import (CB, CB_OVR, COUNT_HI, COUNT_LO, CTRL, FINE, FINE_OVR, FINE_START, RTL, SPACING,
+                    STATE, STATUS, WIN_MAX, WIN_MIN, BAND_TOL, STATES, Closed, class_of, code_window,
+                    f_table, search_codes, window_at, write_events)
 from model.dividers import release_centre_s
 from model.params import load
 
@@ -75,8 +75,8 @@ def sequence(cl, misses):
     if changes("tsel", at["TEMP_CLASS"], at["TEMP_CLASS"] + 1e-12) != [(at["TEMP_CLASS"], 0, 1)] or \
             changes("tsel", at["BAND_SEARCH"], at["BAND_SEARCH"] + 1e-12) != [(at["BAND_SEARCH"], 1, 0)]:
         misses.append("tsel not high for TEMP_CLASS alone")
-    if len([c for c in changes("cb", at["BAND_SEARCH"], at["ACQUIRE"])]) > 10:
-        misses.append("more band changes than five SAR steps")
+    if len([c for c in changes("cb", at["BAND_SEARCH"], at["ACQUIRE"])]) > 12:
+        misses.append("more band changes than five SAR steps and the band choice")
     if changes("preset", at["BAND_SEARCH"], at["ACQUIRE"]) or \
             changes("preset", at["ACQUIRE"], at["ACQUIRE"] + 1e-12) != [(at["ACQUIRE"], 1, 0)]:
         misses.append("preset not held through the search and let go at ACQUIRE")
@@ -95,12 +95,20 @@ def sequence(cl, misses):
     if at["LOCKED"] - at["LOCK_CHECK"] < 4096 / cl.loop.f_ref_hz - 1e-12:
         misses.append("watch shorter than 4096 reference cycles")
 
+def lock_point(cl):
+    """Band, fine code and vtune now, with vtune's margins to V_lo and V_hi (V, inside > 0)."""
+    v = float(cl.out.vtune_v)
+    v_lo, v_hi = window_at(cl.p, cl.loop.temp_c)
+    return cl.ctl["cb"], cl.ctl["units"], v, v - v_lo, v_hi - v
+
+
 async def cold_start(dut, misses, temp_c, cls):
     cl = Closed(dut, P, F_REF, temp_c)
     await cl.start()
     if not await lock(cl, misses):
         return
     t_lock = cl.now_s()
+    band, units, v, m_lo, m_hi = lock_point(cl)
     status = await cl.read(STATUS)
     got = (status >> 5) & 3
     if class_of(P, temp_c) != cls:
@@ -109,18 +117,29 @@ async def cold_start(dut, misses, temp_c, cls):
         misses.append(f"class {got}, vptat against the thresholds gives {class_of(P, temp_c)}")
     if cl.ctl["psel"] != (2, 1, 0)[cls]:
         misses.append(f"preset tap {cl.ctl['psel']} for class {cls}")
-    if cl.ctl["units"] != (15, 7, 0)[cls]:
-        misses.append(f"fine code {cl.ctl['units']} at lock, class start {(15, 7, 0)[cls]}")
+    if units != FINE_START[cls]:
+        misses.append(f"fine code {units} at lock, class start {FINE_START[cls]}")
+    want = search_codes(P, 16 * F_REF, temp_c)
+    if band not in want:
+        misses.append(f"band {band}, the band choice on the parameter set gives {sorted(want)}")
+    if min(m_lo, m_hi) < 0:
+        misses.append(f"lock point outside the window: vtune {v:.3f} V, margins {m_lo*1e3:.1f} / {m_hi*1e3:.1f} mV")
     sequence(cl, misses)
     lo, hi = code_window(P)
     await cl.run(50e-6)
     if cl.ctl["state_name"] != "LOCKED":
         misses.append(f"left LOCKED: {cl.ctl['state_name']}")
+    _, units_end, v_end, m_lo_end, m_hi_end = lock_point(cl)
+    if min(m_lo_end, m_hi_end) < 0 or units_end != units:
+        misses.append(f"50 us after lock: vtune {v_end:.3f} V, margins {m_lo_end*1e3:.1f} / "
+                      f"{m_hi_end*1e3:.1f} mV, fine {units_end}")
     pe = max(abs(x) for x in cl.out.phase_error_s[-256:])
     if pe > 20e-12:
         misses.append(f"phase error {pe*1e12:.1f} ps 50 us after lock")
     common(cl, misses)
-    return f"band {cl.ctl['cb']} (window {lo}..{hi}), lock at {(t_lock - cl.t_start)*1e6:.1f} us, |pe| {pe*1e12:.2f} ps"
+    return (f"lock point: band {band}, fine {units}, vtune {v:.4f} V, margin to V_lo {m_lo*1e3:.1f} mV, "
+            f"to V_hi {m_hi*1e3:.1f} mV; code window {lo}..{hi}; lock at {(t_lock - cl.t_start)*1e6:.1f} us, "
+            f"|pe| {pe*1e12:.2f} ps")
 
 
 @cocotb.test()
@@ -180,6 +199,99 @@ async def ref_262mhz(dut):
 @cocotb.test()
 async def ref_300mhz(dut):
     await case(dut, "ref_300mhz", lambda d, m: out_of_range(d, m, 300e6, False))
+
+
+# 4 MHz outside each end of the range, with the reset window and with the window set at test
+
+F_RANGE = (243.75e6, 256.25e6)
+T_TEST = 27.0
+
+
+def window_margins_at_test(p, temp_c):
+    """How far the window reaches beyond the bands kept at the range's ends at the test
+    temperature: (below the band at 4.1 GHz, above the band at 3.9 GHz), from the parameter
+    set's band table (see window_set_at_test)."""
+    lo, hi = code_window(p, 16 * F_RANGE[0], 16 * F_RANGE[1])
+    return (max(search_codes(p, 16 * F_RANGE[1], temp_c)) - lo,
+            hi - min(search_codes(p, 16 * F_RANGE[0], temp_c)))
+
+
+async def window_set_at_test(cl, misses, temp_c=T_TEST):
+    """The code window set at test. The die at its test temperature gets the reference at each
+    end of the range in turn, 256.25 and 243.75 MHz (4.1 and 3.9 GHz at 16 x); each time the
+    logic runs its band search with the reset window and locks, and the band it keeps is read
+    from CB: B_hi at 256.25 MHz, B_lo at 243.75 MHz. The window is then written as
+    WIN_MIN = B_hi - d_lo and WIN_MAX = B_lo + d_hi, where d_lo is how far below the band kept at
+    4.1 GHz at the test temperature the bands kept at 4.1 GHz reach over -40 to 125 C (at -40,
+    27 and 125 C and at each edge of each temperature class, each count anywhere in its spread),
+    and d_hi how far above the band kept at 3.9 GHz at the test temperature the bands kept at
+    3.9 GHz reach, both read from bench blocks' band table. The die's own process sets B_hi
+    and B_lo; the table gives only the temperature's share. cl starts at 256.25 MHz. Returns
+    (B_hi, B_lo, WIN_MIN, WIN_MAX)."""
+    bands = []
+    for i, f_ref in enumerate((F_RANGE[1], F_RANGE[0])):
+        if i:
+            await cl.write(CTRL, 0x0D)      # restart, then the reference moves
+            if not await cl.wait_state("BIAS_WAIT", 2e-6):
+                misses.append(f"no restart (state {cl.ctl['state_name']})")
+            cl.set_ref(f_ref)
+        if not await lock(cl, misses):
+            return None
+        bands.append(await cl.read(CB))
+    b_hi, b_lo = bands
+    d_lo, d_hi = window_margins_at_test(cl.p, temp_c)
+    lo, hi = max(0, b_hi - d_lo), min(31, b_lo + d_hi)
+    await cl.write(WIN_MIN, lo)
+    await cl.write(WIN_MAX, hi)
+    if (await cl.read(WIN_MIN), await cl.read(WIN_MAX)) != (lo, hi):
+        misses.append("the window set at test does not read back")
+    return b_hi, b_lo, lo, hi
+
+
+async def outside_by_4mhz(dut, misses, f_ref, at_test):
+    cl = Closed(dut, P, F_RANGE[1] if at_test else f_ref, T_TEST)
+    await cl.start()
+    note = f"reset window {RTL['WIN_MIN']}..{RTL['WIN_MAX']}"
+    if at_test:
+        got = await window_set_at_test(cl, misses)
+        if got is None:
+            return "no lock at the range's ends"
+        b_hi, b_lo, lo, hi = got
+        note = (f"window {lo}..{hi} set at test from band {b_hi} at {F_RANGE[1]/1e6:.2f} MHz and "
+                f"band {b_lo} at {F_RANGE[0]/1e6:.2f} MHz")
+        await cl.write(CTRL, 0x0D)          # restart, then the reference moves
+        if not await cl.wait_state("BIAS_WAIT", 2e-6):
+            misses.append(f"no restart (state {cl.ctl['state_name']})")
+        cl.set_ref(f_ref)
+        cl.locked_ever = False
+    await cl.run(LOCK_TIMEOUT_S, until=lambda s: s.ctl["band_fail"] or s.ctl["locked"])
+    await cl.run(20e-6)
+    if not cl.ctl["band_fail"]:
+        misses.append(f"no BAND_FAIL (state {cl.ctl['state_name']}, band {cl.ctl['cb']})")
+    if cl.locked_ever:
+        misses.append(f"LOCKED was set on band {cl.ctl['cb']} at {f_ref/1e6:.2f} MHz")
+    common(cl, misses)
+    return f"{note}; {f_ref/1e6:.2f} MHz: end code {cl.ctl['cb']}, state {cl.ctl['state_name']}"
+
+
+@cocotb.test()
+async def ref_239m75_reset_window(dut):
+    await case(dut, "ref_239m75_reset_window", lambda d, m: outside_by_4mhz(d, m, 239.75e6, False))
+
+
+@cocotb.test()
+async def ref_239m75_test_window(dut):
+    await case(dut, "ref_239m75_test_window", lambda d, m: outside_by_4mhz(d, m, 239.75e6, True))
+
+
+@cocotb.test()
+async def ref_260m25_reset_window(dut):
+    await case(dut, "ref_260m25_reset_window", lambda d, m: outside_by_4mhz(d, m, 260.25e6, False))
+
+
+@cocotb.test()
+async def ref_260m25_test_window(dut):
+    await case(dut, "ref_260m25_test_window", lambda d, m: outside_by_4mhz(d, m, 260.25e6, True))
 
 
 # a start near 15x or 17x: never LOCKED at the wrong ratio
@@ -536,8 +648,8 @@ async def registers(dut):
     async def body(dut, misses):
         cl = Closed(dut, P, F_REF, 27.0)
         await cl.start()
-        defaults = {CTRL: 0x09, CB_OVR: 16, FINE_OVR: 7, WIN_MIN: 7, WIN_MAX: 23, BAND_TOL: 12,
-                    SPACING: 8, 0xD: 0, 0xE: 0, 0xF: 0}
+        defaults = {CTRL: 0x09, CB_OVR: 16, FINE_OVR: 7, WIN_MIN: RTL["WIN_MIN"], WIN_MAX: RTL["WIN_MAX"],
+                    BAND_TOL: 12, SPACING: 8, 0xD: 0, 0xE: 0, 0xF: 0}
         for a, v in defaults.items():
             got = await cl.read(a)
             if got != v:
@@ -566,8 +678,8 @@ async def registers(dut):
         st = await cl.read(STATUS)
         if not (st & 0x02) or cl.locked_ever:
             misses.append(f"narrow window: STATUS {st:#x}, locked ever {cl.locked_ever}")
-        await cl.write(WIN_MIN, 7)
-        await cl.write(WIN_MAX, 23)
+        await cl.write(WIN_MIN, RTL["WIN_MIN"])
+        await cl.write(WIN_MAX, RTL["WIN_MAX"])
         await cl.write(CTRL, 0x0D)
         if not await lock(cl, misses):
             return

@@ -31,6 +31,10 @@ edge. Two short holds at the lock phase with out at VLO, one a gear, give with t
 currents at VOUT the output conductance of each gear (the mean current's change with vtune).
 """
 
+import json
+import os
+from pathlib import Path
+
 import numpy as np
 
 from haglo.measure import MeasureError, crossings, mean_value
@@ -241,12 +245,33 @@ def sample_delay(raw, vdd, before):
 
 def tank_amplitude(ctx, temp):
     """The sampler's drive: the VCO part's tank amplitude at temp where bench blocks measured
-    it first, else the deck's 0.5 V (a by-hand run of this part alone)."""
+    it first. In a by-hand run of this part alone (never under signoff), the amplitudes of the
+    parameter set named by HAGLO_VCO_PARAMS, a whole run of bench blocks at the same corner,
+    else the deck's 0.5 V."""
     measured = getattr(ctx, "tank_amplitude_v", None)
     if measured is None:
-        ctx.log("sspd: no VCO amplitude measured in this run; the tank sine is 0.5 V a side")
-        return 0.5
+        path = os.environ.get("HAGLO_VCO_PARAMS")
+        if path and "SIGNOFF_HEADER" not in os.environ:
+            measured = earlier_amplitude(ctx, path)
+        else:
+            ctx.log("sspd: no VCO amplitude measured in this run; the tank sine is 0.5 V a side")
+            return 0.5
     return float(measured[ctx.temps.index(temp)])
+
+
+def earlier_amplitude(ctx, path):
+    """The tank amplitudes of an earlier parameter set, checked to be of this corner and these
+    temperatures."""
+    try:
+        tree = json.loads(Path(path).read_text())
+        amplitude = [float(a) for a in tree["vco"]["amplitude_v"]]
+        corner, temps = tree["corner"], tuple(float(t) for t in tree["temps_c"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise MeasureError(f"HAGLO_VCO_PARAMS {path}: no tank amplitude ({error})") from None
+    if corner != ctx.corner or temps != ctx.temps or len(amplitude) != len(temps):
+        raise MeasureError(f"HAGLO_VCO_PARAMS {path} is of corner {corner} at {temps}, not this run's")
+    ctx.log(f"sspd: tank amplitude by hand from {path}")
+    return amplitude
 
 
 def measure(ctx):

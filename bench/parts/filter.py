@@ -2,7 +2,8 @@
 preset taps and the standby leakage, at each temperature.
 
     bench/blocks_filter.sp   an operating point (taps, leakage) and two one-point AC runs of the
-                             filter with a 1 A current into its pump side
+                             filter with a 1 A current into its pump side; the taps are ratios
+                             of vref, which a win_comp on the real bias gives
 
 From the admittance Y = 1/Z at vtune: at 100 MHz, far above the pole, Im Y = w C2; at 100 kHz
 the C1 branch is what remains, 1/(Y - jw C2) = R + 1/(jw C1) (the 1 Gohm that sets vtune's DC

@@ -1,8 +1,9 @@
 """Frequency-locked helper figures of bench `blocks`: the pfd and fll_pump, and the dividers.
 
-    bench/blocks_helper_fll.sp    a pfd + fll_pump pair, the divider lagging 0.1 ns more each
-                                  cycle, act cleared once a cycle; two pumps driven alone by
-                                  long up and dn pulses; the real bias
+    bench/blocks_helper_fll.sp    alone = 0: a pfd + fll_pump pair, the divider lagging 0.1 ns
+                                  more each cycle, act cleared once a cycle (NCYC cycles);
+                                  alone = 1: two pumps driven alone by long up and dn pulses
+                                  (PUMP_CYCLES cycles); the real bias
     bench/blocks_helper_leak.sp   an idle pump's operating point, en high and low
     bench/blocks_helper_chain.sp  a 4 GHz drive at vco_buf's output levels through the real
                                   cml_div2, cml2cmos and tspc_div8, the reference through the
@@ -31,6 +32,9 @@ TREF = 4e-9
 DSTEP = 0.1e-9
 OFFA = 1.0e-9
 NCYC = 16
+PUMP_CYCLES = 6            # the pumps driven alone: the mean over all pulses but the first
+SWEEP_TMAX = "30p"         # the sweep's edges within 5 ps of 20p steps at tt, 8 ps at fast
+PUMP_TMAX = "20p"
 
 
 def pulses(t, v, level):
@@ -75,7 +79,10 @@ def fll_at(ctx, temp, ref_delay_s):
     offset at the pfd's flip-flops starts at OFFA."""
     offa = OFFA + ref_delay_s
     run = ctx.run("bench/blocks_helper_fll.sp", f"helper_fll_{temp:g}", temp,
-                  {"tref": TREF, "dstep": DSTEP, "offa": offa, "ncyc": NCYC}, raw=True)
+                  {"tref": TREF, "dstep": DSTEP, "offa": offa, "ncyc": NCYC, "tmax": SWEEP_TMAX, "alone": 0},
+                  raw=True)
+    alone = ctx.run("bench/blocks_helper_fll.sp", f"helper_pumps_{temp:g}", temp,
+                    {"tref": TREF, "ncyc": PUMP_CYCLES, "tmax": PUMP_TMAX, "alone": 1}, raw=True).raw
     r, half = run.raw, ctx.vdd / 2
     t = r["time"]
     ref = crossings(t, r["v(ref_a)"], half, "rise")
@@ -100,15 +107,16 @@ def fll_at(ctx, temp, ref_delay_s):
     dz_up = [x["dz"] for x in rows if x["dz"] is not None]
     if len(dz_up) < 3:
         raise MeasureError(f"fll at {temp:g} C: the timer fired on {len(dz_up)} cycles of the sweep")
-    d = pulses(t, r["v(dn_d)"], half)
-    fire_d = crossings(t, r["v(xfd.fire)"], half, "rise")
+    ta = alone["time"]
+    d = pulses(ta, alone["v(dn_d)"], half)
+    fire_d = crossings(ta, alone["v(xfd.fire)"], half, "rise")
     dz_dn = [fire_d[fire_d > s0][0] - s0 for s0, w in d[1:] if np.any((fire_d > s0) & (fire_d < s0 + w))]
     if len(dz_dn) < 2:
         raise MeasureError(f"fll at {temp:g} C: the timer fired on {len(dz_dn)} dn pulses")
     dz_up, dz_dn = float(np.median(dz_up)), float(np.median(dz_dn))
 
     # pump current: a pump driven alone, once it runs
-    i_up, i_dn = -running(t, r, "c", "up_c", half), running(t, r, "d", "dn_d", half)
+    i_up, i_dn = -running(ta, alone, "c", "up_c", half), running(ta, alone, "d", "dn_d", half)
     if i_up <= 0 or i_dn <= 0:
         raise MeasureError(f"fll at {temp:g} C: pump current of the wrong sign (up {i_up}, dn {i_dn})")
 

@@ -1,9 +1,11 @@
 """Window comparator figures of bench `blocks`: vtune and vptat thresholds, hysteresis, vptat.
 
-    bench/blocks_window.sp   vtune ramped through V_lo and V_hi (tsel low), then vptat through
-                             T_cold and T_hot (tsel high), 25 mV/us near each threshold; the
-                             real bias feeds ib, and its own vptat is read on a second
-                             comparator's input
+    bench/blocks_window.sp   DC sweeps of vtune down and up through V_lo and V_hi (tsel low),
+                             then of vptat through T_cold and T_hot (tsel high), over 0.1 to
+                             1.1 V, so that the thresholds are found wherever the reference puts
+                             them; the real bias feeds ib, its own vptat is read on a second
+                             comparator's input, and vref (V_hi's node, the filter's taps'
+                             source) is read at the operating point
 
 A threshold is the input level at which its output goes high (lo and cold on a falling input,
 hi and hot on a rising one); the hysteresis is how far back the input must go to release it.
@@ -12,15 +14,15 @@ hi and hot on a rising one); the hysteresis is how far back the input must go to
 from haglo.measure import MeasureError
 
 KEYS = ("lo_on_v", "lo_off_v", "hi_on_v", "hi_off_v", "cold_on_v", "cold_off_v", "hot_on_v",
-        "hot_off_v", "vptat_v")
+        "hot_off_v", "vptat_v", "vref_v")
 
 
 def measure(ctx):
     """bench blocks' entry: the \"window\" section of the parameter set."""
-    out = {key: [] for key in ("v_lo_v", "v_hi_v", "hyst_v", "t_lo_v", "t_hi_v", "vptat_v",
+    out = {key: [] for key in ("v_lo_v", "v_hi_v", "hyst_v", "t_lo_v", "t_hi_v", "vptat_v", "vref_v",
                                "hyst_lo_v", "hyst_hi_v", "hyst_cold_v", "hyst_hot_v")}
     for temp in ctx.temps:
-        # ramp both inputs through their thresholds
+        # sweep both inputs through their thresholds
         ctx.log(f"window at {temp:g} C")
         v = ctx.run("bench/blocks_window.sp", f"window_{temp:g}", temp).values
         missing = [key for key in KEYS if key not in v]
@@ -37,6 +39,7 @@ def measure(ctx):
         out["t_lo_v"].append(v["cold_on_v"])
         out["t_hi_v"].append(v["hot_on_v"])
         out["vptat_v"].append(v["vptat_v"])
+        out["vref_v"].append(v["vref_v"])
         out["hyst_v"].append((hyst["lo"] + hyst["hi"]) / 2)
         for name, value in hyst.items():
             out[f"hyst_{name}_v"].append(value)

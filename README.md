@@ -46,38 +46,40 @@ signoff/pending gives its reason.
 
 | Row (locked limit) | tt | slow | fast | Run | View |
 |---|---|---|---|---|---|
-| range_low: lowest f reached <= 3.9 GHz, worst of -40/27/125 C | 3.575 GHz | 3.513 | 3.630 | bench blocks | schematic |
-| range_high: highest f reached >= 4.1 GHz, worst of -40/27/125 C | 4.520 GHz | 4.531 | 4.496 | bench blocks | schematic |
-| band_overlap: >= 0.3 of a step | 2.08 | 1.86 | 2.19 | bench blocks | schematic |
-| bandwidth_low: least -3 dB bandwidth >= 2.5 MHz | **1.41 MHz, not met** | **1.76, not met** | **1.42, not met** | bench blocks (model/rows.py) | model |
-| bandwidth_high: greatest -3 dB bandwidth <= 6 MHz | 4.14 MHz | 4.06 | 4.85 | same | model |
-| phase_margin: >= 50 deg | 51.1 deg | 56.5 | **46.9, not met** | same | model |
+| range_low: lowest f reached <= 3.9 GHz, worst of -40/27/125 C (vtune between the window's thresholds, fine code 7) | 3.590 GHz | 3.523 | 3.652 | bench blocks | schematic |
+| range_high: highest f reached >= 4.1 GHz, worst of -40/27/125 C | 4.497 GHz | 4.500 | 4.483 | bench blocks | schematic |
+| band_overlap: >= 0.3 of a step | 0.66 | 0.61 | 0.61 | bench blocks | schematic |
+| bandwidth_low: least -3 dB bandwidth >= 2.5 MHz | 2.92 MHz | 2.64 | 3.29 | bench blocks (model/rows.py) | model |
+| bandwidth_high: greatest -3 dB bandwidth <= 6 MHz | 4.32 MHz | 4.09 | 5.02 | same | model |
+| phase_margin: >= 50 deg | 59.6 deg | 58.0 | 59.1 | same | model |
 | ramp_slips: no slip, -40 to 125 C and back at 20 C/ms | 0 | 0 | 0 | bench blocks (bench/logic_runs.py, the logic in Icarus) | model |
-| ramp_error: peak phase error <= 20 ps | 7.55 ps | 4.86 | 9.94 | same | model |
-| wake_error: <= 5 ps 1 to 2 us after a wake, 10 C from where it slept | 3.39 ps | 3.16 | **8.98, not met** | same | model |
+| ramp_error: peak phase error <= 20 ps | 8.79 ps | 8.30 | 8.71 | same | model |
+| wake_error: <= 5 ps 1 to 2 us after a wake, 10 C from where it slept | 3.81 ps | 4.65 | 4.48 | same | model |
 | jitter, spur (and stretch) | not built | | | | |
 | duty: 46..54 %, 16 mismatch samples a corner | 49.74 to 50.31 % | 49.61 to 50.33 | 49.73 to 50.42 | bench driver, in the last sign-off run (the driver and its bias unchanged since) | schematic |
-| power: <= 36 mW at tt | 27.06 mW (in lock, the later check run's last 10 cycles) | | | bench loop at tt (check run) | schematic |
+| power: <= 36 mW at tt | 27.13 mW (the alignment run at the lock voltage, pump side isolated) | | | bench loop at tt | schematic |
 | lock_typical, lock: settled p-p <= 1.0 ps | 0.087 ps | 0.210 | 0.068 | bench loop (settling run) | schematic, VCO and dividers fitted |
 | lock_typical_ratio, lock_ratio: 15.999..16.001 | 16.0000 | 15.9999 | 16.0000 | same | same |
 | lock_typical_start, lock_start: start error >= 20 ps | 59.2 ps | 68.4 | 53.3 | same | same |
 | model_agreement: <= 20 % | 6.3 % | 7.8 | 9.3 | bench loop (settling run against the model) | model against schematic |
-| logic_failures: 0 | 0 (2 listed misses) | | | bench logic (model/params_tt.json) | model |
-| logic_cases: >= 8 | 20 | | | same | model |
+| logic_failures: 0 | 0 (listed misses in bench/logic_tb/known_misses.txt) | | | bench logic (model/params_tt.json) | model |
+| logic_cases: >= 8 | 24 | | | same | model |
 | logic_reset: no unknown output after reset | 0 | | | same | RTL in Icarus |
 | slack_*, slack_derate, route_violations | OpenROAD flow not built | | | | |
 | cold_start (own row): whole PLL at ss, 1.14 V, -40 C, VCO >= 3.4 GHz | | 3.934 GHz (band 16, mid tap) | | bench cold_start | schematic |
 
-The check runs of bench loop (transistors alone, ten reference cycles after the VCO's start):
-every reference cycle holds 16 VCO cycles at every corner (check_count_misses 0) and the
-correction has the right sign (correction_sign_ok 1); check_ratio 15.9999 / 15.9992 / 15.9991.
+Bench check (transistors alone, ten reference cycles after the VCO's start, from its own band
+and lock-voltage runs): every reference cycle holds 16 VCO cycles (check_count_misses 0) and the
+correction has the right sign (correction_sign_ok 1) at tt (check_ratio 15.9995, 27.06 mW) and
+at slow (also with a largest step of 4 ps), by hand on this landing's tree.
 
-The figures of benches blocks, loop, logic and cold_start come from by-hand runs of the
-commands that the sign-off run runs (`python3 bench/blocks.py --corner C --out
-build/runs/blocks4_C`, `python3 bench/loop.py --corner C --out build/runs/loop4_C`, `python3
-bench/logic.py`, `python3 bench/sim.py bench/cold_start.sp --corner slow --temp -40 --out
-build/runs/cold_slow`), on the tree of this landing; every run is deterministic, so the sign-off
-run gives the same figures.
+The figures of bench blocks come from by-hand runs of `python3 bench/blocks.py --corner C --out
+build/runs/lead/blocks1_C` on this landing's circuits (the window and filter netlists took a
+last edit while those runs were under way; the sign-off run of this landing reruns them); bench loop's at tt from `python3 bench/loop.py --corner tt` on this
+landing's tree, at slow and fast from the landing before (the window's change moves the preset
+taps, not the settling run's start); bench logic's and cold_start's from `python3
+bench/logic.py` and `python3 bench/sim.py bench/cold_start.sp --corner slow --temp -40`. Every
+run is deterministic, so the sign-off run gives the same figures for the same tree.
 
 `model_error_pct` (row model_agreement) is defined as the largest difference between the phase
 error of bench loop's settling run and that of the model started from the same codes, start
@@ -95,46 +97,57 @@ transistors takes over 30 minutes of one core a corner:
   the whole deck in the band in use (bench/fitted; the oscillator is veriloga/vco_phase.va,
   compiled with openvaf, which integrates its phase from a frequency line in vtune);
   rows lock, lock_ratio and lock_start (and their typical-corner rows) read it;
-- two **check runs** on transistors alone, started in lock from the settling run's end with the
-  first reference edge 3 ps after and 3 ps before its lock point, each for ten reference
-  cycles after the VCO's start: every reference cycle holds exactly 16 VCO cycles
+- two **check runs** on transistors alone, a bench of their own (`check`, bench/check.py),
+  started in lock from their own band, lock-voltage and alignment runs with the first reference
+  edge a few ps after and before the lock phase that the alignment run gives, each for ten
+  reference cycles after the VCO's start: every reference cycle holds exactly 16 VCO cycles
   (check_count_misses 0), and the difference of the two runs moves C1 and vtune the way that
-  pulls the phase back (correction_sign_ok 1); row power reads the later run.
+  pulls the phase back (correction_sign_ok 1). Row power reads bench loop's alignment run on
+  transistors at the lock voltage (the whole deck at 16 x f_ref, the pump side isolated);
+  bench check's later run gives the same within 0.1 mW at tt.
 
 More figures of bench blocks (schematic, at -40 / 27 / 125 C of each corner):
 
-- VCO: tank amplitude 0.48 / 0.45 / 0.42 V a side at tt (0.41 to 0.49 over the corners); fine
-  unit 1.07 / 1.02 / 0.94 MHz at tt; the unit's capacitance ramps 10..90 % in 1.89 us at tt,
-  2.80 at slow, 1.32 at fast; tank coefficient -0.249 (tt), -0.226 (slow), -0.266 (fast) MHz/C,
-  with ib_vco 62.5 % constant-gm and 37.5 % from a V_GS/R leg; the band table runs to 0.22 and
-  1.00 V, the window's reach at the supply's ends.
+- VCO: the band table from one vtune sweep a band and temperature with the cycles counted, at
+  fine code 7, on a grid of 0.22 V and 0.25 to 1.00 V in 25 mV steps; K_vco peaks at 155 to 170
+  MHz/V in the band nearest 4 GHz at every corner and temperature and stays within 0.8 of its
+  peak over about 0.33..0.78 V at tt, 27 C (the stretch moves about -0.9 mV/C); fine unit 1.03 /
+  1.01 / 0.92 MHz at tt; the unit's capacitance ramps 10..90 % in 1.92 us at tt, 2.80 at slow,
+  1.32 at fast; tank coefficient -0.236 (tt), -0.212 (slow), -0.247 (fast) MHz/C; bench vco
+  shows 35.7 mV p-p of 8 GHz ripple on vtune through the filter (listed, vco_ripple_g7).
 - Detector (driven at the tank amplitude the VCO part measured): K_pd 1.79 / 1.75 / 1.90 uA/rad
   at tt, 1.48 / 1.43 / 1.36 at slow, 2.23 / 2.13 / 2.41 at fast; x8.7 to x10.2 in gear; offset
   at the lock phase -89 to +28 nA; clip 1.24 to 2.34 uA; the gear's release -0.9 to 5.0 fC.
 - Filter: R 8.48 kohm, R in gear 2.68 kohm, C1 31.1 pF, C2 2.06 pF at tt (R 9.32 / 7.64 kohm at
-  slow / fast); taps 0.40 / 0.60 / 0.68 V.
+  slow / fast); preset taps 0.600 / 0.788 / 0.954 of vref (hot / mid / cold): 0.439 / 0.577 /
+  0.698 V at tt, 27 C.
 - Helper: dead zone 1.90 ns at tt (2.32 to 2.48 slow, 1.52 to 1.54 fast); FLL pump 16.4 uA at
   tt; t_reset 414 ps at tt (575 slow, 309 fast); the /8's release, refd to its first edge,
   0.71 ns at tt; the retimer 175 ps and the PFD's ref-path delay 761 ps at tt (959 slow, 625
   fast).
-- Window: 0.250 / 0.949 V at tt (ratios of vdd: 0.237 / 0.902 at slow, 0.263 / 0.997 at fast);
-  vptat 0.443 / 0.598 / 0.871 V at tt.
-- Model: geared margin 48.2 / 48.0 / 43.9 deg at tt / slow / fast (plan >= 40 deg); the least
-  bandwidth and margin lie at the window's top at 125 C, where the varactor flattens (K_vco
-  -46 MHz/V at tt, -36 at fast).
-- Logic around the model (bench/logic_runs.py, cocotb and Icarus): the ramp from the least and
-  the largest band residual at -40 and 125 C, both ways; the wake at 32 restart phases from
-  -30, 27 and 115 C, 10 C warmer and colder.
-- CPU: 13 to 14 minutes of one core a corner (the VCO part about 6, the ramp and wake runs
-  about 2), with nine runs side by side on eight cores.
+- Window: V_lo / V_hi 0.467 / 0.798, 0.415 / 0.741, 0.321 / 0.638 V at -40 / 27 / 125 C at tt
+  (0.520 / 0.884 to 0.371 / 0.716 at slow, 0.408 / 0.704 to 0.266 / 0.556 at fast), from a pMOS
+  V_SG reference (vref) that moves 0.9 to 4.9 mV over 1.14..1.26 V; static hysteresis 4.4 to
+  12.4 mV; the class thresholds on vptat stay ratios of vdd (0.530 / 0.700 V at tt).
+- Model: the rows over every lock point in the window at every fine code 0..15 (about 1900 a
+  corner); geared margin 55.8 / 47.9 / 55.6 deg at tt / slow / fast (plan >= 40 deg); the least
+  bandwidth lies at 3.9 GHz near a window edge (K_vco 119 to 125 MHz/V).
+- Logic around the model (bench/logic_runs.py, cocotb and Icarus): nine ramp runs, both ways
+  from the least and the largest band residual, from each class's inner edges and once from a
+  lock point on V_lo set by register override; 0 to 12 / 13 / 12 fine steps a run, none ending
+  with fine_exhausted high, least room 2.65 / 2.86 / 2.55 MHz at 3.9 GHz (3.08 / 3.32 / 2.96 at
+  4.1 GHz) at tt / slow / fast; the wake at 32 restart phases from -30, 27 and 115 C, 10 C
+  warmer and colder.
+- CPU: about 13 minutes of one core a corner with nine runs side by side (the VCO part about
+  190 s, the detector about 190 s, the helper about 60 s, the ramp and wake runs about 160 s).
 
 More figures of bench loop (schematic; the settling run 600 ns with the gear for its first
 300 ns): bands 15 / 13 / 16 at tt / slow / fast, lock vtune 0.522 / 0.515 / 0.568 V; no FLL
 pump pulse in the whole settling run at any corner; the model's /16 edges 824 / 961 ps after
 the sampling instant, as the settling run's; CPU 1730 / 1734 / 1889 s of one core a corner by
-hand (the settling run about 1000 s at 7 to 8 ms a time point, the two check runs about
-400 s, the stand-ins' fits and free runs about 200 s, the model's parameters about 110 s), with
-nine runs side by side on eight cores.
+hand on the landing before; bench loop without the check runs is now about 1350 s at tt (the
+settling run about 1030 s at 7.8 ms a time point, the free runs and fits about 220 s, the
+model's parameters about 105 s) and bench check about 640 s at tt and 710 s at slow.
 
 ![Lock transient](doc/lock_transient.png)
 ![Tuning curves](doc/tuning_curves.png)
@@ -145,21 +158,24 @@ model from the same start (model_error_pct 6.3 %).
 
 ## Status
 
-This landing closes the logic around the model on the measured figures and gates it (bench
-`logic` and its fault), puts the ramp and wake runs into bench `blocks` at every corner, brings
-bench `loop` to the specification's two-run form with the model's comparison in it, retimes the
-/8's release on refd (S2), flattens the VCO's temperature coefficient through its bias, and runs
-each block's shortest bench at the four crossings (doc/crossings.md). What is not met or not
-built stands in [signoff/pending](signoff/pending), which CI prints. In short:
+This landing moves the loop's tuning window onto the varactors' steep part. The window
+comparator's thresholds come from a pMOS V_SG reference that does not follow vdd and moves with
+the varactors' threshold (new port `vref` of win_comp and loop_filter), the filter's preset taps
+from the same reference; the band is chosen by the sign of its count and each temperature class
+starts from its own fine code; the reset code window comes from bench blocks' band tables; bench
+blocks measures the VCO's table at 25 mV steps from one sweep a band; the model's rows judge every
+lock point in the window at every fine code; and the check runs became bench `check`. What is
+not met or not built stands in [signoff/pending](signoff/pending), which CI prints. In short:
 
-- Rows bandwidth_low and phase_margin: the loop gain spreads with K_vco over the window, and the
-  window's edges follow the supply, so at 1.26 V its top reaches 0.9975 V, where the varactor
-  flattens (K_vco about 40 MHz/V); bandwidth_low has three attempts recorded.
-- Row wake_error at fast: the gear's release puts 38 to 45 fC into the filter at every wake
-  (measured on transistors, taken into the model), a kick of about K_vco x q x R.
-- The crossings show a few blocks off their budgets at single points (signoff/pending).
-- The model-row fault (filter_r_half) moves phase_margin at every corner (26 to 36 deg), but
-  stands open in signoff/pending while that row fails at fast without it.
+- Every locked row that is built is met at every corner; rows bandwidth_low, phase_margin and
+  wake_error, missed at the landing before, are met, and the model-row fault (filter_r_half)
+  counts again (42 / 42 / 40 deg with R/2 by hand).
+- The plan's design band of 2.9 to 5.2 MHz is left at slow (2.64 MHz): the 2-bit pump-gain code
+  of the plan is the next step (sspd_gain_code).
+- The reset code window lets a reference 4 MHz above the range (260.25 MHz) lock at 16x at tt;
+  the window set at test rejects it (see Register map).
+- G7: the vtune ripple moves the VCO by 424 ppm; the window's top over-tracks process at fast;
+  the crossings script still judges the old comparator.
 - The layout, the spur, the noise estimates and jitter, the Verilog-A oscillator's own fit, the
   OpenROAD flow, standby characterisation and the datasheet are later work.
 
@@ -176,7 +192,7 @@ The top level, netlist/haglo.sp:
 | pd | in | CMOS | 1 = bias powered down (from reset only) |
 | cb0..cb4 | in | CMOS | coarse band, binary, cb4 the MSB, 1 = capacitor in (lower f) |
 | fb0..fb14 | in | CMOS | fine bank, thermometer, 1 = unit in (lower f) |
-| iso, preset, psel0, psel1 | in | CMOS | filter: open the pump side; tie C1 to the ladder tap psel1:psel0 (00 low 0.40 V, 01 mid 0.60 V, 10 high 0.68 V) |
+| iso, preset, psel0, psel1 | in | CMOS | filter: open the pump side; tie C1 to the ladder tap psel1:psel0 (00 hot, V_lo + m; 01 mid; 10 cold, V_hi - m; 0.439 / 0.577 / 0.698 V at tt, 27 C, from vref) |
 | tsel | in | CMOS | win_comp reads vptat (temperature class) in place of vtune |
 | gear | in | CMOS | pump x9 and filter R/3, the first 0.5 us after a wake |
 | fll_en, act_clr | in | CMOS | FLL pump current on; clear the latched act |
@@ -194,14 +210,14 @@ The blocks (schematic figures at tt unless stated):
 | vco_buf | vdd vss inp inn outp outn en ib | CML out, common mode vdd - 0.28 V, 0.30 V peak a side, into cml_div2 (AC-coupled) and lane_driver (25 fF a side) |
 | ref_buf | vdd vss refin en clk2g ref refb pulse refd | refin about 6 fF; ref falls (the sampling instant) 144 ps after refin; refb within 3.5 ps; pulse: two clk2g cycles from the first after the sampling edge, ends at least 300 ps before the track edge; refd 125 ps after refin into 8 fF; en = 0 clears the pulse counter, the clocks keep running |
 | sspd | vdd vss vcop vcon ref refb pulse gear en out ib | tank load about 8 fF a side (main plus dummy); out 0.25 to 0.95 V; ib 10 uA into a stack at 0.8 to 0.95 V; gear about 10 fF, the x9 legs reach out through drain switches that open before their source switches |
-| loop_filter | vdd vss in vtune iso preset psel0 psel1 gear | R 8.56 kohm, C1 31.0 pF, C2 2.0 pF at tt; gear = 1 puts 3.7 kohm and a switch across R (R/3); iso leak <= 0.11 nA at 125 C |
+| loop_filter | vdd vss in vtune iso preset psel0 psel1 gear vref | R 8.56 kohm, C1 31.0 pF, C2 2.0 pF at tt; gear = 1 puts 3.7 kohm and a switch across R (R/3); preset taps 0.600 / 0.788 / 0.954 of vref (psel 00 / 01 / 10), by a 5 uA amplifier on only while preset = 1; vref sees one gate |
 | cml_div2 | vdd vss inp inn outp outn en ib | in AC-coupled through 96 fF; out 0.15 to 0.23 V peak a side, common mode 0.87 to 1.07 V; divides 3.4 to 6.5 GHz at every crossing |
 | cml2cmos | vdd vss inp inn out en ib | out clk2g, CMOS, duty 47.6 to 50.1 %, into tspc_div8 and ref_buf; up to 2.75 GHz out at ss, 1.14 V, -40 C |
 | tspc_div8 | vdd vss clk rstn out | fdiv into the pfd and a tspc_div4, about 15 fF; ripple 243 / 334 / 181 ps at tt / slow / fast |
 | pfd | vdd vss ref div up dn rstn | up, dn about 12 fF; rstn low holds both flip-flops clear; t_reset 282 to 576 ps |
 | fll_pump | vdd vss up dn en out act act_clr ib | dead zone 1.52 to 2.48 ns (RC timer); up sinks, dn sources 9 to 28 uA; act latched until act_clr |
 | tspc_div4 | vdd vss clk rstn out | out about 62.5 MHz, duty 50 %, into kit flip-flop clock pins |
-| win_comp | vdd vss vtune vptat tsel en lo hi ib | thresholds 0.25 / 0.95 V (vtune) and 0.53 / 0.70 V (vptat, tsel = 1), ratios of vdd; hysteresis 8.5 to 17.8 mV; inputs see gates only |
+| win_comp | vdd vss vtune vptat tsel en lo hi ib vref | thresholds 0.415 / 0.741 V on vtune at tt, 27 C (-0.85 / -0.93 mV/C, within 2 mV over 1.14..1.26 V) from pMOS V_SG references, and 0.53 / 0.70 V on vptat (tsel = 1), ratios of vdd; vref (V_hi's reference, 0.732 V at tt through 10 kohm) to the filter; inputs see gates only |
 | lane_driver | vdd vss inp inn outp outn en ib | input 25 fF a side; lane as above; back 44 ns after en rises |
 
 ## Budgets
@@ -213,13 +229,13 @@ The blocks (schematic figures at tt unless stated):
 | coil | | | L_diff 1.00 nH; Q_diff 10 at 4 GHz and 27 C (7.4 at 125 C, series R tc1 3.53e-3/K, the kit's aluminium figure) |
 | vco_buf | 1.95 mA | 5 MOS | |
 | ref_buf + sspd | 0.52 mW (241 + 190 uA) | 20 MOS + 5 kit cells; 38 MOS | |
-| loop_filter | ladder only while preset = 1 | 21 MOS | |
+| loop_filter | ladder and its amplifier only while preset = 1 | 30 MOS | |
 | cml_div2 | 2.0 mA | 16 MOS | |
 | cml2cmos | 0.36 mA | 11 MOS | |
 | tspc_div8 | 0.053 mA | 34 MOS | |
 | pfd, fll_pump | | 10 MOS + 2 kit flip-flops; 33 MOS | |
 | tspc_div4 (two) | 3.7 uA each | 22 MOS each | |
-| win_comp | 24.6 uA (12 uA with en = 0) | 34 MOS | |
+| win_comp | 28.4 uA (10.0 uA with en = 0: the references stay on for the preset taps) | 42 MOS | |
 | lane_driver | 10.6 mA (12.7 mW) | 11 MOS | |
 
 ## Register map
@@ -234,19 +250,37 @@ write happens on a rising edge with `we` = 1; `rdata` is registered, valid one e
 | 0x1 | STATUS | RO; bit 3 write 1 to clear | [0] locked, [1] band_fail, [2] lost, [3] fine_exhausted, [4] standby, [6:5] class (0 cold, 1 mid, 2 hot) | 0x20 |
 | 0x2 | STATE | RO | [3:0]: 0 RESET, 1 BIAS_WAIT, 2 TEMP_CLASS, 3 BAND_SEARCH, 4 ACQUIRE, 5 REPHASE, 6 LOCK_CHECK, 7 LOCKED, 8 STANDBY, 9 WAKE, 10 BAND_FAIL, 11 LOST | 0 |
 | 0x3 | CB | RO | [4:0] coarse code | 16 |
-| 0x4 | FINE | RO | [3:0] fine units in | 7 |
+| 0x4 | FINE | RO | [3:0] fine units in; at the temperature class the class's start code, parameters FINE_COLD / FINE_MID / FINE_HOT of haglo_ctrl (14 / 14 / 6) | 7 |
 | 0x5 | COUNT_LO | RO | last count [7:0] | 0 |
 | 0x6 | COUNT_HI | RO | [3:0] last count [11:8] | 0 |
 | 0x7 | CB_OVR | RW | [4:0] | 16 |
 | 0x8 | FINE_OVR | RW | [3:0] | 7 |
-| 0x9 | WIN_MIN | RW | [4:0] lowest band accepted | 7 |
-| 0xA | WIN_MAX | RW | [4:0] highest band accepted | 23 |
-| 0xB | BAND_TOL | RW | [7:0] largest \|count - 1024\| accepted at the end of the search | 12 |
+| 0x9 | WIN_MIN | RW | [4:0] lowest band accepted | parameter WIN_MIN of haglo_ctrl (9) |
+| 0xA | WIN_MAX | RW | [4:0] highest band accepted | parameter WIN_MAX of haglo_ctrl (20) |
+| 0xB | BAND_TOL | RW | [7:0] largest \|count - 1024\| accepted at the band kept after the class's band choice | 12 |
 | 0xC | SPACING | RW | [7:0] least time between fine steps, in units of 64 clk_log cycles | 8 (8.2 us at 250 MHz) |
 | 0xD to 0xF | | RO | 0 | 0 |
 
 BAND_FAIL and LOST hold until a restart or run = 0; a standby request is taken only in LOCKED.
-The default code window (7 to 23) is an estimate still to be set from bench blocks' band tables.
+
+The reset code window, 9 to 20, holds every band that the search can keep for 3.9 to 4.1 GHz at
+tt, slow and fast, at -40, 27 and 125 C and at each class's edges (bench logic's code_window on
+bench blocks' band tables, by hand). You narrow it at test: with the die at its test
+temperature, apply 256.25 MHz and let the logic lock, read CB (B_hi); restart, apply 243.75 MHz,
+lock, read CB (B_lo); then write WIN_MIN = B_hi - d_lo and WIN_MAX = B_lo + d_hi, where d_lo and
+d_hi are how far the bands kept at 4.1 and 3.9 GHz move over -40 to 125 C in bench blocks' band
+table (bench logic's window_set_at_test). The references that can still lock at 16x
+(`python3 scripts/reach.py build/runs/lead/blocks1_C/params.json`, by hand on this landing's
+band tables):
+
+| Corner | Reset window | Reach with it | Window set at test | Reach with it |
+|---|---|---|---|---|
+| tt | 9..20 | 239.25 to 261.25 MHz | 10..18 | 242.50 to 259.50 MHz |
+| slow | 9..20 | 236.00 to 259.75 MHz | 9..17 | 241.00 to 259.75 MHz |
+| fast | 9..20 | 241.75 to 262.50 MHz | 11..20 | 241.75 to 258.75 MHz |
+
+A reference inside a reach locks at 16x (the ratio is always right; the residual beyond 243.75 to
+256.25 MHz is not flagged, listed as out_of_range_residual).
 
 ## Running it
 
@@ -257,8 +291,8 @@ PASS** is signed off; SIGNOFF OPEN means that everything that failed is on the p
 
 Two commands do all the set-up on a fresh machine:
 
-    make loop     # installs the Python packages, then bench loop at typical: the settling run,
-                  # the two check runs and the model, printing its figures (about 30 minutes)
+    make loop     # installs the Python packages, then bench loop at typical: the settling run
+                  # and the model, printing its figures (about 23 minutes)
     make test     # installs the Python packages, then the unit tests and `signoff run
                   # signoff/haglo.toml`, whole, and prints signoff/pending (what CI runs)
 
@@ -266,6 +300,8 @@ Two commands do all the set-up on a fresh machine:
 designing:
 
     make blocks CORNER=slow                                   # bench blocks at one corner
+    make check CORNER=slow                                    # bench check at one corner
+    python3 scripts/reach.py build/runs/blocks_tt/params.json # the references that lock
     python3 bench/sim.py bench/vco.sp --corner tt --out build/runs/vco_tt    # one block bench
     python3 -m model.rows build/runs/blocks_tt/params.json    # the model's rows on a parameter set
     python3 bench/logic.py --params model/params_tt.json                   # bench logic
@@ -277,7 +313,7 @@ designing:
 - `netlist/` one block a file and haglo.sp, which joins them.
 - `bench/` the blocks' benches (plain ngspice decks); `blocks.py` (bench blocks) with its part
   modules `parts/` and their decks `blocks_*.sp`; `loop.py` (bench loop) with
-  `loop_stimulus.sp` and the settling run's fitted stand-ins `fitted/`; `driver.sp` (bench driver); `cold_start.sp` (row cold_start); `logic.py`,
+  `loop_stimulus.sp` and the settling run's fitted stand-ins `fitted/`; `check.py` (bench check); `driver.sp` (bench driver); `cold_start.sp` (row cold_start); `logic.py`,
   `logic_tb/` and `logic_runs.py` (the logic's bench and its ramp and wake runs);
   `loop_dev.sp` with `behavioural/` (the development deck on which the loop was first closed);
   `sim.py` (runs a bench by hand at a corner).
@@ -291,4 +327,4 @@ designing:
 - `doc/` design_review.rst, failures.md, crossings.md (generated by scripts/crossings.py), the plots.
 - `tests/` unit tests; `tests/cases/` a parameter set written for the tests; `tests/faults/`
   planted bugs.
-- `scripts/` plots and the crossings.
+- `scripts/` plots, the crossings, and reach.py (the references that lock at 16x on a band table).

@@ -393,3 +393,63 @@ One entry a failure met while designing: what failed, its cause, its fix. Newest
   over bench loop's own 40-minute limit on one ngspice run (the first CI run's whole fast bench
   took 40.7 minutes of CPU, with eight runs side by side). Fix: 80 minutes a run and 90 for the
   bench; the cause, a loop bench over the 30-minute rule, stays open (signoff/pending: loop_cpu).
+
+## The window on the varactors' steep part
+
+- **Row bandwidth_low, attempt 4 (the window on the varactors' steep part, met):** K_vco measured
+  in 10 mV steps in the band nearest 4 GHz at every corner and -40 / 27 / 125 C (point runs of
+  the VCO on its loads and bias, scratch decks, not kept) peaks at 158 to 166 MHz/V everywhere,
+  and stays within 0.8 of its peak over about 0.33..0.78 V at tt, 27 C; that stretch moves about
+  -0.9 mV/C and with the pMOS threshold over process (slow +40 mV, fast -60 mV against tt). A
+  what-if of the model on each corner's measured set, its VCO table reshaped by those sweeps and
+  the window put at V_hi where K_vco falls to 0.85 of its peak and V_lo 0.34 V below, gave
+  2.95..4.38 / 2.66..4.21 / 3.24..5.22 MHz at tt / slow / fast and at least 57.9 deg. The design
+  built on it: win_comp's thresholds from a pMOS V_SG reference (port vref), the filter's taps
+  from vref, the VCO table at 25 mV steps, the model's rows over every lock point in the window
+  at every fine code. bench blocks by hand: 2.92..4.32 / 2.64..4.09 / 3.29..5.02 MHz, at least
+  59.6 / 58.0 / 59.1 deg. Rows met; the plan's design band 2.9..5.2 MHz is left at slow, and a
+  2-bit pump-gain code set from K_vco by counts would take out the f^3 share of the spread
+  (about 1.16 between 3.9 and 4.1 GHz) but not K_pd x R's 1.37 between slow and fast, so the
+  code alone may still leave slow near 2.9 MHz (listed, sspd_gain_code).
+- **The classes' start codes 11 / 7 / 4 left the hot class short at fast:** the drift relative to
+  the window is nearly all on heating (the tank's own coefficient steepens above 27 C: about
+  0 MHz between -40 and 27 C, 17 / 12 / 25 MHz between 27 and 125 C at tt / slow / fast), and
+  the room that a start code leaves both ways is the window (about 50 MHz) plus the bank (15
+  units of about 1 MHz) less one band step of residual (28 MHz). A code chosen from the
+  residual's count cannot help: it moves room between vtune and the bank, never adds it. Fix:
+  start codes 14 / 14 / 6 (cold / mid / hot), centred on each class's heating and cooling
+  needs at tt and fast; ramp runs by hand at the three corners end with fine_exhausted low and
+  at least 2.5 MHz of room. At fast the hot class's worst case (a die that reads hot at 63 C
+  with the largest residual, then cools to -40 C) still stacks to about 71 MHz against 66 MHz
+  of room by arithmetic on the sweeps; the ramp runs from the class edges show what the
+  residuals in use leave.
+- **drift_to_code_0 and drift_to_code_15 pass on the new window** (bench logic on the new
+  model/params_tt.json): the steep window's K_vco keeps the loop with the bank at the cases'
+  rate; they leave the list of misses.
+- **The blocks bench's ngspice runs stopped on the detector deck** (every corner): the deck's
+  loop_filter instance lacked the new port vref. Fix: the port tied in bench/blocks_sspd.sp.
+- **The old point runs of the VCO read 0.064 to 0.070 % high:** 1.45 ns runs were not yet settled
+  (40 ns static runs agree with the new sweep within 49 ppm). The sweep's section-B varactor gates
+  are AC-coupled (10 kohm, about 11 ns) and lag any affordable ramp by 20 to 60 mV; the fit takes
+  their measured offset with a slope from one up-and-down pair a temperature.
+- **The window's top over-tracks process:** win_comp's V_hi is about 2.1 V_SG, so it moves about
+  1.6 times as far with process as the varactors' steep part: at fast the window ends 47 to 74
+  mV below its K_vco target (0.29 V wide). Open (window_process).
+- **G7, the vtune ripple moves the VCO:** bench vco at tt shows 35.7 mV p-p of 8 GHz ripple on
+  vtune through the filter's own impedance and +424 ppm of frequency against vtune held by
+  1 nF (amplitude +1.5 mV). The loop takes it out as a static offset of about 10 mV; the
+  model's table leaves it out. Open (vco_ripple_g7): isolate the varactors' control.
+- **The detector part could not be cut:** K_pd moves by about 1 % with the time-step grid
+  alone (1.751 / 1.746 / 1.732 / 1.765 uA/rad at 6 / 9 / 12 / 16 ps largest steps), and 25 ps
+  steps move it by -8.5 % (gear 0) and -13.6 % (gear 1); the holds and slides are at their
+  least. The detector part is unchanged (blocks_cpu stays open); the helper part's largest
+  steps rose to 20..30 ps and its pumps run alone for 6 pulses (50..70 s from 84..101 s, every
+  figure within 8 ps and 1.6 %).
+
+## Bench check and the deck's convergence
+
+- **G9:** bench loop's check run at slow aborted at 34 ns with a 4 ps largest step. Estimated
+  wire loads on the PFD's reset loop (rstb 3 fF, nd1, nr and the ref path's delay node 1 fF)
+  keep a linear capacitance on the reset node, whose gate load alone let the solver diverge
+  between resets. By hand, bench check at slow with a 4 ps largest step: every reference cycle
+  at 16 VCO cycles, the correction of the right sign, 26.2 mW.
