@@ -66,9 +66,11 @@ import loop  # noqa: E402
 from loop import F_REF, N, MID_TAP, vdiff  # noqa: E402
 from parts.detector import lock_phase  # noqa: E402
 
-CHECK_OFFSET = 3e-12    # the first reference edge this far off the lock phase, each way; the two
-                        # runs' difference drops the detector's offset at the lock phase (up to
-                        # about 2.4 ps of phase, bench blocks), so 3 ps each way gives a clear sign
+CHECK_OFFSET = 3e-12    # the first reference edge this far off the lock phase, each way; the lock
+                        # phase found here lies 1.1 / 1.2 / 4.0 ps from bench loop's settled lock
+                        # point at tt / slow / fast (the detector's offset, the stand-ins' tank),
+                        # an offset that the two runs' difference drops: 3 ps each way gave a clear
+                        # sign at every corner (C1 -0.14 to -0.28 mV, vtune -1.5 to -1.8 mV)
 CHECK_CYCLES = 10       # ten reference cycles on transistors after the VCO's start
 SLIDE_CYCLES = 6        # the alignment run's sampling instants step through the tank's period in six
 TREF0, TREL0 = 6e-9, 5e-9   # the alignment run's first reference edge and /8 release (as bench loop's)

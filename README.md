@@ -176,6 +176,10 @@ not met or not built stands in [signoff/pending](signoff/pending), which CI prin
   the window set at test rejects it (see Register map).
 - G7: the vtune ripple moves the VCO by 424 ppm; the window's top over-tracks process at fast;
   the crossings script still judges the old comparator.
+- CI on a clean clone of this landing's tree: 46.2 minutes of wall time on eight cores, 156.9
+  core-minutes of user CPU (the rows 1395 s, the faults 1341 s), SIGNOFF OPEN with every failing
+  item on the pending list; over the 40-minute aim (ci_time). Bench check is not yet read by a
+  row, so the sign-off run does not run it (check_not_gated).
 - The layout, the spur, the noise estimates and jitter, the Verilog-A oscillator's own fit, the
   OpenROAD flow, standby characterisation and the datasheet are later work.
 
