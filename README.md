@@ -58,10 +58,10 @@ signoff/pending gives its reason.
 | jitter, spur (and stretch) | not built | | | | |
 | duty: 46..54 %, 16 mismatch samples a corner | 49.74 to 50.31 % | 49.61 to 50.33 | 49.73 to 50.42 | bench driver, in the last sign-off run (the driver and its bias unchanged since) | schematic |
 | power: <= 36 mW at tt | 27.13 mW (the alignment run at the lock voltage, pump side isolated) | | | bench loop at tt | schematic |
-| lock_typical, lock: settled p-p <= 1.0 ps | 0.087 ps | 0.210 | 0.068 | bench loop (settling run) | schematic, VCO and dividers fitted |
+| lock_typical, lock: settled p-p <= 1.0 ps | 0.090 ps | 0.223 | 0.065 | bench loop (settling run) | schematic, VCO and dividers fitted |
 | lock_typical_ratio, lock_ratio: 15.999..16.001 | 16.0000 | 15.9999 | 16.0000 | same | same |
-| lock_typical_start, lock_start: start error >= 20 ps | 59.2 ps | 68.4 | 53.3 | same | same |
-| model_agreement: <= 20 % | 6.3 % | 7.8 | 9.3 | bench loop (settling run against the model) | model against schematic |
+| lock_typical_start, lock_start: start error >= 20 ps | 59.4 ps | 68.5 | 53.5 | same | same |
+| model_agreement: <= 20 % | 6.1 % | 7.5 | 9.1 | bench loop (settling run against the model) | model against schematic |
 | logic_failures: 0 | 0 (listed misses in bench/logic_tb/known_misses.txt) | | | bench logic (model/params_tt.json) | model |
 | logic_cases: >= 8 | 24 | | | same | model |
 | logic_reset: no unknown output after reset | 0 | | | same | RTL in Icarus |
@@ -75,9 +75,9 @@ at slow (also with a largest step of 4 ps), by hand on this landing's tree.
 
 The figures of bench blocks come from by-hand runs of `python3 bench/blocks.py --corner C --out
 build/runs/lead/blocks1_C` on this landing's circuits (the window and filter netlists took a
-last edit while those runs were under way; the sign-off run of this landing reruns them); bench loop's at tt from `python3 bench/loop.py --corner tt` on this
-landing's tree, at slow and fast from the landing before (the window's change moves the preset
-taps, not the settling run's start); bench logic's and cold_start's from `python3
+last edit while those runs were under way; the clean-clone sign-off run of this landing gave the
+same figures); bench loop's from the clean-clone sign-off run (`signoff run signoff/haglo.toml`,
+bench loop at each corner); bench logic's and cold_start's from `python3
 bench/logic.py` and `python3 bench/sim.py bench/cold_start.sp --corner slow --temp -40`. Every
 run is deterministic, so the sign-off run gives the same figures for the same tree.
 
