@@ -1,5 +1,5 @@
 # HAGLO: the two commands of the README, and the targets behind them.
-#   make loop   set up, then bench loop at the typical corner (its two runs and the model), printing its figures
+#   make loop   set up, then bench loop at the typical corner (the settling run and the model), printing its figures
 #   make test   set up, then the unit tests and `signoff run` on signoff/haglo.toml (what CI runs)
 #   make blocks CORNER=tt   bench blocks by hand at one corner (make check CORNER=tt: bench check)
 PYTHON ?= python3

@@ -145,9 +145,10 @@ More figures of bench loop (schematic; the settling run 600 ns with the gear for
 300 ns): bands 15 / 13 / 16 at tt / slow / fast, lock vtune 0.522 / 0.515 / 0.568 V; no FLL
 pump pulse in the whole settling run at any corner; the model's /16 edges 824 / 961 ps after
 the sampling instant, as the settling run's; CPU 1730 / 1734 / 1889 s of one core a corner by
-hand on the landing before; bench loop without the check runs is now about 1350 s at tt (the
-settling run about 1030 s at 7.8 ms a time point, the free runs and fits about 220 s, the
-model's parameters about 105 s) and bench check about 640 s at tt and 710 s at slow.
+hand on the landing before; bench loop without the check runs is now 906 to 1151 s a corner
+by hand (the settling run 630 to 754 s at a largest step of 10 ps, which its Verilog-A
+oscillator's integrated phase allows: against 5 ps at tt the trajectories agree within 0.46 ps,
+against 4 ps at slow within 0.21 ps), and bench check 549 to 709 s.
 
 ![Lock transient](doc/lock_transient.png)
 ![Tuning curves](doc/tuning_curves.png)
@@ -296,7 +297,7 @@ PASS** is signed off; SIGNOFF OPEN means that everything that failed is on the p
 Two commands do all the set-up on a fresh machine:
 
     make loop     # installs the Python packages, then bench loop at typical: the settling run
-                  # and the model, printing its figures (about 23 minutes)
+                  # and the model, printing its figures (about 17 minutes)
     make test     # installs the Python packages, then the unit tests and `signoff run
                   # signoff/haglo.toml`, whole, and prints signoff/pending (what CI runs)
 

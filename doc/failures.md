@@ -448,8 +448,14 @@ One entry a failure met while designing: what failed, its cause, its fix. Newest
 
 ## Bench check and the deck's convergence
 
-- **G9:** bench loop's check run at slow aborted at 34 ns with a 4 ps largest step. Estimated
-  wire loads on the PFD's reset loop (rstb 3 fF, nd1, nr and the ref path's delay node 1 fF)
-  keep a linear capacitance on the reset node, whose gate load alone let the solver diverge
-  between resets. By hand, bench check at slow with a 4 ps largest step: every reference cycle
-  at 16 VCO cycles, the correction of the right sign, 26.2 mW.
+- **G9, the whole deck aborted with 'timestep too small' at the PFD's reset node:** bench
+  check's late run at slow with a 4.5 ps largest step stopped at 21.21 ns (node
+  xhaglo.xpfd.rstb) between two resets, rstb 15 uV above vdd while nd1 and rs_x crept through
+  0 V; the step fell to about 1e-20 s and the iterates on rstb ran to tens of volts. Cause:
+  rstb is loaded only by twelve RESET_B gates, with no linear capacitance. Fix: estimated wire
+  loads on the PFD's nets (rstb 3 fF; nd1, nr and ref_dl 1 fF). The same run aborts at 17.71
+  ns without them and passes with them; over largest steps of 3 to 6 ps, 1 run in 13 aborted
+  without the loads and none in 11 with them. With the loads, at slow with a 4 ps largest step:
+  bench check 0 misses, the correction's sign right, 26.24 mW; bench loop's settling run p-p
+  0.208 ps, start 68.42 ps, model error 7.78 %. The loads lengthen t_reset at tt from 408 to
+  445 ps. The slow supply ramp that aborted at 414 ns was not rerun.
