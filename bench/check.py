@@ -63,7 +63,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 from haglo import corners, measure, ngspice  # noqa: E402
 import blocks  # noqa: E402
 import loop  # noqa: E402
-from loop import F_REF, N, MID_TAP, vdiff  # noqa: E402
+from loop import F_REF, N, MID_TAP, show, vdiff  # noqa: E402
 from parts.detector import lock_phase  # noqa: E402
 
 CHECK_OFFSET = 3e-12    # the first reference edge this far off the lock phase, each way; the lock
@@ -224,11 +224,6 @@ def run(folder, header, netlist, vdd, tmax_ps=loop.TMAX_PS):
            "wall_s": time.time() - started, "sim_runs": bench.runs}
     show(out)
     return {**alignment, **check, **out}
-
-
-def show(figures):
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}", flush=True)
 
 
 def main():
