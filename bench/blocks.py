@@ -7,12 +7,15 @@ $SIGNOFF_DIR), or by hand:
 
     python3 bench/blocks.py --corner tt --out build/runs/blocks_tt [--write model/params_tt.json]
 
-Each part module of bench/parts measures its blocks with its own decks; the figures go into the
-corner's parameter set (params.json in the run folder), which the model reads. Prints the range
-rows' figures (transistors), the model's rows (model/rows.py: bandwidth and margin), the ramp
-and wake rows (bench/logic_runs.py: the logic in Icarus under cocotb around the model on this
-corner's set), and cpu_s. Exits non-zero when a simulation, a measurement, the model or a logic
-run fails.
+Each part module of bench/parts measures its blocks with its own decks, the parts one after
+another and the runs of a part that do not wait for each other side by side (at most parts.JOBS
+ngspice processes at once); the figures go into the corner's parameter set (params.json in the
+run folder), which the model reads. Prints the range rows' figures (transistors), then, from
+three processes side by side, the model's rows (model/rows.py: bandwidth and margin) and the
+ramp and wake rows (bench/logic_runs.py: the logic in Icarus under cocotb around the model on
+this corner's set), then cpu_s (the user CPU of the bench and of every process it ran, in all),
+sim_runs and wall_s. Exits non-zero when a simulation, a measurement, the model or a logic run
+fails.
 """
 
 import argparse
@@ -46,7 +49,7 @@ def measure_all(ctx, names):
         if name not in names:
             continue
         ctx.log(f"measuring part {name}")
-        started = ctx.cpu_s
+        started, cpu = time.time(), ctx.cpu_s
         found = importlib.import_module(f"parts.{name}").measure(ctx)
         if section is None:
             unknown = set(found) - set(SECTIONS)
@@ -59,7 +62,8 @@ def measure_all(ctx, names):
         if name == "vco":
             # the sampler is driven at the tank amplitude that the VCO part measured
             ctx.tank_amplitude_v = params["vco"]["amplitude_v"]
-        ctx.log(f"part {name}: {ctx.cpu_s - started:.1f} s of ngspice CPU")
+        ctx.log(f"part {name}: {time.time() - started:.1f} s of wall time, "
+                f"{ctx.cpu_s - cpu:.1f} s of ngspice CPU")
     return params
 
 
@@ -112,6 +116,7 @@ def main():
     parser.add_argument("--write", help="also write the parameter set here (e.g. model/params_tt.json)")
     parser.add_argument("--parts", default=",".join(name for name, _ in PARTS), help="by hand: a subset")
     args = parser.parse_args()
+    os.nice(parts.NICE)   # below bench loop's (parts.NICE)
     started = time.time()
     if "SIGNOFF_HEADER" in os.environ:
         env = os.environ
@@ -142,11 +147,10 @@ def main():
         if args.write:
             Path(args.write).write_text(text)
         if set(names) == {name for name, _ in PARTS}:
-            ctx.log("the model's rows")
-            figures.update(model_rows(path))
-            ctx.log("the ramp and wake runs (the logic around the model)")
-            figures.update(logic_runs.ramp(path, folder / "ramp"))
-            figures.update(logic_runs.wake(path, folder / "wake"))
+            ctx.log("the model's rows, and the ramp and wake runs (the logic around the model), side by side")
+            for found in parts.together(lambda: model_rows(path), lambda: logic_runs.ramp(path, folder / "ramp"),
+                                        lambda: logic_runs.wake(path, folder / "wake")):
+                figures.update(found)
     except (ngspice.SimulationError, measure.MeasureError, KeyError, ValueError, RuntimeError,
             FileNotFoundError) as error:
         print(f"error: {type(error).__name__}: {error}", file=sys.stderr)

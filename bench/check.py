@@ -13,10 +13,11 @@ CHECK_OFFSET after the lock phase and once CHECK_OFFSET before it. Whatever the 
 (the VCO's small frequency miss, the detector's offset at the lock phase) drops out of their
 difference, which is the loop's correction of the phase offset.
 
-Steps, one ngspice at a time, with the pump side isolated (iso = 1) until the check runs (the
-functions of bench/loop.py):
- 1. the band: free runs at codes 8 and 24 with vtune at the mid tap, and one in the band whose
-    mid-tap frequency is nearest 16 x f_ref;
+Steps, with the pump side isolated (iso = 1) until the check runs (the functions of
+bench/loop.py); runs that need nothing of each other run side by side, at most loop.JOBS ngspice
+processes at once:
+ 1. the band: free runs at codes 8 and 24 (side by side) with vtune at the mid tap, and one in the
+    band whose mid-tap frequency is nearest 16 x f_ref;
  2. the lock voltage of that band: secant steps on vtune until the free-running VCO is within
     0.2 MHz of 16 x f_ref; the last of those runs gives vtune's dip as the tank starts (the
     varactors draw charge from C2), which each later run adds to vtune's start, C1's node
@@ -28,9 +29,9 @@ functions of bench/loop.py):
     edge gives the lock phase, where the held voltage rises through zero (the fit of
     parts/detector.py), and the run gives the refin-to-sampling delay and the VCO's edges that
     place the check runs (the reference's first edge is the same at any frequency);
- 4. the check runs: pump side connected, gear low, FLL live, the first reference edge placed
-    so that the tank's rising zero crossing lies CHECK_OFFSET later (the late run, the VCO
-    lagging) and earlier (the early run) than at the lock phase, and the /8's release on refd.
+ 4. the check runs, side by side: pump side connected, gear low, FLL live, the first reference
+    edge placed so that the tank's rising zero crossing lies CHECK_OFFSET later (the late run, the
+    VCO lagging) and earlier (the early run) than at the lock phase, and the /8's release on refd.
 
 Prints, each figure of the run named:
   check runs  check_ratio and power_mw (the late run, over its last CHECK_CYCLES cycles),
@@ -44,7 +45,8 @@ Prints, each figure of the run named:
               through zero), lock_point_ps (refin's edge to the tank's rising zero crossing at
               the lock phase), held_amplitude_mv, held_fit_rms_mv, sample_delay_ps, align_cpu_s
   the bench   band, vtune_lock_v, f_free_mhz, kvco_mhz_per_v, vtune_dip_mv, free_cpu_s, cpu_s
-              (every ngspice run), wall_s
+              (the user CPU of every child process: the ngspice runs and their worker processes),
+              wall_s
 Exits non-zero when a simulation or a measurement fails, and after printing every figure when
 correction_sign_ok is 0 or check_count_misses is not 0.
 """
@@ -61,8 +63,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
 from haglo import corners, measure, ngspice  # noqa: E402
-import blocks  # noqa: E402
 import loop  # noqa: E402
+import parts  # noqa: E402
 from loop import F_REF, N, MID_TAP, show, vdiff  # noqa: E402
 from parts.detector import lock_phase  # noqa: E402
 
@@ -164,8 +166,24 @@ def check_figures(data, vdd, tref, lock_point, period):
 
 
 def run(folder, header, netlist, vdd, tmax_ps=loop.TMAX_PS):
-    started = time.time()
-    bench = loop.Bench(folder, header, netlist, vdd, fixed={"tmax": f"{tmax_ps:g}p"}, saves=HELD)
+    started, cpu0 = time.time(), loop.children_cpu()
+    pool = loop.workers()
+    try:
+        alignment, check, out = runs(pool, folder, header, netlist, vdd, tmax_ps)
+    finally:
+        pool.shutdown(cancel_futures=True)
+    # the workers have ended and been waited for: their CPU and their runs' count in full
+    out["cpu_s"] = loop.children_cpu() - cpu0
+    out["wall_s"] = time.time() - started
+    out["sim_runs"] = out.pop("sim_runs")
+    show(out)
+    return {**alignment, **check, **out}
+
+
+def runs(pool, folder, header, netlist, vdd, tmax_ps):
+    """The steps of run() on the pool; returns the alignment's figures, the check runs' and the
+    bench's but cpu_s and wall_s, which run() adds once the pool is shut."""
+    bench = loop.Bench(pool, folder, header, netlist, vdd, fixed={"tmax": f"{tmax_ps:g}p"}, saves=HELD)
     target = N * F_REF
 
     # the band and its lock voltage, on transistors; the last run's dip as the tank starts
@@ -196,17 +214,19 @@ def run(folder, header, netlist, vdd, tmax_ps=loop.TMAX_PS):
                  "align_cpu_s": bench.cpu_of["align"]}
     show(alignment)
 
-    # the check runs, the first reference edge CHECK_OFFSET after the lock phase and before it
-    runs = {}
+    # the check runs side by side, the first reference edge CHECK_OFFSET after the lock phase and before it
+    pending = []
     for name, offset in (("check", CHECK_OFFSET), ("check_early", -CHECK_OFFSET)):
         tref_c, trel_c, _ = loop.place(align, vdd, TREF0, TREL0, lock_offset + offset)
         tstop_c = tref_c + (CHECK_CYCLES + 1.5) / F_REF
         print(f"* {name} run: {tstop_c * 1e9:.1f} ns, the first reference edge at {tref_c * 1e9:.4f} ns",
               flush=True)
-        data = bench.run(name, **start, isov=0, tstop=f"{tstop_c:.4e}", tref=f"{tref_c:.6e}",
-                         trel=f"{trel_c:.6e}", tgear=0)
-        runs[name] = check_figures(data, vdd, tref_c, lock_point, period)
-    late, early = runs["check"], runs["check_early"]
+        started = bench.start(name, **start, isov=0, tstop=f"{tstop_c:.4e}", tref=f"{tref_c:.6e}",
+                              trel=f"{trel_c:.6e}", tgear=0)
+        pending.append((name, tref_c, started))
+    figures = {name: check_figures(bench.result(started), vdd, tref_c, lock_point, period)
+               for name, tref_c, started in pending}
+    late, early = figures["check"], figures["check_early"]
     check = {
         "check_ratio": late["check_ratio"], "power_mw": late["power_mw"],
         "check_count_misses": late["check_count_misses"] + early["check_count_misses"],
@@ -220,10 +240,8 @@ def run(folder, header, netlist, vdd, tmax_ps=loop.TMAX_PS):
     check["check_cpu_s"] = bench.cpu_of["check"] + bench.cpu_of["check_early"]
     show(check)
     out = {"band": band, "vtune_lock_v": vlock, "f_free_mhz": f_free / 1e6, "kvco_mhz_per_v": kvco / 1e6,
-           "vtune_dip_mv": dip * 1e3, "tmax_ps": tmax_ps, "free_cpu_s": free_cpu, "cpu_s": bench.cpu,
-           "wall_s": time.time() - started, "sim_runs": bench.runs}
-    show(out)
-    return {**alignment, **check, **out}
+           "vtune_dip_mv": dip * 1e3, "tmax_ps": tmax_ps, "free_cpu_s": free_cpu, "sim_runs": bench.runs}
+    return alignment, check, out
 
 
 def main():
@@ -232,19 +250,8 @@ def main():
     parser.add_argument("--out", help="by hand: the run folder")
     parser.add_argument("--tmax-ps", type=float, default=loop.TMAX_PS, help="the largest time step of every run")
     args = parser.parse_args()
-    if "SIGNOFF_HEADER" in os.environ:
-        env = os.environ
-        folder, header = env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"]
-        netlist, vdd = [env["SIGNOFF_NETLIST"]], float(env["SIGNOFF_VDD"])
-    else:
-        if not (args.corner and args.out):
-            parser.error("by hand, give --corner and --out")
-        folder = Path(args.out).resolve()
-        folder.mkdir(parents=True, exist_ok=True)
-        header = folder / "header.spice"
-        header.write_text(corners.corner_header(args.corner))
-        netlist = [ROOT / "netlist" / f"{name}.sp" for name in blocks.BLOCKS]
-        vdd = corners.CORNERS[args.corner][2]
+    os.nice(parts.NICE)   # below bench loop's (parts.NICE)
+    folder, header, netlist, vdd, _ = loop.setting(parser, args)
     try:
         out = run(folder, header, netlist, vdd, args.tmax_ps)
     except (ngspice.SimulationError, measure.MeasureError) as error:

@@ -9,6 +9,9 @@ import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent
+if str(HERE) not in sys.path:
+    sys.path.insert(0, str(HERE))
+import parts  # noqa: E402
 
 
 def _bench():
@@ -18,15 +21,34 @@ def _bench():
     return mod
 
 
-def _run(test, params_path, folder):
+RAMP_SHARES = 3   # the ramp's runs in three Icarus processes side by side, each a third of the plan
+
+
+def _run(test, params_path, folder, extra_env=None):
     params = pathlib.Path(params_path)
     if not params.is_file():
         raise FileNotFoundError(f"parameter set {params_path} is missing")
-    rows = _bench().simulate("test_runs", params.resolve(), pathlib.Path(folder).resolve(), cases=[test])
+    rows = _bench().simulate("test_runs", params.resolve(), pathlib.Path(folder).resolve(),
+                             extra_env=extra_env, cases=[test])
     runs = [r for r in rows if r.get("run") == test.split("_")[0]]
     if len(runs) != 1:
         raise RuntimeError(f"{test}: no result")
-    return runs[0]["rows"], runs[0].get("planned", len(runs[0]["rows"]))
+    return runs[0]
+
+
+def _ramp_rows(params_path, folder):
+    """Every ramp run in plan order, from RAMP_SHARES processes (share k runs the plan's runs
+    i with i mod RAMP_SHARES = k, in folder/share<k>), and the plan's length."""
+    found = parts.side_by_side(
+        lambda k: _run("ramp_run", params_path, folder / f"share{k}", {"LOGIC_SHARE": f"{k}/{RAMP_SHARES}"}),
+        range(RAMP_SHARES))
+    totals = {f.get("plan_total") for f in found}
+    rows = sorted((r for f in found for r in f["rows"]), key=lambda r: r["index"])
+    if len(totals) != 1 or None in totals or any(len(f["rows"]) != f["planned"] for f in found):
+        raise RuntimeError(f"ramp: the shares disagree on the plan or left runs out ({totals})")
+    if [r["index"] for r in rows] != list(range(totals.pop())):
+        raise RuntimeError(f"ramp: runs {[r['index'] for r in rows]} do not cover the plan")
+    return rows, len(rows)
 
 
 def ramp(params_path, folder="build/logic_runs/ramp"):
@@ -35,9 +57,10 @@ def ramp(params_path, folder="build/logic_runs/ramp"):
     its highest to -40 C), and once from a lock point on V_lo set by register override: cycle
     slips, the peak phase error, the fine steps taken, the runs that end with fine_exhausted,
     and the least drift room left (MHz of VCO frequency, scaled as f^3 to 3.9 and 4.1 GHz).
-    Writes one line a run to ramp_runs.txt in the folder."""
+    Runs in RAMP_SHARES Icarus processes side by side; writes one line a run to ramp_runs.txt in
+    the folder."""
     folder = pathlib.Path(folder)
-    rows, planned = _run("ramp_run", params_path, folder)
+    rows, planned = _ramp_rows(params_path, folder)
     if len(rows) != planned or planned < 5 or any("fail" in r or not math.isfinite(r["pe"]) for r in rows):
         raise RuntimeError(f"ramp: incomplete runs {rows}")
     lines = []
@@ -63,7 +86,7 @@ def ramp(params_path, folder="build/logic_runs/ramp"):
 def wake(params_path, folder="build/logic_runs/wake"):
     """500 us of standby at -30, 27 and 115 C with the die 10 C warmer and 10 C colder at wake,
     32 restart phases each: the worst phase error from 1 to 2 us after wake."""
-    rows, _ = _run("wake_run", params_path, folder)
+    rows = _run("wake_run", params_path, folder)["rows"]
     if len(rows) != 6 * 32 or any("fail" in r for r in rows):
         raise RuntimeError(f"wake: incomplete runs ({len(rows)} of {6 * 32})")
     return {"wake_error_ps": max(r["pe"] for r in rows) * 1e12,
@@ -78,10 +101,10 @@ def main():
     params = ROOT / args.params if not pathlib.Path(args.params).is_absolute() else pathlib.Path(args.params)
     out = ROOT / args.out if not pathlib.Path(args.out).is_absolute() else pathlib.Path(args.out)
 
-    # run the ramp, then the wake
+    # the ramp and the wake side by side, each one Icarus process in its own folder
     figures = {}
-    figures.update(ramp(params, out / "ramp"))
-    figures.update(wake(params, out / "wake"))
+    for found in parts.together(lambda: ramp(params, out / "ramp"), lambda: wake(params, out / "wake")):
+        figures.update(found)
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     cpu = sum(resource.getrusage(who).ru_utime for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))

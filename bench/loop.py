@@ -15,10 +15,11 @@ veriloga/vco_phase.va, compiled with openvaf into the run folder), fitted at thi
 transistor runs below; bias, ref_buf, sspd, loop_filter, pfd, fll_pump, the /4s and win_comp stay
 transistors.
 
-Steps, one ngspice at a time, with the pump side isolated (iso = 1) until the settling run:
- 1. the band: free runs on transistors at codes 8 and 24 with vtune at the mid tap (0.6 V) and
-    the fine code at 7; 1/f^2 is linear in the code of a binary cmim bank, so the code whose
-    mid-tap frequency is nearest 16 x f_ref follows, and one run in that band checks it;
+Steps, with the pump side isolated (iso = 1) until the settling run; runs that need nothing of
+each other run side by side, at most JOBS ngspice processes at once:
+ 1. the band: free runs on transistors at codes 8 and 24 (side by side) with vtune at the mid tap
+    (0.6 V) and the fine code at 7; 1/f^2 is linear in the code of a binary cmim bank, so the
+    code whose mid-tap frequency is nearest 16 x f_ref follows, and one run in that band checks it;
  2. the lock voltage of that band: secant steps on vtune until the free-running VCO is within
     0.2 MHz of 16 x f_ref;
  3. an alignment run on transistors at that voltage: the tank, clk2g, fdiv, refd and vtune, from
@@ -33,10 +34,10 @@ Steps, one ngspice at a time, with the pump side isolated (iso = 1) until the se
  5. the settling run: pump side connected, FLL live, gear high for the first GEAR_NS, for RUN_NS,
     with a largest time step of SETTLE_TMAX_PS (the stand-ins' alignment run too); the
     transistor runs keep TMAX_PS;
- 6. the model: every part of bench blocks but the VCO's measured at the corner's temperature,
-    the band in use the fitted line of step 3, and the edge-by-edge model run from the settling
-    run's codes, vtune and start error, the gear falling after the sampling edge that precedes
-    the settling run's gear fall.
+ 6. the model: every part of bench blocks but the VCO's measured at the corner's temperature
+    (beside steps 4 and 5, from step 3's band, line and amplitude), the band in use the fitted
+    line of step 3, and the edge-by-edge model run from the settling run's codes, vtune and start
+    error, the gear falling after the sampling edge that precedes the settling run's gear fall.
 
 Prints, each figure of the run named:
   settling run  start_error_ps, settled_pp_ps, ratio (VCO cycles per reference cycle over the
@@ -49,19 +50,21 @@ Prints, each figure of the run named:
   fits          fit_* (the stand-ins' figures), clk2g_delay_ps, fdiv_delay_ps and amplitude_v on
                 transistors and *_fitted on the stand-ins' alignment run
   the bench     band, vtune_lock_v, f_free_mhz, kvco_mhz_per_v, run_ns, gear_ns, settle_tmax_ps, free_cpu_s
-                (the transistor runs), fitted_align_cpu_s, cpu_s (every ngspice run and the
-                parts), wall_s
+                (the transistor runs), fitted_align_cpu_s, cpu_s (the user CPU of every child
+                process: the ngspice runs, the parts and their worker processes), wall_s
 and writes phase_error.csv (t_s, phase_error_s, vtune_v, model_phase_error_s: the settling run's
 trajectory and the model's). Exits non-zero when a simulation or a measurement fails.
 """
 
 import argparse
 import json
+import multiprocessing
 import os
 import re
 import resource
 import sys
 import time
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -101,12 +104,50 @@ DIP_WINDOW_S = (1.0e-9, 1.5e-9)   # vtune once the tank swings, before C1 refill
 # bridge, and clock plus output of each flip-flop
 CHAIN_D2_S = 3e-12
 CHAIN_D8_S = 7e-12
+JOBS = 3                # ngspice processes at once at most, one core each: band08 beside band24, the
+                        # model's runs (two at once) beside the settling run; in bench check, its two runs
+
+
+def workers():
+    """The pool that runs a bench's ngspice runs, JOBS at most at once, each worker one run at a time."""
+    return ProcessPoolExecutor(max_workers=JOBS, mp_context=multiprocessing.get_context("spawn"))
+
+
+def children_cpu():
+    """User CPU of the child processes that have ended and been waited for (with their own children)."""
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+
+def simulate(deck, folder, name, osdi):
+    """One ngspice run in a pool worker; returns its CPU. The worker runs one run at a time, so its
+    children's CPU over the run is the run's alone. The run starts in a folder of its own (the
+    runner writes the folder's .spiceinit as it starts a run, which a run starting beside it in
+    the same folder could read half written); its files then move into the run folder under the
+    same names."""
+    folder = Path(folder)
+    slot = folder / f"slot_{name}"
+    before = children_cpu()
+    try:
+        ngspice.run(deck, slot, name, minutes=80, raw=True, osdi=osdi)
+    except ngspice.SimulationError as error:
+        raise ngspice.SimulationError(str(error).replace(str(slot), str(folder))) from None
+    finally:
+        if slot.is_dir():
+            for path in slot.iterdir():
+                if path.name != ".spiceinit":
+                    os.replace(path, folder / path.name)
+            (slot / ".spiceinit").unlink(missing_ok=True)
+            slot.rmdir()
+    return children_cpu() - before
 
 
 class Bench:
-    """Runs of one deck kind: the cells' netlists, fixed .param values and compiled models."""
+    """Runs of one deck kind: the cells' netlists, fixed .param values and compiled models; its
+    runs go to a pool (workers()), started by start() or free_start() and read in the order wanted
+    by result() or free_result()."""
 
-    def __init__(self, folder, header, netlist, vdd, fixed=None, osdi=(), saves=()):
+    def __init__(self, pool, folder, header, netlist, vdd, fixed=None, osdi=(), saves=()):
+        self.pool = pool
         self.folder, self.header, self.netlist, self.vdd = Path(folder), header, netlist, vdd
         self.fixed, self.osdi, self.saves = dict(fixed or {}), list(osdi), list(saves)
         self.runs = 0
@@ -125,17 +166,24 @@ class Bench:
             lines.append(".save " + " ".join(self.saves))
         return "\n".join(lines) + "\n.end\n"
 
-    def run(self, name, **params):
-        """One ngspice run; returns its saved vectors."""
-        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        ngspice.run(self.deck(params), self.folder, name, minutes=80, raw=True, osdi=self.osdi)
-        cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    def start(self, name, **params):
+        """Start one ngspice run in the pool; returns its name and future."""
+        return name, self.pool.submit(simulate, self.deck(params), self.folder, name, self.osdi)
+
+    def result(self, started):
+        """Wait for a run from start(); returns its saved vectors."""
+        name, future = started
+        cpu = future.result()
         self.cpu += cpu
         self.cpu_of[name] = cpu
         self.runs += 1
         data = ngspice.read_raw(self.folder / f"{name}.raw")
         self.points_of[name] = data["time"].size
         return data
+
+    def run(self, name, **params):
+        """One ngspice run; returns its saved vectors."""
+        return self.result(self.start(name, **params))
 
     def codes(self, band):
         return {f"cb{bit}v": self.vdd if band >> bit & 1 else 0 for bit in range(5)}
@@ -147,8 +195,19 @@ class Bench:
         crossings. That average is not the starting value: as the tank starts to swing, the
         varactors draw charge from C2 and vtune dips (about 10 mV at tt), then C1 refills it
         through R."""
-        data = self.run(name, vt0=f"{vtune:.6f}", vc10=f"{vtune if c1 is None else c1:.6f}", isov=self.vdd,
-                        tstop=f"{VCO_RUN_NS + extra_ns}n", **self.codes(band), **params)
+        return self.free_result(self.free_start(name, band, vtune, extra_ns, c1, **params))
+
+    def free_start(self, name, band, vtune, extra_ns=0.0, c1=None, **params):
+        """Start a free run (as free_run); returns what free_result() reads."""
+        started = self.start(name, vt0=f"{vtune:.6f}", vc10=f"{vtune if c1 is None else c1:.6f}", isov=self.vdd,
+                             tstop=f"{VCO_RUN_NS + extra_ns}n", **self.codes(band), **params)
+        return started, band
+
+    def free_result(self, pending):
+        """A free run's frequency, run and vtune seen (as free_run), once it has ended."""
+        started, band = pending
+        name = started[0]
+        data = self.result(started)
         t = data["time"]
         osc = measure.crossings(t, vdiff(data), 0.0, "rise")
         late = osc[(osc > 1e-9) & (osc < VCO_RUN_NS * 1e-9)]
@@ -169,8 +228,9 @@ def band_choice(bench, target):
     """The code whose mid-tap frequency is nearest target, from runs at codes 8 and 24: the
     tank's C is linear in a binary bank's code, so 1/f^2 is too; then one run in that band."""
     log = []
-    for code in (8, 24):
-        f, _, seen = bench.free_run(f"band{code:02d}", code, MID_TAP)
+    pending = [(code, bench.free_start(f"band{code:02d}", code, MID_TAP)) for code in (8, 24)]
+    for code, started in pending:
+        f, _, seen = bench.free_result(started)
         log.append((code, f, seen))
     (c0, f0, _), (c1, f1, _) = log
     x0, x1 = f0 ** -2, f1 ** -2
@@ -375,8 +435,9 @@ def fitted_cells(folder, netlist):
     return kept + [ROOT / "bench/fitted" / f"{name}.sp" for name in FITTED]
 
 
-def model_parameters(corner, folder, band, line, amplitude):
-    """The model's parameter set at the corner's temperature: every part of bench blocks but the
+def model_tree(corner, folder, band, line, amplitude):
+    """The model's parameter set at the corner's temperature (its tree, run in a pool worker,
+    with the CPU of its ngspice runs): every part of bench blocks but the
     VCO's measured there, and the VCO section from this bench: the band in use is the fitted
     line through the whole deck's free runs (the VCO in the whole PLL, with every load, is what
     the runs ran), the tank amplitude the alignment run's, and one fine unit's step from two
@@ -385,7 +446,8 @@ def model_parameters(corner, folder, band, line, amplitude):
     step, as the set's vco.note says."""
     temp = corner["temp"]
     ctx = parts.Context(corner["name"], corner["process"], corner["passives"], corner["vdd"],
-                        corner["header_text"], corner["cells"], Path(folder) / "model", temps=(temp,))
+                        corner["header_text"], corner["cells"], Path(folder) / "model", temps=(temp,),
+                        jobs=JOBS - 1)   # beside the settling run, JOBS in all
     ctx.tank_amplitude_v = [amplitude]
     tree = {"generated_by": "bench loop, at its corner's temperature", "corner": ctx.corner,
             "process": ctx.process, "passives": ctx.passives, "vdd": ctx.vdd, "f_ref_hz": F_REF,
@@ -406,7 +468,7 @@ def model_parameters(corner, folder, band, line, amplitude):
                 "other band repeats it and the fine ramp is a step, since the run keeps the band and fine code 7",
     }
     (Path(folder) / "model_params.json").write_text(json.dumps(tree, indent=1) + "\n")
-    return Params(tree), ctx.cpu_s
+    return tree, ctx.cpu_s
 
 
 def div_lead(data, vdd, d_sample):
@@ -476,9 +538,24 @@ def alignment_power(data, vdd, trel):
 
 
 def run(folder, header, netlist, vdd, run_ns, gear_ns=0.0, corner=None, settle_tmax_ps=SETTLE_TMAX_PS):
-    folder = Path(folder)
-    started = time.time()
-    bench = Bench(folder, header, netlist, vdd, fixed={"tmax": f"{TMAX_PS:g}p"})
+    started, cpu0 = time.time(), children_cpu()
+    pool = workers()
+    try:
+        settle, out = runs(pool, Path(folder), header, netlist, vdd, run_ns, gear_ns, corner, settle_tmax_ps)
+    finally:
+        pool.shutdown(cancel_futures=True)
+    # the workers have ended and been waited for: their CPU and their runs' count in full
+    out["cpu_s"] = children_cpu() - cpu0
+    out["wall_s"] = time.time() - started
+    out["sim_runs"] = out.pop("sim_runs")
+    show(out)
+    return {**settle, **out}
+
+
+def runs(pool, folder, header, netlist, vdd, run_ns, gear_ns, corner, settle_tmax_ps):
+    """The steps of run() on the pool; returns the settling run's figures (with power_mw) and the
+    rest but cpu_s and wall_s, which run() adds once the pool is shut."""
+    bench = Bench(pool, folder, header, netlist, vdd, fixed={"tmax": f"{TMAX_PS:g}p"})
     target = N * F_REF
 
     # the band and its lock voltage, on transistors
@@ -497,8 +574,10 @@ def run(folder, header, netlist, vdd, run_ns, gear_ns=0.0, corner=None, settle_t
     fit = {**line, **fit_chain(chain)}
     for name, value in fit.items():
         print(f"* {name} = {value:.6g}", flush=True)
+    # the model's parameter runs need only the band, the line and the amplitude: beside what follows
+    model = pool.submit(model_tree, corner, folder, band, line, chain["amplitude_v"])
     osdi = ngspice.compile_va(OSCILLATOR, folder)
-    fitted = Bench(folder, header, fitted_cells(folder, netlist), vdd,
+    fitted = Bench(pool, folder, header, fitted_cells(folder, netlist), vdd,
                    fixed={**{k: f"{v:.9g}" for k, v in fit.items()}, "tmax": f"{settle_tmax_ps:g}p"}, osdi=[osdi])
     show({"power_mw": power * 1e3, "power_window_ns": power_window * 1e9})
 
@@ -533,7 +612,8 @@ def run(folder, header, netlist, vdd, run_ns, gear_ns=0.0, corner=None, settle_t
     show(settle)
 
     # the model from the settling run's start
-    p, model_cpu = model_parameters(corner, folder, band, line, chain["amplitude_v"])
+    tree, model_cpu = model.result()
+    p = Params(tree)
     # the gear falls (tgear, from time zero) after the sampling edge of reference edge
     # gear_edges, from which the model's release is timed
     gear_edges = int(np.floor((gear_ns * 1e-9 - tref - d_sample) * F_REF)) if gear_ns > 0 else 0
@@ -567,17 +647,41 @@ def run(folder, header, netlist, vdd, run_ns, gear_ns=0.0, corner=None, settle_t
         "div_lead_ps": lead_div * 1e12,
         "free_cpu_s": bench.cpu,
         "fitted_align_cpu_s": fitted.cpu_of["fitted_align"],
-        "cpu_s": bench.cpu + fitted.cpu + model_cpu,
-        "wall_s": time.time() - started,
         "sim_runs": bench.runs + fitted.runs,
     }
-    show(out)
-    return {**settle, "power_mw": power * 1e3, **out}
+    return {**settle, "power_mw": power * 1e3}, out
 
 
 def show(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)
+
+
+def setting(parser, args, behavioural=False):
+    """Where a bench runs and on what: the run folder, the corner header, the cells' netlists, the
+    supply and the corner (name, process, passives, vdd, temp, header_text, cells). Under signoff
+    from its SIGNOFF_* variables; by hand from --corner and --out (the header written into the
+    folder, the cells from netlist/, or bench/behavioural with behavioural)."""
+    if "SIGNOFF_HEADER" in os.environ:
+        env = os.environ
+        folder, header = Path(env["SIGNOFF_DIR"]), env["SIGNOFF_HEADER"]
+        netlist, vdd = [env["SIGNOFF_NETLIST"]], float(env["SIGNOFF_VDD"])
+        corner = {"name": env["SIGNOFF_CORNER"], "process": env["SIGNOFF_PROCESS"],
+                  "passives": env.get("SIGNOFF_RES") or "typ", "vdd": vdd, "temp": float(env["SIGNOFF_TEMP"]),
+                  "header_text": Path(header).read_text(), "cells": env["SIGNOFF_NETLIST"]}
+        return folder, header, netlist, vdd, corner
+    if not (args.corner and args.out):
+        parser.error("by hand, give --corner and --out")
+    folder = Path(args.out).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(corners.corner_header(args.corner))
+    where = ROOT / ("bench/behavioural" if behavioural else "netlist")
+    netlist = [where / f"{name}.sp" for name in blocks.BLOCKS]
+    process, passives, vdd, temp = corners.CORNERS[args.corner]
+    corner = {"name": args.corner, "process": process, "passives": passives, "vdd": vdd, "temp": temp,
+              "header_text": header.read_text(), "cells": netlist}
+    return folder, header, netlist, vdd, corner
 
 
 def main():
@@ -591,25 +695,7 @@ def main():
     parser.add_argument("--behavioural", action="store_true",
                         help="by hand: the development stand-ins of bench/behavioural in place of transistors")
     args = parser.parse_args()
-    if "SIGNOFF_HEADER" in os.environ:
-        env = os.environ
-        folder, header = env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"]
-        netlist, vdd = [env["SIGNOFF_NETLIST"]], float(env["SIGNOFF_VDD"])
-        corner = {"name": env["SIGNOFF_CORNER"], "process": env["SIGNOFF_PROCESS"],
-                  "passives": env.get("SIGNOFF_RES") or "typ", "vdd": vdd, "temp": float(env["SIGNOFF_TEMP"]),
-                  "header_text": Path(header).read_text(), "cells": env["SIGNOFF_NETLIST"]}
-    else:
-        if not (args.corner and args.out):
-            parser.error("by hand, give --corner and --out")
-        folder = Path(args.out).resolve()
-        folder.mkdir(parents=True, exist_ok=True)
-        header = folder / "header.spice"
-        header.write_text(corners.corner_header(args.corner))
-        where = ROOT / ("bench/behavioural" if args.behavioural else "netlist")
-        netlist = [where / f"{name}.sp" for name in blocks.BLOCKS]
-        process, passives, vdd, temp = corners.CORNERS[args.corner]
-        corner = {"name": args.corner, "process": process, "passives": passives, "vdd": vdd, "temp": temp,
-                  "header_text": header.read_text(), "cells": netlist}
+    folder, header, netlist, vdd, corner = setting(parser, args, args.behavioural)
     try:
         run(folder, header, netlist, vdd, args.run_ns, args.gear_ns, corner, args.tmax_ps)
     except (ngspice.SimulationError, measure.MeasureError, ParamsError) as error:

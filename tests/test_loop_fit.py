@@ -1,6 +1,7 @@
 """Bench loop's fits of the stand-ins, the settling run's cell list and the alignment run's
-power, on waveforms and netlists with known answers."""
+power, on waveforms and netlists with known answers; its runs side by side and its setting."""
 
+import os
 import sys
 from pathlib import Path
 
@@ -177,3 +178,79 @@ def test_model_trajectory_pairs_the_pfd_as_the_settling_run_and_settles(lead_div
     errors = loop.model_trajectory(p, 27.0, 16, (0.6, 0.6), 40e-12, 300, 60, lead_div)
     assert abs(errors[0]) == pytest.approx(40e-12, abs=1e-15)
     assert np.max(np.abs(errors[-20:])) < 0.5e-12
+
+
+class FreeRuns:
+    """A bench whose free runs tell the order in which they were started and read: f falls with
+    the code as 1/sqrt(C0 + code), 4 GHz at code 15."""
+
+    def __init__(self):
+        self.order = []
+
+    def free_start(self, name, band, vtune, *args, **params):
+        self.order.append(("start", name))
+        return name, band
+
+    def free_result(self, pending):
+        name, band = pending
+        self.order.append(("read", name))
+        return 4e9 * np.sqrt(40.0 / (25 + band)), None, 0.58
+
+    def free_run(self, name, band, vtune, *args, **params):
+        return self.free_result(self.free_start(name, band, vtune))
+
+
+def test_band_choice_starts_both_end_codes_before_reading_either():
+    bench = FreeRuns()
+    band, log = loop.band_choice(bench, 4e9)
+    assert band == 15
+    assert [code for code, _, _ in log] == [8, 24, 15]
+    assert bench.order == [("start", "band08"), ("start", "band24"), ("read", "band08"), ("read", "band24"),
+                           ("start", "band15"), ("read", "band15")]
+
+
+RC = "rc\nV1 a 0 PULSE(0 1 0 1n 1n 5n 10n)\nR1 a b 1k\nC1 b 0 1p\n.tran 10p 20n\n.end\n"
+
+
+def test_runs_side_by_side_in_workers_return_their_cpu_and_raise_their_failures(tmp_path):
+    with loop.workers() as pool:
+        runs = [pool.submit(loop.simulate, RC, tmp_path, name, []) for name in ("one", "two")]
+        bad = pool.submit(loop.simulate, RC.replace("R1 a b 1k", "R1 a b 1k\nX1 a b nosuchcell"), tmp_path,
+                          "bad", [])
+        cpu = [run.result() for run in runs]
+        with pytest.raises(ngspice.SimulationError):
+            bad.result()
+    assert all(0 <= c < 5 for c in cpu)
+    for name in ("one", "two"):
+        assert ngspice.read_raw(tmp_path / f"{name}.raw")["time"][-1] == pytest.approx(20e-9)
+    # each run started in a folder of its own; its files moved into the run folder, the folders gone
+    wanted = [f"{name}.{ext}" for name in ("one", "two", "bad") for ext in ("sp", "log", "raw")]
+    assert sorted(path.name for path in tmp_path.iterdir()) == sorted(set(wanted) - {"bad.raw"})
+
+
+def test_setting_by_hand_and_under_signoff(tmp_path, monkeypatch):
+    import argparse
+    parser = argparse.ArgumentParser()
+    for name in [key for key in os.environ if key.startswith("SIGNOFF_")]:
+        monkeypatch.delenv(name)
+    args = argparse.Namespace(corner="slow", out=str(tmp_path / "hand"))
+    folder, header, netlist, vdd, corner = loop.setting(parser, args)
+    assert folder == (tmp_path / "hand").resolve() and header == folder / "header.spice"
+    assert netlist == [ROOT / "netlist" / f"{name}.sp" for name in loop.blocks.BLOCKS]
+    assert vdd == 1.14 and corner["temp"] == 125.0 and corner["passives"] == "wcs"
+    assert corner["header_text"] == header.read_text()
+    assert loop.setting(parser, args, behavioural=True)[2][0].parent == ROOT / "bench/behavioural"
+    with pytest.raises(SystemExit):
+        loop.setting(parser, argparse.Namespace(corner="tt", out=None))
+
+    (tmp_path / "h.spice").write_text(".temp 27\n")
+    env = {"SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_HEADER": str(tmp_path / "h.spice"),
+           "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_VDD": "1.26", "SIGNOFF_CORNER": "fast",
+           "SIGNOFF_PROCESS": "ff", "SIGNOFF_TEMP": "-40"}
+    for name, value in env.items():
+        monkeypatch.setenv(name, value)
+    folder, header, netlist, vdd, corner = loop.setting(parser, argparse.Namespace(corner=None, out=None))
+    assert folder == tmp_path / "run" and header == env["SIGNOFF_HEADER"]
+    assert netlist == [env["SIGNOFF_NETLIST"]] and vdd == 1.26
+    assert corner == {"name": "fast", "process": "ff", "passives": "typ", "vdd": 1.26, "temp": -40.0,
+                      "header_text": ".temp 27\n", "cells": env["SIGNOFF_NETLIST"]}

@@ -60,6 +60,71 @@ def test_run_at_a_temperature(tmp_path):
     assert ctx.runs == 1
 
 
+def test_side_by_side_keeps_the_items_order_and_at_most_its_jobs():
+    import threading
+    import time
+    running, most, lock = [0], [0], threading.Lock()
+
+    def slow(k):
+        with lock:
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+        time.sleep(0.02 * (6 - k))          # the first items end last
+        with lock:
+            running[0] -= 1
+        return k * k
+
+    assert parts.side_by_side(slow, range(6), jobs=3) == [0, 1, 4, 9, 16, 25]
+    assert most[0] == 3
+
+
+def test_side_by_side_raises_the_first_error_once_all_have_ended():
+    import time
+    ended = []
+
+    def task(k):
+        time.sleep(0.01 * (4 - k))
+        ended.append(k)
+        if k in (1, 3):
+            raise ValueError(f"item {k}")
+        return k
+
+    with pytest.raises(ValueError, match="item 1"):
+        parts.side_by_side(task, range(4), jobs=3)
+    assert sorted(ended) == [0, 1, 2, 3]
+
+
+RC_DECK = ("RC at a temperature\nV1 a 0 1\nR1 a 0 1k tc1=1e-3\n.op\n"
+           ".control\nrun\nlet i_ma = -i(v1)*1e3\necho i_ma = $&i_ma\n.endc\n.end\n")
+
+
+def test_runs_side_by_side_land_in_the_run_folder_in_order(tmp_path):
+    deck = tmp_path / "rc.sp"
+    deck.write_text(RC_DECK)
+    ctx = parts.Context("tt", "tt", "typ", 1.2, corners.corner_header("tt"), [], tmp_path / "run")
+    temps = (-40.0, 27.0, 125.0, 27.0)
+    found = ctx.map(lambda k: ctx.run(deck, f"rc_{k}", temps[k]).values["i_ma"], range(len(temps)))
+    assert found == pytest.approx([1 / (1 + 1e-3 * (t - 27)) for t in temps], rel=1e-3)
+    assert ctx.runs == 4 and ctx.cpu_s > 0
+    for k in range(len(temps)):
+        assert (tmp_path / "run" / f"rc_{k}.log").is_file() and (tmp_path / "run" / f"rc_{k}.sp").is_file()
+
+
+def test_a_failed_run_side_by_side_raises_and_stops_the_context(tmp_path):
+    good, bad = tmp_path / "rc.sp", tmp_path / "bad.sp"
+    good.write_text(RC_DECK)
+    bad.write_text(RC_DECK.replace("R1 a 0 1k tc1=1e-3", "X1 a 0 no_such_subckt"))
+    ctx = parts.Context("tt", "tt", "typ", 1.2, corners.corner_header("tt"), [], tmp_path / "run")
+    decks = [good, bad, good]
+    with pytest.raises(ngspice.SimulationError) as error:
+        ctx.map(lambda k: ctx.run(decks[k], f"run_{k}", 27.0), range(3))
+    assert not isinstance(error.value, parts.Stopped)
+    assert f"see {tmp_path / 'run' / 'run_1.log'}" in str(error.value)   # the log, moved from its slot
+    assert (tmp_path / "run" / "run_1.log").is_file()
+    with pytest.raises(parts.Stopped):
+        ctx.run(good, "after", 27.0)
+
+
 # the VCO part: counting cycles on a vtune sweep, the bands swept, the code model
 
 def tank_f(v, c_bank=1.6e-12, inductance=1e-9):
@@ -381,6 +446,9 @@ class _FakeRuns:
     def run(self, deck, name, temp):
         self.decks.append((deck, temp))
         return parts.Run(dict(self.values), None)
+
+    def map(self, function, items):
+        return parts.side_by_side(function, items)
 
 
 WINDOW_RUN = {"lo_on_v": 0.415, "lo_off_v": 0.422, "hi_on_v": 0.741, "hi_off_v": 0.733,

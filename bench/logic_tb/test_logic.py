@@ -159,6 +159,18 @@ async def cold_start_hot(dut):
 
 # references outside the range: BAND_FAIL, never LOCKED
 
+async def band_fail(cl, misses, f_ref):
+    """Runs until BAND_FAIL or LOCKED, then 20 us more; a miss unless the logic ends in BAND_FAIL
+    and never set LOCKED."""
+    await cl.run(LOCK_TIMEOUT_S, until=lambda s: s.ctl["band_fail"] or s.ctl["locked"])
+    await cl.run(20e-6)
+    if not cl.ctl["band_fail"]:
+        misses.append(f"no BAND_FAIL (state {cl.ctl['state_name']}, band {cl.ctl['cb']})")
+    if cl.locked_ever:
+        misses.append(f"LOCKED was set on band {cl.ctl['cb']} at {f_ref/1e6:.2f} MHz")
+    common(cl, misses)
+
+
 async def out_of_range(dut, misses, f_ref, program_window):
     cl = Closed(dut, P, f_ref, 27.0)
     await cl.start()
@@ -168,15 +180,9 @@ async def out_of_range(dut, misses, f_ref, program_window):
         await cl.write(WIN_MIN, lo)
         await cl.write(WIN_MAX, hi)
         note = f"window {lo}..{hi} from the parameter set's band table"
-    await cl.run(LOCK_TIMEOUT_S, until=lambda s: s.ctl["band_fail"] or s.ctl["locked"])
-    await cl.run(20e-6)
-    if not cl.ctl["band_fail"]:
-        misses.append(f"no BAND_FAIL (state {cl.ctl['state_name']})")
-    if cl.locked_ever:
-        misses.append("LOCKED was set")
+    await band_fail(cl, misses, f_ref)
     if not (cl.ctl["iso"] and not cl.ctl["fll_en"]):
         misses.append("loop not left open in BAND_FAIL")
-    common(cl, misses)
     count = (await cl.read(COUNT_HI)) * 256 + await cl.read(COUNT_LO)
     return f"{note}; end code {cl.ctl['cb']}, count {count}"
 
@@ -264,13 +270,7 @@ async def outside_by_4mhz(dut, misses, f_ref, at_test):
             misses.append(f"no restart (state {cl.ctl['state_name']})")
         cl.set_ref(f_ref)
         cl.locked_ever = False
-    await cl.run(LOCK_TIMEOUT_S, until=lambda s: s.ctl["band_fail"] or s.ctl["locked"])
-    await cl.run(20e-6)
-    if not cl.ctl["band_fail"]:
-        misses.append(f"no BAND_FAIL (state {cl.ctl['state_name']}, band {cl.ctl['cb']})")
-    if cl.locked_ever:
-        misses.append(f"LOCKED was set on band {cl.ctl['cb']} at {f_ref/1e6:.2f} MHz")
-    common(cl, misses)
+    await band_fail(cl, misses, f_ref)
     return f"{note}; {f_ref/1e6:.2f} MHz: end code {cl.ctl['cb']}, state {cl.ctl['state_name']}"
 
 

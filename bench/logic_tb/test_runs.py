@@ -24,6 +24,14 @@ SPARE_UNITS = 3           # the threshold run's bank keeps this many units over 
 REFS = np.linspace(F_LO, F_HI, 801)
 
 
+def share():
+    """(k, n) from LOGIC_SHARE = "k/n": this process runs the plan's runs i with i mod n = k."""
+    k, n = (int(x) for x in os.environ.get("LOGIC_SHARE", "0/1").split("/"))
+    if not 0 <= k < n:
+        raise ValueError(f"LOGIC_SHARE {k}/{n}: k must lie in 0..n-1")
+    return k, n
+
+
 def record(row):
     with open(RESULTS, "a") as f:
         f.write(json.dumps(row) + "\n")
@@ -173,12 +181,14 @@ async def ramp_once(dut, t_from, t_to, f_ref, seed, override=None):
 async def ramp_run(dut):
     rows = []
     plan = ramp_plan()
-    for i, (kind, t_from, t_to, f_ref, override) in enumerate(plan):
+    k, n = share()
+    mine = [(i, entry) for i, entry in enumerate(plan) if i % n == k]
+    for i, (kind, t_from, t_to, f_ref, override) in mine:
         r = await ramp_once(dut, t_from, t_to, f_ref, seed=i + 1, override=override)
-        r.update(kind=kind, f_ref_hz=f_ref, t_from=t_from, t_to=t_to, override=override)
+        r.update(index=i, kind=kind, f_ref_hz=f_ref, t_from=t_from, t_to=t_to, override=override)
         rows.append(r)
         dut._log.info(f"ramp {r}")
-    record(dict(run="ramp", rows=rows, planned=len(plan)))
+    record(dict(run="ramp", rows=rows, planned=len(mine), plan_total=len(plan)))
 
 
 @cocotb.test()

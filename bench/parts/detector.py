@@ -284,83 +284,94 @@ def measure(ctx):
            "release_q_c": [], "release_delay_s": [], "release_t_s": RELEASE_T.tolist(), "release_share": [],
            "vout_v": VOUT, "out_conductance_s": []}
     delays = []
-    guess = LOCK_PHASE_RAD - 2 * np.pi * F_VCO * SAMPLE_EDGE_S
-    for temp in ctx.temps:
-        # gear 1 at the design's lock phase: its slide finds this temperature's lock phase
-        drive = tank_amplitude(ctx, temp)
-        ctx.log(f"sspd at {temp:g} C, gear 1, tank {drive:.3f} V a side")
-        raw1, tslide1 = run(ctx, temp, 1, guess, GEAR1, drive)
-        e1, i1, h1, ph1 = cycles(raw1, ctx.vdd, guess, tslide1)
-        m = e1 > tslide1 + 0.05e-9
-        p0, amp = lock_phase(np.mod(ph1[m], 2 * np.pi), h1[m])
-        edge = e1[m][0] - np.floor(e1[m][0] * F_REF) / F_REF
-        th0 = float(np.angle(np.exp(1j * (p0 - 2 * np.pi * F_VCO * edge))))
-
-        # gear 0 held at that phase, then stepped, then slid
-        ctx.log(f"sspd at {temp:g} C, gear 0")
-        raw0, tslide0 = run(ctx, temp, 0, th0, GEAR0, drive)
-        tstep0 = float(GEAR0["tstep"].rstrip("n")) * 1e-9
-        delays.append(sample_delay(raw0, ctx.vdd, tstep0))
-        e0, i0, h0, ph0 = cycles(raw0, ctx.vdd, th0, tslide0)
-        before, step, share = step_response(raw0, e0, i0, tstep0, tslide0)
-        h = cycle_shares(share)
-        dphi = 2 * np.pi * F_VCO * DSTEP_S
-        kstep = step / dphi
-        held_before = h0[(e0 > tstep0 - 1.2 / F_REF) & (e0 < tstep0)].mean()
-        held_after = h0[(e0 > tslide0 - 2.2 / F_REF) & (e0 < tslide0 - 0.5e-9)].mean()
-        held_slope = (held_after - held_before) / dphi
-        if held_slope <= 0:
-            raise MeasureError(f"the held voltage fell with the phase step at {temp:g} C")
-        # offset at the held voltage's zero: the hold phase's small miss taken out along the step
-        offset = before - kstep * held_before / held_slope
-        fits = [slide(e0, i0, h0, ph0, tslide0, h, before + step, p0)]
-        before1 = i1[(e1 > tslide1 - 2.2 / F_REF) & (e1 < tslide1)].mean()
-        fits.append(slide(e1, i1, h1, ph1, tslide1, h, before1, p0))
-
-        # each gear held at that phase with out at VLO; gear 1 held there at VOUT, then released
-        # into the filter: the output conductances and the release
-        ctx.log(f"sspd at {temp:g} C, holds at {VLO} V, gear release")
-        low = [low_static(run(ctx, temp, g, th0, LOW[g], drive)[0], ctx.vdd) for g in (0, 1)]
-        g0 = (before - low[0]) / (VOUT - VLO)
-        rawk, _ = run(ctx, temp, 1, th0, KICK, drive)
-        static1, held1, q_rel, share_rel, delay_rel = release(rawk, ctx.vdd, float(KICK["trel"]), before, g0)
-        g_out = [g0, (static1 - low[1]) / (held1 - VLO)]
-        # gear 1's static current at the held voltage's zero and VOUT: the hold's miss taken out as
-        # in gear 0, and vtune's drift in the hold through the output conductance
-        miss = held_before / held_slope
-        static = [offset, static1 - kstep * miss * slope_at_zero(fits[1]) / slope_at_zero(fits[0])
-                  - g_out[1] * (held1 - VOUT)]
-        shifts = [anchored(c, value) for c, value in zip(fits, static)]
-
-        # figures of this temperature
-        curves = [evaluate(c, GRID - d) for c, d in zip(fits, shifts)]
-        fine = np.linspace(-np.pi, np.pi, 1441)
-        clips = [evaluate(c, fine - d) for c, d in zip(fits, shifts)]
-        out["i_mean_a"].append([curve.tolist() for curve in curves])
-        # the gain at the lock phase from the step (a sine's secant over dphi is sin(dphi)/dphi
-        # of its slope); gear 1 scaled from the fits in the ratio of the gears' slopes
-        kpd0 = kstep * dphi / np.sin(dphi)
-        slopes = [float(slope_at(c, -d)) for c, d in zip(fits, shifts)]
-        out["kpd_a_per_rad"].append([float(kpd0), float(kpd0 * slopes[1] / slopes[0])])
-        out["kpd_step_a_per_rad"].append(float(kstep))
-        out["kpd_fit_a_per_rad"].append(slopes)
-        out["offset_a"].append(float(offset))
-        out["response_share"].append(share.tolist())
-        out["clip_a"].append([float(c.max()) for c in clips])
-        out["clip_low_a"].append([float(c.min()) for c in clips])
-        out["clip_phase_s"].append([float(fine[np.argmax(c)] / (2 * np.pi * F_VCO)) for c in clips])
-        out["held_v_per_rad"].append(float(held_slope))
-        out["lock_phase_rad"].append(p0)
-        out["drive_amplitude_v"].append(drive)
-        out["static_a"].append([float(x) for x in static])
-        out["out_conductance_s"].append(g_out)
-        out["anchor_shift_rad"].append(shifts)
-        out["release_q_c"].append(q_rel)
-        out["release_delay_s"].append(delay_rel)
-        out["release_share"].append(share_rel.tolist())
-        ctx.log(f"sspd at {temp:g} C: K_pd {kstep * 1e6:.3f} (step) / {slopes[0] * 1e6:.3f} / "
-                f"{slopes[1] * 1e6:.3f} uA/rad, offset {offset * 1e9:.1f} nA, "
-                f"share at 10 ns {np.interp(10e-9, RESPONSE_T, share):.3f}; gear 1 static {static[1] * 1e9:.1f} nA, "
-                f"output conductance {g_out[0] * 1e6:.3f} and {g_out[1] * 1e6:.3f} uA/V, "
-                f"fits moved {shifts[0]:.3f} and {shifts[1]:.3f} rad; release {q_rel * 1e15:.2f} fC")
+    # the temperatures side by side
+    for figures, delay in ctx.map(lambda temp: at(ctx, temp), ctx.temps):
+        for key, value in figures.items():
+            out[key].append(value)
+        delays.append(delay)
     return {"sspd": out, "dividers": {"sample_delay_s": delays}}
+
+
+def at(ctx, temp):
+    """The sspd section's figures at one temperature (a dict of the per-temperature keys), and the
+    sampling delay."""
+    guess = LOCK_PHASE_RAD - 2 * np.pi * F_VCO * SAMPLE_EDGE_S
+
+    # gear 1 at the design's lock phase: its slide finds this temperature's lock phase
+    drive = tank_amplitude(ctx, temp)
+    ctx.log(f"sspd at {temp:g} C, gear 1, tank {drive:.3f} V a side")
+    raw1, tslide1 = run(ctx, temp, 1, guess, GEAR1, drive)
+    e1, i1, h1, ph1 = cycles(raw1, ctx.vdd, guess, tslide1)
+    m = e1 > tslide1 + 0.05e-9
+    p0, amp = lock_phase(np.mod(ph1[m], 2 * np.pi), h1[m])
+    edge = e1[m][0] - np.floor(e1[m][0] * F_REF) / F_REF
+    th0 = float(np.angle(np.exp(1j * (p0 - 2 * np.pi * F_VCO * edge))))
+
+    # at that phase, side by side: gear 0 held, then stepped, then slid; each gear held with out
+    # at VLO; gear 1 held at VOUT, then released into the filter
+    ctx.log(f"sspd at {temp:g} C, gear 0, holds at {VLO} V, gear release")
+    (raw0, tslide0), (raw_low0, _), (raw_low1, _), (rawk, _) = ctx.each(
+        lambda: run(ctx, temp, 0, th0, GEAR0, drive), lambda: run(ctx, temp, 0, th0, LOW[0], drive),
+        lambda: run(ctx, temp, 1, th0, LOW[1], drive), lambda: run(ctx, temp, 1, th0, KICK, drive))
+    tstep0 = float(GEAR0["tstep"].rstrip("n")) * 1e-9
+    delay = sample_delay(raw0, ctx.vdd, tstep0)
+    e0, i0, h0, ph0 = cycles(raw0, ctx.vdd, th0, tslide0)
+    before, step, share = step_response(raw0, e0, i0, tstep0, tslide0)
+    h = cycle_shares(share)
+    dphi = 2 * np.pi * F_VCO * DSTEP_S
+    kstep = step / dphi
+    held_before = h0[(e0 > tstep0 - 1.2 / F_REF) & (e0 < tstep0)].mean()
+    held_after = h0[(e0 > tslide0 - 2.2 / F_REF) & (e0 < tslide0 - 0.5e-9)].mean()
+    held_slope = (held_after - held_before) / dphi
+    if held_slope <= 0:
+        raise MeasureError(f"the held voltage fell with the phase step at {temp:g} C")
+    # offset at the held voltage's zero: the hold phase's small miss taken out along the step
+    offset = before - kstep * held_before / held_slope
+    fits = [slide(e0, i0, h0, ph0, tslide0, h, before + step, p0)]
+    before1 = i1[(e1 > tslide1 - 2.2 / F_REF) & (e1 < tslide1)].mean()
+    fits.append(slide(e1, i1, h1, ph1, tslide1, h, before1, p0))
+
+    # the holds at VLO and the release: the output conductances and the release's charge
+    low = [low_static(raw, ctx.vdd) for raw in (raw_low0, raw_low1)]
+    g0 = (before - low[0]) / (VOUT - VLO)
+    static1, held1, q_rel, share_rel, delay_rel = release(rawk, ctx.vdd, float(KICK["trel"]), before, g0)
+    g_out = [g0, (static1 - low[1]) / (held1 - VLO)]
+    # gear 1's static current at the held voltage's zero and VOUT: the hold's miss taken out as
+    # in gear 0, and vtune's drift in the hold through the output conductance
+    miss = held_before / held_slope
+    static = [offset, static1 - kstep * miss * slope_at_zero(fits[1]) / slope_at_zero(fits[0])
+              - g_out[1] * (held1 - VOUT)]
+    shifts = [anchored(c, value) for c, value in zip(fits, static)]
+
+    # figures of this temperature
+    curves = [evaluate(c, GRID - d) for c, d in zip(fits, shifts)]
+    fine = np.linspace(-np.pi, np.pi, 1441)
+    clips = [evaluate(c, fine - d) for c, d in zip(fits, shifts)]
+    # the gain at the lock phase from the step (a sine's secant over dphi is sin(dphi)/dphi
+    # of its slope); gear 1 scaled from the fits in the ratio of the gears' slopes
+    kpd0 = kstep * dphi / np.sin(dphi)
+    slopes = [float(slope_at(c, -d)) for c, d in zip(fits, shifts)]
+    out = {"i_mean_a": [curve.tolist() for curve in curves],
+           "kpd_a_per_rad": [float(kpd0), float(kpd0 * slopes[1] / slopes[0])],
+           "kpd_step_a_per_rad": float(kstep),
+           "kpd_fit_a_per_rad": slopes,
+           "offset_a": float(offset),
+           "response_share": share.tolist(),
+           "clip_a": [float(c.max()) for c in clips],
+           "clip_low_a": [float(c.min()) for c in clips],
+           "clip_phase_s": [float(fine[np.argmax(c)] / (2 * np.pi * F_VCO)) for c in clips],
+           "held_v_per_rad": float(held_slope),
+           "lock_phase_rad": p0,
+           "drive_amplitude_v": drive,
+           "static_a": [float(x) for x in static],
+           "out_conductance_s": g_out,
+           "anchor_shift_rad": shifts,
+           "release_q_c": q_rel,
+           "release_delay_s": delay_rel,
+           "release_share": share_rel.tolist()}
+    ctx.log(f"sspd at {temp:g} C: K_pd {kstep * 1e6:.3f} (step) / {slopes[0] * 1e6:.3f} / "
+            f"{slopes[1] * 1e6:.3f} uA/rad, offset {offset * 1e9:.1f} nA, "
+            f"share at 10 ns {np.interp(10e-9, RESPONSE_T, share):.3f}; gear 1 static {static[1] * 1e9:.1f} nA, "
+            f"output conductance {g_out[0] * 1e6:.3f} and {g_out[1] * 1e6:.3f} uA/V, "
+            f"fits moved {shifts[0]:.3f} and {shifts[1]:.3f} rad; release {q_rel * 1e15:.2f} fC")
+    return out, delay

@@ -36,10 +36,13 @@ def measure(ctx):
     """bench blocks' entry: the \"filter\" section of the parameter set."""
     out = {"r_ohm": [], "r_gear_ohm": [], "c1_f": [], "c2_f": [],
            "taps_v": {"low": [], "mid": [], "high": []}, "leak_a": []}
-    for temp in ctx.temps:
-        # operating point and impedance at mid window
+
+    def run(temp):
         ctx.log(f"loop_filter at {temp:g} C")
-        v = ctx.run(DECK, f"filter_{temp:g}", temp).values
+        return ctx.run(DECK, f"filter_{temp:g}", temp).values
+
+    # operating point and impedance at mid window, the temperatures side by side
+    for temp, v in zip(ctx.temps, ctx.map(run, ctx.temps)):
         missing = [key for key in KEYS if key not in v]
         if missing:
             raise MeasureError(f"loop_filter at {temp:g} C lacks {', '.join(missing)}")

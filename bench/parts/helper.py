@@ -74,15 +74,19 @@ def running(t, r, pump, drive, half):
 
 
 def fll_at(ctx, temp, ref_delay_s):
-    """Dead zone, pump current, act and leak at one temperature. The sweep's divider lags the
-    reference by OFFA plus the pfd's ref-path delay (ref_delay_s, from the chain run), so the
-    offset at the pfd's flip-flops starts at OFFA."""
+    """Dead zone, pump current, act and leak at one temperature, from the sweep, the pumps driven
+    alone and the idle pump, side by side. The sweep's divider lags the reference by OFFA plus
+    the pfd's ref-path delay (ref_delay_s, from the chain run), so the offset at the pfd's
+    flip-flops starts at OFFA."""
     offa = OFFA + ref_delay_s
-    run = ctx.run("bench/blocks_helper_fll.sp", f"helper_fll_{temp:g}", temp,
-                  {"tref": TREF, "dstep": DSTEP, "offa": offa, "ncyc": NCYC, "tmax": SWEEP_TMAX, "alone": 0},
-                  raw=True)
-    alone = ctx.run("bench/blocks_helper_fll.sp", f"helper_pumps_{temp:g}", temp,
-                    {"tref": TREF, "ncyc": PUMP_CYCLES, "tmax": PUMP_TMAX, "alone": 1}, raw=True).raw
+    run, alone, leak = ctx.each(
+        lambda: ctx.run("bench/blocks_helper_fll.sp", f"helper_fll_{temp:g}", temp,
+                        {"tref": TREF, "dstep": DSTEP, "offa": offa, "ncyc": NCYC, "tmax": SWEEP_TMAX,
+                         "alone": 0}, raw=True),
+        lambda: ctx.run("bench/blocks_helper_fll.sp", f"helper_pumps_{temp:g}", temp,
+                        {"tref": TREF, "ncyc": PUMP_CYCLES, "tmax": PUMP_TMAX, "alone": 1}, raw=True),
+        lambda: ctx.run("bench/blocks_helper_leak.sp", f"helper_leak_{temp:g}", temp))
+    alone, leak = alone.raw, leak.values
     r, half = run.raw, ctx.vdd / 2
     t = r["time"]
     ref = crossings(t, r["v(ref_a)"], half, "rise")
@@ -142,7 +146,6 @@ def fll_at(ctx, temp, ref_delay_s):
         raise MeasureError(f"fll at {temp:g} C: no act set or clear to time")
 
     # leak at out, idle: the pump's operating point with en high and low
-    leak = ctx.run("bench/blocks_helper_leak.sp", f"helper_leak_{temp:g}", temp).values
     if "leak_en1_na" not in leak or "leak_en0_na" not in leak:
         raise MeasureError(f"fll at {temp:g} C: the leak deck printed no leak")
     return dict(dz_s=(dz_up + dz_dn) / 2, dz_up_s=dz_up, dz_dn_s=dz_dn, i_pump_a=(i_up + i_dn) / 2,
@@ -220,16 +223,20 @@ def dividers_at(ctx, temp):
 
 def measure(ctx):
     """bench blocks' entry: the \"fll\" and \"dividers\" sections of the parameter set."""
-    fll, dividers = {}, {}
-    for temp in ctx.temps:
+    def at(temp):
         # divider chain, reference buffer, retimer and the pfd's ref-path delay
         ctx.log(f"helper: divider chain at {temp:g} C")
         chain = dividers_at(ctx, temp)
-        for key, value in chain.items():
-            dividers.setdefault(key, []).append(float(value))
 
         # pfd and pump
         ctx.log(f"helper: pfd and fll_pump at {temp:g} C")
-        for key, value in fll_at(ctx, temp, chain["pfd_ref_delay_s"]).items():
+        return chain, fll_at(ctx, temp, chain["pfd_ref_delay_s"])
+
+    # the temperatures side by side
+    fll, dividers = {}, {}
+    for chain, pump in ctx.map(at, ctx.temps):
+        for key, value in chain.items():
+            dividers.setdefault(key, []).append(float(value))
+        for key, value in pump.items():
             fll.setdefault(key, []).append(value)
     return {"fll": fll, "dividers": dividers}

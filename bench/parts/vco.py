@@ -370,53 +370,62 @@ def measure(ctx):
     (f_low_hz, f_high_hz, overlap_min) need the window's thresholds: bench blocks adds them."""
     temps = list(ctx.temps)
     mid = VTUNE.index(0.60)
-    f_all, pk_all, measured_all, deviation_all, slope_all, pair_all = [], [], [], [], [], []
-    for i, temp in enumerate(temps):
+
+    def table_at(i):
+        temp = temps[i]
         ctx.log(f"vco: tuning sweeps at {temp:g} C, fine code {FINE_CODE}")
-        f, pk, measured, deviation, slope, pair = table(ctx, temp, i)
-        ctx.log(f"vco: {int(measured[:, 0].sum())} bands swept at {temp:g} C, "
-                f"code model within {deviation:.1e}")
-        f_all.append(f)
-        pk_all.append(pk)
-        measured_all.append(measured)
-        deviation_all.append(deviation)
-        slope_all.append(slope)
-        pair_all.append(pair)
+        found = table(ctx, temp, i)
+        ctx.log(f"vco: {int(found[2][:, 0].sum())} bands swept at {temp:g} C, "
+                f"code model within {found[3]:.1e}")
+        return found
+
+    # the temperatures' sweeps side by side
+    f_all, pk_all, measured_all, deviation_all, slope_all, pair_all = map(
+        list, zip(*ctx.map(table_at, range(len(temps)))))
     f_arr = np.array(f_all)
     bands4g = [int(np.argmin(np.abs(f[:, mid] - TARGET))) for f in f_all]
-
-    # one fine unit's step in the band nearest 4 GHz at vtune 0.6: units 7 and 8 in, runs alike
     iref = temps.index(27.0) if 27.0 in temps else 0
+    tref, band27 = temps[iref], bands4g[iref]
+
+    # the point runs side by side: one fine unit's step in the band nearest 4 GHz at vtune 0.6
+    # (units 7 and 8 in, runs alike) at each temperature, the unit's control at each level (27 C),
+    # and the unit's ramp
+    ctx.log(f"vco: fine unit steps, its share against its control and its ramp at {tref:g} C")
+    steps = [lambda temp=temp, b=band, code=code: point(ctx, temp, f"vco_fine{code}_{temp:g}", b, code)
+             for temp, band in zip(temps, bands4g) for code in (FINE_CODE, FINE_CODE + 1)]
+    levels_run = [lambda x=x: point(ctx, tref, f"vco_level_{round(x * 1000):03d}", band27, FINE_CODE, fx=x)
+                  for x in LEVELS]
+
+    def ramp_run():
+        return ctx.run("bench/blocks_vco_unit.sp", f"vco_unit_{tref:g}", tref, raw=True)
+
+    done = ctx.each(*steps, *levels_run, ramp_run)
     unit, unit_f, amp = [], [], []
     for i, temp in enumerate(temps):
-        at7 = point(ctx, temp, f"vco_fine7_{temp:g}", bands4g[i], FINE_CODE)
-        at8 = point(ctx, temp, f"vco_fine8_{temp:g}", bands4g[i], FINE_CODE + 1)
+        at7, at8 = done[2 * i], done[2 * i + 1]
         if at7["f_hz"] - at8["f_hz"] <= 0:
             raise MeasureError(f"the fine unit does not lower f at {temp:g} C")
         unit.append(float(at7["f_hz"] - at8["f_hz"]))
         unit_f.append(float(at7["f_hz"]))
         amp.append(float(at7["vpk_v"]))
+    at_level = [found["f_hz"] for found in done[2 * len(temps):-1]]
+    unit_run = done[-1]
 
     # tank coefficient: the 27 C band at vtune 0.6 and fine code 7, from the tables
     coeff = None
     if len(temps) > 1:
-        band27 = bands4g[iref]
         coeff = (f_arr[-1, band27, mid] - f_arr[0, band27, mid]) / (temps[-1] - temps[0])
 
     # share of the unit's step against its control level (27 C, unit 7 over code 7)
-    tref, band27 = temps[iref], bands4g[iref]
     f0, f1 = unit_f[iref], unit_f[iref] - unit[iref]
     shares = [0.0]
-    for x in LEVELS:
-        fx = point(ctx, tref, f"vco_level_{round(x * 1000):03d}", band27, FINE_CODE, fx=x)["f_hz"]
+    for fx in at_level:
         shares.append((f0 - fx) / (f0 - f1))
     shares.append(1.0)
     levels = np.array([0.0, *LEVELS, 1.0])
     shares = np.maximum.accumulate(np.clip(shares, 0.0, 1.0))
 
     # the unit's well against time after its control rises, turned into a share of its step
-    ctx.log(f"vco: fine unit ramp at {tref:g} C")
-    unit_run = ctx.run("bench/blocks_vco_unit.sp", f"vco_unit_{tref:g}", tref, raw=True)
     t, w = unit_run.raw["time"], unit_run.raw["v(w)"]
     t_switch = 10e-9
     share_t = np.interp(np.interp(RAMP_T + t_switch, t, w) / ctx.vdd, levels, shares)

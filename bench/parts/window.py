@@ -21,10 +21,13 @@ def measure(ctx):
     """bench blocks' entry: the \"window\" section of the parameter set."""
     out = {key: [] for key in ("v_lo_v", "v_hi_v", "hyst_v", "t_lo_v", "t_hi_v", "vptat_v", "vref_v",
                                "hyst_lo_v", "hyst_hi_v", "hyst_cold_v", "hyst_hot_v")}
-    for temp in ctx.temps:
-        # sweep both inputs through their thresholds
+
+    def run(temp):
         ctx.log(f"window at {temp:g} C")
-        v = ctx.run("bench/blocks_window.sp", f"window_{temp:g}", temp).values
+        return ctx.run("bench/blocks_window.sp", f"window_{temp:g}", temp).values
+
+    # sweep both inputs through their thresholds, the temperatures side by side
+    for temp, v in zip(ctx.temps, ctx.map(run, ctx.temps)):
         missing = [key for key in KEYS if key not in v]
         if missing:
             raise MeasureError(f"window at {temp:g} C lacks {', '.join(missing)}")
