@@ -38,20 +38,27 @@ XMhdn vss hdn vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.36u 
 * degenerated pair: g_m = 2/(R_deg + 2/g_m1), R_deg of the filter's rppd
 XM1   x1 hp s1 vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u
 XM2   x2 hn s2 vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u
-XRdeg s1 s2 vss rppd w=0.5u l=10u         $ 5.2 kohm
+XRdeg s1 s2 vss rppd w=0.5u l=13.5u       $ 7.0 kohm: with the buffered window below, K_pd at tt as with 5.2 kohm before
 
-* tails, always on: 86 uA each at tt, for a swing of 0.45 V over R_deg
+* tails, always on: 70 uA each at tt, 27 C (57 slow, 83 fast), 0.49 V over R_deg at tt
 XMt1  s1 gb te vss sg13_lv_nmos w=60u l=0.5u ng=8 as=10.2p ad=10.2p ps=69u pd=69u
 XMt2  s2 gb te vss sg13_lv_nmos w=60u l=0.5u ng=8 as=10.2p ad=10.2p ps=69u pd=69u
 XMen  te en vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=2.72p ad=2.72p ps=19u pd=19u   $ 10 mV at 190 uA
 
 * steering: to the mirrors while pulse is high, else to a dump diode; the pair never turns
-* off, so its sources and the hold nodes see no switching; 20u keeps x1 up at slow
-XMpin pulseb pulse vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMpip pulseb pulse vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u
-XMst1 d1 pulse x1 vss sg13_lv_nmos w=20u l=0.13u ng=4 as=3.4p ad=3.4p ps=25u pd=25u
+* off, so its sources and the hold nodes see no switching; 20u keeps x1 up at slow.
+* Its own drive: pulse sees 3 um of gate in place of 49, and the window is its width at
+* 0.45 vdd. Switches gated by pulse itself (sources at x1, 0.5 to 0.7 V) opened only near
+* its top, where it was 0.72 ns wide at slow and 0.84 at fast (1.00 and 1.02 at 0.2 vdd)
+XMpan pa pulse vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ 2:1 n over p: flips at 0.44..0.46 vdd
+XMpap pa pulse vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMpsn ps pa vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ drives 40 um of switch gate
+XMpsp ps pa vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+XMpin pulseb ps vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u   $ the dump's gate, one stage after ps
+XMpip pulseb ps vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u
+XMst1 d1 ps x1 vss sg13_lv_nmos w=20u l=0.13u ng=4 as=3.4p ad=3.4p ps=25u pd=25u
 XMsd1 dd pulseb x1 vss sg13_lv_nmos w=20u l=0.13u ng=4 as=3.4p ad=3.4p ps=25u pd=25u
-XMst2 d2 pulse x2 vss sg13_lv_nmos w=20u l=0.13u ng=4 as=3.4p ad=3.4p ps=25u pd=25u
+XMst2 d2 ps x2 vss sg13_lv_nmos w=20u l=0.13u ng=4 as=3.4p ad=3.4p ps=25u pd=25u
 XMsd2 dd pulseb x2 vss sg13_lv_nmos w=20u l=0.13u ng=4 as=3.4p ad=3.4p ps=25u pd=25u
 XMPd  dd dd vdd vdd sg13_lv_pmos w=36u l=0.5u ng=6 as=6.1p ad=6.1p ps=42u pd=42u   $ near d1's level, so x1 barely moves
 
@@ -73,8 +80,8 @@ XMgbp gearb gearc vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.
 XMgdn gd gearb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMgdp gd gearb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* source mirror: 9:1 into out, 9:10 with gear (the switch's drop takes the tenth)
-XMP1  d1 d1 vdd vdd sg13_lv_pmos w=54u l=1u ng=9 as=9.2p ad=9.2p ps=62u pd=62u   $ Vsg 0.55 V at the clip: leaves the pair its drain
+* source mirror: 52.7:6 into out, 52.7:60 with gear (the switch's drop takes the tenth)
+XMP1  d1 d1 vdd vdd sg13_lv_pmos w=52.7u l=1u ng=9 as=8.96p ad=8.96p ps=60.2u pd=60.2u   $ Vsg 0.55 V at the clip; 52.7u against the legs: the loop's bandwidth centred in 2.9..5.2 MHz
 XMP1o out d1 vdd vdd sg13_lv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMP1g c1 d1 vp1 vdd sg13_lv_pmos w=54u l=1u ng=9 as=9.2p ad=9.2p ps=62u pd=62u
 XMsp1 vp1 gearb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=2.72p ad=2.72p ps=19u pd=19u
@@ -85,17 +92,23 @@ XMo1n c1 gearc out vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u
 XMo1p c1 gearb out vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMh1  c1 gd d1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* sink mirrors: 9:9, then 10:1 into out (the tenth trims d3's lower Vds), 10:10 with gear
-XMP2  d2 d2 vdd vdd sg13_lv_pmos w=54u l=1u ng=9 as=9.2p ad=9.2p ps=62u pd=62u
-XMP2o d3 d2 vdd vdd sg13_lv_pmos w=54u l=1u ng=9 as=9.2p ad=9.2p ps=62u pd=62u
-XMN3  d3 d3 vss vss sg13_lv_nmos w=10u l=1u ng=10 as=1.7p ad=1.7p ps=14.4u pd=14.4u
-XMN3o out d3 vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMN3g c3 d3 vn3 vss sg13_lv_nmos w=9u l=1u ng=9 as=1.53p ad=1.53p ps=13.06u pd=13.06u
+* sink mirrors: 52.7:57.4 into a3, then 10:1 into out, 10:10 with gear. The nMOS stage is a
+* self-biased cascode: its bottom devices all sit at e3's Vds, so its ratio holds with the
+* current (a plain 10:1 into out at 0.6 V went 0.122 -> 0.101 from 5 to 100 uA at slow)
+XMP2  d2 d2 vdd vdd sg13_lv_pmos w=52.7u l=1u ng=9 as=8.96p ad=8.96p ps=60.2u pd=60.2u   $ as XMP1
+XMP2o a3 d2 vdd vdd sg13_lv_pmos w=57.4u l=1u ng=10 as=9.8p ad=9.8p ps=66u pd=66u   $ under 10 x XMP1o: a3 sits below out, so its Vsd is the larger; sets the offset's level
+XRc3  a3 d3 vss rppd w=1u l=11.5u         $ 3 kohm: lifts the cascodes' gates with the current; a3's rise trims this side as the mean current grows with temperature
+XMN3c d3 a3 e3 vss sg13_lv_nmos w=10u l=0.5u ng=10 as=1.7p ad=1.7p ps=14.4u pd=14.4u   $ holds e3 at Vgs(XMN3) + I R - Vgs(XMN3c)
+XMN3  e3 d3 vss vss sg13_lv_nmos w=10u l=1u ng=10 as=1.7p ad=1.7p ps=14.4u pd=14.4u
+XMN3o e3o d3 vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN3p out a3 e3o vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ out's cascode: e3o follows e3, whatever out does
+XMN3g f3 d3 vn3 vss sg13_lv_nmos w=9u l=1u ng=9 as=1.53p ad=1.53p ps=13.06u pd=13.06u
+XMN3q c3 a3 f3 vss sg13_lv_nmos w=9u l=0.5u ng=9 as=1.53p ad=1.53p ps=13.06u pd=13.06u   $ the gear leg's cascode
 XMsn3 vn3 gearc vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.4u pd=9.4u
 
-* sink gear leg's drain: as the source leg's, resting on d3 in gear 0
+* sink gear leg's drain: as the source leg's, resting on a3 in gear 0
 XMo3n c3 gearc out vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMo3p c3 gearb out vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMh3  c3 gearb d3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMh3  c3 gearb a3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 .ends sspd
