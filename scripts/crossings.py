@@ -2,7 +2,7 @@
 """The blocks at the crossings.
 
     python3 scripts/crossings.py --out build/runs/crossings [--jobs 1] [--doc doc/crossings.md]
-        [--bench bench/pfd.sp ...] [--crossing A ...] [--judge-only]
+        [--bench pfd ...] [--crossing A ...] [--judge-only]
 
 Runs each block's own bench once at each crossing of CROSSINGS that the specification's ranges
 allow (one ngspice a run, --jobs runs at a time, one run folder a crossing and bench under
@@ -11,6 +11,14 @@ run folders under --out: a table a bench, each figure with its budget, pass or F
 time, and a line of what was seen for each failure. A run that crashes or times out, or a
 checked figure that is not printed, is a FAIL; a run that is not in --out is "not run".
 --bench and --crossing run a part only; --judge-only runs nothing and judges the logs there.
+
+The Python benches, loop and check (bench/loop.py, bench/check.py: 13 to 20 minutes of CPU each),
+run only when named by --bench: their own main() with the crossing added to haglo.corners.CORNERS
+as its corner, their runs in the folder's sim/, as many ngspice at once as the bench itself
+starts. A bench that exits non-zero is a FAIL, its printed figures still judged.
+
+A bench with no run in --out keeps its section and summary row from the document as it stood
+(--doc), and the document quotes what that one said of those runs.
 """
 
 import argparse
@@ -58,8 +66,9 @@ WORST = {
 }
 
 # a run: its block, deck, time limit in minutes, --param overrides, whether it writes raw
-# vectors and which script then reads them, and its checks
-Bench = namedtuple("Bench", "block deck minutes params raw post checks", defaults=((), False, None, ()))
+# vectors and which script then reads them, its checks, and a line on what it simulates
+Bench = namedtuple("Bench", "block deck minutes params raw post checks note",
+                   defaults=((), False, None, (), ""))
 
 # a check: the figure shown, the expression judged (of the deck's figures, vdd and temp), its
 # least and most value (None: open; both None: shown, not judged), the budget and where it
@@ -72,7 +81,21 @@ def shown(figure, note):
     return Check(figure, figure, None, None, note)
 
 
-WINDOW = "the window 0.25 .. 0.95 V x vdd/1.2 (README Ports, win_comp)"
+# win_comp's thresholds, V_lo and V_hi, at the crossing's supply and temperature
+V_LO = "v_lo_114_v if vdd < 1.2 else v_lo_126_v"
+V_HI = "v_hi_114_v if vdd < 1.2 else v_hi_126_v"
+TC_MV_PER_C = (-1.4, -0.6)   # bench win_comp's tolerance on the thresholds' slope
+SUPPLY_V = 0.005             # and on their shift over 1.14 .. 1.26 V
+WINDOW_SHOWN = ("printed, not judged: the thresholds follow the pMOS threshold over process by "
+                "design, and the varactors' K_vco window at the crossing, which they must hold, is "
+                "not measured here (signoff/pending window_process)")
+
+
+# the preset taps: their ratios of vref within 5 mV at vref 0.73 V, and their margin inside the
+# window at least 5 mV (the README gives neither as a number)
+TAP_RATIO = 0.007
+TAP_M = 0.005
+TAP_WHY = "under one fine unit's step of vtune, 1.03 MHz at up to 170 MHz/V: 6 mV (README)"
 
 BENCHES = {
     "bias": Bench("bias", "bench/bias.sp", 10, checks=(
@@ -159,18 +182,27 @@ BENCHES = {
         shown("error_out095_ps", "-9.0 ps at out = 0.95 V (signoff/pending: sspd_offset_window_ends)"),
     )),
     "loop_filter": Bench("loop_filter", "bench/loop_filter.sp", 30, checks=(
-        Check("tap_lo_v", "tap_lo_v", "0.25 * vdd / 1.2", "tap_mid_v", "low tap (0.40 V at 1.2 V, "
-              "README Ports) inside " + WINDOW + " and below the mid tap"),
-        Check("tap_mid_v", "tap_mid_v", "tap_lo_v", "tap_hi_v", "mid tap (0.60 V) between the low "
-              "and high taps"),
-        Check("tap_hi_v", "tap_hi_v", "tap_mid_v", "0.95 * vdd / 1.2", "high tap (0.68 V) above the "
-              "mid tap and inside the window"),
+        Check("tap_lo_ratio", "tap_lo_ratio - 0.600", -TAP_RATIO, TAP_RATIO, "hot tap (psel 00) "
+              f"0.600 of vref (README Ports) within {TAP_RATIO}: 5 mV at vref 0.73 V ({TAP_WHY})"),
+        Check("tap_mid_ratio", "tap_mid_ratio - 0.788", -TAP_RATIO, TAP_RATIO, "mid tap (psel 01) "
+              f"0.788 of vref within {TAP_RATIO}"),
+        Check("tap_hi_ratio", "tap_hi_ratio - 0.954", -TAP_RATIO, TAP_RATIO, "cold tap (psel 10) "
+              f"0.954 of vref within {TAP_RATIO}"),
+        shown("tap_mid11_v", "psel 11: the mid tap"),
+        Check("tap_lo_v", "tap_lo_v - vlo_node_v", TAP_M, None, "the hot tap a margin above V_lo's "
+              "node: V_lo + m (README Ports; 0.439 against 0.415 V at tt, 27 C), m at least "
+              f"{TAP_M * 1e3:g} mV ({TAP_WHY})"),
+        Check("tap_hi_v", "vhi_node_v - tap_hi_v", TAP_M, None, "the cold tap a margin below V_hi's "
+              "node: V_hi - m (README Ports; 0.698 against 0.741 V at tt, 27 C)"),
+        shown("vhi_preset_mv", "V_hi's node's largest move as preset switches the taps"),
+        shown("vlo_preset_mv", "V_lo's node's, the same"),
         Check("t_settle_ns", "t_settle_ns", None, 500, "preset settles from 0 V to the high tap "
-              "within 5 mV inside the 0.5 us that the logic waits before a count"),
+              "within 5 mV inside the 0.5 us that the logic waits before a count",
+              listed="filter_tap_settle_cold"),
         Check("vt_step_mv", "vt_step_mv", 5, 10, "24 pulses of 10 fC into C1 + C2 (33 pF at tt): "
               "7.3 mV, +-30 % for the capacitors' corners"),
         Check("iso_leak_na", "iso_leak_na", None, 0.5, "standby leakage onto C1 + C2 <= 0.5 nA "
-              "(the filter's budget; README Ports: 0.11 nA at 125 C)"),
+              "(the filter's budget)", listed="crossing_filter_leak"),
         Check("i_off_ua", "i_off_ua", None, 20, "ladder off with preset = 0 (README Budgets): the "
               "keeper divider alone, about 10 uA (the ladder draws over 200 uA)"),
         shown("i_ladder_ua", "the ladder, only while preset = 1 (README Budgets)"),
@@ -258,19 +290,28 @@ BENCHES = {
         shown("leak_na", "1.3 (tt) to 6.0 nA (fast) at 125 C (signoff/pending: fll_pump_leak)"),
     )),
     "win_comp": Bench("win_comp", "bench/win_comp.sp", 30, checks=(
-        Check("lo_rise_v", "lo_rise_v - 0.25 * vdd / 1.2", -0.025, 0.025, "V_lo 0.25 V x vdd/1.2 "
-              "(README Ports) within 25 mV"),
-        Check("hi_rise_v", "hi_rise_v - 0.95 * vdd / 1.2", -0.025, 0.025, "V_hi 0.95 V x vdd/1.2 "
-              "within 25 mV"),
+        Check("V_lo", V_LO, None, None, "V_lo (lo on, vtune falling; DC at the run's supply and "
+              f"temperature): 0.415 V at tt, 27 C (README Ports); {WINDOW_SHOWN}"),
+        Check("V_hi", V_HI, None, None, "V_hi (hi on, vtune rising; DC): 0.741 V at tt, 27 C "
+              f"(README Ports); {WINDOW_SHOWN}"),
+        Check("v_lo_supply_mv", "max(abs(v_lo_supply_mv), abs(v_hi_supply_mv))", None, SUPPLY_V * 1e3,
+              "V_lo and V_hi move at most 5 mV from 1.14 to 1.26 V (the bench's tolerance; README "
+              "Ports: within 2 mV at tt)"),
+        Check("tc_lo_mv_per_c", "min(tc_lo_mv_per_c, tc_hi_mv_per_c)", TC_MV_PER_C[0], None,
+              "V_lo and V_hi fall -0.6 .. -1.4 mV/C over 20 C about the run's temperature (the "
+              "bench's tolerance; README Ports: -0.85 / -0.93 mV/C at tt)"),
+        Check("tc_hi_mv_per_c", "max(tc_lo_mv_per_c, tc_hi_mv_per_c)", None, TC_MV_PER_C[1],
+              "the same, upper end"),
         Check("cold_fall_v", "cold_fall_v - 0.53 * vdd / 1.2", -0.025, 0.025, "vptat's cold "
-              "threshold 0.53 V x vdd/1.2 within 25 mV"),
+              "threshold 0.53 V x vdd/1.2 (README Ports, a ratio of vdd) within 25 mV"),
         Check("hot_rise_v", "hot_rise_v - 0.70 * vdd / 1.2", -0.025, 0.025, "vptat's hot threshold "
               "0.70 V x vdd/1.2 within 25 mV"),
         Check("lo_hyst_mv", "min(lo_hyst_mv, hi_hyst_mv, cold_hyst_mv, hot_hyst_mv)", 0, None,
-              "hysteresis in each comparator (README Ports: 8.5 .. 17.8 mV)"),
+              "hysteresis in each comparator (README Results: static 4.4 .. 12.4 mV)"),
         Check("lo_off_v", "max(lo_off_v, hi_off_v) / vdd", None, 0.1, "lo and hi low with en = 0"),
-        shown("i_vdd_ua", "24.6 uA at tt (README Budgets)"),
-        shown("i_off_ua", "12 uA with en = 0 at tt (README Budgets)"),
+        shown("vref_v", "V_hi's reference node, 0.732 V at tt, 27 C (README Ports)"),
+        shown("i_vdd_ua", "28.4 uA at tt (README Budgets)"),
+        shown("i_off_ua", "10.0 uA with en = 0 at tt (README Budgets)"),
     )),
     "driver": Bench("lane_driver", "bench/driver.sp", 30, checks=(
         Check("duty_pct", "duty_pct", 46, 54, "row duty: 46 .. 54 % (one nominal sample here)"),
@@ -282,6 +323,43 @@ BENCHES = {
         Check("f_vco_ghz", "f_vco_ghz", 3.4, None, "operating point found, VCO starts: >= 3.4 GHz "
               "(the project's row cold_start)"),
     )),
+    # the Python benches: each its own main() with the crossing as its corner (hours of one core,
+    # so run one at a time and by --bench); the rows they stand for, at the crossing
+    "loop": Bench("whole PLL", "bench/loop.py", 180, checks=(
+        Check("settled_pp_ps", "settled_pp_ps", None, 1.0, "row lock: settled p-p <= 1.0 ps over "
+              "the last 16 reference cycles"),
+        Check("ratio", "ratio", 15.999, 16.001, "row lock_ratio: 15.999 .. 16.001"),
+        Check("start_error_ps", "start_error_ps", 20, None, "row lock_start: start error >= 20 ps"),
+        Check("model_error_pct", "model_error_pct", None, 20, "row model_agreement: <= 20 %"),
+        Check("fll_pulses", "fll_pulses", None, 0, "no FLL pump pulse in the last 16 reference "
+              "cycles: the helper silent in lock (README)"),
+        shown("power_mw", "row power: <= 36 mW at tt (27.13 mW); the alignment run at the lock "
+              "voltage, the pump side isolated"),
+        shown("band", "bands 15 / 13 / 16 at tt / slow / fast (README)"),
+        shown("vtune_lock_v", "0.522 / 0.515 / 0.568 V at tt / slow / fast (README)"),
+        shown("vtune_end_v", "vtune at the settling run's end"),
+        shown("fll_pulses_run", "FLL pump pulses in the whole settling run: none at tt, slow, "
+              "fast (README)"),
+    ), note="The settling run (600 ns, the gear for its first 300 ns) has the VCO, coil, VCO "
+       "buffer, /2, CML-to-CMOS, /8 and lane driver as stand-ins fitted at the crossing to its "
+       "own transistor runs, the rest schematic; power_mw is its alignment run on transistors. "
+       "Run by hand, one at a time, outside CI."),
+    "check": Bench("whole PLL", "bench/check.py", 180, checks=(
+        Check("check_count_misses", "check_count_misses", None, 0, "every reference cycle of "
+              "both check runs holds 16 VCO cycles (README: check_count_misses 0)"),
+        Check("correction_sign_ok", "correction_sign_ok", 1, None, "the late run less the early "
+              "run moves C1 and vtune the way that pulls the phase back (correction_sign_ok 1)"),
+        shown("check_ratio", "the late run, over its last 10 cycles: 15.9995 at tt (README)"),
+        shown("power_mw", "the late run: 27.06 mW at tt (README)"),
+        shown("check_start_ps", "the late run's phase error less the lock phase's, first edge"),
+        shown("check_end_ps", "the same, last edge"),
+        shown("check_dxc1_mv", "C1's node, late less early"),
+        shown("check_dvtune_mv", "vtune's mean, late less early"),
+        shown("band", "the band in use"),
+        shown("vtune_lock_v", "the lock voltage of that band"),
+    ), note="Both check runs on transistors alone (schematic), ten reference cycles each, "
+       "started in lock from the bench's own band, lock-voltage and alignment runs at the "
+       "crossing. Run by hand, one at a time, outside CI."),
 }
 
 
@@ -297,9 +375,32 @@ def tree_state():
     def git(*args):
         done = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
         return done.stdout.rstrip() if done.returncode == 0 else "unknown"
+    if git("rev-parse", "--show-toplevel") != str(ROOT):
+        return "unknown (not a git checkout)", []  # a copy of a tree inside another repository
     changed = [line[3:] for line in git("status", "--porcelain", "--", "netlist", "bench",
                                         "haglo").splitlines() if line.strip()]
     return git("rev-parse", "--short", "HEAD"), changed
+
+
+def run_script(spec, crossing, where, folder):
+    """Run a Python bench's own main() by hand at the point, the crossing added to its corners
+    as (process, passives, vdd, temp): its runs in folder/sim, what it prints in folder/STEM.log.
+    Returns its exit code (a bench that exits non-zero after printing is judged on its figures)."""
+    stem = Path(spec.deck).stem
+    argv = [spec.deck, "--corner", crossing, "--out", str(Path(folder).resolve() / "sim")]
+    code = (f"import sys; sys.path[:0] = [{str(ROOT)!r}, {str(ROOT / 'bench')!r}]\n"
+            "from haglo import corners\n"
+            f"corners.CORNERS[{crossing!r}] = {tuple(where[:4])!r}\n"
+            f"import {stem}\n"
+            f"sys.argv = {argv!r}\n"
+            f"sys.exit({stem}.main())\n")
+    with open(Path(folder) / f"{stem}.log", "w") as log:
+        try:
+            done = subprocess.run([sys.executable, "-c", code], cwd=ROOT, stdout=log,
+                                  stderr=subprocess.STDOUT, timeout=spec.minutes * 60)
+        except subprocess.TimeoutExpired:
+            raise ngspice.SimulationError(f"{spec.deck} ran over {spec.minutes} minutes") from None
+    return done.returncode
 
 
 def run_one(bench, crossing, out, command):
@@ -316,9 +417,13 @@ def run_one(bench, crossing, out, command):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     # assemble the deck at the point and run it; then its own post-processing, if any
     try:
-        header = corners.header(where.process, where.passives, where.vdd, where.temp)
-        text = sim.assemble(ROOT / spec.deck, header + ".option seed=1\n", list(spec.params))
-        ngspice.run(text, folder, stem, minutes=spec.minutes, raw=spec.raw)
+        if spec.deck.endswith(".py"):
+            stamp["exit"] = run_script(spec, crossing, where, folder)
+            stamp["command"] += f" (bench/{stem}.py --corner {crossing} --out {crossing}/{bench}/sim)"
+        else:
+            header = corners.header(where.process, where.passives, where.vdd, where.temp)
+            text = sim.assemble(ROOT / spec.deck, header + ".option seed=1\n", list(spec.params))
+            ngspice.run(text, folder, stem, minutes=spec.minutes, raw=spec.raw)
         if spec.post:
             post = subprocess.run([sys.executable, str(ROOT / spec.post),
                                    str(folder / f"{stem}.raw")],
@@ -376,7 +481,7 @@ def judge_checks(checks, figures, where):
             results.append((check, value, None, ""))
             continue
         ok = (low is None or value >= low) and (high is None or value <= high)
-        results.append((check, value, ok, "" if ok else f"{check.expr} = {value:.4g}, outside "
+        results.append((check, value, ok, "" if ok else f"{check.expr} = {_num(value, check)}, outside "
                         f"{_range(low, high)} ({check.budget})"))
     return results
 
@@ -412,12 +517,25 @@ def judge(bench, crossing, out):
     notes = [note + (f"; listed in signoff/pending as {check.listed}" if check.listed else "")
              for check, _, ok, note in results if ok is False]
     judged = [ok for _, _, ok, _ in results if ok is not None]
+    if stamp.get("exit"):
+        notes.append(f"{BENCHES[bench].deck} exited with {stamp['exit']}")
+        judged.append(False)
     return ("pass" if judged and all(judged) else "FAIL"), results, notes, stamp
+
+
+def _num(x, check=None):
+    """A figure as text: four digits, more where the check's range is narrow beside it, six
+    where it is shown and not judged."""
+    digits = 6 if check and check.low is None and check.high is None else 4
+    if check and all(isinstance(v, (int, float)) for v in (check.low, check.high)) and x:
+        digits = min(8, max(4, 4 + math.ceil(math.log10(abs(x) / (check.high - check.low)))))
+    return f"{x:.{digits}g}"
 
 
 def _range(low, high):
     """A check's range as text; limits are numbers or expressions."""
-    text = [f"{x:.4g}" if isinstance(x, (int, float)) else x for x in (low, high)]
+    check = Check("", "", low, high, "")
+    text = [_num(x, check) if isinstance(x, (int, float)) else x for x in (low, high)]
     if low is not None and high is not None:
         return f"{text[0]} .. {text[1]}"
     if low is None and high is None:
@@ -433,18 +551,98 @@ def _cell(verdict):
     return ("**FAIL**" if name == "FAIL" else name) + f", {stamp['cpu_s']:.0f} s"
 
 
-def write_doc(path, out, command):
-    """doc/crossings.md from the run folders under out; returns (runs, passes, fails, not run)."""
+KEPT = "Sections kept from the document before (their runs are not in this run folder): "
+
+
+def _heading(bench):
+    spec = BENCHES[bench]
+    return f"### {spec.block}: {spec.deck}" + (f" ({bench})" if bench != Path(spec.deck).stem else "")
+
+
+def _row_start(bench):
+    spec = BENCHES[bench]
+    return f"| {spec.block} | {spec.deck}" + "".join(f" --param {p}" for p in spec.params) + " |"
+
+
+def read_doc(path):
+    """What a document before gave: {heading: its section's lines}, {row start: summary row},
+    and its accounts of runs, [(bench names or None for the folder's runs, lines)]."""
+    lines = Path(path).read_text().split("\n") if Path(path).is_file() else []
+    sections, rows, accounts = {}, {}, []
+    heading = None
+    for i, line in enumerate(lines):
+        if line.startswith("### "):
+            heading = line
+            sections[heading] = [line]
+        elif heading:
+            sections[heading].append(line)
+        elif line.startswith("| ") and not line.startswith(("| Block |", "| Crossing |", "| ---")):
+            rows[" |".join(line.split(" |")[:2]) + " |"] = line
+        elif line.startswith(("The runs in the folder", "The runs saw commit")) and not any(
+                a is None for a, _ in accounts):
+            block = []
+            for later in lines[i:]:
+                if later.startswith(("Runs: ", KEPT)):
+                    break
+                block.append(later)
+            while block and not block[-1].strip():
+                block.pop()
+            accounts.append((None, block))
+        elif line.startswith(KEPT):
+            names = line[len(KEPT):].split(";")[0].split(", ")
+            quoted = []
+            for later in lines[i + 1:]:
+                if later.strip() and not later.startswith(">"):
+                    break
+                quoted.append(later[2:] if later.startswith("> ") else "")
+            while quoted and not quoted[-1].strip():
+                quoted.pop()
+            accounts.append((names, quoted[1:] if quoted and not quoted[0].strip() else quoted))
+    return sections, rows, accounts
+
+
+def _kept_cells(row):
+    """(verdicts, CPU seconds) of a kept summary row's cells."""
+    verdicts, cpu = [], 0.0
+    for cell in row.strip().strip("|").split(" | ")[2:]:
+        name = cell.split(",")[0].replace("**", "").strip()
+        verdicts.append(name if name in ("pass", "FAIL") else "not run")
+        if cell.rstrip().endswith(" s"):
+            cpu += float(cell.rstrip()[:-2].split(",")[-1])
+    return verdicts, cpu
+
+
+def write_doc(path, out, command, before=None):
+    """doc/crossings.md from the run folders under out; returns (runs, passes, fails, not run).
+    A bench with no run in out keeps its section and summary row from the document before
+    (before, a path), with that document's account of its runs."""
     count = {"pass": 0, "FAIL": 0, "not run": 0}
-    cpu_total = 0.0
+    cpu_total = kept_cpu = 0.0
     stamps = []
     body = []
+    old_sections, old_rows, old_accounts = read_doc(before) if before else ({}, {}, [])
+    kept = []
     summary = ["| Block | Bench | " + " | ".join(CROSSINGS) + " |", "|---|---|" + "---|" * len(CROSSINGS)]
     for bench, spec in BENCHES.items():
         verdicts = {x: judge(bench, x, out) for x in CROSSINGS}
-        summary.append(f"| {spec.block} | {spec.deck}" + "".join(f" --param {p}" for p in spec.params)
-                       + " | " + " | ".join(_cell(verdicts[x]) for x in CROSSINGS) + " |")
-        body += [f"### {spec.block}: {spec.deck}" + (f" ({bench})" if bench != Path(spec.deck).stem else ""), ""]
+        old_row = old_rows.get(_row_start(bench))
+        if all(v[0] == "not run" for v in verdicts.values()) and _heading(bench) in old_sections \
+                and old_row and set(_kept_cells(old_row)[0]) != {"not run"}:
+            kept.append(bench)
+            summary.append(old_row)
+            names, cpu = _kept_cells(old_row)
+            for name in names:
+                count[name] += 1
+            kept_cpu += cpu
+            body += old_sections[_heading(bench)]
+            while body and not body[-1].strip():
+                body.pop()
+            body.append("")
+            continue
+        summary.append(_row_start(bench) + " " + " | ".join(_cell(verdicts[x]) for x in CROSSINGS) + " |")
+        body += [_heading(bench), ""]
+        if spec.note:
+            body += [spec.note, ""]
         if spec.params:
             body += [f"Run with {', '.join('--param ' + p for p in spec.params)}.", ""]
         body += ["| Figure | Budget | " + " | ".join(CROSSINGS) + " |",
@@ -462,7 +660,7 @@ def write_doc(path, out, command):
                     cells.append("(not at this temperature)")
                 else:
                     _, value, ok, _ = mine[0]
-                    text = "not printed" if value is None else f"{value:.4g}"
+                    text = "not printed" if value is None else _num(value, check)
                     cells.append(text + {True: " pass", False: " **FAIL**", None: ""}[ok])
             expr = "" if check.expr == check.figure else f" ({check.expr})"
             body.append(f"| {check.figure}{expr} | {_range(check.low, check.high)}: {check.budget} | "
@@ -503,12 +701,20 @@ def write_doc(path, out, command):
         lines += ["", "The runs in the folder were made by:", "", *[f"    {c}" for c in commands]]
     commits = sorted({s["commit"] for s in stamps})
     changed = sorted({c for s in stamps for c in s["changed"]})
-    lines += ["", f"The runs saw commit {', '.join(commits) or 'none'}"
+    lines += ["", f"The runs in the folder saw commit {', '.join(commits) or 'none'}"
               + (f", with these files changed from it: {', '.join(changed)}." if changed else "."), ""]
+    # the kept sections, with what the document before said of their runs
+    for names, account in old_accounts:
+        mine = [b for b in kept if (names is None and not any(
+            b in (n or []) for n, _ in old_accounts)) or b in (names or [])]
+        if mine:
+            lines += [KEPT + ", ".join(mine) + "; their runs, as that document gave them:", "",
+                      *[f"> {x}" if x.strip() else ">" for x in account], ""]
     runs = sum(count.values())
     lines += [f"Runs: {runs}; pass: {count['pass']}; FAIL: {count['FAIL']}; not run: "
               f"{count['not run']}. CPU time of the runs in the folder: {cpu_total / 60:.1f} minutes "
-              "of one core.", "", *summary, "", "## The benches", ""]
+              "of one core" + (f"; of the kept sections' runs: {kept_cpu / 60:.1f}" if kept else "")
+              + ".", "", *summary, "", "## The benches", ""]
     Path(path).write_text("\n".join(lines + body).rstrip("\n") + "\n")
     return count, cpu_total
 
@@ -529,7 +735,8 @@ def main():
     # run the selected benches at the selected crossings
     command = "python3 scripts/crossings.py " + " ".join(sys.argv[1:])
     if not args.judge_only:
-        jobs = [(b, x) for b in (args.bench or BENCHES) for x in (args.crossing or CROSSINGS)]
+        every = [b for b, spec in BENCHES.items() if not spec.deck.endswith(".py")]
+        jobs = [(b, x) for b in (args.bench or every) for x in (args.crossing or CROSSINGS)]
         with concurrent.futures.ProcessPoolExecutor(max_workers=args.jobs) as pool:
             futures = {pool.submit(run_one, b, x, args.out, command): (b, x) for b, x in jobs}
             for future in concurrent.futures.as_completed(futures):
@@ -539,7 +746,7 @@ def main():
                       flush=True)
 
     # judge every run folder and write the document
-    count, cpu = write_doc(args.doc, args.out, command.strip())
+    count, cpu = write_doc(args.doc, args.out, command.strip(), before=args.doc)
     print(f"pass = {count['pass']}")
     print(f"fail = {count['FAIL']}")
     print(f"not_run = {count['not run']}")

@@ -75,13 +75,83 @@ def test_the_worst_of_two_figures_is_judged_in_either_order(up, dn):
     assert value == 5.0 and ok is False
 
 
-def test_a_limit_that_is_another_figure():
-    check = crossings.BENCHES["loop_filter"].checks[1]  # tap_mid_v between tap_lo_v and tap_hi_v
-    where = crossings.point("loop_filter", "A")
-    figures = {"tap_lo_v": 0.40, "tap_mid_v": 0.60, "tap_hi_v": 0.68}
-    assert crossings.judge_checks([check], figures, where)[0][2] is True
-    figures = {"tap_lo_v": 0.40, "tap_mid_v": 0.70, "tap_hi_v": 0.68}
-    assert crossings.judge_checks([check], figures, where)[0][2] is False
+def judged(bench, crossing, figures, *names):
+    """{figure: (value, verdict)} of a bench's checks on the given figures at a crossing."""
+    checks = [c for c in crossings.BENCHES[bench].checks if c.figure in names]
+    assert len(checks) == len(names)
+    results = crossings.judge_checks(checks, figures, crossings.point(bench, crossing))
+    return {check.figure: (value, ok) for check, value, ok, _ in results}
+
+
+def test_the_window_thresholds_are_printed_and_their_supply_and_slope_judged():
+    # the thresholds follow process by design: printed, never judged, but both sweeps must be there
+    good = {"v_lo_114_v": 0.5225, "v_lo_126_v": 0.480, "v_hi_114_v": 0.8895, "v_hi_126_v": 0.800}
+    assert judged("win_comp", "A", good, "V_lo", "V_hi") == {"V_lo": (0.5225, None), "V_hi": (0.8895, None)}
+    assert judged("win_comp", "D", good, "V_lo")["V_lo"] == (0.480, None)
+    assert judged("win_comp", "B", {"v_lo_126_v": 0.321}, "V_lo")["V_lo"] == (None, False)
+    # at most 5 mV over the supply, either threshold, either sign
+    assert judged("win_comp", "C", {"v_lo_supply_mv": 2.0, "v_hi_supply_mv": -3.0},
+                  "v_lo_supply_mv")["v_lo_supply_mv"] == (3.0, True)
+    assert judged("win_comp", "C", {"v_lo_supply_mv": 17.85, "v_hi_supply_mv": 1.0},
+                  "v_lo_supply_mv")["v_lo_supply_mv"] == (17.85, False)
+    # slopes inside -1.4 .. -0.6 mV/C, the worst of the two in either order
+    for lo, hi in ((-1.447, -1.18), (-1.18, -1.447)):
+        got = judged("win_comp", "C", {"tc_lo_mv_per_c": lo, "tc_hi_mv_per_c": hi}, "tc_lo_mv_per_c")
+        assert got["tc_lo_mv_per_c"] == (-1.447, False)
+    got = judged("win_comp", "A", {"tc_lo_mv_per_c": -0.73, "tc_hi_mv_per_c": -0.68},
+                 "tc_lo_mv_per_c", "tc_hi_mv_per_c")
+    assert got == {"tc_lo_mv_per_c": (-0.73, True), "tc_hi_mv_per_c": (-0.68, True)}
+
+
+def test_the_taps_are_judged_as_ratios_of_vref_inside_the_window():
+    names = ("tap_lo_ratio", "tap_mid_ratio", "tap_hi_ratio", "tap_lo_v", "tap_hi_v")
+    good = {"tap_lo_ratio": 0.600, "tap_mid_ratio": 0.792, "tap_hi_ratio": 0.950, "tap_lo_v": 0.439,
+            "vlo_node_v": 0.415, "tap_hi_v": 0.698, "vhi_node_v": 0.732}
+    assert all(ok for _, ok in judged("loop_filter", "A", good, *names).values())
+    # a ratio 0.010 off, and the cold tap above V_hi's node
+    bad = {**good, "tap_hi_ratio": 0.964, "tap_hi_v": 0.740}
+    got = judged("loop_filter", "A", bad, *names)
+    assert [name for name, (_, ok) in got.items() if not ok] == ["tap_hi_ratio", "tap_hi_v"]
+    assert got["tap_hi_v"][0] == pytest.approx(-0.008)
+
+
+def test_a_python_bench_that_exits_non_zero_fails_on_its_printed_figures(tmp_path):
+    folder = tmp_path / "B" / "check"
+    folder.mkdir(parents=True)
+    (folder / "check.log").write_text("* the band\ncheck_ratio = 15.9995\npower_mw = 27.1\n"
+                                      "check_count_misses = 2\ncorrection_sign_ok = 1\n")
+    (folder / "run.json").write_text('{"bench": "check", "crossing": "B", "cpu_s": 600.0, '
+                                     '"exit": 1, "error": null, "commit": "x", "changed": []}')
+    verdict, results, notes, _ = crossings.judge("check", "B", tmp_path)
+    assert verdict == "FAIL"
+    assert by_figure(results)["check_count_misses"] == (2.0, False)
+    assert by_figure(results)["correction_sign_ok"] == (1.0, True)
+    assert notes[-1] == "bench/check.py exited with 1"
+
+
+def test_a_bench_with_no_run_keeps_its_section_from_the_document_before(tmp_path):
+    out = tmp_path / "runs"
+    shutil.copytree(CASES, out)
+    first = tmp_path / "first.md"
+    count, _ = crossings.write_doc(first, out, "first")
+    # tspc_div4 runs again at A only; the rest keep what the first document said
+    again = tmp_path / "again"
+    shutil.copytree(CASES / "A" / "tspc_div4", again / "A" / "tspc_div4")
+    doc = tmp_path / "crossings.md"
+    shutil.copy(first, doc)
+    count2, cpu = crossings.write_doc(doc, again, "again", before=doc)
+    text = doc.read_text()
+    assert cpu == pytest.approx(6.5)
+    # bias and cold_start are kept with their verdicts; tspc_div4 is judged again (now run at A only)
+    assert count2 == {"pass": 2, "FAIL": 2, "not run": count["not run"] + 3}
+    assert "| whole PLL | bench/cold_start.sp | **FAIL**, 1800 s | not run | not run | not run |" in text
+    assert "| tspc_div4 | bench/tspc_div4.sp | pass, 6 s | not run | not run | not run |" in text
+    assert crossings.KEPT + "bias, cold_start; their runs" in text
+    assert "> The runs in the folder were made by:\n>\n>     hand-written case\n" in text
+    # and a third document keeps them with the same account
+    crossings.write_doc(doc, again, "third", before=doc)
+    assert doc.read_text().split("Runs: ")[1] == text.split("Runs: ")[1]
+    assert crossings.KEPT + "bias, cold_start; their runs" in doc.read_text()
 
 
 def test_the_worst_point_of_a_block_replaces_its_crossings_default():
