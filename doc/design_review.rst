@@ -313,12 +313,17 @@ Severity: *breaks* (a locked row or a requirement fails), *margin* (a row's marg
      - CI time: bench loop 26 min of wall time a corner, the fault reran a 14-minute bench blocks.
      - CI over its aim
      - The check runs are bench check, started in lock from its own VCO runs; bench blocks' VCO
-       part from one sweep a band (600 s to about 190 s), the helper part's runs shortened.
-     - cpu_s of benches blocks, loop and check, and CI's wall time in the README.
+       part from one sweep a band (600 s to about 190 s), the helper part's runs shortened; the
+       runs that do not wait for each other side by side, three at most (bench blocks about 6
+       minutes of wall time a corner, bench loop about 18, bench check about 9).
+     - cpu_s and wall_s of benches blocks, loop and check, and CI's wall time in the README;
+       benches check's rows check_count and check_correction.
    * - G9
      - The whole deck's transient stood on the edge of convergence (check run at slow with a
        4 ps largest step; the PFD's reset node).
      - a hazard for every loop run
      - Estimated wire loads on the PFD's reset loop (rstb 3 fF and its internal nodes), which
        keep a linear capacitance on the reset node.
-     - The check run at slow with a 4 ps largest step, by hand (doc/failures.md).
+     - The check run at slow with a 4 ps largest step, and the same deck with the supply ramped
+       from 1.14 to 1.26 V over 400 ns (500 ns, no abort, every reference cycle at 16 VCO
+       cycles), by hand (doc/failures.md).

@@ -144,11 +144,13 @@ More figures of bench blocks (schematic, at -40 / 27 / 125 C of each corner):
 More figures of bench loop (schematic; the settling run 600 ns with the gear for its first
 300 ns): bands 15 / 13 / 16 at tt / slow / fast, lock vtune 0.522 / 0.515 / 0.568 V; no FLL
 pump pulse in the whole settling run at any corner; the model's /16 edges 824 / 961 ps after
-the sampling instant, as the settling run's; CPU 1730 / 1734 / 1889 s of one core a corner by
-hand on the landing before; bench loop without the check runs is now 906 to 1151 s a corner
+the sampling instant, as the settling run's. CPU: bench loop 906 to 1151 s of one core a corner
 by hand (the settling run 630 to 754 s at a largest step of 10 ps, which its Verilog-A
 oscillator's integrated phase allows: against 5 ps at tt the trajectories agree within 0.46 ps,
-against 4 ps at slow within 0.21 ps), and bench check 549 to 709 s.
+against 4 ps at slow within 0.21 ps), bench check 549 to 709 s. Runs that do not wait for each
+other go side by side (at most three ngspice runs at once): the free runs at codes 8 and 24, the
+model's parameter runs beside the settling run, bench check's two check runs; at tt by hand
+bench loop took 1058 s of wall time (1282 s one run after another) and bench check 536 s (853).
 
 ![Lock transient](doc/lock_transient.png)
 ![Tuning curves](doc/tuning_curves.png)

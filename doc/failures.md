@@ -221,6 +221,39 @@ One entry a failure met while designing: what failed, its cause, its fix. Newest
   temperature (K_pd +22 % from -40 to 125 C at tt, R +3 %), which a smaller share of 2/g_m in
   the degenerated g_m would not remove. The model's bandwidth rows at each corner say whether a
   third attempt (the 2-bit gain code of the plan) is needed.
+- **F1, attempt 3 (where the process spread comes from):** K_pd x R runs 0.0133 at slow against
+  0.0162 at fast (27 C). Zero-volt probes in a copy of the detector, bench blocks' gear-0 deck
+  with its phase step moved to 96.5 ns so that the bias has settled (scratch decks, not kept),
+  split K_pd's fast/slow ratio of 1.498 into: the held swing per radian 0.975, the pair's g_m
+  1.337 (R 1.220, so g_m x R 1.096: 2/g_m1 is about 43 % of the degenerated 2/g_m, and the tail
+  moves 1.45 from slow to fast), the pump window 1.073, the steering share 1.028 and the mirrors
+  1.042; their product is the measured ratio. The window: the steering switches took pulse itself
+  on 49 um of gate, and with their sources at x1 (0.505 V at slow, 0.708 at fast) they opened
+  only near its top, where pulse is 0.72 ns wide at slow and 0.84 at fast. A buffer of its own
+  for the steering (the window is then pulse's width at 0.45 vdd), R_deg 7.0 kohm and the mirror
+  diodes x1.04 bring slow/fast to 0.932 and the model's bandwidth to 3.00..4.48 / 2.94..4.62 /
+  3.30..5.08 MHz at tt / slow / fast (bench blocks by hand, every part), inside 2.9..5.2. It
+  broke row wake_error: 4.83 / 6.30 / 5.28 ps against 5. Swapping groups of the new detector's
+  figures into the old parameter set (the wake runs of bench/logic_runs.py on each) puts the
+  whole rise in the characteristic's even part: the old characteristic scaled by 1.09 gives
+  4.06 ps at slow, the new one's odd part with the old even part 4.11, the new one whole 5.75.
+  That even part is the offset's drift with temperature (slow 24 / 37 / 69 nA, fast -74 / -29 /
+  46 nA at -40 / 27 / 125 C, against 7 / 11 / 28 and -89 / -48 / 10 before), from the sink path's
+  10:1 nMOS mirror, whose ratio falls from 0.122 to 0.101 between 5 and 100 uA at slow and which
+  the longer window drives harder. The window's end also moves about 200 ps later: with clk2g 72
+  ps after the sampling edge at slow, 125 C, it ends 185 ps before the track edge (381 before).
+  Fix: the sink path's nMOS stage a self-biased cascode (a 3 kohm rppd from its pMOS into the
+  diode lifts the cascodes' gates, so that every bottom device sits at one Vds and out no longer
+  sets it), its pMOS 57.4u against the diodes' 52.7u to set the offset's level; the offset's
+  drift from -40 to 125 C is -16 / +17 / +22 nA at slow / tt / fast against +21 / +63 / +98
+  before (the detector part by hand). bench blocks by hand, every part, three corners: bandwidth
+  3.00..4.47 / 2.96..4.62 / 3.23..5.07 MHz, inside 2.9..5.2; margin at least 59.5 / 56.8 / 58.9
+  deg (geared 55.7 / 43.5 / 55.7); wake error 2.70 / 3.33 / 3.86 ps (3.81 / 4.65 / 4.48 before);
+  ramp error 4.93 / 5.23 / 4.95 ps (8.79 / 8.30 / 8.71 before); K_pd x R 0.0143..0.0146 at slow,
+  0.0152..0.0172 at tt, 0.0157..0.0193 at fast (spread 1.35 against 1.43; slow/fast at 27 C
+  0.914). Left: the offset's level at slow is 46 to 63 nA (7 to 28 before), the gear-1 clip at
+  slow stays under its requirement, the release charge at fast, 125 C is 10.1 fC (5.0 before),
+  and the window's later end (185 ps before the track edge at the worst clk2g phase).
 - **Open, row bandwidth_low, attempt 3 (a flatter K_vco):** the model's rows put the least
   bandwidth at the window's ends, where the varactors' C(V) flattens. Measured at tt, 27 C, band
   15, vtune in 50 mV steps (the VCO bench's deck with its own sweep; scratch decks, not kept):
@@ -411,6 +444,23 @@ One entry a failure met while designing: what failed, its cause, its fix. Newest
   2-bit pump-gain code set from K_vco by counts would take out the f^3 share of the spread
   (about 1.16 between 3.9 and 4.1 GHz) but not K_pd x R's 1.37 between slow and fast, so the
   code alone may still leave slow near 2.9 MHz (listed, sspd_gain_code).
+- **Open, the design band 2.9..5.2 MHz, attempt 5 (the plan's 2-bit pump-gain code, by
+  what-if before building it):** scripts/gain_code.py on the three corners' parameter sets of
+  bench blocks (by hand, `python3 bench/blocks.py --corner C --out build/runs/...`, the landed
+  design) reads the two counts' difference between the filter's low and high taps in every band
+  in use (8192 clk_log cycles, 0.49 MHz a count) and judges every lock point with every code its
+  band can get at -40, 27 or 125 C. The counts are 67..97 at tt, 78..105 at slow and 58..89 at
+  fast: they carry the taps' spacing (0.35 vref, and vref follows the pMOS threshold: 0.73 /
+  0.82 / 0.64 V at tt / slow / fast, 27 C) and the temperature (vref falls about 1 mV/C) more than
+  K_vco, which peaks at 158..166 MHz/V at every corner. What separates slow from fast is K_pd x R
+  (0.0133 against 0.0162 at 27 C), which no count of the VCO sees. The best code that lowers the
+  gain as the count rises (the plan's compensation; a search over step ratio 1.03..1.12, width
+  2..8 counts and each class's thresholds, then the exact model): 3.11..4.61 / 2.81..4.29 /
+  3.49..5.36 MHz at tt / slow / fast. The best that raises it (reading process through vref's
+  spacing): 2.98..4.95 / 2.78..5.24 / 3.35..5.13 MHz. Neither holds 2.9..5.2 at every corner,
+  so the code is not built; the cause is the detector's process spread. **Met** once that spread
+  was mended (F1, attempt 3, in the detector's section: the steering's own buffer and the
+  cascoded sink): 3.00..4.47 / 2.96..4.62 / 3.23..5.07 MHz with no code.
 - **The classes' start codes 11 / 7 / 4 left the hot class short at fast:** the drift relative to
   the window is nearly all on heating (the tank's own coefficient steepens above 27 C: about
   0 MHz between -40 and 27 C, 17 / 12 / 25 MHz between 27 and 125 C at tt / slow / fast), and
@@ -458,4 +508,9 @@ One entry a failure met while designing: what failed, its cause, its fix. Newest
   without the loads and none in 11 with them. With the loads, at slow with a 4 ps largest step:
   bench check 0 misses, the correction's sign right, 26.24 mW; bench loop's settling run p-p
   0.208 ps, start 68.42 ps, model error 7.78 %. The loads lengthen t_reset at tt from 408 to
-  445 ps. The slow supply ramp that aborted at 414 ns was not rerun.
+  445 ps. The slow supply ramp that aborted at 414 ns, rerun on the loaded PFD: bench check's
+  late-run deck at slow (python3 bench/check.py --corner slow, the committed tree) with the
+  stimulus's Vdd ramped 1.14 -> 1.26 V from 10 to 410 ns, 500 ns at a 4 ps largest step (a
+  scratch deck, not kept): no abort (2213 s of CPU); every one of its 123 reference cycles holds
+  16 VCO cycles, the tank's rising zero crossing moves from 156.4 to 159.2 ps after refin and
+  vtune from 0.522 to 0.526 V.
