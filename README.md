@@ -49,37 +49,36 @@ signoff/pending gives its reason.
 | range_low: lowest f reached <= 3.9 GHz, worst of -40/27/125 C (vtune between the window's thresholds, fine code 7) | 3.590 GHz | 3.523 | 3.652 | bench blocks | schematic |
 | range_high: highest f reached >= 4.1 GHz, worst of -40/27/125 C | 4.497 GHz | 4.500 | 4.483 | bench blocks | schematic |
 | band_overlap: >= 0.3 of a step | 0.66 | 0.61 | 0.61 | bench blocks | schematic |
-| bandwidth_low: least -3 dB bandwidth >= 2.5 MHz | 2.92 MHz | 2.64 | 3.29 | bench blocks (model/rows.py) | model |
-| bandwidth_high: greatest -3 dB bandwidth <= 6 MHz | 4.32 MHz | 4.09 | 5.02 | same | model |
-| phase_margin: >= 50 deg | 59.6 deg | 58.0 | 59.1 | same | model |
+| bandwidth_low: least -3 dB bandwidth >= 2.5 MHz | 3.00 MHz | 2.96 | 3.23 | bench blocks (model/rows.py) | model |
+| bandwidth_high: greatest -3 dB bandwidth <= 6 MHz | 4.47 MHz | 4.62 | 5.07 | same | model |
+| phase_margin: >= 50 deg | 59.5 deg | 56.8 | 58.9 | same | model |
 | ramp_slips: no slip, -40 to 125 C and back at 20 C/ms | 0 | 0 | 0 | bench blocks (bench/logic_runs.py, the logic in Icarus) | model |
-| ramp_error: peak phase error <= 20 ps | 8.79 ps | 8.30 | 8.71 | same | model |
-| wake_error: <= 5 ps 1 to 2 us after a wake, 10 C from where it slept | 3.81 ps | 4.65 | 4.48 | same | model |
+| ramp_error: peak phase error <= 20 ps | 4.93 ps | 5.23 | 4.95 | same | model |
+| wake_error: <= 5 ps 1 to 2 us after a wake, 10 C from where it slept | 2.70 ps | 3.33 | 3.86 | same | model |
 | jitter, spur (and stretch) | not built | | | | |
-| duty: 46..54 %, 16 mismatch samples a corner | 49.74 to 50.31 % | 49.61 to 50.33 | 49.73 to 50.42 | bench driver, in the last sign-off run (the driver and its bias unchanged since) | schematic |
-| power: <= 36 mW at tt | 27.13 mW (the alignment run at the lock voltage, pump side isolated) | | | bench loop at tt | schematic |
-| lock_typical, lock: settled p-p <= 1.0 ps | 0.090 ps | 0.223 | 0.065 | bench loop (settling run) | schematic, VCO and dividers fitted |
+| duty: 46..54 %, 16 mismatch samples a corner | 49.74 to 50.31 % | 49.61 to 50.33 | 49.73 to 50.42 | bench driver | schematic |
+| power: <= 36 mW at tt | 27.15 mW (the alignment run at the lock voltage, pump side isolated) | | | bench loop at tt | schematic |
+| lock_typical, lock: settled p-p <= 1.0 ps | 0.080 ps | 0.209 | 0.048 | bench loop (settling run) | schematic, VCO and dividers fitted |
 | lock_typical_ratio, lock_ratio: 15.999..16.001 | 16.0000 | 15.9999 | 16.0000 | same | same |
-| lock_typical_start, lock_start: start error >= 20 ps | 59.4 ps | 68.5 | 53.5 | same | same |
-| model_agreement: <= 20 % | 6.1 % | 7.5 | 9.1 | bench loop (settling run against the model) | model against schematic |
+| lock_typical_start, lock_start: start error >= 20 ps | 59.1 ps | 69.1 | 52.2 | same | same |
+| model_agreement: <= 20 % | 8.4 % | 6.1 | 11.0 | bench loop (settling run against the model) | model against schematic |
 | logic_failures: 0 | 0 (listed misses in bench/logic_tb/known_misses.txt) | | | bench logic (model/params_tt.json) | model |
 | logic_cases: >= 8 | 24 | | | same | model |
 | logic_reset: no unknown output after reset | 0 | | | same | RTL in Icarus |
 | slack_*, slack_derate, route_violations | OpenROAD flow not built | | | | |
-| cold_start (own row): whole PLL at ss, 1.14 V, -40 C, VCO >= 3.4 GHz | | 3.934 GHz (band 16, mid tap) | | bench cold_start | schematic |
+| cold_start (own row): whole PLL at ss, 1.14 V, -40 C, VCO >= 3.4 GHz | | 3.924 GHz (band 16, mid tap) | | bench cold_start | schematic |
+| check_count, check_correction (own rows): the check runs on transistors, every reference cycle at 16 VCO cycles, the correction's sign right | 0 misses, sign right | 0, right | 0, right | bench check | schematic |
 
 Bench check (transistors alone, ten reference cycles after the VCO's start, from its own band
-and lock-voltage runs): every reference cycle holds 16 VCO cycles (check_count_misses 0) and the
-correction has the right sign (correction_sign_ok 1) at tt (check_ratio 15.9995, 27.06 mW) and
-at slow (also with a largest step of 4 ps), by hand on this landing's tree.
+and lock-voltage runs), read by rows check_count and check_correction: check_ratio 15.9992 /
+15.9987 / 15.9989 and 27.08 / 26.26 / 28.29 mW at tt / slow / fast.
 
-The figures of bench blocks come from by-hand runs of `python3 bench/blocks.py --corner C --out
-build/runs/lead/blocks1_C` on this landing's circuits (the window and filter netlists took a
-last edit while those runs were under way; the clean-clone sign-off run of this landing gave the
-same figures); bench loop's from the clean-clone sign-off run (`signoff run signoff/haglo.toml`,
-bench loop at each corner); bench logic's and cold_start's from `python3
-bench/logic.py` and `python3 bench/sim.py bench/cold_start.sp --corner slow --temp -40`. Every
-run is deterministic, so the sign-off run gives the same figures for the same tree.
+Every figure of the table comes from the clean-clone sign-off run of this landing's tree
+(`make test`, which runs `signoff run signoff/haglo.toml`: benches blocks, loop and check at each
+corner, bench logic, bench driver and bench cold_start); by-hand runs of `python3 bench/blocks.py
+--corner C --out DIR`, `python3 bench/loop.py` and `python3 bench/check.py` at slow gave the same
+figures. Every run is deterministic, so the sign-off run gives the same figures for the same
+tree.
 
 `model_error_pct` (row model_agreement) is defined as the largest difference between the phase
 error of bench loop's settling run and that of the model started from the same codes, start
@@ -115,9 +114,12 @@ More figures of bench blocks (schematic, at -40 / 27 / 125 C of each corner):
   1.01 / 0.92 MHz at tt; the unit's capacitance ramps 10..90 % in 1.92 us at tt, 2.80 at slow,
   1.32 at fast; tank coefficient -0.236 (tt), -0.212 (slow), -0.247 (fast) MHz/C; bench vco
   shows 35.7 mV p-p of 8 GHz ripple on vtune through the filter (listed, vco_ripple_g7).
-- Detector (driven at the tank amplitude the VCO part measured): K_pd 1.79 / 1.75 / 1.90 uA/rad
-  at tt, 1.48 / 1.43 / 1.36 at slow, 2.23 / 2.13 / 2.41 at fast; x8.7 to x10.2 in gear; offset
-  at the lock phase -89 to +28 nA; clip 1.24 to 2.34 uA; the gear's release -0.9 to 5.0 fC.
+- Detector (driven at the tank amplitude the VCO part measured): K_pd 1.81 / 1.81 / 1.99 uA/rad
+  at tt, 1.59 / 1.54 / 1.52 at slow, 2.15 / 2.05 / 2.47 at fast (K_pd x R 0.0143 to 0.0193, slow
+  / fast 0.914 at 27 C); x8.6 to x10.5 in gear; offset at the lock phase +10 to +63 nA, its drift
+  from -40 to 125 C within 22 nA at each corner; clip 1.42 to 2.45 uA (gear 1: 11.8 to 21.7 uA,
+  0.94 to 0.99 of its requirement at slow, listed sspd_clip_cold); the gear's release -2.2 to
+  10.1 fC.
 - Filter: R 8.48 kohm, R in gear 2.68 kohm, C1 31.1 pF, C2 2.06 pF at tt (R 9.32 / 7.64 kohm at
   slow / fast); preset taps 0.600 / 0.788 / 0.954 of vref (hot / mid / cold): 0.439 / 0.577 /
   0.698 V at tt, 27 C.
@@ -130,8 +132,10 @@ More figures of bench blocks (schematic, at -40 / 27 / 125 C of each corner):
   V_SG reference (vref) that moves 0.9 to 4.9 mV over 1.14..1.26 V; static hysteresis 4.4 to
   12.4 mV; the class thresholds on vptat stay ratios of vdd (0.530 / 0.700 V at tt).
 - Model: the rows over every lock point in the window at every fine code 0..15 (about 1900 a
-  corner); geared margin 55.8 / 47.9 / 55.6 deg at tt / slow / fast (plan >= 40 deg); the least
-  bandwidth lies at 3.9 GHz near a window edge (K_vco 119 to 125 MHz/V).
+  corner); the bandwidth 3.00..4.47 / 2.96..4.62 / 3.23..5.07 MHz at tt / slow / fast, inside
+  the design band 2.9..5.2 MHz with no gain code (scripts/gain_code.py judged the plan's 2-bit
+  code on the detector before: it could not hold the band, doc/failures.md); geared margin 55.7
+  / 43.5 / 55.7 deg (plan >= 40 deg).
 - Logic around the model (bench/logic_runs.py, cocotb and Icarus): nine ramp runs, both ways
   from the least and the largest band residual, from each class's inner edges and once from a
   lock point on V_lo set by register override; 0 to 12 / 13 / 12 fine steps a run, none ending
@@ -161,28 +165,32 @@ model from the same start (model_error_pct 6.3 %).
 
 ## Status
 
-This landing moves the loop's tuning window onto the varactors' steep part. The window
-comparator's thresholds come from a pMOS V_SG reference that does not follow vdd and moves with
-the varactors' threshold (new port `vref` of win_comp and loop_filter), the filter's preset taps
-from the same reference; the band is chosen by the sign of its count and each temperature class
-starts from its own fine code; the reset code window comes from bench blocks' band tables; bench
-blocks measures the VCO's table at 25 mV steps from one sweep a band; the model's rows judge every
-lock point in the window at every fine code; and the check runs became bench `check`. What is
-not met or not built stands in [signoff/pending](signoff/pending), which CI prints. In short:
+This landing holds the loop's gain over process and puts the benches' independent runs side by
+side. The detector's steering switches take a buffer of their own, so that the pump's window is
+pulse's width at 0.45 vdd and no longer shrinks at slow, and the sink path's nMOS mirror is a
+self-biased cascode, whose ratio holds with the current, so that the offset stays flat over
+temperature. What is not met or not built stands in [signoff/pending](signoff/pending), which CI
+prints. In short:
 
-- Every locked row that is built is met at every corner; rows bandwidth_low, phase_margin and
-  wake_error, missed at the landing before, are met, and the model-row fault (filter_r_half)
-  counts again (42 / 42 / 40 deg with R/2 by hand).
-- The plan's design band of 2.9 to 5.2 MHz is left at slow (2.64 MHz): the 2-bit pump-gain code
-  of the plan is the next step (sspd_gain_code).
-- The reset code window lets a reference 4 MHz above the range (260.25 MHz) lock at 16x at tt;
-  the window set at test rejects it (see Register map).
-- G7: the vtune ripple moves the VCO by 424 ppm; the window's top over-tracks process at fast;
-  the crossings script still judges the old comparator.
-- CI on a clean clone of this landing's tree: 46.2 minutes of wall time on eight cores, 156.9
-  core-minutes of user CPU (the rows 1395 s, the faults 1341 s), SIGNOFF OPEN with every failing
-  item on the pending list; over the 40-minute aim (ci_time). Bench check is not yet read by a
-  row, so the sign-off run does not run it (check_not_gated).
+- Every locked row that is built is met at every corner; bench check's two check runs are read by
+  rows check_count and check_correction at every corner.
+- The model's bandwidth lies inside the plan's design band of 2.9 to 5.2 MHz at every corner
+  (3.00..4.47 / 2.96..4.62 / 3.23..5.07 MHz); K_pd x R's slow / fast ratio at 27 C went from 0.82
+  to 0.91; the wake error fell to 2.70 / 3.33 / 3.86 ps and the ramp error to about 5 ps. The
+  plan's 2-bit pump-gain code was judged on the model first (scripts/gain_code.py) and could not
+  have held the band on the detector before, since no count of the VCO sees K_pd x R; it is not
+  built.
+- Benches blocks, loop and check run the runs that do not wait for each other side by side, at
+  most three ngspice runs at once (bench blocks about 6 minutes of wall time a corner). CI on a
+  clean clone of this landing's tree: 32.7 minutes of wall time on eight cores (the rows 1266 s,
+  the faults 637 s, 3 of 3 caught), SIGNOFF OPEN with every failing item on the pending list;
+  the benches' CPU was about 181 core-minutes, over the aim of about 120 (ci_core_minutes).
+- At the crossings (doc/crossings.md, by hand, outside CI, on the tree before the detector's
+  change): bench loop and bench check pass at all four; win_comp's thresholds move 17.85 mV over
+  the supply at C, and the hot tap lies 1.1 mV above V_lo at A.
+- G7 (the vtune ripple moves the VCO by 424 ppm) and the window's top over-tracking process
+  remain; the reset code window lets 260.25 MHz lock at 16x at tt (the window set at test
+  rejects it).
 - The layout, the spur, the noise estimates and jitter, the Verilog-A oscillator's own fit, the
   OpenROAD flow, standby characterisation and the datasheet are later work.
 
@@ -235,7 +243,7 @@ The blocks (schematic figures at tt unless stated):
 | vco | 7.2 mA | 54 MOS | start-up gm R_p/2 >= 3.35 (slow); band step about 28 MHz; fine unit about 1 MHz |
 | coil | | | L_diff 1.00 nH; Q_diff 10 at 4 GHz and 27 C (7.4 at 125 C, series R tc1 3.53e-3/K, the kit's aluminium figure) |
 | vco_buf | 1.95 mA | 5 MOS | |
-| ref_buf + sspd | 0.52 mW (241 + 190 uA) | 20 MOS + 5 kit cells; 38 MOS | |
+| ref_buf + sspd | about 0.54 mW (241 + about 207 uA; the steering's buffer adds about 17 uA) | 20 MOS + 5 kit cells; 61 MOS | |
 | loop_filter | ladder and its amplifier only while preset = 1 | 30 MOS | |
 | cml_div2 | 2.0 mA | 16 MOS | |
 | cml2cmos | 0.36 mA | 11 MOS | |

@@ -426,6 +426,14 @@ One entry a failure met while designing: what failed, its cause, its fix. Newest
   over bench loop's own 40-minute limit on one ngspice run (the first CI run's whole fast bench
   took 40.7 minutes of CPU, with eight runs side by side). Fix: 80 minutes a run and 90 for the
   bench; the cause, a loop bench over the 30-minute rule, stays open (signoff/pending: loop_cpu).
+- **CI took 46.2 minutes on eight cores against 40:** every bench ran its ngspice runs one after
+  another, so the model-row fault's reruns of bench blocks (two corners at a time) took 1341 s
+  and the slowest corner's bench loop set the rows' 1395 s. Fix: the runs that do not wait for
+  each other side by side, three ngspice runs at most (a part's three temperatures; bench loop's
+  free runs and its model runs beside the settling run; bench check's two check runs; the ramp in
+  three Icarus runs), and benches blocks and check at a lower priority than bench loop. The
+  clean-clone run then took 1962 s (rows 1266 s, faults 637 s). Its CPU, about 181 core-minutes,
+  is unchanged work and stays over the aim (ci_core_minutes).
 
 ## The window on the varactors' steep part
 
