@@ -163,13 +163,17 @@ Severity: *breaks* (a locked row or a requirement fails), *margin* (a row's marg
      - Detector gain 1.22 / 2.45 / 2.97 uA/rad at slow / tt / fast (0.65 at ss, 1.14 V, -40 C):
        the loop runs 1.9..5.2 MHz over the corners.
      - breaks row bandwidth_low
-     - g_m by a 5.2 kohm rppd degeneration that tracks the filter's R; the pump's on-time two
+     - g_m by a 7.0 kohm rppd degeneration that tracks the filter's R; the pump's on-time two
        clk2g cycles from the first after the sampling edge (three kit flip-flops in ref_buf,
-       D = 4/16); the hold common mode from a diode stack. K_pd x R spreads 1.43 (was 2.4 in
-       K_pd alone); the plan's 2-bit gain code is not built (listed, two attempts recorded in
-       doc/failures.md).
+       D = 4/16); the hold common mode from a diode stack; the steering switches on a buffer of
+       their own, so that the window is pulse's width at 0.45 vdd at every corner; the sink
+       path's nMOS mirror a self-biased cascode, so that the offset holds over temperature.
+       K_pd x R spreads 1.35 (2.4 in K_pd alone, 1.43 before the buffer), slow / fast 0.91 at
+       27 C; the plan's 2-bit gain code judged on the model (scripts/gain_code.py) and not built
+       (three attempts and the what-if in doc/failures.md).
      - bench blocks (detector and filter parts) at tt, slow, fast and -40/27/125 C; rows
-       bandwidth_low and bandwidth_high from the model at each corner.
+       bandwidth_low and bandwidth_high from the model at each corner: 3.00..4.47 /
+       2.96..4.62 / 3.23..5.07 MHz, inside the plan's 2.9..5.2.
    * - F2
      - The pump's linear range is about 5 ps (0.3 uA of clip at 2.45 uA/rad); a wake at a
        random phase starts outside it.
@@ -259,11 +263,11 @@ Severity: *breaks* (a locked row or a requirement fails), *margin* (a row's marg
        (port vref) that does not follow vdd and moves about -0.9 mV/C; the filter's preset taps
        from vref; bench blocks' VCO table at 25 mV steps from one vtune sweep a band; the model's
        rows over every lock point inside the window at every fine code.
-     - bench blocks by hand at tt / slow / fast: bandwidth 2.92..4.32 / 2.64..4.09 / 3.29..5.02
-       MHz, least margin 59.6 / 58.0 / 59.1 deg, wake error 3.81 / 4.65 / 4.48 ps; bench
+     - the clean-clone sign-off run at tt / slow / fast: bandwidth 3.00..4.47 / 2.96..4.62 /
+       3.23..5.07 MHz (2.92..4.32 / 2.64..4.09 / 3.29..5.02 before the detector's buffer and
+       cascode), least margin 59.5 / 56.8 / 58.9 deg, wake error 2.70 / 3.33 / 3.86 ps; bench
        win_comp prints the thresholds at 1.14 and 1.26 V and their coefficient (tt: 0.9 / 2.0 mV
-       over the supply, -0.85 / -0.93 mV/C). The plan's design band 2.9..5.2 MHz is left at slow
-       (the gain code is listed, sspd_gain_code).
+       over the supply, -0.85 / -0.93 mV/C).
    * - G2
      - The search kept the band counting above target, so cold starts locked above V_hi and set
        fine_exhausted at once; taps from vdd and thresholds from a fixed reference moved apart.
