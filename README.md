@@ -159,9 +159,10 @@ bench loop took 1058 s of wall time (1282 s one run after another) and bench che
 ![Lock transient](doc/lock_transient.png)
 ![Tuning curves](doc/tuning_curves.png)
 
-Both PNGs are made by scripts/plots.py; each footer names its run. The lock transient is
-`make loop` at tt: the settling run (the VCO and dividers fitted, the rest schematic) and the
-model from the same start (model_error_pct 6.3 %).
+Both PNGs are made by scripts/plots.py; each footer names its run. The lock transient is bench
+loop at tt (as `make loop` runs it; this one from the clean-clone sign-off run's folder): the
+settling run (the VCO and dividers fitted, the rest schematic) and the model from the same start
+(model_error_pct 8.4 %).
 
 ## Status
 
