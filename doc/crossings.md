@@ -26,10 +26,11 @@ The runs in the folder were made by:
     python3 bench/loop.py --corner C --out C/loop/sim (the crossing added to haglo.corners.CORNERS)
     python3 bench/loop.py --corner D --out D/loop/sim (the crossing added to haglo.corners.CORNERS)
     python3 scripts/crossings.py --out ../xruns --doc ../scratch_first.md --jobs 1 --bench win_comp --bench loop_filter
+    python3 scripts/crossings.py --out build/runs/hD/xruns --doc build/runs/xs_sspd.md --jobs 4 --bench sspd
 
-The runs in the folder saw commit 63d0d42.
+The runs in the folder saw commit 63d0d42, 95a1585.
 
-Sections kept from the document before (their runs are not in this run folder): bias, vco, vco_buf, ref_buf, sspd, cml_div2, cml_div2_4g6, cml2cmos, cml2cmos_4g6, tspc_div8, tspc_div4, pfd, fll_pump, driver, cold_start; their runs, as that document gave them:
+Sections kept from the document before (their runs are not in this run folder): bias, vco, vco_buf, ref_buf, cml_div2, cml_div2_4g6, cml2cmos, cml2cmos_4g6, tspc_div8, tspc_div4, pfd, fll_pump, driver, cold_start; their runs, as that document gave them:
 
 > The runs in the folder were made by:
 >
@@ -37,7 +38,7 @@ Sections kept from the document before (their runs are not in this run folder): 
 >
 > The runs saw commit 104f603, with these files changed from it: bench/blocks.py, bench/blocks_helper_chain.sp, bench/blocks_helper_fll.sp, bench/blocks_sspd.sp, bench/blocks_vco.sp, bench/blocks_vco_point.sp, bench/blocks_window.sp, bench/fitted/, bench/fll_pump.sp, bench/logic_runs.py, bench/logic_tb/known_misses.txt, bench/logic_tb/test_logic.py, bench/logic_tb/test_runs.py, bench/loop.py, bench/loop_stimulus.sp, bench/parts/detector.py, bench/parts/helper.py, bench/parts/vco.py, bench/pfd.sp, haglo/ngspice.py, netlist/bias.sp, netlist/haglo.sp, netlist/pfd.sp, netlist/sspd.sp.
 
-Runs: 80; pass: 62; FAIL: 14; not run: 4. CPU time of the runs in the folder: 120.4 minutes of one core; of the kept sections' runs: 70.5.
+Runs: 80; pass: 63; FAIL: 13; not run: 4. CPU time of the runs in the folder: 133.3 minutes of one core; of the kept sections' runs: 58.9.
 
 | Block | Bench | A | B | C | D |
 |---|---|---|---|---|---|
@@ -46,7 +47,7 @@ Runs: 80; pass: 62; FAIL: 14; not run: 4. CPU time of the runs in the folder: 12
 | vco_buf | bench/vco_buf.sp | pass, 52 s | pass, 50 s | pass, 55 s | pass, 52 s |
 | vco | bench/vco_fine_step.sp | not run | not run | not run | not run |
 | ref_buf | bench/ref_buf.sp | **FAIL**, 24 s | **FAIL**, 22 s | **FAIL**, 21 s | pass, 22 s |
-| sspd | bench/sspd.sp | **FAIL**, 176 s | pass, 176 s | pass, 169 s | **FAIL**, 176 s |
+| sspd | bench/sspd.sp | **FAIL**, 191 s | pass, 195 s | pass, 199 s | pass, 189 s |
 | loop_filter | bench/loop_filter.sp | **FAIL**, 93 s | **FAIL**, 92 s | **FAIL**, 111 s | **FAIL**, 94 s |
 | cml_div2 | bench/cml_div2.sp | pass, 21 s | pass, 21 s | pass, 22 s | pass, 24 s |
 | cml_div2 | bench/cml_div2.sp --param fin=4.6e9 | pass, 25 s | pass, 22 s | pass, 23 s | pass, 22 s |
@@ -146,20 +147,18 @@ Runs: 80; pass: 62; FAIL: 14; not run: 4. CPU time of the runs in the folder: 12
 
 | Figure | Budget | A | B | C | D |
 |---|---|---|---|---|---|
-| kpd_ua_per_rad | 1.36 .. 2.64: inside the span of tt, slow and fast at -40/27/125 C, 1.36 .. 2.64 uA/rad (README Results), which the model's bandwidth rows cover | 1.638 pass | 2.405 pass | 1.665 pass | 2.218 pass |
-| gear_ratio | 9 .. 10: x9 to x10 in gear (README Results) | 9.096 pass | 9.326 pass | 9.078 pass | 9.45 pass |
-| clip_ratio | >= 1: clip >= K_pd sin(2 pi 40 ps/T_vco), gear 0 | 0.9877 **FAIL** | 1.132 pass | 1.123 pass | 1.055 pass |
-| clip_gear_ratio | >= 1: clip >= K_pd sin(2 pi 40 ps/T_vco), gear 1 | 0.998 **FAIL** | 1.12 pass | 1.081 pass | 1.05 pass |
-| static_error_ps (abs(static_error_ps)) | <= 2: offset at the lock phase within 2 ps at out = 0.6 V (README Results: -89 .. +95 nA, within 1.7 ps) | 0.106 pass | 1.026 pass | 1.84 pass | 2.029 **FAIL** |
-| share_10ns_pct | >= 90: at least 90 % of a cycle's charge into the filter within 10 ns | 98.52 pass | 99.09 pass | 98.63 pass | 98.98 pass |
-| error_out025_ps | shown: +8.6 ps at out = 0.25 V (signoff/pending: sspd_offset_window_ends) | 8.676 | 7.301 | 13.07 | 5.365 |
-| error_out095_ps | shown: -9.0 ps at out = 0.95 V (signoff/pending: sspd_offset_window_ends) | -8.663 | -9.445 | -9.636 | -8.725 |
-| CPU time | | 176 s | 176 s | 169 s | 176 s |
-| Result | | **FAIL** | pass | pass | **FAIL** |
+| kpd_ua_per_rad | 1.36 .. 2.64: inside the span of tt, slow and fast at -40/27/125 C, 1.36 .. 2.64 uA/rad (README Results), which the model's bandwidth rows cover | 1.8482 pass | 2.4944 pass | 1.8426 pass | 2.1331 pass |
+| gear_ratio | 9 .. 10: x9 to x10 in gear (README Results) | 9.225 pass | 9.3661 pass | 9.1102 pass | 9.4813 pass |
+| clip_ratio | >= 1: clip >= K_pd sin(2 pi 40 ps/T_vco), gear 0 | 1.018 pass | 1.186 pass | 1.126 pass | 1.125 pass |
+| clip_gear_ratio | >= 1: clip >= K_pd sin(2 pi 40 ps/T_vco), gear 1 | 0.9869 **FAIL** | 1.157 pass | 1.038 pass | 1.112 pass |
+| static_error_ps (abs(static_error_ps)) | <= 2: offset at the lock phase within 2 ps at out = 0.6 V (README Results: -89 .. +95 nA, within 1.7 ps) | 0.7012 pass | 0.01301 pass | 1.663 pass | 0.1576 pass |
+| share_10ns_pct | >= 90: at least 90 % of a cycle's charge into the filter within 10 ns | 98.55 pass | 98.79 pass | 98.42 pass | 98.39 pass |
+| error_out025_ps | shown: +8.6 ps at out = 0.25 V (signoff/pending: sspd_offset_window_ends) | 4.91223 | 5.48402 | 9.49015 | 2.88429 |
+| error_out095_ps | shown: -9.0 ps at out = 0.95 V (signoff/pending: sspd_offset_window_ends) | -3.67663 | -5.03752 | -5.78611 | -3.01976 |
+| CPU time | | 191 s | 195 s | 199 s | 189 s |
+| Result | | **FAIL** | pass | pass | pass |
 
-- A: clip_ratio = 0.9877, outside >= 1 (clip >= K_pd sin(2 pi 40 ps/T_vco), gear 0); listed in signoff/pending as sspd_clip_cold.
-- A: clip_gear_ratio = 0.998, outside >= 1 (clip >= K_pd sin(2 pi 40 ps/T_vco), gear 1); listed in signoff/pending as sspd_clip_cold.
-- D: abs(static_error_ps) = 2.029, outside <= 2 (offset at the lock phase within 2 ps at out = 0.6 V (README Results: -89 .. +95 nA, within 1.7 ps)).
+- A: clip_gear_ratio = 0.9869, outside >= 1 (clip >= K_pd sin(2 pi 40 ps/T_vco), gear 1); listed in signoff/pending as sspd_clip_cold.
 
 ### loop_filter: bench/loop_filter.sp
 
