@@ -178,10 +178,11 @@ Severity: *breaks* (a locked row or a requirement fails), *margin* (a row's marg
      - The pump's linear range is about 5 ps (0.3 uA of clip at 2.45 uA/rad); a wake at a
        random phase starts outside it.
      - breaks row wake_error
-     - Degenerated pair with its tails always on, the current steered at the drains; clip
-       1.02 to 1.10 of K_pd sin(2 pi 40 ps/T_vco) at the three corners, 0.96 / 0.95 at ss,
-       1.14 V, -40 C (listed); offset at the lock phase within 1.7 ps at out = 0.6 V, +8.6 /
-       -9.0 ps at the window's ends (listed).
+     - Degenerated pair with its tails always on, the current steered at the drains; in bench
+       sspd at 27 C the clip is 1.10 to 1.14 of K_pd sin(2 pi 40 ps/T_vco) in gear 0 and 1.04 to
+       1.11 in gear 1 at the three corners, 1.018 / 0.987 at ss, 1.14 V, -40 C (listed); offset
+       at the lock phase within 1.2 ps at out = 0.6 V, +7.0 / -4.7 ps at the window's ends at
+       worst (slow; listed).
      - bench/sspd.sp (one 32-cycle slide over a whole period in each gear, a phase step, out at
        0.25 and 0.95 V) at the three corners and at ss, 1.14 V, -40 C; bench blocks gives the
        model the characteristic.
