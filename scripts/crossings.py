@@ -175,11 +175,11 @@ BENCHES = {
         Check("clip_gear_ratio", "clip_gear_ratio", 1, None, "clip >= K_pd sin(2 pi 40 ps/T_vco), "
               "gear 1", listed="sspd_clip_cold"),
         Check("static_error_ps", "abs(static_error_ps)", None, 2, "offset at the lock phase within "
-              "2 ps at out = 0.6 V (README Results: -89 .. +95 nA, within 1.7 ps)"),
+              "2 ps at out = 0.6 V (bench sspd at the corners, 27 C: 0.01 .. 1.11 ps)"),
         Check("share_10ns_pct", "share_10ns_pct", 90, None, "at least 90 % of a cycle's charge "
               "into the filter within 10 ns"),
-        shown("error_out025_ps", "+8.6 ps at out = 0.25 V (signoff/pending: sspd_offset_window_ends)"),
-        shown("error_out095_ps", "-9.0 ps at out = 0.95 V (signoff/pending: sspd_offset_window_ends)"),
+        shown("error_out025_ps", "+3.7 .. +7.0 ps at out = 0.25 V at the corners (signoff/pending: sspd_offset_window_ends)"),
+        shown("error_out095_ps", "-3.5 .. -4.7 ps at out = 0.95 V at the corners (signoff/pending: sspd_offset_window_ends)"),
     )),
     "loop_filter": Bench("loop_filter", "bench/loop_filter.sp", 30, checks=(
         Check("tap_lo_ratio", "tap_lo_ratio - 0.600", -TAP_RATIO, TAP_RATIO, "hot tap (psel 00) "
