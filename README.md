@@ -186,9 +186,11 @@ prints. In short:
   clean clone of this landing's tree: 32.7 minutes of wall time on eight cores (the rows 1266 s,
   the faults 637 s, 3 of 3 caught), SIGNOFF OPEN with every failing item on the pending list;
   the benches' CPU was about 181 core-minutes, over the aim of about 120 (ci_core_minutes).
-- At the crossings (doc/crossings.md, by hand, outside CI, on the tree before the detector's
-  change): bench loop and bench check pass at all four; win_comp's thresholds move 17.85 mV over
-  the supply at C, and the hot tap lies 1.1 mV above V_lo at A.
+- At the crossings (doc/crossings.md, by hand, outside CI, on this detector): bench loop and
+  bench check pass at all four (settled p-p 0.08 to 0.21 ps, model error 9.6 to 11.3 %, every
+  check cycle at 16); bench sspd's static error at D is back within 2 ps; win_comp's thresholds
+  move 17.85 mV over the supply at C, the hot tap lies 1.1 mV above V_lo at A, and the taps
+  leave their ratios of vref by up to 0.026 at D.
 - G7 (the vtune ripple moves the VCO by 424 ppm) and the window's top over-tracking process
   remain; the reset code window lets 260.25 MHz lock at 16x at tt (the window set at test
   rejects it).

@@ -28,7 +28,7 @@ The runs in the folder were made by:
     python3 scripts/crossings.py --out ../xruns --doc ../scratch_first.md --jobs 1 --bench win_comp --bench loop_filter
     python3 scripts/crossings.py --out build/runs/hD/xruns --doc build/runs/xs_sspd.md --jobs 4 --bench sspd
 
-The runs in the folder saw commit 63d0d42, 95a1585.
+The runs in the folder saw commit 1d910da, 63d0d42, 95a1585.
 
 Sections kept from the document before (their runs are not in this run folder): bias, vco, vco_buf, ref_buf, cml_div2, cml_div2_4g6, cml2cmos, cml2cmos_4g6, tspc_div8, tspc_div4, pfd, fll_pump, driver, cold_start; their runs, as that document gave them:
 
@@ -38,7 +38,7 @@ Sections kept from the document before (their runs are not in this run folder): 
 >
 > The runs saw commit 104f603, with these files changed from it: bench/blocks.py, bench/blocks_helper_chain.sp, bench/blocks_helper_fll.sp, bench/blocks_sspd.sp, bench/blocks_vco.sp, bench/blocks_vco_point.sp, bench/blocks_window.sp, bench/fitted/, bench/fll_pump.sp, bench/logic_runs.py, bench/logic_tb/known_misses.txt, bench/logic_tb/test_logic.py, bench/logic_tb/test_runs.py, bench/loop.py, bench/loop_stimulus.sp, bench/parts/detector.py, bench/parts/helper.py, bench/parts/vco.py, bench/pfd.sp, haglo/ngspice.py, netlist/bias.sp, netlist/haglo.sp, netlist/pfd.sp, netlist/sspd.sp.
 
-Runs: 80; pass: 63; FAIL: 13; not run: 4. CPU time of the runs in the folder: 133.3 minutes of one core; of the kept sections' runs: 58.9.
+Runs: 80; pass: 63; FAIL: 13; not run: 4. CPU time of the runs in the folder: 129.2 minutes of one core; of the kept sections' runs: 58.9.
 
 | Block | Bench | A | B | C | D |
 |---|---|---|---|---|---|
@@ -60,8 +60,8 @@ Runs: 80; pass: 63; FAIL: 13; not run: 4. CPU time of the runs in the folder: 13
 | win_comp | bench/win_comp.sp | pass, 69 s | pass, 70 s | **FAIL**, 82 s | pass, 76 s |
 | lane_driver | bench/driver.sp | pass, 11 s | pass, 11 s | pass, 9 s | pass, 10 s |
 | whole PLL | bench/cold_start.sp | pass, 59 s | pass, 66 s | pass, 60 s | pass, 59 s |
-| whole PLL | bench/loop.py | pass, 1192 s | pass, 942 s | pass, 902 s | pass, 960 s |
-| whole PLL | bench/check.py | pass, 761 s | pass, 601 s | pass, 526 s | pass, 655 s |
+| whole PLL | bench/loop.py | pass, 929 s | pass, 935 s | pass, 905 s | pass, 989 s |
+| whole PLL | bench/check.py | pass, 613 s | pass, 633 s | pass, 614 s | pass, 672 s |
 
 ## The benches
 
@@ -355,17 +355,17 @@ The settling run (600 ns, the gear for its first 300 ns) has the VCO, coil, VCO 
 
 | Figure | Budget | A | B | C | D |
 |---|---|---|---|---|---|
-| settled_pp_ps | <= 1: row lock: settled p-p <= 1.0 ps over the last 16 reference cycles | 0.07042 pass | 0.0904 pass | 0.2795 pass | 0.198 pass |
+| settled_pp_ps | <= 1: row lock: settled p-p <= 1.0 ps over the last 16 reference cycles | 0.08262 pass | 0.09195 pass | 0.2087 pass | 0.2072 pass |
 | ratio | 15.999 .. 16.001: row lock_ratio: 15.999 .. 16.001 | 16 pass | 16 pass | 16.0001 pass | 15.9999 pass |
-| start_error_ps | >= 20: row lock_start: start error >= 20 ps | 49.04 pass | 56.02 pass | 61.72 pass | 56.44 pass |
-| model_error_pct | <= 20: row model_agreement: <= 20 % | 9.712 pass | 6.701 pass | 12.61 pass | 10.62 pass |
+| start_error_ps | >= 20: row lock_start: start error >= 20 ps | 49.4 pass | 55.45 pass | 62.42 pass | 55.06 pass |
+| model_error_pct | <= 20: row model_agreement: <= 20 % | 11.17 pass | 9.649 pass | 10.52 pass | 11.27 pass |
 | fll_pulses | <= 0: no FLL pump pulse in the last 16 reference cycles: the helper silent in lock (README) | 0 pass | 0 pass | 0 pass | 0 pass |
-| power_mw | shown: row power: <= 36 mW at tt (27.13 mW); the alignment run at the lock voltage, the pump side isolated | 19.5685 | 31.7552 | 30.7251 | 22.21 |
+| power_mw | shown: row power: <= 36 mW at tt (27.13 mW); the alignment run at the lock voltage, the pump side isolated | 19.5876 | 31.7786 | 30.7481 | 22.2323 |
 | band | shown: bands 15 / 13 / 16 at tt / slow / fast (README) | 17 | 12 | 19 | 11 |
-| vtune_lock_v | shown: 0.522 / 0.515 / 0.568 V at tt / slow / fast (README) | 0.498075 | 0.553724 | 0.564297 | 0.555851 |
-| vtune_end_v | shown: vtune at the settling run's end | 0.497771 | 0.553291 | 0.56437 | 0.555809 |
+| vtune_lock_v | shown: 0.522 / 0.515 / 0.568 V at tt / slow / fast (README) | 0.49936 | 0.553717 | 0.564287 | 0.55586 |
+| vtune_end_v | shown: vtune at the settling run's end | 0.497902 | 0.553284 | 0.564382 | 0.555972 |
 | fll_pulses_run | shown: FLL pump pulses in the whole settling run: none at tt, slow, fast (README) | 0 | 0 | 0 | 0 |
-| CPU time | | 1192 s | 942 s | 902 s | 960 s |
+| CPU time | | 929 s | 935 s | 905 s | 989 s |
 | Result | | pass | pass | pass | pass |
 
 ### whole PLL: bench/check.py
@@ -376,13 +376,13 @@ Both check runs on transistors alone (schematic), ten reference cycles each, sta
 |---|---|---|---|---|---|
 | check_count_misses | <= 0: every reference cycle of both check runs holds 16 VCO cycles (README: check_count_misses 0) | 0 pass | 0 pass | 0 pass | 0 pass |
 | correction_sign_ok | >= 1: the late run less the early run moves C1 and vtune the way that pulls the phase back (correction_sign_ok 1) | 1 pass | 1 pass | 1 pass | 1 pass |
-| check_ratio | shown: the late run, over its last 10 cycles: 15.9995 at tt (README) | 16.0009 | 15.9978 | 15.9981 | 16.0015 |
-| power_mw | shown: the late run: 27.06 mW at tt (README) | 19.5781 | 31.7136 | 30.723 | 22.1485 |
-| check_start_ps | shown: the late run's phase error less the lock phase's, first edge | 2.40099 | 2.32313 | 2.43871 | 2.3006 |
-| check_end_ps | shown: the same, last edge | -0.428004 | 8.14882 | 7.54983 | -1.76909 |
-| check_dxc1_mv | shown: C1's node, late less early | -0.228616 | -0.214467 | -0.221466 | -0.188448 |
-| check_dvtune_mv | shown: vtune's mean, late less early | -2.09821 | -1.84647 | -1.56624 | -2.03671 |
+| check_ratio | shown: the late run, over its last 10 cycles: 15.9995 at tt (README) | 16.0001 | 15.9976 | 15.998 | 16.0012 |
+| power_mw | shown: the late run: 27.06 mW at tt (README) | 19.6008 | 31.7375 | 30.7476 | 22.1712 |
+| check_start_ps | shown: the late run's phase error less the lock phase's, first edge | 2.56139 | 2.32237 | 2.40861 | 2.42061 |
+| check_end_ps | shown: the same, last edge | 1.88114 | 8.7048 | 7.69882 | -0.816269 |
+| check_dxc1_mv | shown: C1's node, late less early | -0.214683 | -0.22493 | -0.241533 | -0.181383 |
+| check_dvtune_mv | shown: vtune's mean, late less early | -1.78817 | -1.90681 | -1.64707 | -1.98226 |
 | band | shown: the band in use | 17 | 12 | 19 | 11 |
-| vtune_lock_v | shown: the lock voltage of that band | 0.498075 | 0.553724 | 0.564297 | 0.555851 |
-| CPU time | | 761 s | 601 s | 526 s | 655 s |
+| vtune_lock_v | shown: the lock voltage of that band | 0.49936 | 0.553717 | 0.564287 | 0.55586 |
+| CPU time | | 613 s | 633 s | 614 s | 672 s |
 | Result | | pass | pass | pass | pass |
