@@ -4,7 +4,8 @@
 module haglo_ctrl #(
   parameter int unsigned BIAS_CYC     = 512,   // bias start-up, 8.2 us
   parameter int unsigned CLASS_CYC    = 32,    // win_comp on vptat, 0.5 us
-  parameter int unsigned SETTLE_CYC   = 32,    // band switch and preset, 0.5 us
+  parameter int unsigned PRESET_CYC   = 48,    // the class's tap: 0.77 us (538 ns at ss, 1.14 V, -40 C)
+  parameter int unsigned SETTLE_CYC   = 32,    // band switch, 0.5 us
   parameter int unsigned ACQ_MIN_CYC  = 128,   // FLL on at least 2 us
   parameter int unsigned ACQ_MAX_CYC  = 4096,  // then counts until one is on target, 65 us at most
   parameter int unsigned WATCH_CYC    = 1024,  // no act for 4096 reference cycles
@@ -258,7 +259,7 @@ module haglo_ctrl #(
             cb_d = 5'b10000;
           end
           state_d   = BAND_SEARCH;
-          tmr_d     = 13'(SETTLE_CYC - 1);
+          tmr_d     = 13'(PRESET_CYC - 1);
           sar_bit_d = 3'd4;
           bstep_d   = B_SAR;
           waiting_d = 1'b0;

@@ -196,9 +196,9 @@ BENCHES = {
               "node: V_hi - m (README Ports; 0.698 against 0.741 V at tt, 27 C)"),
         shown("vhi_preset_mv", "V_hi's node's largest move as preset switches the taps"),
         shown("vlo_preset_mv", "V_lo's node's, the same"),
-        Check("t_settle_ns", "t_settle_ns", None, 500, "preset settles from 0 V to the high tap "
-              "within 5 mV inside the 0.5 us that the logic waits before a count",
-              listed="filter_tap_settle_cold"),
+        Check("t_settle_ns", "t_settle_ns", None, 768, "preset settles from 0 V to the high tap "
+              "within 5 mV inside the 0.77 us (PRESET_CYC, 48 clk_log cycles) that the logic waits "
+              "after the class's tap is chosen, before the first count"),
         Check("vt_step_mv", "vt_step_mv", 5, 10, "24 pulses of 10 fC into C1 + C2 (33 pF at tt): "
               "7.3 mV, +-30 % for the capacitors' corners"),
         Check("iso_leak_na", "iso_leak_na", None, 0.5, "standby leakage onto C1 + C2 <= 0.5 nA "

@@ -420,6 +420,14 @@ One entry a failure met while designing: what failed, its cause, its fix. Newest
   46 MHz/V) and put it on the window's top few mV (0.9535 V at tt, 125 C): phase margin 48.3 deg
   at tt; the points are 0.22 and 1.00 V, the window's reach at the supply's ends.
 
+- **The class's preset tap did not settle before the first count at crossing A:** from 0 V to
+  the high tap within 5 mV took 537.8 ns at ss, 1.14 V, -40 C (454 ns mid to high; 516 ns with
+  wcs passives) against the 0.5 us that the logic waited after TEMP_CLASS. Fix: the first wait
+  after the class's tap is chosen is its own, PRESET_CYC = 48 clk_log cycles (0.77 us); the SAR
+  steps keep SETTLE_CYC = 32, since vtune then stays on the tap. bench logic at tt: 24 cases, 0
+  failures, the one listed miss as before (`python3 bench/logic.py --out build/runs/lead2/logic`);
+  doc/crossings.md judged again on the same runs.
+
 ## CI
 
 - **The second clean-clone CI run failed lock at fast:** the fast corner's 600 ns lock run went
