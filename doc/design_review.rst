@@ -5,7 +5,9 @@ The review of the plan (the specification's section "The check (CI)", paragraph 
 found the cases below; the plan (architecture, all sections) carries each fix. R1 to R10 are the
 first review's findings; S1 to S5 the cases of a second reading of the plan, each checked here
 with the shortest simulation that shows it where its part exists; F1 to F11 the findings of the
-review of the first cut; G1 to G9 the findings of the review of the corners' run. Each row names the test or run
+review of the first cut; G1 to G9 the findings of the review of the corners' run; L1 to L10 the
+findings of a reading of the detector's layout plan and of the spur and noise methods, made before
+the layout was drawn. Each row names the test or run
 that covers it, or says plainly that none runs yet and which part will run it.
 
 Severity: *breaks* (a locked row or a requirement fails), *margin* (a row's margin is cut),
@@ -332,3 +334,83 @@ Severity: *breaks* (a locked row or a requirement fails), *margin* (a row's marg
      - The check run at slow with a 4 ps largest step, and the same deck with the supply ramped
        from 1.14 to 1.26 V over 400 ns (500 ns, no abort, every reference cycle at 16 VCO
        cycles), by hand (doc/failures.md).
+   * - L1
+     - A coupling cap drawn with its bottom plate (Metal5, the plate with the larger parasitic to
+       the substrate) on the sampled node: smp's own capacitance grows, the held swing and K_pd
+       fall, and main and dummy differ by their routes.
+     - margin (bandwidth_low, spur)
+     - The schematic's plate order (top plate on smp, sdp, smn, sdn; the bottom plate on the
+       tank, which the tank's capacitance swamps) is kept by the layout for all four caps.
+     - signoff's LVS on signoff/sspd.toml (a MIM's top plate comes first); bench blocks'
+       detector part on the extracted view at every corner (CI).
+   * - L2
+     - Kickback cancelled only as far as main and dummy match: a dummy's coupling cap drawn
+       10 % small, or vcop reaching the main sampler by a longer wire than the dummy, leaves a
+       net charge on the tank every reference edge.
+     - margin (spur)
+     - Main and dummy samplers and their caps mirror images about one axis, vcop and vcon
+       arriving symmetrically (layout/sspd.py); the pair and mirrors interdigitated or
+       common-centroid with dummies at the ends.
+     - The layout fault (a dummy's cap drawn at another size) caught by signoff's LVS; bench
+       spur's kick path (spur_kick_dbc) on the extracted view at every corner.
+   * - L3
+     - An oscillator model that drives each tank side as a source behind rs sees a kicked
+       charge only as a current spike through rs: no tank voltage step and no phase shift, so
+       the spur's kick path reads nothing whatever the sampler does.
+     - breaks row 6's method
+     - The Verilog-A oscillator drives each side through the tank's R_p || C_t and its phase
+       answers injected charge through h(theta), fitted to charge kicks on the transistor VCO.
+     - bench spur at tt against the same run with the transistor VCO (README); tests of the
+       measurement in tests/test_spur.py.
+   * - L4
+     - A lock run started at the preset lock point is not periodic yet: the residual phase
+       decays with the loop's time constant (about 50 ns at 3 MHz), and over a window of a few
+       reference cycles its trend leaks into the f_ref bin and reads as a spur.
+     - breaks row 6's method
+     - The slow trend is removed before the phase is folded over whole reference cycles.
+     - tests/test_spur.py: a phase-modulated sine of known index with an exponential trend
+       gives its dBc within 0.5 dB.
+   * - L5
+     - The ripple path taken with the plan's 150 MHz/V: K_vco of the band in use at the lock
+       voltage differs by up to about 2x across the window, 6 dB on the ripple path.
+     - margin (spur)
+     - bench spur uses the oscillator fitted to the transistor VCO at the corner in the band
+       in use, and the K_vco of its lock point.
+     - bench spur prints the fit (va_f_err_pct, va_kvco_err_pct) beside spur_dbc at every
+       corner.
+   * - L6
+     - The oscillator model cannot show G7's path: the varactors' wells on vtune carry the
+       tank's second harmonic, which a Verilog-A oscillator does not make.
+     - a hazard for row 6
+     - The figure is checked once against a run with the transistor VCO, coil and vco_buf.
+     - bench spur at tt with the transistor VCO, by hand (README).
+   * - L7
+     - .noise at a bias point whose tank nodes are held by ideal sources: each device's noise
+       current flows into the holding source, and the node's voltage noise reads zero.
+     - breaks row 5's method
+     - Each device's own current-noise density is read (its drain's noise into the held node),
+       not the node's voltage.
+     - tests/test_noise.py (a known source gives its density back); bench blocks' noise part.
+   * - L8
+     - Densities from one bias point (the balanced tank) overstate the pair, which conducts for
+       part of a cycle only, and leave out the tail's noise modulation.
+     - margin (jitter)
+     - Densities at several bias points across a cycle, each device's ISF scaled by its
+       simulated current modulation (the effective ISF of Hajimiri and Lee, section III).
+     - bench blocks' noise part prints each source's share at every corner.
+   * - L9
+     - Phase read too soon after a charge kick leaves out the amplitude's part: a kick moves
+       the amplitude too, which decays over about 2Q/omega (a few cycles) and turns into phase
+       where f depends on the amplitude.
+     - margin (jitter, spur)
+     - Each kick's phase is read against the free run several amplitude time constants after
+       the kick, and one kick repeated at twice the charge shows the shift is linear.
+     - bench/parts/isf.py at every corner in bench blocks; tests/test_noise.py.
+   * - L10
+     - The reference's own phase noise is multiplied by N^2 (24 dB) inside the bandwidth even in
+       a sub-sampling loop (only the detector's noise is not): a reference with a -130 dBc/Hz
+       floor alone gives about 0.6 ps rms over a 4 MHz bandwidth.
+     - margin (jitter)
+     - The jitter row states the reference's phase noise that it assumes, as an input
+       requirement of the datasheet.
+     - bench blocks prints the reference's share of jitter_ps.
