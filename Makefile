@@ -8,7 +8,7 @@ RUNS ?= build/runs
 JOBS ?= 1
 STAMP := build/.setup
 
-.PHONY: setup loop check blocks params crossings test unit signoff pending plots clean
+.PHONY: setup loop check spur blocks params crossings test unit signoff pending plots clean layout layout-png
 
 $(STAMP): requirements.txt
 	@mkdir -p build
@@ -45,7 +45,7 @@ crossings: $(STAMP)
 unit: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(STAMP)
+signoff: $(STAMP) layout
 	bash scripts/signoff_ci.sh
 
 test: unit signoff
@@ -57,6 +57,16 @@ pending:
 plots: $(STAMP)
 	$(PYTHON) scripts/plots.py lock $(RUNS)/loop_tt doc/lock_transient.png --label "make loop (bench/loop.py at tt, settling run and model)"
 	$(PYTHON) scripts/plots.py tuning --corner tt --out $(RUNS)/tuning_tt doc/tuning_curves.png
+# the detector's layout from its klayout.db script (the kit's PCells); make layout-png also redraws
+# the committed picture doc/sspd_layout.png
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+layout:
+	$(KLAYOUT_PYTHON) layout/sspd.py build/gds/sspd.gds
+
+layout-png:
+	$(KLAYOUT_PYTHON) layout/sspd.py build/gds/sspd.gds --png doc/sspd_layout.png
+
 
 clean:
 	rm -rf build

@@ -10,26 +10,26 @@ XCgb  gb vss cap_cmim w=6u l=6u
 XCib  ib vss cap_cmim w=4u l=4u           $ 24 fF only: ib settles in a cycle
 
 * main sampler, p side
-XCcmp smp vcop cap_cmim w=2.2u l=2.3u     $ 7.6 fF: halves the held swing, so the pair keeps its headroom at the clip
+XCcmp smp vcop cap_cmim w=2.7u l=2.9u     $ 11.7 fF: with the drawn hold node's 8 to 9 fF it halves the held swing, so the pair keeps its headroom at the clip
 XRbmp smp ib vss rppd w=0.5u l=15u        $ 8 kohm: the node forgets the last sample within the track
 XMsmpn hp ref smp vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMsmpp hp refb smp vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * main sampler, n side
-XCcmn smn vcon cap_cmim w=2.2u l=2.3u
+XCcmn smn vcon cap_cmim w=2.7u l=2.9u
 XRbmn smn ib vss rppd w=0.5u l=15u
 XMsmnn hn ref smn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMsmnp hn refb smn vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * dummy sampler, p side
-XCcdp sdp vcop cap_cmim w=2.2u l=2.3u
+XCcdp sdp vcop cap_cmim w=2.7u l=2.9u
 XRbdp sdp ib vss rppd w=0.5u l=15u
 XMsdpn hdp refb sdp vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMsdpp hdp ref sdp vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMhdp vss hdp vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u
 
 * dummy sampler, n side
-XCcdn sdn vcon cap_cmim w=2.2u l=2.3u
+XCcdn sdn vcon cap_cmim w=2.7u l=2.9u
 XRbdn sdn ib vss rppd w=0.5u l=15u
 XMsdnn hdn refb sdn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMsdnp hdn ref sdn vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
