@@ -428,6 +428,34 @@ One entry a failure met while designing: what failed, its cause, its fix. Newest
   failures, the one listed miss as before (`python3 bench/logic.py --out build/runs/lead2/logic`);
   doc/crossings.md judged again on the same runs.
 
+## The drawn detector (layout/sspd.py)
+
+- **NBL.a, 20 errors:** ntap1 draws its own nBuLay and the deck grows nBuLay inside wide NWells;
+  together they left slivers under 1 um. A 1 um NWell margin mended it but cost area and pushed
+  the pair away from the samplers. Fix: NWell as one box a device with low bridges between them,
+  so that a tie sits where nothing is grown; that met NBL.b (12 errors), mended with 1.0 um
+  between a tie and a pMOS.
+- **M1.d, 89 errors:** via pads 0.29 um square, under the 0.09 um2 least area. Fix: 0.31 um.
+- **M3.d (12) and M4.d (15):** via-stack pads and short tracks and trunks under the least area.
+  Fix: pads 0.31 x 0.50 um, tracks at least 0.8 um and trunks at least 0.6 um long.
+- **LU.a, 1 error:** the 40 um row of XMP1/XMP2 had p+ more than 20 um from a well tie. Fix: an
+  ntap between the two middle units, which keeps the ABBA symmetric.
+- **M1.b, 2 errors:** on the 0.15 um XMg1n the drain pad and the gate pad were too close on the
+  diagonal. Fix: its gate contact 0.35 um from the active.
+- **K_pd fell by a quarter on the extracted cell:** the first floorplan (the pair in a row of its
+  own, the hold nodes on Metal4 trunks) put 10.3 fF on hp and 5.5 fF on smp against 7.6 fF
+  coupling caps: K_pd 1.12 / 1.02 uA/rad at tt / slow against 2.01 / 1.87 on the schematic
+  (bench sspd_row of signoff/sspd.toml). Main and dummy also differed, as tracks were packed by
+  their left ends. The pair and its hold loads moved into the sampler row (hp 8.0 fF), the gates
+  contacted below the fingers (5.6 fF), the sampler tracks nearest the row and spaced (hp 5.09,
+  hn 3.91, smp 3.23, smn 3.81 fF, main and dummy equal; each node shares a track with its mirror
+  image): K_pd 1.52 / 1.34 / 1.67 at tt / slow / fast. Removing every wiring cap of the extracted
+  deck gave 2.215 at tt, removing only the sampler nodes' 2.208, so the loss is the hold nodes'
+  wiring against the coupling caps. Fix: the coupling caps 2.7 x 2.9 um (11.7 fF) in
+  netlist/sspd.sp, so that the drawn hold node halves the held swing as the schematic's did:
+  2.05 / 1.80 / 2.24 uA/rad on the extracted cell (`signoff run signoff/sspd.toml`). The tank
+  carries about 8 fF more a side.
+
 ## CI
 
 - **The second clean-clone CI run failed lock at fast:** the fast corner's 600 ns lock run went
