@@ -8,7 +8,7 @@ RUNS ?= build/runs
 JOBS ?= 1
 STAMP := build/.setup
 
-.PHONY: setup loop check spur blocks params crossings test unit signoff pending plots clean layout layout-png
+.PHONY: setup loop check spur blocks params crossings test unit signoff pending plots clean layout layout-png extract
 
 $(STAMP): requirements.txt
 	@mkdir -p build
@@ -22,19 +22,19 @@ $(STAMP): requirements.txt
 
 setup: $(STAMP)
 
-loop: $(STAMP)
+loop: $(STAMP) extract
 	$(PYTHON) bench/loop.py --corner $(CORNER) --out $(RUNS)/loop_$(CORNER)
 
 # the two check runs on transistors, started in lock from their own VCO runs
-check: $(STAMP)
+check: $(STAMP) extract
 	$(PYTHON) bench/check.py --corner $(CORNER) --out $(RUNS)/check_$(CORNER)
 
 # every block at the corner at -40, 27 and 125 C, and the model's rows on those figures
-blocks: $(STAMP)
+blocks: $(STAMP) extract
 	$(PYTHON) bench/blocks.py --corner $(CORNER) --out $(RUNS)/blocks_$(CORNER)
 
 # the parameter set that bench logic runs the model on (bench blocks at tt writes it)
-params: $(STAMP)
+params: $(STAMP) extract
 	$(PYTHON) bench/blocks.py --corner tt --out $(RUNS)/blocks_tt --write model/params_tt.json
 
 # each block's shortest bench at the specification's crossings, outside CI: doc/crossings.md
@@ -53,10 +53,6 @@ test: unit signoff
 pending:
 	@cat signoff/pending
 
-# the lock transient (from a `make loop` run) and the tuning curves of doc/ (see scripts/plots.py)
-plots: $(STAMP)
-	$(PYTHON) scripts/plots.py lock $(RUNS)/loop_tt doc/lock_transient.png --label "make loop (bench/loop.py at tt, settling run and model)"
-	$(PYTHON) scripts/plots.py tuning --corner tt --out $(RUNS)/tuning_tt doc/tuning_curves.png
 # the detector's layout from its klayout.db script (the kit's PCells); make layout-png also redraws
 # the committed picture doc/sspd_layout.png
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
@@ -68,5 +64,15 @@ layout-png:
 	$(KLAYOUT_PYTHON) layout/sspd.py build/gds/sspd.gds --png doc/sspd_layout.png
 
 
+# the drawn cells' extraction for hand runs (benches blocks, loop, check, spur), as signoff's runs
+# simulate it: capacitance only, in build/extracted/
+extract: layout
+	signoff extract signoff/haglo.toml sspd
+
 clean:
 	rm -rf build
+# the lock transient (from a `make loop` run) and the tuning curves of doc/ (see scripts/plots.py)
+plots: $(STAMP) extract
+	$(PYTHON) scripts/plots.py lock $(RUNS)/loop_tt doc/lock_transient.png --label "make loop (bench/loop.py at tt, settling run and model)"
+	$(PYTHON) scripts/plots.py tuning --corner tt --out $(RUNS)/tuning_tt doc/tuning_curves.png
+	$(PYTHON) scripts/plots.py phase_noise $(RUNS)/blocks_tt/params.json doc/phase_noise.png --label "make plots, on make blocks at tt"

@@ -11,11 +11,13 @@ Each part module of bench/parts measures its blocks with its own decks, the part
 another and the runs of a part that do not wait for each other side by side (at most parts.JOBS
 ngspice processes at once); the figures go into the corner's parameter set (params.json in the
 run folder), which the model reads. Prints the range rows' figures (transistors), then, from
-three processes side by side, the model's rows (model/rows.py: bandwidth and margin) and the
-ramp and wake rows (bench/logic_runs.py: the logic in Icarus under cocotb around the model on
-this corner's set), then cpu_s (the user CPU of the bench and of every process it ran, in all),
-sim_runs and wall_s. Exits non-zero when a simulation, a measurement, the model or a logic run
-fails.
+processes side by side (three at once), the model's rows (model/rows.py: bandwidth and margin),
+the ramp and wake rows (bench/logic_runs.py: the logic in Icarus under cocotb around the model
+on this corner's set) and the jitter and phase-noise estimates (model/noise.py: the noise part's
+sources through the model's loop: jitter_ps, the worst over the lock points and temperatures,
+its sources' jitter_<source>_ps, pn_1mhz_dbc and the Leeson check), then cpu_s (the user CPU of
+the bench and of every process it ran, in all), sim_runs and wall_s. Exits non-zero when a
+simulation, a measurement, the model, the noise estimates or a logic run fails.
 """
 
 import argparse
@@ -37,8 +39,9 @@ import parts  # noqa: E402
 
 F_REF = 250e6
 # part module, and the section of the parameter set it fills (None: it returns whole sections)
-PARTS = [("vco", "vco"), ("detector", None), ("filter", "filter"), ("helper", None), ("window", "window")]
-SECTIONS = ("vco", "sspd", "filter", "fll", "dividers", "window")
+PARTS = [("vco", "vco"), ("detector", None), ("filter", "filter"), ("helper", None), ("window", "window"),
+         ("noise", "noise")]
+SECTIONS = ("vco", "sspd", "filter", "fll", "dividers", "window", "noise")
 BLOCKS = ["bias", "coil", "vco", "vco_buf", "ref_buf", "sspd", "loop_filter", "cml_div2", "cml2cmos",
           "tspc_div8", "pfd", "fll_pump", "tspc_div4", "win_comp", "lane_driver"]
 
@@ -62,6 +65,8 @@ def measure_all(ctx, names):
         if name == "vco":
             # the sampler is driven at the tank amplitude that the VCO part measured
             ctx.tank_amplitude_v = params["vco"]["amplitude_v"]
+            # the noise part's VCO runs are in the band nearest 4 GHz at vtune 0.6 V
+            ctx.vco_band_4g = params["vco"]["band_4g"]
         ctx.log(f"part {name}: {time.time() - started:.1f} s of wall time, "
                 f"{ctx.cpu_s - cpu:.1f} s of ngspice CPU")
     return params
@@ -109,11 +114,25 @@ def model_rows(path):
     return ngspice.values(done.stdout)
 
 
+def model_noise(path):
+    """The jitter and phase-noise estimates from the parameter set at path (python3 -m
+    model.noise): the noise part's sources shaped by the model's loop."""
+    done = subprocess.run([sys.executable, "-m", "model.noise", str(path)], cwd=ROOT, capture_output=True,
+                          text=True, timeout=900)
+    sys.stderr.write(done.stderr)
+    if done.returncode != 0:
+        raise measure.MeasureError(f"the noise estimates failed on {path} (exit {done.returncode})")
+    sys.stdout.write("".join(line + "\n" for line in done.stdout.splitlines() if line.startswith("*")))
+    return ngspice.values(done.stdout)
+
+
 def main():
     parser = argparse.ArgumentParser(description="bench blocks")
     parser.add_argument("--corner", choices=sorted(corners.CORNERS), help="by hand: the corner")
     parser.add_argument("--out", help="by hand: the run folder")
     parser.add_argument("--write", help="also write the parameter set here (e.g. model/params_tt.json)")
+    parser.add_argument("--schematic", action="store_true",
+                        help="by hand: the drawn cells' schematics (no wire loads) in place of their extraction")
     parser.add_argument("--parts", default=",".join(name for name, _ in PARTS), help="by hand: a subset")
     args = parser.parse_args()
     os.nice(parts.NICE)   # below bench loop's (parts.NICE)
@@ -131,7 +150,7 @@ def main():
         folder = Path(args.out)
         process, passives, vdd, _ = corners.CORNERS[args.corner]
         ctx = parts.Context(args.corner, process, passives, vdd, corners.corner_header(args.corner),
-                            [ROOT / "netlist" / f"{name}.sp" for name in BLOCKS], folder)
+                            corners.cell_files(BLOCKS, args.schematic), folder)
         command = " ".join(["python3 bench/blocks.py", *sys.argv[1:]])
     names = args.parts.split(",")
     try:
@@ -147,9 +166,11 @@ def main():
         if args.write:
             Path(args.write).write_text(text)
         if set(names) == {name for name, _ in PARTS}:
-            ctx.log("the model's rows, and the ramp and wake runs (the logic around the model), side by side")
+            ctx.log("the model's rows, the ramp and wake runs (the logic around the model) and the noise "
+                    "estimates, side by side")
             for found in parts.together(lambda: model_rows(path), lambda: logic_runs.ramp(path, folder / "ramp"),
-                                        lambda: logic_runs.wake(path, folder / "wake")):
+                                        lambda: logic_runs.wake(path, folder / "wake"),
+                                        lambda: model_noise(path)):
                 figures.update(found)
     except (ngspice.SimulationError, measure.MeasureError, KeyError, ValueError, RuntimeError,
             FileNotFoundError) as error:

@@ -249,6 +249,8 @@ def main():
     parser.add_argument("--corner", choices=sorted(corners.CORNERS), help="by hand: the corner")
     parser.add_argument("--out", help="by hand: the run folder")
     parser.add_argument("--tmax-ps", type=float, default=loop.TMAX_PS, help="the largest time step of every run")
+    parser.add_argument("--schematic", action="store_true",
+                        help="by hand: the drawn cells' schematics (no wire loads) in place of their extraction")
     args = parser.parse_args()
     os.nice(parts.NICE)   # below bench loop's (parts.NICE)
     folder, header, netlist, vdd, _ = loop.setting(parser, args)

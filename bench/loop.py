@@ -661,7 +661,8 @@ def setting(parser, args, behavioural=False):
     """Where a bench runs and on what: the run folder, the corner header, the cells' netlists, the
     supply and the corner (name, process, passives, vdd, temp, header_text, cells). Under signoff
     from its SIGNOFF_* variables; by hand from --corner and --out (the header written into the
-    folder, the cells from netlist/, or bench/behavioural with behavioural)."""
+    folder, the cells from netlist/ with the drawn ones' extraction, their schematics with
+    args.schematic, or bench/behavioural with behavioural)."""
     if "SIGNOFF_HEADER" in os.environ:
         env = os.environ
         folder, header = Path(env["SIGNOFF_DIR"]), env["SIGNOFF_HEADER"]
@@ -676,8 +677,10 @@ def setting(parser, args, behavioural=False):
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(corners.corner_header(args.corner))
-    where = ROOT / ("bench/behavioural" if behavioural else "netlist")
-    netlist = [where / f"{name}.sp" for name in blocks.BLOCKS]
+    if behavioural:
+        netlist = [ROOT / "bench/behavioural" / f"{name}.sp" for name in blocks.BLOCKS]
+    else:
+        netlist = corners.cell_files(blocks.BLOCKS, getattr(args, "schematic", False))
     process, passives, vdd, temp = corners.CORNERS[args.corner]
     corner = {"name": args.corner, "process": process, "passives": passives, "vdd": vdd, "temp": temp,
               "header_text": header.read_text(), "cells": netlist}
@@ -694,6 +697,8 @@ def main():
                         help="the settling run's largest time step (and its alignment run's)")
     parser.add_argument("--behavioural", action="store_true",
                         help="by hand: the development stand-ins of bench/behavioural in place of transistors")
+    parser.add_argument("--schematic", action="store_true",
+                        help="by hand: the drawn cells' schematics (no wire loads) in place of their extraction")
     args = parser.parse_args()
     folder, header, netlist, vdd, corner = setting(parser, args, args.behavioural)
     try:

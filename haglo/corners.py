@@ -8,6 +8,11 @@ temperature and passives.
 import os
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parents[1]
+# drawn cells: hand runs simulate their extraction, as signoff's runs do (`make extract` writes it
+# with `signoff extract signoff/haglo.toml sspd`, capacitance only); the schematic has no wire loads
+DRAWN = {"sspd": "build/extracted/sspd.spice"}
+
 # a shunt from every node to ground, as signoff/haglo.toml's [spice] options give every signoff
 # run: it ties nodes that only leakage holds, which at ss, 1.14 V and -40 C left the whole PLL
 # with no operating point; at 1 V it adds 1 pA a node (the filter's leakage budget is 0.5 nA)
@@ -64,3 +69,20 @@ def spiceinit(folder):
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
     lines += [f"osdi {path}" for path in sorted(osdi.glob("*.osdi"))]
     Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def cell_files(names, schematic=False, root=ROOT):
+    """The netlist of each cell for a hand run: netlist/NAME.sp, or a drawn cell's extraction
+    (schematic=True: its schematic, which has no wire loads). A drawn cell whose extraction is
+    missing is an error, never a silent schematic."""
+    files = []
+    for name in names:
+        if name in DRAWN and not schematic:
+            path = Path(root, DRAWN[name])
+            if not path.is_file():
+                raise FileNotFoundError(f"{DRAWN[name]} is missing: `make extract` writes it "
+                                        f"(or run on the schematic, which has no wire loads)")
+        else:
+            path = Path(root, "netlist", f"{name}.sp")
+        files.append(path)
+    return files

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Makes the README's two plots; each PNG says in its footer that this script generated it, and
+"""Makes the README's plots; each PNG says in its footer that this script generated it, and
 from which run.
 
     python3 scripts/plots.py lock RUN_FOLDER doc/lock_transient.png
@@ -7,6 +7,9 @@ from which run.
     python3 scripts/plots.py tuning --corner tt --out RUN_FOLDER doc/tuning_curves.png [--bands 5]
         runs the VCO on its real loads and bias (bench/blocks_vco_point.sp) on the bands around
         4 GHz, vtune 0.2 to 1.0 V at 27 C, and plots f against vtune
+    python3 scripts/plots.py phase_noise PARAMS.json doc/phase_noise.png [--label TEXT]
+        the phase-noise estimate by source (model/noise.py) on a parameter set of bench blocks
+        with its noise part, at 27 C, at the lock point of the worst jitter there
 """
 
 import argparse
@@ -63,7 +66,7 @@ def tuning(args):
     # run the VCO deck at the corner, 27 C, fine code 7
     process, passives, vdd, _ = corners.CORNERS[args.corner]
     ctx = parts.Context(args.corner, process, passives, vdd, corners.corner_header(args.corner),
-                        [ROOT / "netlist" / f"{name}.sp" for name in TUNING_CELLS], Path(args.out))
+                        corners.cell_files(TUNING_CELLS), Path(args.out))
 
     def f_at(band, vt):
         params = {"vt": f"{vt:.3f}", "fine": 7, **{f"c{bit}": band >> bit & 1 for bit in range(5)}}
@@ -104,6 +107,43 @@ def tuning(args):
     fig.savefig(args.png, dpi=110)
 
 
+def phase_noise(args):
+    from model import noise, rows
+    from model.params import load
+
+    p = load(args.params)
+    points = [pt for pt in rows.lock_points(p) if abs(pt.temp_c - 27.0) < 1e-6]
+    if not points:
+        raise SystemExit("no lock point at 27 C in the parameter set")
+    results = [noise.jitter(p, pt)[0] for pt in points]
+    point = points[noise.worst(results)]
+    f = noise.GRID
+    found, _ = noise.densities(p, point, f)
+    total = sum(found.values())
+    n = noise.section(p)
+    i = int(np.argmin(np.abs(p.temps_c - 27.0)))
+    free, _ = noise.vco_density(n, i, f)
+    jitter, by = noise.jitter(p, point)
+    fig, ax = plt.subplots(figsize=(6, 4))
+    for name in noise.SOURCES:
+        ax.semilogx(f, noise.pn_dbc(np.maximum(found[name], 1e-30)), lw=1,
+                    label=f"{name} ({by[name] * 1e15:.0f} fs)")
+    ax.semilogx(f, noise.pn_dbc(total), color="k", lw=1.6, label=f"total ({jitter * 1e15:.0f} fs rms)")
+    ax.semilogx(f, noise.pn_dbc(free), "k--", lw=0.8, label="VCO free-running")
+    ax.set_ylim(-175, -75)
+    ax.set_xlim(f[0], f[-1])
+    ax.grid(True, which="both", color="0.9", lw=0.5)
+    ax.set_xlabel("offset from the carrier (Hz)")
+    ax.set_ylabel("L(f) (dBc/Hz)")
+    ax.set_title(f"Phase noise by source, {p.tree.get('corner', '')}, 27 C, locked (estimate)\n"
+                 f"band {point.band}, fine {point.fine}, vtune {point.vtune_v:.3f} V, "
+                 f"{point.f_hz / 1e9:.3f} GHz", fontsize=9)
+    ax.legend(fontsize=6.5, loc="lower left")
+    footer(fig, f"{args.label}; model/noise.py")
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.savefig(args.png, dpi=90)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     sub = parser.add_subparsers(dest="what", required=True)
@@ -116,8 +156,12 @@ def main():
     two.add_argument("--out", required=True)
     two.add_argument("--bands", type=int, default=5)
     two.add_argument("png")
+    three = sub.add_parser("phase_noise")
+    three.add_argument("params")
+    three.add_argument("png")
+    three.add_argument("--label", default="make plots")
     args = parser.parse_args()
-    {"lock": lock, "tuning": tuning}[args.what](args)
+    {"lock": lock, "tuning": tuning, "phase_noise": phase_noise}[args.what](args)
     return 0
 
 

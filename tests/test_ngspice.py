@@ -51,3 +51,19 @@ def test_garbled_raw_fails(tmp_path, cut):
         bad = tmp_path / "none.raw"
     with pytest.raises(ngspice.SimulationError):
         ngspice.read_raw(bad)
+
+
+def test_cell_files_take_a_drawn_cells_extraction(tmp_path):
+    from haglo import corners
+    (tmp_path / "build/extracted").mkdir(parents=True)
+    (tmp_path / "build/extracted/sspd.spice").write_text("* sspd\n")
+    files = corners.cell_files(["bias", "sspd"], root=tmp_path)
+    assert files == [tmp_path / "netlist/bias.sp", tmp_path / "build/extracted/sspd.spice"]
+    assert corners.cell_files(["sspd"], schematic=True, root=tmp_path) == [tmp_path / "netlist/sspd.sp"]
+
+
+def test_cell_files_fail_without_the_extraction(tmp_path):
+    import pytest
+    from haglo import corners
+    with pytest.raises(FileNotFoundError, match="make extract"):
+        corners.cell_files(["bias", "sspd"], root=tmp_path)
