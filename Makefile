@@ -29,6 +29,10 @@ loop: $(STAMP) extract
 check: $(STAMP) extract
 	$(PYTHON) bench/check.py --corner $(CORNER) --out $(RUNS)/check_$(CORNER)
 
+# the reference spur in lock around the Verilog-A oscillator fitted at the corner
+spur: $(STAMP) extract
+	$(PYTHON) bench/spur.py --corner $(CORNER) --out $(RUNS)/spur_$(CORNER)
+
 # every block at the corner at -40, 27 and 125 C, and the model's rows on those figures
 blocks: $(STAMP) extract
 	$(PYTHON) bench/blocks.py --corner $(CORNER) --out $(RUNS)/blocks_$(CORNER)
@@ -60,19 +64,19 @@ export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 layout:
 	$(KLAYOUT_PYTHON) layout/sspd.py build/gds/sspd.gds
 
-layout-png:
-	$(KLAYOUT_PYTHON) layout/sspd.py build/gds/sspd.gds --png doc/sspd_layout.png
-
-
 # the drawn cells' extraction for hand runs (benches blocks, loop, check, spur), as signoff's runs
 # simulate it: capacitance only, in build/extracted/
 extract: layout
 	signoff extract signoff/haglo.toml sspd
 
-clean:
-	rm -rf build
+layout-png:
+	$(KLAYOUT_PYTHON) layout/sspd.py build/gds/sspd.gds --png doc/sspd_layout.png
+
 # the lock transient (from a `make loop` run) and the tuning curves of doc/ (see scripts/plots.py)
 plots: $(STAMP) extract
 	$(PYTHON) scripts/plots.py lock $(RUNS)/loop_tt doc/lock_transient.png --label "make loop (bench/loop.py at tt, settling run and model)"
 	$(PYTHON) scripts/plots.py tuning --corner tt --out $(RUNS)/tuning_tt doc/tuning_curves.png
 	$(PYTHON) scripts/plots.py phase_noise $(RUNS)/blocks_tt/params.json doc/phase_noise.png --label "make plots, on make blocks at tt"
+
+clean:
+	rm -rf build

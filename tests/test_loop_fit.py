@@ -233,10 +233,18 @@ def test_setting_by_hand_and_under_signoff(tmp_path, monkeypatch):
     parser = argparse.ArgumentParser()
     for name in [key for key in os.environ if key.startswith("SIGNOFF_")]:
         monkeypatch.delenv(name)
-    args = argparse.Namespace(corner="slow", out=str(tmp_path / "hand"))
+    args = argparse.Namespace(corner="slow", out=str(tmp_path / "hand"), schematic=True)
     folder, header, netlist, vdd, corner = loop.setting(parser, args)
     assert folder == (tmp_path / "hand").resolve() and header == folder / "header.spice"
     assert netlist == [ROOT / "netlist" / f"{name}.sp" for name in loop.blocks.BLOCKS]
+    # without --schematic the drawn cells come from their extraction (haglo.corners.cell_files)
+    asked = []
+    monkeypatch.setattr(loop.corners, "cell_files", lambda names, schematic: asked.append(schematic) or ["x"])
+    assert loop.setting(parser, argparse.Namespace(corner="slow", out=str(tmp_path / "hand")))[2] == ["x"]
+    assert asked == [False]
+    monkeypatch.undo()
+    for name in [key for key in os.environ if key.startswith("SIGNOFF_")]:
+        monkeypatch.delenv(name)
     assert vdd == 1.14 and corner["temp"] == 125.0 and corner["passives"] == "wcs"
     assert corner["header_text"] == header.read_text()
     assert loop.setting(parser, args, behavioural=True)[2][0].parent == ROOT / "bench/behavioural"
