@@ -452,7 +452,8 @@ def model_tree(corner, folder, band, line, amplitude):
     tree = {"generated_by": "bench loop, at its corner's temperature", "corner": ctx.corner,
             "process": ctx.process, "passives": ctx.passives, "vdd": ctx.vdd, "f_ref_hz": F_REF,
             "temps_c": list(ctx.temps)}
-    tree.update(blocks.measure_all(ctx, [name for name, _ in blocks.PARTS if name != "vco"]))
+    # the model needs no noise estimate: its comparison with the settling run is noiseless
+    tree.update(blocks.measure_all(ctx, [name for name, _ in blocks.PARTS if name not in ("vco", "noise")]))
     grid = np.array(part_vco.VTUNE)
     f_band = line["fit_fa"] + line["fit_k1"] * (grid - line["fit_va"])
     f7 = part_vco.point(ctx, temp, "vco_fine_7", band, 7, vt=line["fit_va"])["f_hz"]

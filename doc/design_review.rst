@@ -341,8 +341,10 @@ Severity: *breaks* (a locked row or a requirement fails), *margin* (a row's marg
      - margin (bandwidth_low, spur)
      - The schematic's plate order (top plate on smp, sdp, smn, sdn; the bottom plate on the
        tank, which the tank's capacitance swamps) is kept by the layout for all four caps.
-     - signoff's LVS on signoff/sspd.toml (a MIM's top plate comes first); bench blocks'
-       detector part on the extracted view at every corner (CI).
+     - signoff's LVS on signoff/sspd.toml (a MIM's top plate comes first): matched; row kpd on
+       the extracted cell 2.05 / 1.80 / 2.24 uA/rad at tt / slow / fast (the first drawn cell
+       lost a quarter of K_pd to its hold nodes' wiring: coupling caps 11.7 fF,
+       doc/failures.md); bench blocks' detector part on the extracted view at every corner.
    * - L2
      - Kickback cancelled only as far as main and dummy match: a dummy's coupling cap drawn
        10 % small, or vcop reaching the main sampler by a longer wire than the dummy, leaves a
@@ -351,8 +353,9 @@ Severity: *breaks* (a locked row or a requirement fails), *margin* (a row's marg
      - Main and dummy samplers and their caps mirror images about one axis, vcop and vcon
        arriving symmetrically (layout/sspd.py); the pair and mirrors interdigitated or
        common-centroid with dummies at the ends.
-     - The layout fault (a dummy's cap drawn at another size) caught by signoff's LVS; bench
-       spur's kick path (spur_kick_dbc) on the extracted view at every corner.
+     - The layout fault layout_dummy_cap (the dummy's caps drawn square) caught by signoff's
+       LVS on signoff/sspd.toml; bench spur's kick path (spur_kick_dbc) on the extracted view at
+       every corner: -77.7 / -76.0 / -77.9 dBc by hand at tt / slow / fast.
    * - L3
      - An oscillator model that drives each tank side as a source behind rs sees a kicked
        charge only as a current spike through rs: no tank voltage step and no phase shift, so
@@ -360,8 +363,9 @@ Severity: *breaks* (a locked row or a requirement fails), *margin* (a row's marg
      - breaks row 6's method
      - The Verilog-A oscillator drives each side through the tank's R_p || C_t and its phase
        answers injected charge through h(theta), fitted to charge kicks on the transistor VCO.
-     - bench spur at tt against the same run with the transistor VCO (README); tests of the
-       measurement in tests/test_spur.py.
+     - bench spur at tt against the same run with the transistor VCO: -75.9 dBc with the fitted
+       oscillator, -73.0 with the transistor VCO (by hand, README); with the ideal tank's h,
+       -74.9 against -80.0; tests/test_oscillator.py and tests/test_spur.py.
    * - L4
      - A lock run started at the preset lock point is not periodic yet: the residual phase
        decays with the loop's time constant (about 50 ns at 3 MHz), and over a window of a few
@@ -376,21 +380,23 @@ Severity: *breaks* (a locked row or a requirement fails), *margin* (a row's marg
      - margin (spur)
      - bench spur uses the oscillator fitted to the transistor VCO at the corner in the band
        in use, and the K_vco of its lock point.
-     - bench spur prints the fit (va_f_err_pct, va_kvco_err_pct) beside spur_dbc at every
-       corner.
+     - rows va_f_fit (at most 0.2 %) and va_kvco_fit (at most 5 %) on bench spur at every
+       corner: 0.015 to 0.017 % and 0.77 to 1.89 % by hand; K_vco 158.5 to 160.0 MHz/V at the
+       lock points.
    * - L6
      - The oscillator model cannot show G7's path: the varactors' wells on vtune carry the
        tank's second harmonic, which a Verilog-A oscillator does not make.
      - a hazard for row 6
      - The figure is checked once against a run with the transistor VCO, coil and vco_buf.
-     - bench spur at tt with the transistor VCO, by hand (README).
+     - bench spur at tt with the transistor VCO, by hand: its largest tone at 2 f_ref, -73.0
+       dBc, vtune 36.5 mV p-p with the 8 GHz ripple (README).
    * - L7
      - .noise at a bias point whose tank nodes are held by ideal sources: each device's noise
        current flows into the holding source, and the node's voltage noise reads zero.
      - breaks row 5's method
      - Each device's own current-noise density is read (its drain's noise into the held node),
        not the node's voltage.
-     - tests/test_noise.py (a known source gives its density back); bench blocks' noise part.
+     - tests/test_noise.py; bench blocks' noise part at every corner (bench/parts/noise.py).
    * - L8
      - Densities from one bias point (the balanced tank) overstate the pair, which conducts for
        part of a cycle only, and leave out the tail's noise modulation.
@@ -405,7 +411,8 @@ Severity: *breaks* (a locked row or a requirement fails), *margin* (a row's marg
      - margin (jitter, spur)
      - Each kick's phase is read against the free run several amplitude time constants after
        the kick, and one kick repeated at twice the charge shows the shift is linear.
-     - bench/parts/isf.py at every corner in bench blocks; tests/test_noise.py.
+     - bench/parts/isf.py at every corner in bench blocks (the 2x kick within 0.8 % of linear);
+       tests/test_noise.py.
    * - L10
      - The reference's own phase noise is multiplied by N^2 (24 dB) inside the bandwidth even in
        a sub-sampling loop (only the detector's noise is not): a reference with a -130 dBc/Hz
@@ -413,4 +420,5 @@ Severity: *breaks* (a locked row or a requirement fails), *margin* (a row's marg
      - margin (jitter)
      - The jitter row states the reference's phase noise that it assumes, as an input
        requirement of the datasheet.
-     - bench blocks prints the reference's share of jitter_ps.
+     - bench blocks prints jitter_reference_ps (0.06 to 0.07 ps for -140 dBc/Hz at 10 kHz and
+       -150 from 100 kHz up, the README's input requirement).

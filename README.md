@@ -39,46 +39,55 @@ netlist/haglo.sp joins the blocks.
 ## Results
 
 Each figure names the run that made it and its view: **schematic** (transistors with junction
-areas and estimated wire loads), **model** (the edge-by-edge model on figures that bench blocks
-measured on the schematic at the same corner), or **extracted** (none yet). The rows are the
-locked rows of signoff/haglo.limits.toml; a row not met or not run says so, and
-signoff/pending gives its reason.
+areas and estimated wire loads), **extracted** (the drawn detector `sspd` from its layout,
+capacitance only, with the other blocks' schematics: every bench of the PLL now runs so),
+**model** (the edge-by-edge model on figures that bench blocks measured at the same corner), and
+**estimate** (phase noise and jitter). The rows are the locked rows of
+signoff/haglo.limits.toml; a row not met or not run says so, and signoff/pending gives its reason.
+
+The last clean-clone CI run (of commit 0a990d8) did not finish green: bench blocks ran past its
+30-minute limit at every corner beside the other benches, and bench loop's model comparison
+stopped on the noise part, which it does not need; both are mended (bench loop rerun by hand at
+tt, the benches' limits raised), and that run's other figures stand below as **CI**. The model's
+rows come from `signoff sim signoff/haglo.toml blocks --corner C` by hand on the extracted
+detector (**by hand**), jitter at tt from `make params` on it, and jitter at slow and fast from
+bench blocks by hand on the schematic detector (its 11.7 fF coupling caps, no wiring).
 
 | Row (locked limit) | tt | slow | fast | Run | View |
 |---|---|---|---|---|---|
-| range_low: lowest f reached <= 3.9 GHz, worst of -40/27/125 C (vtune between the window's thresholds, fine code 7) | 3.590 GHz | 3.523 | 3.652 | bench blocks | schematic |
-| range_high: highest f reached >= 4.1 GHz, worst of -40/27/125 C | 4.497 GHz | 4.500 | 4.483 | bench blocks | schematic |
-| band_overlap: >= 0.3 of a step | 0.66 | 0.61 | 0.61 | bench blocks | schematic |
-| bandwidth_low: least -3 dB bandwidth >= 2.5 MHz | 3.00 MHz | 2.96 | 3.23 | bench blocks (model/rows.py) | model |
-| bandwidth_high: greatest -3 dB bandwidth <= 6 MHz | 4.47 MHz | 4.62 | 5.07 | same | model |
-| phase_margin: >= 50 deg | 59.5 deg | 56.8 | 58.9 | same | model |
-| ramp_slips: no slip, -40 to 125 C and back at 20 C/ms | 0 | 0 | 0 | bench blocks (bench/logic_runs.py, the logic in Icarus) | model |
-| ramp_error: peak phase error <= 20 ps | 4.93 ps | 5.23 | 4.95 | same | model |
-| wake_error: <= 5 ps 1 to 2 us after a wake, 10 C from where it slept | 2.70 ps | 3.33 | 3.86 | same | model |
-| jitter, spur (and stretch) | not built | | | | |
-| duty: 46..54 %, 16 mismatch samples a corner | 49.74 to 50.31 % | 49.61 to 50.33 | 49.73 to 50.42 | bench driver | schematic |
-| power: <= 36 mW at tt | 27.15 mW (the alignment run at the lock voltage, pump side isolated) | | | bench loop at tt | schematic |
-| lock_typical, lock: settled p-p <= 1.0 ps | 0.080 ps | 0.209 | 0.048 | bench loop (settling run) | schematic, VCO and dividers fitted |
+| range_low: lowest f reached <= 3.9 GHz, worst of -40/27/125 C (vtune between the window's thresholds, fine code 7) | 3.585 GHz | 3.518 | 3.647 | bench blocks, by hand | extracted |
+| range_high: highest f reached >= 4.1 GHz, worst of -40/27/125 C | 4.487 GHz | 4.490 | 4.473 | same | extracted |
+| band_overlap: >= 0.3 of a step | 0.67 | 0.62 | 0.60 | same | extracted |
+| bandwidth_low: least -3 dB bandwidth >= 2.5 MHz | 3.21 MHz | 2.93 | 3.29 | bench blocks (model/rows.py), by hand | model |
+| bandwidth_high: greatest -3 dB bandwidth <= 6 MHz | 4.81 MHz | 4.82 | 5.37 | same | model |
+| phase_margin: >= 50 deg | 57.6 deg | 55.5 | 58.1 | same | model |
+| ramp_slips: no slip, -40 to 125 C and back at 20 C/ms | 0 | 0 | 0 | bench blocks (bench/logic_runs.py, the logic in Icarus), by hand | model |
+| ramp_error: peak phase error <= 20 ps | 4.14 ps | 5.74 | 4.91 | same | model |
+| wake_error: <= 5 ps 1 to 2 us after a wake, 10 C from where it slept | 2.34 ps | 4.55 | 2.45 | same | model |
+| jitter: <= 1.5 ps rms, 10 kHz to 100 MHz (stretch 1.3) | 0.24 ps | 0.17 | 0.23 | bench blocks (model/noise.py): tt `make params`, slow and fast by hand | estimate (tt extracted; slow, fast schematic) |
+| spur: <= -42 dBc (stretch -45) | -75.9 dBc | -72.1 | -79.1 | bench spur, CI | extracted detector, fitted oscillator |
+| duty: 46..54 %, 16 mismatch samples a corner | 49.74 to 50.31 % | 49.61 to 50.33 | 49.73 to 50.42 | bench driver, CI | schematic |
+| power: <= 36 mW at tt | 27.16 mW (the alignment run at the lock voltage, pump side isolated) | | | bench loop at tt, CI | extracted |
+| lock_typical, lock: settled p-p <= 1.0 ps | 0.084 ps | 0.230 | 0.088 | bench loop (settling run), CI | extracted, VCO and dividers fitted |
 | lock_typical_ratio, lock_ratio: 15.999..16.001 | 16.0000 | 15.9999 | 16.0000 | same | same |
-| lock_typical_start, lock_start: start error >= 20 ps | 59.1 ps | 69.1 | 52.2 | same | same |
-| model_agreement: <= 20 % | 8.4 % | 6.1 | 11.0 | bench loop (settling run against the model) | model against schematic |
-| logic_failures: 0 | 0 (listed misses in bench/logic_tb/known_misses.txt) | | | bench logic (model/params_tt.json) | model |
+| lock_typical_start, lock_start: start error >= 20 ps | 71.3 ps | 84.2 | 60.2 | same | same |
+| model_agreement: <= 20 % | 7.4 % | not run (CI stopped it) | not run (CI stopped it) | bench loop (settling run against the model), by hand at tt | model against extracted |
+| logic_failures: 0 | 0 (listed misses in bench/logic_tb/known_misses.txt) | | | bench logic (model/params_tt.json), CI | model |
 | logic_cases: >= 8 | 24 | | | same | model |
 | logic_reset: no unknown output after reset | 0 | | | same | RTL in Icarus |
 | slack_*, slack_derate, route_violations | OpenROAD flow not built | | | | |
-| cold_start (own row): whole PLL at ss, 1.14 V, -40 C, VCO >= 3.4 GHz | | 3.924 GHz (band 16, mid tap) | | bench cold_start | schematic |
-| check_count, check_correction (own rows): the check runs on transistors, every reference cycle at 16 VCO cycles, the correction's sign right | 0 misses, sign right | 0, right | 0, right | bench check | schematic |
+| cold_start (own row): whole PLL at ss, 1.14 V, -40 C, VCO >= 3.4 GHz | | 3.917 GHz (band 16, mid tap) | | bench cold_start, CI | extracted |
+| check_count, check_correction (own rows): the check runs on transistors, every reference cycle at 16 VCO cycles, the correction's sign right | 0 misses, sign right | 0, right | 0, right | bench check, CI | extracted |
+| va_f_fit, va_kvco_fit (own rows): the Verilog-A oscillator against the transistor VCO, frequency <= 0.2 %, K_vco <= 5 % | 0.015 %, 0.77 % | 0.017, 1.35 | 0.016, 1.89 | bench spur, CI | transistors against the model |
+| kpd (signoff/sspd.toml): the drawn detector's gain, 1.6..2.5 uA/rad | 2.05 | 1.80 | 2.24 | bench sspd_row, CI | extracted |
 
 Bench check (transistors alone, ten reference cycles after the VCO's start, from its own band
-and lock-voltage runs), read by rows check_count and check_correction: check_ratio 15.9992 /
-15.9987 / 15.9989 and 27.08 / 26.26 / 28.29 mW at tt / slow / fast.
+and lock-voltage runs, extracted detector), read by rows check_count and check_correction:
+check_ratio 15.9989 / 15.9990 / 15.9999 and 27.09 / 26.27 / 28.32 mW at tt / slow / fast (CI).
 
-Every figure of the table comes from the clean-clone sign-off run of this landing's tree
-(`make test`, which runs `signoff run signoff/haglo.toml`: benches blocks, loop and check at each
-corner, bench logic, bench driver and bench cold_start); by-hand runs of `python3 bench/blocks.py
---corner C --out DIR`, `python3 bench/loop.py` and `python3 bench/check.py` at slow gave the same
-figures. Every run is deterministic, so the sign-off run gives the same figures for the same
-tree.
+The benches are deterministic, so a run of the same tree gives the same figures. Which run gave
+each figure is in the table's Run column; the figures of the sections below that predate the
+drawn detector say so.
 
 `model_error_pct` (row model_agreement) is defined as the largest difference between the phase
 error of bench loop's settling run and that of the model started from the same codes, start
@@ -105,7 +114,9 @@ transistors takes over 30 minutes of one core a corner:
   transistors at the lock voltage (the whole deck at 16 x f_ref, the pump side isolated);
   bench check's later run gives the same within 0.1 mW at tt.
 
-More figures of bench blocks (schematic, at -40 / 27 / 125 C of each corner):
+More figures of bench blocks (from the previous landing's CI run, on the schematic detector with
+7.6 fF coupling caps, at -40 / 27 / 125 C of each corner; the detector's figures on the extraction
+are in doc/failures.md and signoff/sspd.toml):
 
 - VCO: the band table from one vtune sweep a band and temperature with the cycles counted, at
   fine code 7, on a grid of 0.22 V and 0.25 to 1.00 V in 25 mV steps; K_vco peaks at 155 to 170
@@ -145,7 +156,7 @@ More figures of bench blocks (schematic, at -40 / 27 / 125 C of each corner):
 - CPU: about 13 minutes of one core a corner with nine runs side by side (the VCO part about
   190 s, the detector about 190 s, the helper about 60 s, the ramp and wake runs about 160 s).
 
-More figures of bench loop (schematic; the settling run 600 ns with the gear for its first
+More figures of bench loop (the previous landing's CI run, schematic detector; the settling run 600 ns with the gear for its first
 300 ns): bands 15 / 13 / 16 at tt / slow / fast, lock vtune 0.522 / 0.515 / 0.568 V; no FLL
 pump pulse in the whole settling run at any corner; the model's /16 edges 824 / 961 ps after
 the sampling instant, as the settling run's. CPU: bench loop 906 to 1151 s of one core a corner
@@ -164,38 +175,115 @@ loop at tt (as `make loop` runs it; this one from the clean-clone sign-off run's
 settling run (the VCO and dividers fitted, the rest schematic) and the model from the same start
 (model_error_pct 8.4 %).
 
+## The drawn detector
+
+`sspd` (the main sampler, its dummy, the degenerated pair, the steering and its buffer, the gear
+select and the pulsed pump's mirrors; 61 MOS, 6 cap_cmim, 6 rppd) is drawn by its own klayout.db
+script, layout/sspd.py (`make layout` writes build/gds/sspd.gds; the GDS is not committed), from
+the kit's PCells (SG13_dev), placed and wired by the script: devices in rows, one Metal3 track a
+net in the channel below each row, Metal2 stubs, Metal4 trunks between channels. The main and
+dummy samplers with their coupling caps are mirror images about one axis, vcop and vcon reach
+them on tracks symmetric about it, and the pair, tails, steering switches and mirror diodes are
+ABBA with dummy devices at the row ends. 93.6 x 85.7 um.
+
+![sspd layout](doc/sspd_layout.png)
+
+signoff/sspd.toml (kind analog) holds the cell's DRC (the kit's KLayout deck: no violation), LVS
+(Magic and netgen: 73 devices and 11 ports match), its extraction (capacitance only, about 589 fF
+of wiring) and one row on the block alone, `kpd` (bench/sspd_row.sp, the detector's gain at the
+lock phase on the extracted cell, 1.6 to 2.5 uA/rad: 2.05 / 1.80 / 2.24 at tt / slow / fast),
+with the layout fault (the dummy's coupling caps drawn square: caught by LVS). `make test` runs it
+beside signoff/haglo.toml. In signoff/haglo.toml sspd has its layout key, so every bench of the
+PLL (blocks, loop, check, spur) simulates the **extracted** detector with the other blocks'
+schematics; hand runs do the same (`make extract`, build/extracted/sspd.spice; `--schematic`
+takes the schematic, which carries no wire loads). The first drawn cell lost a quarter of K_pd to
+its hold nodes' wiring (3 to 5 fF against 7.6 fF coupling caps); the caps are now 11.7 fF
+(doc/failures.md).
+
+## Reference spur
+
+Bench spur (bench/spur.py, every corner, on the extracted detector): the oscillator in the band
+in use is fitted to the transistor VCO at the corner (bench/parts/oscillator.py: frequency over
+vtune 0.25..0.95 V, amplitude, the tank's R_p || C_t a side from the coil's L and Q, and its
+phase's response to injected charge h(theta), fitted to 24 charge kicks on the transistor VCO),
+then bias, ref_buf, sspd, loop_filter and that Verilog-A oscillator (veriloga/vco_phase.va,
+loaded by vco_buf and the CML /2 as in the PLL) run 40 reference cycles from the lock point, once
+with the loop closed and once with vtune held. Over the last 16 cycles the oscillator's own phase
+is fitted to a cubic trend and tones at 1 to 4 x f_ref; a tone of phase amplitude A gives
+sidebands of J1(A)/J0(A). spur_dbc is the largest tone of the closed run, which holds both paths
+(vtune's ripple through K_vco, and the sampler's kickback on the tank through h); the held run
+gives the kick path alone (spur_kick_dbc), and vtune's tones times K_vco the ripple path
+(spur_ripple_dbc). By hand (`python3 bench/spur.py --corner C --out DIR`, extracted detector):
+-75.9 / -72.1 / -79.1 dBc at tt / slow / fast (ripple path -75.6 / -75.9 / -75.5, kick path
+-77.7 / -76.0 / -77.9, vtune ripple 1.2 to 1.3 mV), against -42 (stretch -45). Checked once at tt
+against the same run with the transistor VCO, coil and vco_buf in the oscillator's place
+(`--transistors`, phase from the tank's zero crossings): -73.0 dBc, its largest tone at 2 f_ref,
+against -75.9 with the fitted oscillator; its vtune carries the varactors' 8 GHz ripple (36.5 mV
+p-p, G7), which no Verilog-A oscillator makes.
+
+The fit is judged by two rows of the project's own on bench spur: va_f_fit (the largest frequency
+error over the window, at most 0.2 %) and va_kvco_fit (the largest K_vco error, at most 5 %):
+0.015 / 0.017 / 0.016 % and 0.77 / 1.35 / 1.89 % by hand at tt / slow / fast. Bench loop's
+settling run uses the same module with the tank's and the kick's parameters at their defaults
+(0), fitted there to the whole deck's free runs.
+
+## Noise estimates
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so phase noise
+and random jitter here are **estimates** from simulated sensitivities and device noise (bench
+blocks' noise part, bench/parts/isf.py and bench/parts/noise.py, combined by model/noise.py):
+
+- the VCO's impulse sensitivity from 24 charge kicks of 5 fC across one cycle in one transient
+  (trap, 200 steps a cycle) at 27 C, each phase shift read against the free run after the
+  amplitude has recovered; a kick repeated at twice the charge lands within 0.8 % of twice the
+  shift; at -40 and 125 C a run without kicks gives f, amplitude and the bias points, and the ISF
+  keeps its 27 C shape scaled by that temperature's q_max;
+- each VCO device's drain-current noise from .noise at 8 bias points over the cycle (the tank
+  nodes held), weighted by the ISF into an effective ISF per group (tail, pair, varactors, the
+  coil's loss, the VCO's bias current), flicker included;
+- in band: the loop filter's R (4kTR into vtune through K_vco), the sampler's kT/C, the pump's
+  output noise in hold (sspd at the lock point), ref_buf's noise over the edge's slope, and the
+  reference itself: an input requirement of -140 dBc/Hz at 10 kHz and -150 dBc/Hz from 100 kHz
+  up at 250 MHz (multiplied by 16^2 in band);
+- each source shaped by the model's loop at every lock point (no N^2 on the detector's noise),
+  integrated from 10 kHz to 100 MHz: jitter_ps is the worst lock point and temperature.
+
+By hand on the extracted detector at tt (`make params`): 0.24 ps rms (VCO 0.21, filter R 0.06,
+pump 0.07, reference 0.06, sampler 0.02 ps), against 1.5 ps (stretch 1.3). The VCO's free-running
+L(1 MHz) is -108.6 dBc/Hz at tt, 27 C (white noise alone -117.7), against the plan's -115: the
+bias current's flicker, mirrored about 70 times into the tail, is left in below the tail gate's
+filter (listed, vco_pn_budget). Leeson's formula with the tank's Q of 10, F = 2 and the VCO's
+power from the same run gives -124.0 dBc/Hz: 6.3 dB under the white estimate and 15.4 dB under
+the whole one, since Leeson's F leaves out the flicker and the ISF's shape.
+
+![Phase noise by source (estimate)](doc/phase_noise.png)
+
 ## Status
 
-This landing holds the loop's gain over process and puts the benches' independent runs side by
-side. The detector's steering switches take a buffer of their own, so that the pump's window is
-pulse's width at 0.45 vdd and no longer shrinks at slow, and the sink path's nMOS mirror is a
-self-biased cascode, whose ratio holds with the current, so that the offset stays flat over
-temperature. What is not met or not built stands in [signoff/pending](signoff/pending), which CI
-prints. In short:
+This landing draws the detector and builds the two spectral rows. `sspd` is drawn by
+layout/sspd.py, DRC clean and LVS matched (signoff/sspd.toml: SIGNOFF PASS in CI, its row kpd met
+at every corner on the extracted cell, the layout fault caught), and every bench of the PLL
+simulates its extraction. Bench spur and the noise estimates run at every corner, and the
+Verilog-A oscillator carries the tank's impedance and its impulse sensitivity, fitted to the
+transistor VCO. What is not met or not built stands in [signoff/pending](signoff/pending), which
+CI prints. In short:
 
-- Every locked row that is built is met at every corner; bench check's two check runs are read by
-  rows check_count and check_correction at every corner.
-- The model's bandwidth lies inside the plan's design band of 2.9 to 5.2 MHz at every corner
-  (3.00..4.47 / 2.96..4.62 / 3.23..5.07 MHz); K_pd x R's slow / fast ratio at 27 C went from 0.82
-  to 0.91; the wake error fell to 2.70 / 3.33 / 3.86 ps and the ramp error to about 5 ps. The
-  plan's 2-bit pump-gain code was judged on the model first (scripts/gain_code.py) and could not
-  have held the band on the detector before, since no count of the VCO sees K_pd x R; it is not
-  built.
-- Benches blocks, loop and check run the runs that do not wait for each other side by side, at
-  most three ngspice runs at once (bench blocks about 6 minutes of wall time a corner). CI on a
-  clean clone of this landing's tree: 32.7 minutes of wall time on eight cores (the rows 1266 s,
-  the faults 637 s, 3 of 3 caught), SIGNOFF OPEN with every failing item on the pending list;
-  the benches' CPU was about 181 core-minutes, over the aim of about 120 (ci_core_minutes).
-- At the crossings (doc/crossings.md, by hand, outside CI, on this detector): bench loop and
-  bench check pass at all four (settled p-p 0.08 to 0.21 ps, model error 9.6 to 11.3 %, every
-  check cycle at 16); bench sspd's static error at D is back within 2 ps; win_comp's thresholds
-  move 17.85 mV over the supply at C, the hot tap lies 1.1 mV above V_lo at A, and the taps
-  leave their ratios of vref by up to 0.026 at D.
-- G7 (the vtune ripple moves the VCO by 424 ppm) and the window's top over-tracking process
-  remain; the reset code window lets 260.25 MHz lock at 16x at tt (the window set at test
-  rejects it).
-- The layout, the spur, the noise estimates and jitter, the Verilog-A oscillator's own fit, the
-  OpenROAD flow, standby characterisation and the datasheet are later work.
+- Spur -72.1 to -79.1 dBc against -42 (stretch -45), its transistor check at tt -73.0 dBc;
+  jitter 0.17 to 0.24 ps rms (an estimate) against 1.5 (stretch 1.3); the VCO's L(1 MHz) misses
+  the plan's -115 dBc/Hz at -108.6 (the bias current's flicker; vco_pn_budget).
+- On the extracted detector the model's rows hold at every corner by hand (bandwidth 3.21..4.81 /
+  2.93..4.82 / 3.29..5.37 MHz, margin at least 55.5 deg); the wake error at slow rose from 3.33 to
+  4.55 ps against 5 (doc/failures.md); the settling runs and check runs pass at every corner (CI).
+- The first drawn cell lost a quarter of K_pd to its hold nodes' wiring: the coupling caps are now
+  11.7 fF. The extra 8 fF a tank side moved the out-of-range residual to 239.75 MHz at tt (listed).
+- The class's preset tap has its own 0.77 us wait before the first count (crossing A's 538 ns).
+- CI: the clean-clone run of 0a990d8 took 62 minutes and ended SIGNOFF FAIL on haglo.toml: bench
+  blocks (now about 22 core-minutes a corner with the noise part, on the extraction) did not end
+  within its 30-minute limit beside the other benches, and bench loop's model comparison ran the
+  noise part and stopped. Both are mended (the limits raised, bench loop rerun by hand at tt), but
+  no clean-clone run of this tree has been made; the benches' CPU is about 300 core-minutes, far
+  over the aim of 120 (ci_core_minutes).
+- The OpenROAD flow, standby characterisation and the datasheet are later work.
 
 ## Ports
 
@@ -319,6 +407,9 @@ designing:
 
     make blocks CORNER=slow                                   # bench blocks at one corner
     make check CORNER=slow                                    # bench check at one corner
+    make spur CORNER=slow                                     # bench spur at one corner
+    make layout                                               # build/gds/sspd.gds (make layout-png: its picture)
+    make extract                                              # build/extracted/sspd.spice, which hand runs simulate
     python3 scripts/reach.py build/runs/blocks_tt/params.json # the references that lock
     python3 bench/sim.py bench/vco.sp --corner tt --out build/runs/vco_tt    # one block bench
     python3 -m model.rows build/runs/blocks_tt/params.json    # the model's rows on a parameter set
@@ -331,17 +422,23 @@ designing:
 - `netlist/` one block a file and haglo.sp, which joins them.
 - `bench/` the blocks' benches (plain ngspice decks); `blocks.py` (bench blocks) with its part
   modules `parts/` and their decks `blocks_*.sp`; `loop.py` (bench loop) with
-  `loop_stimulus.sp` and the settling run's fitted stand-ins `fitted/`; `check.py` (bench check); `driver.sp` (bench driver); `cold_start.sp` (row cold_start); `logic.py`,
+  `loop_stimulus.sp` and the settling run's fitted stand-ins `fitted/`; `check.py` (bench check); `spur.py` with `spur*.sp` (bench spur; `parts/oscillator.py` fits
+  its oscillator); `parts/isf.py` and `parts/noise.py` (the noise estimates); `sspd_row.sp`
+  (signoff/sspd.toml's row); `driver.sp` (bench driver); `cold_start.sp` (row cold_start); `logic.py`,
   `logic_tb/` and `logic_runs.py` (the logic's bench and its ramp and wake runs);
   `loop_dev.sp` with `behavioural/` (the development deck on which the loop was first closed);
   `sim.py` (runs a bench by hand at a corner).
-- `veriloga/` the settling run's oscillator (Verilog-A, compiled by openvaf into the run folder).
+- `veriloga/` the oscillator of bench loop's settling run and bench spur (Verilog-A, compiled by
+  openvaf into the run folder).
+- `layout/` sspd.py, the detector's layout script (klayout.db on the kit's PCells).
 - `rtl/` the logic, one module a file.
-- `model/` the edge-by-edge model, one module a loop element, and `rows.py`, its rows;
+- `model/` the edge-by-edge model, one module a loop element, and `rows.py`, its rows; `noise.py`,
+  the jitter and phase-noise estimates on the model's loop;
   `linear.py` and `size_filter.py`, the linear loop that sizes the filter; `params_tt.json`,
   the parameter set that bench logic runs on, generated by `make params` (bench blocks at tt).
 - `haglo/` measurement code and the ngspice runner.
-- `signoff/` the locked limits (a byte copy), the configuration, the open items.
+- `signoff/` the locked limits (a byte copy), the configuration (haglo.toml), the drawn
+  detector's configuration (sspd.toml), the open items.
 - `doc/` design_review.rst, failures.md, crossings.md (generated by scripts/crossings.py), the plots.
 - `tests/` unit tests; `tests/cases/` a parameter set written for the tests; `tests/faults/`
   planted bugs.

@@ -455,6 +455,32 @@ One entry a failure met while designing: what failed, its cause, its fix. Newest
   netlist/sspd.sp, so that the drawn hold node halves the held swing as the schematic's did:
   2.05 / 1.80 / 2.24 uA/rad on the extracted cell (`signoff run signoff/sspd.toml`). The tank
   carries about 8 fF more a side.
+- **The extracted detector cut the wake margin at slow:** on the extraction the clip fell about
+  8 % at 125 C (gear 1 11.8 -> 10.8 uA at slow) and K_pd at slow, 125 C 1.61 -> 1.54 uA/rad, so
+  the pull-in after a wake from 115 to 125 C is slower: wake error 3.33 -> 4.55 ps at slow (tt
+  2.70 -> 2.34, fast 3.86 -> 2.45; `signoff sim signoff/haglo.toml blocks --corner C` by hand).
+  The row holds with 9 % left; no fix yet (the gain spread, sspd_gain_spread, is its cause).
+- **The out-of-range residual moved to the other end:** the extraction's 8 fF a tank side lowers
+  every band by about 10 MHz, so at tt 239.75 MHz (4 MHz below the range) now ends the search on
+  band 20, inside the reset window, and locks at 16x, while 260.25 MHz ends in BAND_FAIL. The
+  window's rule (every band the search can keep for 3.9..4.1 GHz over the corners) still gives
+  9..20, so it is kept; the miss is listed (ref_239m75_reset_window, reset_window_reach).
+
+## Noise and spur
+
+
+- **The charge kicks read non-linear at first:** the kick at twice the charge landed at another
+  phase of the cycle than the first, and the ratio read -14.6 % from 2 at tt. Fix: the 2x kick
+  lands at the first kick's phase (within 0.8 % of linear at every corner).
+- **The VCO misses the plan's phase-noise budget:** L(1 MHz) -108.6 dBc/Hz at tt, 27 C against
+  -115 (estimate); white noise alone gives -117.7. Cause: the bias current's flicker noise,
+  mirrored about 70 times into the tail (XMdio 30u against XMtail 2100u), below the tail gate
+  filter's 12 MHz pole. A pushing run (+-100 uA into the tail at tt) gives -12.8 MHz/mA against
+  -7.8 from the ISF's dc, so the flicker's upconversion may read about 4 dB low. Not mended
+  (listed, vco_pn_budget); the jitter row holds by a wide margin (0.17 to 0.24 ps).
+- **An oscillator behind rs saw no kickback:** with the ideal-tank h the spur at tt read -74.9
+  dBc against -80.0 on the transistor VCO; with h fitted to the kicks (about half the ideal
+  tank's) and the tank's R_p || C_t a side, -75.9 against -73.0 on the extracted detector.
 
 ## CI
 
@@ -470,6 +496,15 @@ One entry a failure met while designing: what failed, its cause, its fix. Newest
   three Icarus runs), and benches blocks and check at a lower priority than bench loop. The
   clean-clone run then took 1962 s (rows 1266 s, faults 637 s). Its CPU, about 181 core-minutes,
   is unchanged work and stays over the aim (ci_core_minutes).
+- **The clean-clone run of 0a990d8 failed after 62 minutes:** (1) bench loop's model comparison
+  measures every part of bench blocks but the VCO's beside its settling run, and the new noise
+  part, which needs the VCO part's bands, stopped it at every corner after the settling run had
+  passed. Fix: the comparison leaves the noise part out (the model it compares is noiseless);
+  bench loop rerun by hand at tt. (2) bench blocks, 22 core-minutes a corner with the noise part
+  on the extraction and niced below bench loop, was still in its noise part after its 30-minute
+  limit beside twelve other benches, so every model row and the model-row fault failed. Fix for
+  now: the benches' limits raised (blocks and loop 90 minutes, check and spur 60); the CPU itself
+  stays listed (ci_core_minutes).
 
 ## The window on the varactors' steep part
 
