@@ -9,10 +9,10 @@ module haglo_ctrl #(
   parameter int unsigned ACQ_MIN_CYC  = 128,   // FLL on at least 2 us
   parameter int unsigned ACQ_MAX_CYC  = 4096,  // then counts until one is on target, 65 us at most
   parameter int unsigned WATCH_CYC    = 1024,  // no act for 4096 reference cycles
-  parameter int unsigned REPEAT_CYC   = 1024,  // two act within this are a loss of lock
+  parameter int unsigned REPEAT_CYC   = 1024,  // two act within this in LOCKED start a relock
   parameter int unsigned PUMP_CYC     = 4,     // 64 ns from VCO on to pump on
   parameter int unsigned GEAR_CYC     = 32,    // 0.5 us geared after wake
-  parameter int unsigned RETRIES      = 4,     // failed lock checks before LOST
+  parameter int unsigned RETRIES      = 4,     // failed lock checks of an acquisition or relock before LOST
   parameter int unsigned TARGET_LONG  = 1024,  // clk_cnt edges at 16 x in 1024 clk_log
   parameter int unsigned TARGET_SHORT = 256,   // clk_cnt edges at 16 x in 256 clk_log
   parameter int unsigned FINE_COLD    = 14,    // fine start code of each class: room both ways
@@ -116,6 +116,7 @@ module haglo_ctrl #(
   logic [3:0]  fine, fine_d;
   logic [1:0]  tclass, tclass_d;
   logic [2:0]  retry, retry_d;
+  logic [7:0]  relocks, relocks_d;    // relocks since RESET, held at 255
   logic [1:0]  good, good_d;          // good counts in LOCK_CHECK
   logic [1:0]  blank, blank_d;        // act ignored after a clear
   logic [10:0] recent, recent_d;      // time since the last act in LOCKED
@@ -152,7 +153,8 @@ module haglo_ctrl #(
     .cb_ovr(cb_ovr), .fine_ovr(fine_ovr), .win_min(win_min), .win_max(win_max),
     .band_tol(band_tol), .spacing(spacing), .fe_clear(fe_clear),
     .locked(locked), .band_fail(band_fail), .lost(lost), .fine_exhausted(fine_exhausted),
-    .standby(standby), .tclass(tclass), .state(state), .cb(cb_r), .fine(fine), .count(cnt_val)
+    .standby(standby), .tclass(tclass), .state(state), .cb(cb_r), .fine(fine), .count(cnt_val),
+    .relocks(relocks)
   );
 
   haglo_count #(.LONG_CYC(1024), .SHORT_CYC(256)) u_count (
@@ -212,6 +214,7 @@ module haglo_ctrl #(
     fine_d     = fine;
     tclass_d   = tclass;
     retry_d    = retry;
+    relocks_d  = relocks;
     good_d     = good;
     blank_d    = (blank != '0) ? blank - 2'd1 : '0;
     recent_d   = (recent != '0) ? recent - 11'd1 : '0;
@@ -224,10 +227,11 @@ module haglo_ctrl #(
 
     case (state)
       RESET: begin
-        bf_d   = 1'b0;
-        fe_d   = 1'b0;
-        cb_d   = 5'd16;
-        fine_d = 4'd7;
+        bf_d      = 1'b0;
+        fe_d      = 1'b0;
+        relocks_d = '0;
+        cb_d      = 5'd16;
+        fine_d    = 4'd7;
         if (run) begin
           state_d = BIAS_WAIT;
           tmr_d   = 13'(BIAS_CYC - 1);
@@ -312,7 +316,8 @@ module haglo_ctrl #(
         end
       end
 
-      // FLL on until a count is on target; act means nothing yet, the /8 is not re-phased
+      // FLL on until a count is on target; act means nothing yet, the /8 is not re-phased; also
+      // the first step of a relock from LOCKED
       ACQUIRE: begin
         logic go;
         go = (tmr == '0);
@@ -376,7 +381,10 @@ module haglo_ctrl #(
         end
       end
 
-      // loss of lock by count or a repeated act; drift tracking on the fine bank
+      // loss of lock by count; a repeated act with the count still within 2 means slips walked
+      // the /8's edge past the helper's dead zone: a relock, the helper's frequency pull and a
+      // re-phase and watch as after an acquisition, counted in RELOCKS; drift tracking on the
+      // fine bank
       LOCKED: begin
         if (step_out) fine_d = fine - 4'd1;
         if (step_in)  fine_d = fine + 4'd1;
@@ -392,7 +400,13 @@ module haglo_ctrl #(
         if (act_ev) begin
           blank_d  = 2'd3;
           recent_d = 11'(REPEAT_CYC - 1);
-          if (recent != '0) state_d = LOST;
+          if (recent != '0 && state_d == LOCKED) begin
+            state_d   = ACQUIRE;
+            tmr_d     = 13'(ACQ_MAX_CYC - 1);
+            retry_d   = '0;
+            relocks_d = (relocks != 8'hff) ? relocks + 8'd1 : relocks;
+            waiting_d = 1'b0;
+          end
         end
         if (stby && state_d == LOCKED) begin
           state_d  = STANDBY;
@@ -514,6 +528,7 @@ module haglo_ctrl #(
       fine     <= 4'd7;
       tclass   <= MID;
       retry    <= '0;
+      relocks  <= '0;
       good     <= '0;
       blank    <= '0;
       recent   <= '0;
@@ -549,6 +564,7 @@ module haglo_ctrl #(
       fine     <= fine_d;
       tclass   <= tclass_d;
       retry    <= retry_d;
+      relocks  <= relocks_d;
       good     <= good_d;
       blank    <= act_ev ? 2'd3 : blank_d;
       recent   <= recent_d;

@@ -37,7 +37,8 @@ module haglo_regs #(
   input  logic [3:0]  state,
   input  logic [4:0]  cb,
   input  logic [3:0]  fine,
-  input  logic [11:0] count
+  input  logic [11:0] count,
+  input  logic [7:0]  relocks
 );
 
   localparam logic [3:0] A_CTRL     = 4'h0;
@@ -53,6 +54,7 @@ module haglo_regs #(
   localparam logic [3:0] A_WIN_MAX  = 4'hA;
   localparam logic [3:0] A_BAND_TOL = 4'hB;
   localparam logic [3:0] A_SPACING  = 4'hC;
+  localparam logic [3:0] A_RELOCKS  = 4'hD;
 
   logic [7:0] rdata_d;
 
@@ -110,6 +112,7 @@ module haglo_regs #(
       A_WIN_MAX:  rdata_d = {3'b000, win_max};
       A_BAND_TOL: rdata_d = band_tol;
       A_SPACING:  rdata_d = spacing;
+      A_RELOCKS:  rdata_d = relocks;
       default:    rdata_d = 8'h00;
     endcase
   end
