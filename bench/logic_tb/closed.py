@@ -25,7 +25,7 @@ STATES = ("RESET", "BIAS_WAIT", "TEMP_CLASS", "BAND_SEARCH", "ACQUIRE", "REPHASE
 
 # register addresses
 CTRL, STATUS, STATE, CB, FINE, COUNT_LO, COUNT_HI = 0x0, 0x1, 0x2, 0x3, 0x4, 0x5, 0x6
-CB_OVR, FINE_OVR, WIN_MIN, WIN_MAX, BAND_TOL, SPACING = 0x7, 0x8, 0x9, 0xA, 0xB, 0xC
+CB_OVR, FINE_OVR, WIN_MIN, WIN_MAX, BAND_TOL, SPACING, RELOCKS = 0x7, 0x8, 0x9, 0xA, 0xB, 0xC, 0xD
 
 
 def decode(word):
@@ -78,6 +78,7 @@ class Closed:
         self.pe_hook = None       # called with (t_s of first edge, phase errors) each step
         self.act_force = None     # bench's act override: f(closed, act) -> act
         self.ratio = 16.0
+        self.ratio_tol = 0.002    # of the ratio; a reference step moves it by the step's share
 
     # time
     def now_fs(self):
@@ -169,7 +170,7 @@ class Closed:
         if self.ctl["locked"]:
             self.locked_ever = True
             ratio = float(out.f_vco_hz) / self.loop.f_ref_hz
-            if abs(ratio - self.ratio) > 0.002 * self.ratio:
+            if abs(ratio - self.ratio) > self.ratio_tol * self.ratio:
                 self.wrong_ratio_lock = True
                 self.violations.append(f"LOCKED at ratio {ratio:.4f} at {self.now_s()*1e6:.2f} us")
 

@@ -9,9 +9,9 @@ import cocotb
 from cocotb.triggers import FallingEdge, Timer
 from cocotb.types import Logic
 
-from closed import (CB, CB_OVR, COUNT_HI, COUNT_LO, CTRL, FINE, FINE_OVR, FINE_START, RTL, SPACING,
-                    STATE, STATUS, WIN_MAX, WIN_MIN, BAND_TOL, STATES, Closed, class_of, code_window,
-                    f_table, search_codes, window_at, write_events)
+from closed import (CB, CB_OVR, COUNT_HI, COUNT_LO, CTRL, FINE, FINE_OVR, FINE_START, RELOCKS, RTL,
+                    SPACING, STATE, STATUS, WIN_MAX, WIN_MIN, BAND_TOL, STATES, Closed, class_of,
+                    code_window, f_table, search_codes, window_at, write_events)
 from model.dividers import release_centre_s
 from model.params import load
 
@@ -66,7 +66,6 @@ def sequence(cl, misses):
         misses.append("states " + " ".join(names[:len(ORDER)]))
         return
     at = {n: t for t, n in reversed(states)}
-    cyc = 4 / cl.loop.f_ref_hz
     ev = cl.events
 
     def changes(field, t0, t1):
@@ -80,20 +79,34 @@ def sequence(cl, misses):
     if changes("preset", at["BAND_SEARCH"], at["ACQUIRE"]) or \
             changes("preset", at["ACQUIRE"], at["ACQUIRE"] + 1e-12) != [(at["ACQUIRE"], 1, 0)]:
         misses.append("preset not held through the search and let go at ACQUIRE")
-    low = changes("div_rstn", at["REPHASE"], at["LOCK_CHECK"])
+    rephase(cl, misses, at["REPHASE"], at["LOCK_CHECK"], at["LOCKED"])
+
+
+def rephase(cl, misses, t_rp, t_check, t_locked):
+    """One re-phase and its watch, from the REPHASE at t_rp through LOCK_CHECK at t_check to
+    LOCKED at t_locked: div_rstn low four clk_log cycles, act_clr after the first paired edges,
+    act ignored two cycles before the watch, the FLL current off from the re-phase until LOCKED,
+    and a watch of at least 4096 reference cycles."""
+    cyc = 4 / cl.loop.f_ref_hz
+
+    def changes(field, t0, t1):
+        return [(t, o, n) for t, k, o, n in cl.events if k == field and t0 <= t < t1]
+
+    low = changes("div_rstn", t_rp, t_check)
     if len(low) != 2 or abs(low[1][0] - low[0][0] - 4 * cyc) > 1e-12:
         misses.append(f"div_rstn low {[(t - cl.t_start) * 1e6 for t, _, _ in low]} us")
     else:
-        clr = [t for t, o, n in changes("act_clr", low[1][0], at["LOCK_CHECK"]) if n == 1]
+        clr = [t for t, o, n in changes("act_clr", low[1][0], t_check) if n == 1]
         if not clr or clr[0] - low[1][0] < 2 * cyc - 1e-12:
             misses.append("act_clr not after the first paired edges")
-        elif at["LOCK_CHECK"] - clr[0] < 3 * cyc - 1e-12:
+        elif t_check - clr[0] < 3 * cyc - 1e-12:
             misses.append("act not ignored two cycles before the watch")
-    fll = changes("fll_en", at["REPHASE"], at["LOCKED"] + 1e-12)
-    if fll != [(at["REPHASE"], 1, 0), (at["LOCKED"], 0, 1)]:
+    fll = changes("fll_en", t_rp, t_locked + 1e-12)
+    if fll != [(t_rp, 1, 0), (t_locked, 0, 1)]:
         misses.append("FLL current not off from the re-phase through the watch")
-    if at["LOCKED"] - at["LOCK_CHECK"] < 4096 / cl.loop.f_ref_hz - 1e-12:
+    if t_locked - t_check < 4096 / cl.loop.f_ref_hz - 1e-12:
         misses.append("watch shorter than 4096 reference cycles")
+
 
 def lock_point(cl):
     """Band, fine code and vtune now, with vtune's margins to V_lo and V_hi (V, inside > 0)."""
@@ -543,6 +556,121 @@ async def wake_large_offset(dut):
         return (f"wake {df/1e6:+.2f} MHz off at 125 C, {before} slips before LOCKED, "
                 f"LOCKED {(t_lock - t_w)*1e6:.1f} us after wake")
     await case(dut, "wake_large_offset", body)
+
+
+# a reference step that slips the locked loop past the helper's dead zone: a relock (the helper's
+# pull, the re-phase and the watch), then LOCKED with the helper silent
+
+REF_STEP_HZ = 1.0e6             # 16 MHz at the VCO
+RELOCK_WATCH_S = 100e-6         # the helper's silence is watched this long after LOCKED again
+
+
+def relock_events(cl, after_s):
+    """Times after after_s at which a relock began (LOCKED -> ACQUIRE)."""
+    return [t for t, k, o, n in cl.events
+            if k == "state" and t > after_s and (STATES[o], STATES[n]) == ("LOCKED", "ACQUIRE")]
+
+
+@cocotb.test()
+async def relock_ref_step(dut):
+    async def body(dut, misses):
+        cl = Closed(dut, P, F_REF, 27.0)
+        await cl.start()
+        if not await lock(cl, misses):
+            return
+        await cl.run(10e-6)
+        t_step = cl.now_s()
+        # the VCO lags the step by its own share until the loop follows; 15x and 17x stay far outside
+        cl.ratio_tol = 0.002 + 2 * abs(REF_STEP_HZ) / F_REF
+        cl.set_ref(F_REF + REF_STEP_HZ)
+        # until LOCKED again after a relock, or LOST
+        ok = await cl.run(300e-6, until=lambda s: s.ctl["lost"] or (
+            s.ctl["state_name"] == "LOCKED" and relock_events(s, t_step)))
+        rl = relock_events(cl, t_step)
+        slips_step = sum(r[3] for r in cl.trace if r[0] > t_step and (not rl or r[0] <= rl[0]))
+        if not rl:
+            misses.append(f"no relock began after the step ({slips_step} slips, state {cl.ctl['state_name']})")
+        if not ok or cl.ctl["state_name"] != "LOCKED":
+            misses.append(f"not LOCKED again within 300 us of the step (state {cl.ctl['state_name']})")
+            common(cl, misses)
+            return f"{slips_step} slips after the step, {len(rl)} relocks"
+        t_back = cl.now_s()
+        states = [(t, STATES[n]) for t, k, o, n in cl.events if k == "state" and rl[-1] < t < t_back]
+        t_rp = [t for t, n in states if n == "REPHASE"][-1]
+        t_check = next(t for t, n in states if t > t_rp and n == "LOCK_CHECK")
+        checks = sum(1 for _, n in states if n == "LOCK_CHECK")
+        rephase(cl, misses, t_rp, t_check, t_back)
+        # the helper silent: no act, no PFD pulse past the dead zone, no slip, still LOCKED
+        cl.loop.pfd_widest_s = 0.0
+        await cl.run(RELOCK_WATCH_S)
+        after = [r for r in cl.trace if r[0] > t_back]
+        acts = sum(r[4] for r in after)
+        slips_after = sum(r[3] for r in after)
+        left = [(t, STATES[n]) for t, k, o, n in cl.events if k == "state" and t > t_back]
+        dz = float(P.at(P.fll_dz_s, 27.0))
+        lead = cl.loop.pfd_widest_s - float(P.at(P.fll_t_reset_s, 27.0))
+        if left:
+            misses.append(f"left LOCKED after the relock: {left[0][1]} at {(left[0][0] - t_back)*1e6:.1f} us")
+        if acts:
+            misses.append(f"act seen {acts} times in the {RELOCK_WATCH_S*1e6:.0f} us after the relock")
+        if lead >= dz:
+            misses.append(f"a PFD pulse {lead*1e9:.2f} ns past its pair, beyond the dead zone {dz*1e9:.2f} ns")
+        if slips_after:
+            misses.append(f"{slips_after} slips after the relock")
+        n_reg = await cl.read(RELOCKS)
+        if n_reg != len(rl):
+            misses.append(f"RELOCKS reads {n_reg}, {len(rl)} relocks ran")
+        pe = max(abs(x) for x in cl.out.phase_error_s[-256:])
+        if pe > 5e-12:
+            misses.append(f"|pe| {pe*1e12:.2f} ps at the end of the watch")
+        common(cl, misses)
+        return (f"reference {REF_STEP_HZ/1e6:+.2f} MHz at {(t_step - cl.t_start)*1e6:.1f} us: {slips_step} slips, "
+                f"relock began {(rl[0] - t_step)*1e6:.2f} us after the step, {len(rl)} relocks (RELOCKS {n_reg}), "
+                f"{checks} lock checks in the last; relock time {(t_back - t_step)*1e6:.1f} us from the step "
+                f"({(t_back - rl[-1])*1e6:.1f} us from the relock's start); over {RELOCK_WATCH_S*1e6:.0f} us "
+                f"after: {acts} act, widest PFD lead {lead*1e9:.2f} ns (dead zone {dz*1e9:.2f} ns), "
+                f"|pe| {pe*1e12:.2f} ps")
+    await case(dut, "relock_ref_step", body)
+
+
+# a reference that walks beyond the band's reach with tracking off: the relock's checks fail and
+# run out, LOST
+
+@cocotb.test()
+async def relock_runs_out(dut):
+    async def body(dut, misses):
+        cl = Closed(dut, P, F_REF, 27.0)
+        await cl.start()
+        if not await lock(cl, misses):
+            return
+        await cl.write(CTRL, 0x01)          # run, tracking off
+        band, units = cl.ctl["cb"], cl.ctl["units"]
+        f_end = (f_table(P, band, units, float(P.vco_vtune_v[-1]), 27.0) - 2e6) / 16
+        t0 = cl.now_s()
+        n = 100
+        for i in range(1, n + 1):
+            cl.set_ref(F_REF + (f_end - F_REF) * i / n)
+            await cl.run(1e-6)
+        await cl.run(600e-6, until=lambda s: s.ctl["lost"])
+        rl = relock_events(cl, t0)
+        states = [STATES[n] for t, k, o, n in cl.events if k == "state" and rl and t > rl[0]]
+        checks = states.count("LOCK_CHECK")
+        if not cl.ctl["lost"]:
+            misses.append(f"not LOST 600 us after the ramp (state {cl.ctl['state_name']})")
+        if len(rl) != 1:
+            misses.append(f"{len(rl)} relocks began, not one")
+        if "LOCKED" in states:
+            misses.append("LOCKED again while the reference lies beyond the band's reach")
+        if checks != RTL["RETRIES"]:
+            misses.append(f"{checks} lock checks after the relock began, not RETRIES = {RTL['RETRIES']}")
+        n_reg = await cl.read(RELOCKS)
+        if n_reg != len(rl):
+            misses.append(f"RELOCKS reads {n_reg}, {len(rl)} relocks ran")
+        off = cl.out.f_vco_hz - 16 * cl.loop.f_ref_hz
+        common(cl, misses)
+        return (f"reference to {f_end/1e6:.2f} MHz in 100 us, VCO {off/1e6:+.2f} MHz off at the end; "
+                f"{len(rl)} relocks (RELOCKS {n_reg}), {checks} lock checks, then {cl.ctl['state_name']}")
+    await case(dut, "relock_runs_out", body)
 
 
 # a drift of the wanted frequency runs the fine bank to each end
