@@ -561,7 +561,7 @@ async def wake_large_offset(dut):
 # a reference step that slips the locked loop past the helper's dead zone: a relock (the helper's
 # pull, the re-phase and the watch), then LOCKED with the helper silent
 
-REF_STEP_HZ = 1.0e6             # 16 MHz at the VCO
+REF_STEP_HZ = 1.5e6             # 24 MHz at the VCO
 RELOCK_WATCH_S = 100e-6         # the helper's silence is watched this long after LOCKED again
 
 
@@ -588,6 +588,9 @@ async def relock_ref_step(dut):
             s.ctl["state_name"] == "LOCKED" and relock_events(s, t_step)))
         rl = relock_events(cl, t_step)
         slips_step = sum(r[3] for r in cl.trace if r[0] > t_step and (not rl or r[0] <= rl[0]))
+        dz = float(P.at(P.fll_dz_s, 27.0))
+        if slips_step / (16 * cl.loop.f_ref_hz) < dz:
+            misses.append(f"{slips_step} slips after the step, not past the dead zone {dz*1e9:.2f} ns")
         if not rl:
             misses.append(f"no relock began after the step ({slips_step} slips, state {cl.ctl['state_name']})")
         if not ok or cl.ctl["state_name"] != "LOCKED":
@@ -607,7 +610,6 @@ async def relock_ref_step(dut):
         acts = sum(r[4] for r in after)
         slips_after = sum(r[3] for r in after)
         left = [(t, STATES[n]) for t, k, o, n in cl.events if k == "state" and t > t_back]
-        dz = float(P.at(P.fll_dz_s, 27.0))
         lead = cl.loop.pfd_widest_s - float(P.at(P.fll_t_reset_s, 27.0))
         if left:
             misses.append(f"left LOCKED after the relock: {left[0][1]} at {(left[0][0] - t_back)*1e6:.1f} us")
@@ -624,7 +626,8 @@ async def relock_ref_step(dut):
         if pe > 5e-12:
             misses.append(f"|pe| {pe*1e12:.2f} ps at the end of the watch")
         common(cl, misses)
-        return (f"reference {REF_STEP_HZ/1e6:+.2f} MHz at {(t_step - cl.t_start)*1e6:.1f} us: {slips_step} slips, "
+        return (f"reference {REF_STEP_HZ/1e6:+.2f} MHz at {(t_step - cl.t_start)*1e6:.1f} us: {slips_step} slips "
+                f"({slips_step / (16 * cl.loop.f_ref_hz)*1e9:.2f} ns of VCO periods), "
                 f"relock began {(rl[0] - t_step)*1e6:.2f} us after the step, {len(rl)} relocks (RELOCKS {n_reg}), "
                 f"{checks} lock checks in the last; relock time {(t_back - t_step)*1e6:.1f} us from the step "
                 f"({(t_back - rl[-1])*1e6:.1f} us from the relock's start); over {RELOCK_WATCH_S*1e6:.0f} us "
