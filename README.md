@@ -365,7 +365,23 @@ write happens on a rising edge with `we` = 1; `rdata` is registered, valid one e
 | 0xA | WIN_MAX | RW | [4:0] highest band accepted | parameter WIN_MAX of haglo_ctrl (20) |
 | 0xB | BAND_TOL | RW | [7:0] largest \|count - 1024\| accepted at the band kept after the class's band choice | 12 |
 | 0xC | SPACING | RW | [7:0] least time between fine steps, in units of 64 clk_log cycles | 8 (8.2 us at 250 MHz) |
-| 0xD to 0xF | | RO | 0 | 0 |
+| 0xD | RELOCKS | RO | [7:0] relocks since RESET (a restart or run = 0 clears it), held at 255 | 0 |
+| 0xE to 0xF | | RO | 0 | 0 |
+
+In LOCKED the logic counts every 256 clk_log cycles and watches `act`. A count off by more than 2
+is LOST. A repeated `act` (two within 1024 clk_log cycles) with the count still within 2 means
+that slips have walked the /8's edge past the helper's dead zone while the frequency is right;
+left alone, the helper would pump every reference cycle against the detector. The logic then
+relocks: it goes back to ACQUIRE (the helper's current on for at least 2 us, until a count is on
+target), then re-phases the /8 as after an acquisition (REPHASE: FLL current off, `div_rstn` held
+and released on a reference edge, `act_clr` after the first paired edges, `act` ignored for two
+clk_log cycles) and watches again (LOCK_CHECK: no `act` for 4096 reference cycles and two counts
+within 1). RELOCKS counts each relock. A relock whose check fails tries again through ACQUIRE;
+after RETRIES (parameter of haglo_ctrl, 4) failed checks it ends in LOST, as an acquisition does.
+A single `act` in LOCKED is cleared and changes nothing. After a reference step of 1.5 MHz
+(24 MHz at the VCO, 13 slips) at tt the loop is LOCKED again 23.2 us after the step, with one
+relock, and the helper stays silent after it: no `act` and no PFD pulse past the dead zone for
+the 100 us watched (bench logic's case relock_ref_step, model).
 
 BAND_FAIL and LOST hold until a restart or run = 0; a standby request is taken only in LOCKED.
 
