@@ -1,14 +1,15 @@
 # HAGLO: the two commands of the README, and the targets behind them.
 #   make loop   set up, then bench loop at the typical corner (the settling run and the model), printing its figures
 #   make test   set up, then the unit tests and `signoff run` on signoff/haglo.toml (what CI runs)
-#   make blocks CORNER=tt   bench blocks by hand at one corner (make check CORNER=tt: bench check)
+#   make blocks CORNER=tt   bench blocks by hand at one corner (make gain, make spur: those benches; make check: the
+#                           check runs alone, which bench loop runs beside its settling run)
 PYTHON ?= python3
 CORNER ?= tt
 RUNS ?= build/runs
 JOBS ?= 1
 STAMP := build/.setup
 
-.PHONY: setup loop check spur blocks params crossings test unit signoff pending plots clean layout layout-png extract
+.PHONY: setup loop check spur gain blocks params crossings test unit signoff pending plots clean layout layout-png extract
 
 $(STAMP): requirements.txt
 	@mkdir -p build
@@ -25,13 +26,18 @@ setup: $(STAMP)
 loop: $(STAMP) extract
 	$(PYTHON) bench/loop.py --corner $(CORNER) --out $(RUNS)/loop_$(CORNER)
 
-# the two check runs on transistors, started in lock from their own VCO runs
+# the two check runs on transistors alone, started in lock from their own VCO runs (bench loop runs them
+# beside its settling run)
 check: $(STAMP) extract
 	$(PYTHON) bench/check.py --corner $(CORNER) --out $(RUNS)/check_$(CORNER)
 
 # the reference spur in lock around the Verilog-A oscillator fitted at the corner
 spur: $(STAMP) extract
 	$(PYTHON) bench/spur.py --corner $(CORNER) --out $(RUNS)/spur_$(CORNER)
+
+# the loop's gain at the corner's temperature and the model's margin on it (the model-row fault's bench)
+gain: $(STAMP) extract
+	$(PYTHON) bench/gain.py --corner $(CORNER) --out $(RUNS)/gain_$(CORNER)
 
 # every block at the corner at -40, 27 and 125 C, and the model's rows on those figures
 blocks: $(STAMP) extract

@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
-"""Bench `check`: ten reference cycles of the whole PLL on transistors, started in lock, twice.
+"""The check runs: ten reference cycles of the whole PLL on transistors, started in lock, twice.
 
-Run by signoff as a command bench (it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in
-$SIGNOFF_DIR), or by hand:
+Bench `loop` (bench/loop.py) runs them beside its settling run, from its own band and lock
+voltage (steps 1 and 2 below), and prints their figures; by hand, while designing, this file
+runs them alone:
 
     python3 bench/check.py --corner tt --out build/runs/check_tt [--tmax-ps 5]
 
 The second of the specification's two runs: every block as transistors (netlist/haglo.sp around
-bench/loop_stimulus.sp), started in lock from this bench's own short VCO runs, for the VCO's
+bench/loop_stimulus.sp), started in lock from the bench's own short VCO runs, for the VCO's
 start-up and CHECK_CYCLES + 1 reference cycles, once with the first reference edge
 CHECK_OFFSET after the lock phase and once CHECK_OFFSET before it. Whatever the two runs share
 (the VCO's small frequency miss, the detector's offset at the lock phase) drops out of their
@@ -34,21 +35,23 @@ processes at once:
     VCO lagging) and earlier (the early run) than at the lock phase, and the /8's release on refd.
 
 Prints, each figure of the run named:
-  check runs  check_ratio and power_mw (the late run, over its last CHECK_CYCLES cycles),
+  check runs  check_ratio and check_power_mw (the late run, over its last CHECK_CYCLES cycles),
               check_count_misses (reference cycles of either run without exactly 16 VCO cycles),
               correction_sign_ok (1 when the late run less the early run moves both C1's node
               and vtune's mean the way that pulls the phase toward the lock phase),
               check_start_ps and check_end_ps (the late run's phase error less the lock phase's
               at its first and last reference edge), check_early_start_ps, check_dxc1_mv and
               check_dvtune_mv (late less early), check_cpu_s (both runs)
-  alignment   lock_phase_rad (the tank's phase at the sampling edge where the held voltage rises
-              through zero), lock_point_ps (refin's edge to the tank's rising zero crossing at
-              the lock phase), held_amplitude_mv, held_fit_rms_mv, sample_delay_ps, align_cpu_s
-  the bench   band, vtune_lock_v, f_free_mhz, kvco_mhz_per_v, vtune_dip_mv, free_cpu_s, cpu_s
+  alignment   check_lock_phase_rad (the tank's phase at the sampling edge where the held voltage
+              rises through zero), check_lock_point_ps (refin's edge to the tank's rising zero
+              crossing at the lock phase), check_held_amplitude_mv, check_held_fit_rms_mv,
+              check_sample_delay_ps, check_align_cpu_s
+  the bench   (by hand) band, vtune_lock_v, f_free_mhz, kvco_mhz_per_v, check_vtune_dip_mv, free_cpu_s, cpu_s
               (the user CPU of every child process: the ngspice runs and their worker processes),
               wall_s
-Exits non-zero when a simulation or a measurement fails, and after printing every figure when
-correction_sign_ok is 0 or check_count_misses is not 0.
+By hand it exits non-zero when a simulation or a measurement fails, and after printing every
+figure when correction_sign_ok is 0 or check_count_misses is not 0; in bench loop the rows
+check_count and check_correction judge those two figures.
 """
 
 import argparse
@@ -180,27 +183,21 @@ def run(folder, header, netlist, vdd, tmax_ps=loop.TMAX_PS):
     return {**alignment, **check, **out}
 
 
-def runs(pool, folder, header, netlist, vdd, tmax_ps):
-    """The steps of run() on the pool; returns the alignment's figures, the check runs' and the
-    bench's but cpu_s and wall_s, which run() adds once the pool is shut."""
-    bench = loop.Bench(pool, folder, header, netlist, vdd, fixed={"tmax": f"{tmax_ps:g}p"}, saves=HELD)
-    target = N * F_REF
-
-    # the band and its lock voltage, on transistors; the last run's dip as the tank starts
-    band, search = loop.band_choice(bench, target)
-    for code, f, seen in search:
-        print(f"* band: cb={code:2d} f = {f/1e9:.5f} GHz (vtune seen {seen:.4f} V)", flush=True)
-    vstart, f_free, kvco, vlock = loop.lock_voltage(bench, band, target, (MID_TAP, search[-1][1], search[-1][2]))
-    dip = loop.vtune_dip(bench.last, vstart)
-    free_cpu = bench.cpu
+def start_alignment(bench, band, vlock, dip, vdd):
+    """Start the alignment run (step 3) from the lock voltage and the dip; returns the check
+    runs' start (codes, vtune and C1's node) and the run's handle for check_runs()."""
     start = dict(vt0=f"{vlock + dip:.6f}", vc10=f"{vlock:.6f}", **bench.codes(band))
-    print(f"* lock voltage {vlock:.5f} V, dip {dip * 1e3:.2f} mV", flush=True)
-
-    # the alignment run: the reference slid so that the sampling instant steps through the tank's period
-    f_slide = target / (N + 1.0 / SLIDE_CYCLES)
+    f_slide = N * F_REF / (N + 1.0 / SLIDE_CYCLES)
     t_slide = 1.0 / f_slide
-    align = bench.run("align", **start, isov=vdd, fref=f"{f_slide:.9g}", tref=f"{TREF0}", trel=f"{TREL0}",
-                      tstop=f"{TREF0 + (SLIDE_CYCLES - 1) * t_slide + HOLD_S + 0.3e-9:.4e}")
+    started = bench.start("check_align", **start, isov=vdd, fref=f"{f_slide:.9g}", tref=f"{TREF0}",
+                          trel=f"{TREL0}", tstop=f"{TREF0 + (SLIDE_CYCLES - 1) * t_slide + HOLD_S + 0.3e-9:.4e}")
+    return start, started
+
+
+def check_runs(bench, start, align_started, vdd, kvco):
+    """Steps 3 and 4 from the alignment run started by start_alignment(): the lock phase, then the
+    two check runs side by side; returns the alignment's figures and the check runs'."""
+    align = bench.result(align_started)
     osc = measure.crossings(align["time"], vdiff(align), 0.0, "rise")
     edges, held = held_per_cycle(align, vdd, HOLD_S, after=TREF0)
     p0, amp, rms = find_lock_phase(edges[:SLIDE_CYCLES], held[:SLIDE_CYCLES], osc)
@@ -209,10 +206,9 @@ def runs(pool, folder, header, netlist, vdd, tmax_ps):
     lock_offset = -p0 / (2 * np.pi) * period
     _, _, d_sample = loop.place(align, vdd, TREF0, TREL0, lock_offset)
     lock_point = float(loop.wrap(d_sample + lock_offset, period))
-    alignment = {"lock_phase_rad": p0, "lock_point_ps": lock_point * 1e12, "held_amplitude_mv": amp * 1e3,
-                 "held_fit_rms_mv": rms * 1e3, "sample_delay_ps": d_sample * 1e12,
-                 "align_cpu_s": bench.cpu_of["align"]}
-    show(alignment)
+    alignment = {"check_lock_phase_rad": p0, "check_lock_point_ps": lock_point * 1e12,
+                 "check_held_amplitude_mv": amp * 1e3, "check_held_fit_rms_mv": rms * 1e3,
+                 "check_sample_delay_ps": d_sample * 1e12, "check_align_cpu_s": bench.cpu_of["check_align"]}
 
     # the check runs side by side, the first reference edge CHECK_OFFSET after the lock phase and before it
     pending = []
@@ -228,7 +224,7 @@ def runs(pool, folder, header, netlist, vdd, tmax_ps):
                for name, tref_c, started in pending}
     late, early = figures["check"], figures["check_early"]
     check = {
-        "check_ratio": late["check_ratio"], "power_mw": late["power_mw"],
+        "check_ratio": late["check_ratio"], "check_power_mw": late["power_mw"],
         "check_count_misses": late["check_count_misses"] + early["check_count_misses"],
         "check_start_ps": late["check_start_ps"], "check_end_ps": late["check_end_ps"],
         "check_early_start_ps": early["check_start_ps"],
@@ -238,9 +234,31 @@ def runs(pool, folder, header, netlist, vdd, tmax_ps):
     check["correction_sign_ok"] = correction(late["check_start_ps"] - early["check_start_ps"],
                                              check["check_dxc1_mv"], check["check_dvtune_mv"], kvco)
     check["check_cpu_s"] = bench.cpu_of["check"] + bench.cpu_of["check_early"]
+    return alignment, check
+
+
+def runs(pool, folder, header, netlist, vdd, tmax_ps):
+    """The steps of run() on the pool; returns the alignment's figures, the check runs' and the
+    bench's but cpu_s and wall_s, which run() adds once the pool is shut."""
+    bench = loop.Bench(pool, folder, header, netlist, vdd, fixed={"tmax": f"{tmax_ps:g}p"}, saves=HELD)
+    target = N * F_REF
+
+    # the band and its lock voltage, on transistors; the last run's dip as the tank starts
+    band, search = loop.band_choice(bench, target)
+    for code, f, seen in search:
+        print(f"* band: cb={code:2d} f = {f/1e9:.5f} GHz (vtune seen {seen:.4f} V)", flush=True)
+    vstart, f_free, kvco, vlock = loop.lock_voltage(bench, band, target, (MID_TAP, search[-1][1], search[-1][2]))
+    dip = loop.vtune_dip(bench.last, vstart)
+    free_cpu = bench.cpu
+    print(f"* lock voltage {vlock:.5f} V, dip {dip * 1e3:.2f} mV", flush=True)
+
+    # the alignment run, then the check runs
+    start, align_started = start_alignment(bench, band, vlock, dip, vdd)
+    alignment, check = check_runs(bench, start, align_started, vdd, kvco)
+    show(alignment)
     show(check)
     out = {"band": band, "vtune_lock_v": vlock, "f_free_mhz": f_free / 1e6, "kvco_mhz_per_v": kvco / 1e6,
-           "vtune_dip_mv": dip * 1e3, "tmax_ps": tmax_ps, "free_cpu_s": free_cpu, "sim_runs": bench.runs}
+           "check_vtune_dip_mv": dip * 1e3, "tmax_ps": tmax_ps, "free_cpu_s": free_cpu, "sim_runs": bench.runs}
     return alignment, check, out
 
 

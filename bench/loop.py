@@ -7,8 +7,8 @@ $SIGNOFF_DIR), or by hand:
     python3 bench/loop.py --corner tt --out build/runs/loop_tt [--run-ns 600] [--gear-ns 300] [--tmax-ps 10] [--behavioural]
 
 A lock run with every block as transistors takes over 30 minutes of one core a corner, so two
-runs serve in its place: this bench's settling run, and the check runs of bench `check`
-(bench/check.py, which takes this bench's band and lock-voltage steps by import). The settling
+runs serve in its place: this bench's settling run, and beside it the two check runs on
+transistors alone (bench/check.py, from this bench's band and lock voltage). The settling
 run is the whole PLL (netlist/haglo.sp) around bench/loop_stimulus.sp with the VCO, coil, VCO
 buffer, /2, CML-to-CMOS, /8 and lane driver as the stand-ins of bench/fitted (the oscillator is
 veriloga/vco_phase.va, compiled with openvaf into the run folder), fitted at this corner to the
@@ -29,11 +29,15 @@ each other run side by side, at most JOBS ngspice processes at once:
     reference cycles after the /16's first edge gives power_mw: the whole deck on transistors
     running at 16 x f_ref, every divider and the lane driver switching, the pump side isolated
     (its pump pulses go to the keeper, not the filter) and the PFD's pairs unaligned;
+    beside it, the check runs' own alignment run on transistors (bench/check.py, step 3: the
+    reference slid through the tank's period, vtune starting the last secant run's dip above
+    the lock voltage), which gives the lock phase;
  4. the same alignment run with the stand-ins, which places the settling run's first reference
     edge START_OFFSET off the lock point and the /8's release on refd (the FLL starts silent);
  5. the settling run: pump side connected, FLL live, gear high for the first GEAR_NS, for RUN_NS,
     with a largest time step of SETTLE_TMAX_PS (the stand-ins' alignment run too); the
-    transistor runs keep TMAX_PS;
+    transistor runs keep TMAX_PS; beside it, the two check runs on transistors (bench/check.py,
+    step 4: ten reference cycles from CHECK_OFFSET after and before the lock phase);
  6. the model: every part of bench blocks but the VCO's measured at the corner's temperature
     (beside steps 4 and 5, from step 3's band, line and amplitude), the band in use the fitted
     line of step 3, and the edge-by-edge model run from the settling run's codes, vtune and start
@@ -45,12 +49,15 @@ Prints, each figure of the run named:
                 vtune_end_v, lock_point_ps (refin's edge to the VCO's rising crossing, the mean
                 over the last 16 cycles), settle_cpu_s, settle_points, settle_ms_per_point
   alignment     power_mw, power_window_ns (transistors, step 3)
+  check runs    check_count_misses, correction_sign_ok, check_ratio, check_power_mw and the rest
+                of bench/check.py's figures, each named check_* (transistors alone, steps 3 to 5)
   model         model_error_pct (measure.trajectory_error_pct of the settling run's trajectory
                 and the model's), model_cpu_s
   fits          fit_* (the stand-ins' figures), clk2g_delay_ps, fdiv_delay_ps and amplitude_v on
                 transistors and *_fitted on the stand-ins' alignment run
   the bench     band, vtune_lock_v, f_free_mhz, kvco_mhz_per_v, run_ns, gear_ns, settle_tmax_ps, free_cpu_s
-                (the transistor runs), fitted_align_cpu_s, cpu_s (the user CPU of every child
+                (the free and alignment runs on transistors, the check runs' own apart),
+                fitted_align_cpu_s, cpu_s (the user CPU of every child
                 process: the ngspice runs, the parts and their worker processes), wall_s
 and writes phase_error.csv (t_s, phase_error_s, vtune_v, model_phase_error_s: the settling run's
 trajectory and the model's). Exits non-zero when a simulation or a measurement fails.
@@ -105,7 +112,8 @@ DIP_WINDOW_S = (1.0e-9, 1.5e-9)   # vtune once the tank swings, before C1 refill
 CHAIN_D2_S = 3e-12
 CHAIN_D8_S = 7e-12
 JOBS = 3                # ngspice processes at once at most, one core each: band08 beside band24, the
-                        # model's runs (two at once) beside the settling run; in bench check, its two runs
+                        # two alignment runs, the model's runs (two at once) and the check runs beside
+                        # the settling run
 
 
 def workers():
@@ -556,16 +564,21 @@ def run(folder, header, netlist, vdd, run_ns, gear_ns=0.0, corner=None, settle_t
 def runs(pool, folder, header, netlist, vdd, run_ns, gear_ns, corner, settle_tmax_ps):
     """The steps of run() on the pool; returns the settling run's figures (with power_mw) and the
     rest but cpu_s and wall_s, which run() adds once the pool is shut."""
-    bench = Bench(pool, folder, header, netlist, vdd, fixed={"tmax": f"{TMAX_PS:g}p"})
+    import check   # bench/check.py imports this module
+    bench = Bench(pool, folder, header, netlist, vdd, fixed={"tmax": f"{TMAX_PS:g}p"}, saves=check.HELD)
     target = N * F_REF
 
     # the band and its lock voltage, on transistors
     band, search = band_choice(bench, target)
     for code, f, seen in search:
         print(f"* band: cb={code:2d} f = {f/1e9:.5f} GHz (vtune seen {seen:.4f} V)", flush=True)
-    _, f_free, kvco, vlock = lock_voltage(bench, band, target, (MID_TAP, search[-1][1], search[-1][2]))
+    vstart, f_free, kvco, vlock = lock_voltage(bench, band, target, (MID_TAP, search[-1][1], search[-1][2]))
 
-    # the alignment run on transistors, the stand-ins fitted to it, and the power of the whole deck
+    # the check runs' alignment (bench/check.py, step 3: the dip of the last secant run added to
+    # vtune's start) beside this bench's alignment run on transistors, from which the stand-ins
+    # are fitted and the power of the whole deck is read
+    check_dip = vtune_dip(bench.last, vstart)
+    check_start, check_align = check.start_alignment(bench, band, vlock, check_dip, vdd)
     tref0, trel0 = 6e-9, 5e-9
     _, talign, _ = bench.free_run("align", band, vlock, extra_ns=16.0, tref=f"{tref0}", trel=f"{trel0}")
     chain = chain_figures(talign, vdd)
@@ -589,8 +602,11 @@ def runs(pool, folder, header, netlist, vdd, run_ns, gear_ns, corner, settle_tma
     tref, trel, d_sample = place(falign, vdd, tref0, trel0, START_OFFSET)
     print(f"* settling run: {run_ns:g} ns, gear for {gear_ns:g} ns", flush=True)
     tstop = tref + run_ns * 1e-9
-    data = fitted.run("settle", vt0=f"{vlock - dip:.6f}", vc10=f"{vlock:.6f}", isov=0, tstop=f"{tstop:.4e}",
-                      tref=f"{tref:.6e}", trel=f"{trel:.6e}", tgear=f"{gear_ns * 1e-9:.4e}", **fitted.codes(band))
+    settling = fitted.start("settle", vt0=f"{vlock - dip:.6f}", vc10=f"{vlock:.6f}", isov=0, tstop=f"{tstop:.4e}",
+                            tref=f"{tref:.6e}", trel=f"{trel:.6e}", tgear=f"{gear_ns * 1e-9:.4e}", **fitted.codes(band))
+    # the check runs on transistors (bench/check.py, steps 3 and 4) beside the settling run
+    check_alignment, check_figures = check.check_runs(bench, check_start, check_align, vdd, kvco)
+    data = fitted.result(settling)
     t = data["time"]
     figures = measure.lock_figures(t, data["v(refin)"], vdiff(data), vdd / 2, SETTLE_CYCLES,
                                    first_after=tref - 0.1e-9)
@@ -646,11 +662,12 @@ def runs(pool, folder, header, netlist, vdd, run_ns, gear_ns, corner, settle_tma
         "gear_edges": gear_edges,
         "settle_tmax_ps": settle_tmax_ps,
         "div_lead_ps": lead_div * 1e12,
-        "free_cpu_s": bench.cpu,
+        "check_vtune_dip_mv": check_dip * 1e3,
+        "free_cpu_s": bench.cpu - bench.cpu_of["check_align"] - check_figures["check_cpu_s"],
         "fitted_align_cpu_s": fitted.cpu_of["fitted_align"],
         "sim_runs": bench.runs + fitted.runs,
     }
-    return {**settle, "power_mw": power * 1e3}, out
+    return {**settle, "power_mw": power * 1e3}, {**check_alignment, **check_figures, **out}
 
 
 def show(figures):

@@ -16,10 +16,10 @@ Method, at the corner's process, supply and temperature (runs side by side, at m
     and the reference slid through the tank's period: the lock phase, where the detector's held
     voltage rises through zero (bench/check.py's fit), and the sampling delay, which place the
     oscillator's start phase on the lock point;
- 4. two runs of RUN_CYCLES reference cycles from the lock point (vtune and C1's node at the lock
-    voltage), side by side: the loop closed, and the same with the oscillator's control held at
-    the lock voltage (the sampler's kickback alone, through h);
- 5. over the last READ_CYCLES cycles, each run's phase (the oscillator's own phase state,
+ 4. a run of RUN_CYCLES reference cycles from the lock point (vtune and C1's node at the lock
+    voltage), the loop closed; with --held (by hand) beside it the same run with the
+    oscillator's control held at the lock voltage (the sampler's kickback alone, through h);
+ 5. over the last READ_CYCLES cycles, the run's phase (the oscillator's own phase state,
     2 pi dphi) on a 1 ps grid is fitted by least squares to a cubic trend (the settling) and
     tones at k f_ref, k = 1..HARMONICS; a tone of phase amplitude A gives sidebands of
     J1(A)/J0(A) (about A/2): spur_dbc is the largest over k of the closed loop's, spur_kick_dbc
@@ -28,11 +28,12 @@ With --transistors (by hand) the same closed run has the transistor VCO and its 
 oscillator's place (bench/spur_check.sp), placed by its own alignment run; its phase is read
 from the tank's zero crossings (both edges), as spur_crossings_dbc is on the fitted run.
 
-Prints spur_dbc, spur_k1_dbc .. spur_k4_dbc, spur_crossings_dbc, spur_ripple_dbc, spur_kick_dbc,
+Prints spur_dbc, spur_k1_dbc .. spur_k4_dbc, spur_crossings_dbc, spur_ripple_dbc,
 vtune_ripple_mv (peak to peak over the read cycles, the trend removed), the fit's va_f_err_pct and
 va_kvco_err_pct, and band, vtune_lock_v, kvco_mhz_per_v, amplitude_v, rp_ohm, ct_ff, h0, h1c, h1s
 (rad/C), h_ideal (1: the ideal tank's h), the lock phase, fit_cpu_s, spur_cpu_s, cpu_s and wall_s;
-with --transistors also spur_tr_dbc, spur_tr_ripple_dbc, vtune_ripple_tr_mv. Exits non-zero when a simulation or a measurement fails.
+with --held also spur_kick_dbc, with --transistors also spur_tr_dbc, spur_tr_ripple_dbc and
+vtune_ripple_tr_mv. Exits non-zero when a simulation or a measurement fails.
 """
 
 import argparse
@@ -58,7 +59,8 @@ F_REF = loop.F_REF
 N = loop.N
 DECK = "bench/spur.sp"
 DECK_TR = "bench/spur_check.sp"
-RUN_CYCLES = 40         # reference cycles from the lock point
+RUN_CYCLES = 28         # reference cycles from the lock point: 12 settle from the start, 16 are read
+                        # (at tt against 40: spur_dbc -76.00 against -75.90 dBc, vtune ripple 1.178 mV alike)
 READ_CYCLES = 16        # the last of them, read
 HARMONICS = 4           # f_ref and its harmonics up to 4 f_ref
 TREND_DEGREE = 3
@@ -208,7 +210,7 @@ def slid(target):
     return f_slide, 1.0 / f_slide
 
 
-def run(folder, header, netlist, vdd, corner, transistors=False):
+def run(folder, header, netlist, vdd, corner, transistors=False, held=False):
     started = time.time()
     cpu0 = loop.children_cpu()
     temp = corner["temp"]
@@ -253,28 +255,28 @@ def run(folder, header, netlist, vdd, corner, transistors=False):
     print(f"* lock phase {p0:.4f} rad, sampling delay {d_sample * 1e12:.1f} ps, start phase {phi0:.4f} cycles",
           flush=True)
 
-    # 4. the lock run and the held run side by side
+    # 4. the lock run (by hand with --held, the held run beside it)
     tstop = TREF_VA + RUN_CYCLES / F_REF
     lock_params = {**common, "fit_phi0": f"{phi0:.9g}", "isov": 0, "tref": f"{TREF_VA:g}", "tstop": f"{tstop:.4e}"}
-    cases = [("spur_lock", {**lock_params, "hold": 0}), ("spur_held", {**lock_params, "hold": 1})]
-    runs = ctx.map(lambda case: oscillator.run_va(ctx, osdi, DECK, case[0], temp, case[1])[1], cases)
-    data, held = runs
+    cases = [("spur_lock", {**lock_params, "hold": 0})] + ([("spur_held", {**lock_params, "hold": 1})] if held else [])
+    runs = dict(zip([name for name, _ in cases],
+                    ctx.map(lambda case: oscillator.run_va(ctx, osdi, DECK, case[0], temp, case[1])[1], cases)))
+    data = runs["spur_lock"]
 
     # 5. the figures over the last READ_CYCLES
-    stop = min(data["time"][-1], held["time"][-1])
+    stop = min(got["time"][-1] for got in runs.values())
     start = stop - READ_CYCLES / F_REF
-    for name, got in (("spur_lock", data), ("spur_held", held)):
+    for name, got in runs.items():
         if "v(nosc#dphi)" not in got:
             raise measure.MeasureError(f"{name}: the oscillator's phase state was not saved")
     t = data["time"]
     spur, each = spur_figures(phase_tones(t, 2 * np.pi * data["v(nosc#dphi)"], start, stop))
     edges, cphase = crossing_phase(t, data["v(tankp)"] - data["v(tankn)"], target)
     spur_x, _ = spur_figures(tones(edges, cphase, F_REF, start, stop, grid=None)[0], "spur_crossings")
-    kick, _ = spur_figures(phase_tones(held["time"], 2 * np.pi * held["v(nosc#dphi)"], start, stop), "spur_kick")
     ripple, ripple_pp, ripple_each = ripple_figures(t, data["v(vtune)"], kvco, start, stop)
     figures = {
         "spur_dbc": spur, **each, "spur_crossings_dbc": spur_x, "spur_ripple_dbc": ripple, **ripple_each,
-        "spur_kick_dbc": kick, "vtune_ripple_mv": ripple_pp * 1e3,
+        "vtune_ripple_mv": ripple_pp * 1e3,
         "va_f_err_pct": fit["va_f_err_pct"], "va_kvco_err_pct": fit["va_kvco_err_pct"],
         "band": band, "vtune_lock_v": vlock, "vtune_end_v": measure.mean_value(t, data["v(vtune)"], stop - 1 / F_REF, stop),
         "kvco_mhz_per_v": kvco / 1e6, "amplitude_v": amp_lock, "rp_ohm": params["rs"], "ct_ff": params["ct"] * 1e15,
@@ -283,6 +285,10 @@ def run(folder, header, netlist, vdd, corner, transistors=False):
         "run_cycles": RUN_CYCLES, "read_cycles": READ_CYCLES, "tmax_ps": TMAX_PS,
         "lock_points": int(t.size),
     }
+    if held:
+        figures["spur_kick_dbc"], _ = spur_figures(
+            phase_tones(runs["spur_held"]["time"], 2 * np.pi * runs["spur_held"]["v(nosc#dphi)"], start, stop),
+            "spur_kick")
     figures["fit_cpu_s"] = fit_cpu
     figures["spur_cpu_s"] = loop.children_cpu() - cpu0 - fit_cpu
     if transistors:
@@ -336,12 +342,14 @@ def main():
     parser = argparse.ArgumentParser(description="the reference spur in lock")
     parser.add_argument("--corner", help="by hand: the corner")
     parser.add_argument("--out", help="by hand: the run folder")
+    parser.add_argument("--held", action="store_true",
+                        help="by hand: also the run with the oscillator's control held (the kickback path alone)")
     parser.add_argument("--transistors", action="store_true",
                         help="by hand: also the closed run with the transistor VCO in the fitted one's place")
     args = parser.parse_args()
     folder, header, netlist, vdd, corner = loop.setting(parser, args)
     try:
-        run(folder, header, netlist, vdd, corner, args.transistors)
+        run(folder, header, netlist, vdd, corner, args.transistors, args.held)
     except (ngspice.SimulationError, measure.MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
