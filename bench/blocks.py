@@ -24,7 +24,6 @@ import argparse
 import importlib
 import json
 import os
-import resource
 import subprocess
 import sys
 import time
@@ -137,21 +136,8 @@ def main():
     args = parser.parse_args()
     os.nice(parts.NICE)   # below bench loop's (parts.NICE)
     started = time.time()
-    if "SIGNOFF_HEADER" in os.environ:
-        env = os.environ
-        folder = Path(env["SIGNOFF_DIR"])
-        ctx = parts.Context(env["SIGNOFF_CORNER"], env["SIGNOFF_PROCESS"], env.get("SIGNOFF_RES") or "typ",
-                            float(env["SIGNOFF_VDD"]), Path(env["SIGNOFF_HEADER"]).read_text(),
-                            env["SIGNOFF_NETLIST"], folder)
-        command = "signoff run signoff/haglo.toml (bench blocks)"
-    else:
-        if not (args.corner and args.out):
-            parser.error("by hand, give --corner and --out")
-        folder = Path(args.out)
-        process, passives, vdd, _ = corners.CORNERS[args.corner]
-        ctx = parts.Context(args.corner, process, passives, vdd, corners.corner_header(args.corner),
-                            corners.cell_files(BLOCKS, args.schematic), folder)
-        command = " ".join(["python3 bench/blocks.py", *sys.argv[1:]])
+    ctx, command = parts.bench_context(parser, args, BLOCKS, "blocks")
+    folder = ctx.folder
     names = args.parts.split(",")
     try:
         params = {"generated_by": command, "corner": ctx.corner, "process": ctx.process,
@@ -176,12 +162,7 @@ def main():
             FileNotFoundError) as error:
         print(f"error: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
-    figures["cpu_s"] = (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-                        + resource.getrusage(resource.RUSAGE_SELF).ru_utime)
-    figures["sim_runs"] = ctx.runs
-    figures["wall_s"] = time.time() - started
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    parts.show_figures(figures, ctx, started)
     return 0
 
 

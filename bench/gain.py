@@ -28,8 +28,6 @@ Exits non-zero when a simulation or a measurement fails.
 
 import argparse
 import json
-import os
-import resource
 import sys
 import time
 from pathlib import Path
@@ -144,31 +142,13 @@ def main():
                         help="by hand: the drawn cells' schematics (no wire loads) in place of their extraction")
     args = parser.parse_args()
     started = time.time()
-    if "SIGNOFF_HEADER" in os.environ:
-        env = os.environ
-        temp = float(env["SIGNOFF_TEMP"])
-        ctx = parts.Context(env["SIGNOFF_CORNER"], env["SIGNOFF_PROCESS"], env.get("SIGNOFF_RES") or "typ",
-                            float(env["SIGNOFF_VDD"]), Path(env["SIGNOFF_HEADER"]).read_text(),
-                            env["SIGNOFF_NETLIST"], Path(env["SIGNOFF_DIR"]), temps=(temp,))
-        command = "signoff run signoff/haglo.toml (bench gain)"
-    else:
-        if not (args.corner and args.out):
-            parser.error("by hand, give --corner and --out")
-        process, passives, vdd, temp = corners.CORNERS[args.corner]
-        ctx = parts.Context(args.corner, process, passives, vdd, corners.corner_header(args.corner),
-                            corners.cell_files(blocks.BLOCKS, args.schematic), Path(args.out), temps=(temp,))
-        command = " ".join(["python3 bench/gain.py", *sys.argv[1:]])
+    ctx, command = parts.bench_context(parser, args, blocks.BLOCKS, "gain", corner_temp_only=True)
     try:
-        figures = run(ctx, temp, command)
+        figures = run(ctx, ctx.temps[0], command)
     except (ngspice.SimulationError, measure.MeasureError, ParamsError, KeyError, ValueError) as error:
         print(f"error: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
-    figures["cpu_s"] = (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-                        + resource.getrusage(resource.RUSAGE_SELF).ru_utime)
-    figures["sim_runs"] = ctx.runs
-    figures["wall_s"] = time.time() - started
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    parts.show_figures(figures, ctx, started)
     return 0
 
 

@@ -17,6 +17,7 @@ import re
 import resource
 import sys
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -175,3 +176,35 @@ class Context:
         for path in slot.iterdir():
             if path.name != ".spiceinit":
                 os.replace(path, self.folder / path.name)
+
+
+def bench_context(parser, args, blocks, bench, corner_temp_only=False):
+    """A command bench's context and the command that made its figures: under signoff from its
+    SIGNOFF_* variables, by hand from args.corner, args.out and args.schematic (the drawn cells'
+    schematics in place of their extraction); blocks are the cells of a hand run. At TEMPS, or at
+    the corner's temperature alone with corner_temp_only."""
+    if "SIGNOFF_HEADER" in os.environ:
+        env = os.environ
+        temps = (float(env["SIGNOFF_TEMP"]),) if corner_temp_only else TEMPS
+        ctx = Context(env["SIGNOFF_CORNER"], env["SIGNOFF_PROCESS"], env.get("SIGNOFF_RES") or "typ",
+                      float(env["SIGNOFF_VDD"]), Path(env["SIGNOFF_HEADER"]).read_text(), env["SIGNOFF_NETLIST"],
+                      Path(env["SIGNOFF_DIR"]), temps=temps)
+        return ctx, f"signoff run signoff/haglo.toml (bench {bench})"
+    if not (args.corner and args.out):
+        parser.error("by hand, give --corner and --out")
+    process, passives, vdd, temp = corners.CORNERS[args.corner]
+    ctx = Context(args.corner, process, passives, vdd, corners.corner_header(args.corner),
+                  corners.cell_files(blocks, args.schematic), Path(args.out),
+                  temps=(temp,) if corner_temp_only else TEMPS)
+    return ctx, " ".join([f"python3 bench/{bench}.py", *sys.argv[1:]])
+
+
+def show_figures(figures, ctx, started):
+    """Print a bench's figures as name = value lines, with cpu_s (the user CPU of the bench and of
+    every process it ran, in all), sim_runs and wall_s after them."""
+    figures = {**figures,
+               "cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+               + resource.getrusage(resource.RUSAGE_SELF).ru_utime,
+               "sim_runs": ctx.runs, "wall_s": time.time() - started}
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")

@@ -81,8 +81,8 @@ bench blocks by hand on the schematic detector (its 11.7 fF coupling caps, no wi
 | va_f_fit, va_kvco_fit (own rows): the Verilog-A oscillator against the transistor VCO, frequency <= 0.2 %, K_vco <= 5 % | 0.015 %, 0.77 % | 0.017, 1.35 | 0.016, 1.89 | bench spur, CI | transistors against the model |
 | kpd (signoff/sspd.toml): the drawn detector's gain, 1.6..2.5 uA/rad | 2.05 | 1.80 | 2.24 | bench sspd_row, CI | extracted |
 
-Bench check (transistors alone, ten reference cycles after the VCO's start, from its own band
-and lock-voltage runs, extracted detector), read by rows check_count and check_correction:
+The check runs (transistors alone, ten reference cycles after the VCO's start, from bench
+loop's band and lock voltage, extracted detector), read by rows check_count and check_correction:
 check_ratio 15.9989 / 15.9990 / 15.9999 and 27.09 / 26.27 / 28.32 mW at tt / slow / fast (CI).
 
 The benches are deterministic, so a run of the same tree gives the same figures. Which run gave
@@ -105,14 +105,15 @@ transistors takes over 30 minutes of one core a corner:
   the whole deck in the band in use (bench/fitted; the oscillator is veriloga/vco_phase.va,
   compiled with openvaf, which integrates its phase from a frequency line in vtune);
   rows lock, lock_ratio and lock_start (and their typical-corner rows) read it;
-- two **check runs** on transistors alone, a bench of their own (`check`, bench/check.py),
-  started in lock from their own band, lock-voltage and alignment runs with the first reference
-  edge a few ps after and before the lock phase that the alignment run gives, each for ten
-  reference cycles after the VCO's start: every reference cycle holds exactly 16 VCO cycles
-  (check_count_misses 0), and the difference of the two runs moves C1 and vtune the way that
-  pulls the phase back (correction_sign_ok 1). Row power reads bench loop's alignment run on
-  transistors at the lock voltage (the whole deck at 16 x f_ref, the pump side isolated);
-  bench check's later run gives the same within 0.1 mW at tt.
+- two **check runs** on transistors alone, run by bench loop beside its settling run
+  (bench/check.py), started in lock from the bench's band and lock voltage and their own
+  alignment run, with the first reference edge a few ps after and before the lock phase that
+  the alignment run gives, each for ten reference cycles after the VCO's start: every
+  reference cycle holds exactly 16 VCO cycles (check_count_misses 0), and the difference of
+  the two runs moves C1 and vtune the way that pulls the phase back (correction_sign_ok 1).
+  Row power reads bench loop's alignment run on transistors at the lock voltage (the whole
+  deck at 16 x f_ref, the pump side isolated); the later check run gives the same within
+  0.1 mW at tt (check_power_mw).
 
 More figures of bench blocks (from the previous landing's CI run, on the schematic detector with
 7.6 fF coupling caps, at -40 / 27 / 125 C of each corner; the detector's figures on the extraction
@@ -422,7 +423,8 @@ Two commands do all the set-up on a fresh machine:
 designing:
 
     make blocks CORNER=slow                                   # bench blocks at one corner
-    make check CORNER=slow                                    # bench check at one corner
+    make check CORNER=slow                                    # the check runs alone (bench loop runs them too)
+    make gain CORNER=slow                                     # bench gain: the loop's gain and the model's margin
     make spur CORNER=slow                                     # bench spur at one corner
     make layout                                               # build/gds/sspd.gds (make layout-png: its picture)
     make extract                                              # build/extracted/sspd.spice, which hand runs simulate
@@ -438,8 +440,9 @@ designing:
 - `netlist/` one block a file and haglo.sp, which joins them.
 - `bench/` the blocks' benches (plain ngspice decks); `blocks.py` (bench blocks) with its part
   modules `parts/` and their decks `blocks_*.sp`; `loop.py` (bench loop) with
-  `loop_stimulus.sp` and the settling run's fitted stand-ins `fitted/`; `check.py` (bench check); `spur.py` with `spur*.sp` (bench spur; `parts/oscillator.py` fits
-  its oscillator); `parts/isf.py` and `parts/noise.py` (the noise estimates); `sspd_row.sp`
+  `loop_stimulus.sp` and the settling run's fitted stand-ins `fitted/`; `check.py` (the check
+  runs, which bench loop runs); `gain.py` (bench gain); `spur.py` with `spur*.sp` (bench spur;
+  `parts/oscillator.py` fits its oscillator); `parts/isf.py` and `parts/noise.py` (the noise estimates); `sspd_row.sp`
   (signoff/sspd.toml's row); `driver.sp` (bench driver); `cold_start.sp` (row cold_start); `logic.py`,
   `logic_tb/` and `logic_runs.py` (the logic's bench and its ramp and wake runs);
   `loop_dev.sp` with `behavioural/` (the development deck on which the loop was first closed);
