@@ -1,16 +1,19 @@
-* VCO tuning sweeps on its real loads and bias
+* VCO tuning sweeps on its real loads, bias and loop filter
 .include ../netlist/bias.sp
 .include ../netlist/coil.sp
 .include ../netlist/vco.sp
 .include ../netlist/vco_buf.sp
 .include ../netlist/cml_div2.sp
 .include ../netlist/sspd.sp
+.include ../netlist/loop_filter.sp
 
 * one sweep (leg) a band: vtune held at va for thold while the tank starts, then ramped
 * straight to vb in tramp; up legs for the bands in upmask (bit b = band b), down legs (vb to
 * va) for those in dnmask; each leg writes vco_sweep_TAG_bB_d0.raw (up) or _d1.raw (down)
 .param fine=7 tag=0 upmask=65536 dnmask=0 va=0.14 vb=1.08 thold=2.225n tramp=4.7n
-.param rt=1k cvt=34p
+* the ramp's sources: vtune's through rt onto C2 and the varactors' channels (cramp), C1's
+* through rc1 onto C1
+.param rt=250 cramp=2.2p rc1=50 c1=31p
 .csparam tag={tag}
 .csparam upmask={upmask}
 .csparam dnmask={dnmask}
@@ -18,7 +21,8 @@
 .csparam vb={vb}
 .csparam thold={thold}
 .csparam tramp={tramp}
-.csparam rc={rt*cvt}
+.csparam rc={rt*cramp}
+.csparam rcc={rc1*c1}
 
 Vdd   vdd 0 {vdd}
 
@@ -33,11 +37,20 @@ XLfll ib_fll ib_fll 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u p
 XLcmp ib_cmp ib_cmp 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Cvptat vptat 0 10f
 
-* vtune through 1 kohm onto the filter's C1 + C2, so that it holds as the tank starts; the
-* source leads the ramp by its rate x rt x cvt, so that vtune itself ramps straight
+* vtune on the loop filter as in lock (iso, preset and gear low, the pump's output on its
+* input), so that the tank's second harmonic on the varactors' wells sees C2 as in the loop;
+* the sweep's source through 250 ohm, which leaves C2 the node's impedance at 8 GHz, and a
+* second source on C1 (xlf.xc1), which the ramp would outrun by far (R x C1 = 265 ns): on a
+* down leg the gear switch's diffusions on C1 would forward-bias its well on vtune. Each
+* source leads the ramp by its rate x R x C, so that vtune ramps about straight
 Vt    vts 0 pwl(0 {va} 1 {va})
 Rt    vts vtune {rt}
-Cvt   vtune 0 {cvt}
+Xlf   vdd 0 icp vtune lo lo lo lo lo vref loop_filter
+Vc1   vc1s 0 pwl(0 {va} 1 {va})
+Rc1   vc1s xlf.xc1 {rc1}
+* the window's reference at its top, 0.78 V at tt (the taps are off here)
+Vvref vrefs 0 0.78
+Rvref vrefs vref 1k
 
 * logic outputs through 1 kohm
 Ven   ens 0 {vdd}
@@ -104,7 +117,7 @@ Ccvn  d2n 0 3f
 Cdrp  bufp 0 25f
 Cdrn  bufn 0 25f
 
-* sampler and dummy: ref low, refb high, no pulse; out on the filter's level
+* sampler and dummy: ref low, refb high, no pulse; out on the filter's input
 Vref  refs 0 0
 Rref  refs ref 1k
 Vrefb refbs 0 {vdd}
@@ -112,8 +125,6 @@ Rrefb refbs refb 1k
 Vlo   los 0 0
 Rlo   los lo 1k
 Xsspd vdd 0 tankp tankn ref refb lo lo en icp ib_ss sspd
-Vicp  icps 0 0.6
-Ricp  icps icp 10k
 
 * kick: 1 pC across the tank at the start of every run, near its full swing
 Ikick tankp tankn pulse(0 25m 0 10p 10p 30p 1)
@@ -169,6 +180,10 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
       let s1 = v0 + lead
       let s2 = v1 + lead
       alter vt pwl = [ 0 $&v0 $&t1 $&v0 $&t1b $&s1 $&t2 $&s2 $&t2b $&v1 ]
+      let leadc = (v1 - v0)/tramp*rcc
+      let sc1 = v0 + leadc
+      let sc2 = v1 + leadc
+      alter vc1 pwl = [ 0 $&v0 $&t1 $&v0 $&t1b $&sc1 $&t2 $&sc2 $&t2b $&v1 ]
       tran 5p $&tstop 0 5p
       let vd = v(tankp)-v(tankn)
       let gate = (v(xvco.gbp)+v(xvco.gbn))/2

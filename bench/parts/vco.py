@@ -5,11 +5,22 @@ sspd's sampler and dummy) and the real bias block, at the corner's process and s
 
     bench/blocks_vco.sp        vtune swept in one transient a band (a leg): held at LEG_V[0] while
                                the tank starts, then ramped straight to LEG_V[1] in LEG_RAMP_S
-                               (or down, from LEG_V[1]); the tank, vtune, the section-B varactor
-                               gates and their bias written for each leg
+                               (or down, from LEG_V[1]); vtune on the loop filter as in lock, the
+                               sweep's source through 250 ohm and a second on C1; the tank,
+                               vtune, the section-B varactor gates and their bias written for
+                               each leg
     bench/blocks_vco_point.sp  f of a kicked VCO at one setting, 1.45 ns from its own operating
-                               point, with one fine unit's control at a level
+                               point, with one fine unit's control at a level (vtune held)
     bench/blocks_vco_unit.sp   one fine unit switching in, on the coil, at ns steps
+
+The table is f against vtune's cycle mean with vtune on the filter's own impedance: the tank's
+second harmonic reaches vtune through the varactors' wells (about 35 mV p-p on C2, some 10 ohm
+at 8 GHz), which moves f by about +350 ppm against a stiff vtune at band 14, 0.6 V, 27 C at tt
+(+77 to +440 ppm over the bands in use inside the window, -40 to 125 C), a shift the loop holds
+as a static vtune offset and the table therefore carries. The deck also drives C1, which the
+ramp would otherwise leave behind. The point runs hold vtune (1 kohm onto 34 pF): their figures
+are differences between runs alike (the fine unit's step and share), in which the shift
+cancels, and the amplitude, which the ripple raises by about 1.7 mV.
 
 The table is at fine code 7 at every temperature (the model moves it by the measured unit, its
 step going as f^3). Each leg's cycles are counted: with n(t) the tank's half cycles at the zero
