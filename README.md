@@ -124,7 +124,9 @@ are in doc/failures.md and signoff/sspd.toml):
   peak over about 0.33..0.78 V at tt, 27 C (the stretch moves about -0.9 mV/C); fine unit 1.03 /
   1.01 / 0.92 MHz at tt; the unit's capacitance ramps 10..90 % in 1.92 us at tt, 2.80 at slow,
   1.32 at fast; tank coefficient -0.236 (tt), -0.212 (slow), -0.247 (fast) MHz/C; bench vco
-  shows 35.7 mV p-p of 8 GHz ripple on vtune through the filter (listed, vco_ripple_g7).
+  shows 35.7 mV p-p of 8 GHz ripple on vtune through the filter (listed, vco_ripple_g7); the
+  sweeps run with vtune on the loop filter, so the table holds the shift that ripple causes
+  (+352 ppm, 1.41 MHz or 8.6 mV of vtune at band 14, 0.6 V, 27 C at tt, against vtune held).
 - Detector (driven at the tank amplitude the VCO part measured): K_pd 1.81 / 1.81 / 1.99 uA/rad
   at tt, 1.59 / 1.54 / 1.52 at slow, 2.15 / 2.05 / 2.47 at fast (K_pd x R 0.0143 to 0.0193, slow
   / fast 0.914 at 27 C); x8.6 to x10.5 in gear; offset at the lock phase +10 to +63 nA, its drift
