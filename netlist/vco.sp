@@ -16,13 +16,21 @@ XMfn   w outn w w sg13_lv_pmos w=0.5u l=0.42u ng=1 as=0.17p ad=0.17p ps=1.68u pd
 *** bias
 * 3 x 10u: Vsg 0.76 V at 100 uA, leaving the bias sink its headroom
 XMdio  ib ib vdd vdd sg13_lv_pmos w=30u l=2u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
-* gate filter, 12 MHz
-XRg    ib ngt vss rppd w=1u l=40u
-XCg    ngt vdd cap_cmim w=30u l=30u
-* enable: tail gate to vdd when en = 0
-XMen   ngt en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* gate filter: 150 kohm into the tail's and keeper's own gates (about 57 pF), pole about 20 kHz;
+* it takes the diode's and the bias current's flicker off the tail
+XRg    ib ngt vss rppd w=0.5u l=288u
 * tail: 70 x the diode, 7 mA; L=2u for flicker
-XMtail tail ngt vdd vdd sg13_lv_pmos w=2100u l=2u ng=210 as=402p ad=399p ps=2200u pd=2180u
+XMtail td ngt vdd vdd sg13_lv_pmos w=2100u l=2u ng=210 as=402p ad=399p ps=2200u pd=2180u
+* enable: the gate stays at its bias through standby; the drain switch stops the current
+XMenn  enb en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMenp  enb en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMrn   enr enb vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMrp   enr enb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+* nMOS: its Vgs is about 0.65 V where a pMOS here gets only the drain's 0.7 V
+XMsw   td enr tail vss sg13_lv_nmos w=1000u l=0.13u ng=100 as=192p ad=190p ps=1048u pd=1038u
+* keeper: a third of the tail's gate area, its channel on while the tail runs, so the gate's
+* charge holds when the tail leaves triode (else the gate steps 140 mV at wake)
+XMkeep enr ngt enr vdd sg13_lv_pmos w=720u l=2u ng=72 as=138p ad=137p ps=756u pd=748u
 * tail capacitor: 3.7 ohm at 2f0, the pair conducts in pulses
 XCtail tail vdd cap_cmim w=60u l=60u
 
