@@ -39,9 +39,9 @@ import parts  # noqa: E402
 
 F_REF = 250e6
 # part module, and the section of the parameter set it fills (None: it returns whole sections)
-PARTS = [("vco", "vco"), ("detector", None), ("filter", "filter"), ("helper", None), ("window", "window"),
-         ("noise", "noise")]
-SECTIONS = ("vco", "sspd", "filter", "fll", "dividers", "window", "noise")
+PARTS = [("vco", "vco"), ("start", "vco_start"), ("detector", None), ("filter", "filter"), ("helper", None),
+         ("window", "window"), ("noise", "noise")]
+SECTIONS = ("vco", "vco_start", "sspd", "filter", "fll", "dividers", "window", "noise")
 BLOCKS = ["bias", "coil", "vco", "vco_buf", "ref_buf", "sspd", "loop_filter", "cml_div2", "cml2cmos",
           "tspc_div8", "pfd", "fll_pump", "tspc_div4", "win_comp", "lane_driver"]
 

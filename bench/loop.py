@@ -452,8 +452,10 @@ def model_tree(corner, folder, band, line, amplitude):
     tree = {"generated_by": "bench loop, at its corner's temperature", "corner": ctx.corner,
             "process": ctx.process, "passives": ctx.passives, "vdd": ctx.vdd, "f_ref_hz": F_REF,
             "temps_c": list(ctx.temps)}
-    # the model needs no noise estimate: its comparison with the settling run is noiseless
-    tree.update(blocks.measure_all(ctx, [name for name, _ in blocks.PARTS if name not in ("vco", "noise")]))
+    # the model needs no noise estimate (its comparison with the settling run is noiseless) and no
+    # start after a wake (it never wakes)
+    tree.update(blocks.measure_all(ctx, [name for name, _ in blocks.PARTS
+                                         if name not in ("vco", "start", "noise")]))
     grid = np.array(part_vco.VTUNE)
     f_band = line["fit_fa"] + line["fit_k1"] * (grid - line["fit_va"])
     f7 = part_vco.point(ctx, temp, "vco_fine_7", band, 7, vt=line["fit_va"])["f_hz"]
@@ -614,7 +616,7 @@ def runs(pool, folder, header, netlist, vdd, run_ns, gear_ns, corner, settle_tma
 
     # the model from the settling run's start
     tree, model_cpu = model.result()
-    p = Params(tree)
+    p = Params(tree, with_start=False)
     # the gear falls (tgear, from time zero) after the sampling edge of reference edge
     # gear_edges, from which the model's release is timed
     gear_edges = int(np.floor((gear_ns * 1e-9 - tref - d_sample) * F_REF)) if gear_ns > 0 else 0

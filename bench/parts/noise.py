@@ -51,11 +51,11 @@ BAND_HZ = 200e9                               # the sampler's and ref_buf's inte
 
 # device groups by instance name (the noise vector's name after "onoise_n."); the first match wins
 GROUPS = (
-    ("tail", ("xvco.xmtail",)),
+    ("tail", ("xvco.xmtail", "xvco.xmsw")),
     ("pair", ("xvco.xmpp", "xvco.xmpn")),
     ("varactors", ("xvco.xmva", "xvco.xmvb", "xvco.xrb", "xvco.xrv", "xvco.xf")),
     ("coil", ("xcoil.",)),
-    ("bias", ("xvco.xmdio", "xvco.xrg", "xvco.xmen", "xbias.")),
+    ("bias", ("xvco.xmdio", "xvco.xrg", "xvco.xmen", "xvco.xmkeep", "xvco.xmr", "xbias.")),
     ("bank", ("xvco.xm", "xvco.xr", "xvco.xc")),
     ("loads", ("xbuf.", "xdiv.", "xsspd.")),
 )
