@@ -4,8 +4,9 @@ At each sampling edge k the VCO's lead phi_k = 2 pi (theta_k - round(theta_k)) g
 charge q_k = (i_mean(phi_k) + g_out (vtune_k - v_out)) T_b, delivered over the following periods by
 the measured response, and the period in which the gear falls adds the gear's release charge;
 the filter's exact period map gives vtune's state and its integral, theta_{k+1} = theta_k +
-f(band, n, mean vtune, T) T_ref, and the /16, the PFD and the dead-zone pump run on the same
-period's edges.
+(f(band, n, mean vtune, T) + df_start(t - t_wake)) T_ref, and the /16, the PFD and the dead-zone
+pump run on the same period's edges. After a wake the VCO's measured start (bench blocks' start
+part) moves f by df_start and scales the pump's charge by the amplitude's share a(t - t_wake).
 """
 
 import bisect
@@ -96,6 +97,7 @@ class Loop:
         self.gear_last = None
         self._last_ctl = None
         self.restart_phase = None
+        self.t_wake = None          # the last restart's time while its start lasts, else None
 
     # ---- element data at the present temperature and reference ----
 
@@ -229,8 +231,12 @@ class Loop:
 
     def _restart(self):
         """The VCO starts again at a random phase (or at restart_phase, in cycles, where a bench
-        sets it); the /2 at a random parity."""
+        sets it); the /2 at a random parity. Its frequency and amplitude then follow the measured
+        start after en (see start_offsets)."""
+        if self.p.vco_start_t_s is None:
+            raise ValueError("the parameter set holds no VCO start (vco_start): it cannot wake the loop")
         self.en = True
+        self.t_wake = self.t_s
         self.fr = float(self.rng.random())
         if self.restart_phase is not None:
             self.fr = float(self.restart_phase) % 1.0
@@ -239,6 +245,28 @@ class Loop:
         self.pending = []
         self.charges = []
         self.release_charges = []
+
+    def start_offsets(self, t0, n, period):
+        """The start after the last restart over n periods from t0: each period's frequency
+        deviation df(t - t_wake) at its middle (Hz) and the amplitude's share a(t - t_wake) /
+        a_settled at its sampling edge, both interpolated in time on the measured grid and in
+        temperature, held at the grid's first point before it; None once the grid has ended
+        (the VCO settled: df = 0, share 1)."""
+        if self.t_wake is None:
+            return None
+        p = self.p
+        grid = p.vco_start_t_s
+        if t0 - self.t_wake > grid[-1]:
+            self.t_wake = None
+            return None
+        df = interp_temp(p.temps_c, p.vco_start_df_hz, self.temp_c)
+        share = interp_temp(p.temps_c, p.vco_start_amp_share, self.temp_c)
+        k = np.arange(n)
+        at_mid = t0 + (k + 0.5) * period - self.t_wake
+        at_edge = t0 + k * period - self.t_wake
+        dfs = np.where(at_mid > grid[-1], 0.0, np.interp(at_mid, grid, df))
+        shares = np.where(at_edge > grid[-1], 1.0, np.interp(at_edge, grid, share))
+        return dfs.tolist(), shares.tolist()
 
     def _standby(self, n, ctl):
         e = self.el
@@ -249,6 +277,7 @@ class Loop:
         self.v1, self.v2 = loop_filter.hold(self.v1, self.v2, h, r, e["filter_c1_f"], e["filter_c2_f"],
                                             leak, tap)
         self.en = False
+        self.t_wake = None
         self.gear_last = int(ctl.gear)
         self.release_charges = []
         self.t_s += h
@@ -311,6 +340,9 @@ class Loop:
         ramps = self.ramps
         lo, hi = win.lo, win.hi
         errors = [0.0] * n
+        start = self.start_offsets(t, n, T)
+        if start is not None:
+            start_df, start_share = start
         cnt = 0
         slips = 0
         bl = bisect.bisect_right
@@ -326,6 +358,9 @@ class Loop:
                     i_mean = char[j] + (phi - grid[j]) * (char[j + 1] - char[j]) / (grid[j + 1] - grid[j])
                 else:
                     i_mean = mean_current(phi, grid, char)
+                if start is not None:
+                    # the detector's gain follows the tank's amplitude
+                    i_mean *= start_share[k]
                 i_mean += g_out * (v2 - v_out)
                 if lags == 1:
                     charges[0] = i_mean * t_b
@@ -361,6 +396,8 @@ class Loop:
                 j = bl(vgrid, vbar) - 1
                 x = (vbar - vgrid[j]) / (vgrid[j + 1] - vgrid[j])
                 f = va[j] + x * (va[j + 1] - va[j]) - fine * (vb[j] + x * (vb[j + 1] - vb[j]))
+            if start is not None:
+                f += start_df[k]
             dth = f * T
             t_end = t + T
             # refd edge of this period; a change of div_rstn takes effect there (retimed on refd);

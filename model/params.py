@@ -48,9 +48,15 @@ def _array(tree, path, shape=None, positive=False, ascending=False):
 
 
 class Params:
-    """A corner's parameter set, checked, as float arrays (first axis: temperature)."""
+    """A corner's parameter set, checked, as float arrays (first axis: temperature).
 
-    def __init__(self, tree, source="<dict>"):
+    with_start=False is the one fallback for a set without the VCO's start after a wake (the
+    "vco_start" section of bench blocks' start part): bench loop's comparison, which never
+    wakes the loop, measures no start; vco_start_t_s is then None and a wake raises. Every row
+    that wakes the loop loads with the default, so a set measured before the start part fails
+    there."""
+
+    def __init__(self, tree, source="<dict>", with_start=True):
         self.source = str(source)
         self.tree = tree
         t = _array(tree, "temps_c", (None,), ascending=True)
@@ -75,6 +81,24 @@ class Params:
                 or abs(share[-1] - 1.0) > 0.02 or np.any(share > 1.02):
             raise ParamsError("vco.fine_ramp_share must rise from 0 to 1 against time from the switch")
         self.vco_amplitude_v = _array(tree, "vco.amplitude_v", (n,), positive=True)
+
+        # the VCO's start after en: frequency less its settled value, and the amplitude's share
+        # of its settled value, against time after en (held at the first point before it, none
+        # after the last)
+        self.vco_start_t_s = None
+        if with_start or "vco_start" in tree:
+            if "vco_start" not in tree:
+                raise ParamsError("parameter vco_start is missing: the VCO's start after a wake "
+                                  "(bench blocks' start part); a set measured before it cannot run a wake")
+            self.vco_start_t_s = _array(tree, "vco_start.t_s", (None,), ascending=True)
+            k = self.vco_start_t_s.size
+            if self.vco_start_t_s[0] < 0 or k < 2:
+                raise ParamsError("vco_start.t_s must hold times after en, at least two")
+            self.vco_start_df_hz = _array(tree, "vco_start.df_hz", (n, k))
+            self.vco_start_amp_share = _array(tree, "vco_start.amp_share", (n, k), positive=True)
+            if np.any(np.abs(self.vco_start_df_hz) > 200e6) or np.any(self.vco_start_amp_share > 3.0):
+                raise ParamsError("vco_start: a frequency deviation over 200 MHz or an amplitude over "
+                                  "3 x its settled value is not a start the model takes")
 
         # sub-sampling detector and pump
         self.sspd_phase_rad = _array(tree, "sspd.phase_rad", (None,), ascending=True)

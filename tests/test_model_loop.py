@@ -12,7 +12,7 @@ from scipy.optimize import brentq
 
 from model import linear, rows
 from model.loop import Controls, Loop
-from model.params import Params
+from model.params import Params, ParamsError
 from test_model_params import EXAMPLE, synthetic
 
 KPD, KVCO = 2.2e-6, -150e6
@@ -277,3 +277,47 @@ def test_speed():
         loop.step(20, Controls(cb=15, fb=7))
     per_edge = (time.process_time() - start) / 100000
     assert per_edge < 15e-6
+
+
+@pytest.mark.parametrize("df", [1e6, -1e6])
+def test_start_after_a_wake_moves_the_phase_by_its_deviation(df):
+    """Pump side open, so the VCO runs free after the wake: a start df off the table until 228 ns
+    after en (held from en to the grid's first point, 12 ns) moves the phase by df over the 57
+    reference periods whose middle lies inside it (4 ns each), against the same wake with none."""
+    def wake(start_df):
+        p = Params(synthetic(start_df=start_df))
+        loop = Loop(p, band=16, fine=7, vtune_v=0.6, seed=5, div_offset=0)
+        loop.restart_phase = 0.1
+        loop.step(100, Controls(cb=16, fb=7, en=0, iso=1))
+        return loop.step(100, Controls(cb=16, fb=7, iso=1)).phase_error_s
+    moved = wake(df) - wake(0.0)
+    assert moved[-1] == pytest.approx(df * 57 * 4e-9 / 4.0e9, rel=1e-6)
+    assert moved[0] == pytest.approx(0.0, abs=1e-18)
+    assert np.all(np.diff(moved[60:]) == pytest.approx(0.0, abs=1e-18))
+
+
+def test_start_amplitude_scales_the_pump():
+    """At half its amplitude after a wake the detector gives half its charge: the start's share
+    reaches the pump, and only while the start lasts."""
+    p = Params(synthetic(start_share=0.5))
+    loop = Loop(p, band=16, fine=7, vtune_v=0.6, seed=5, div_offset=0)
+    loop.step(10, Controls(cb=16, fb=7, en=0, iso=1))
+    loop.step(1, Controls(cb=16, fb=7, iso=1))
+    dfs, shares = loop.start_offsets(loop.t_s, 80, 4e-9)
+    assert shares[0] == 0.5 and shares[50] == 0.5 and shares[-1] == 1.0
+    assert dfs == [0.0] * 80
+
+
+def test_a_set_without_the_start_cannot_wake():
+    """A set measured before the start part fails to load; bench loop's comparison, which never
+    wakes, loads it with with_start=False, and a wake on it raises."""
+    tree = synthetic()
+    del tree["vco_start"]
+    with pytest.raises(ParamsError, match="vco_start"):
+        Params(tree)
+    p = Params(tree, with_start=False)
+    loop = Loop(p, band=16, fine=7, vtune_v=0.6, seed=5, div_offset=0)
+    loop.step(10, LOCK)
+    loop.step(10, Controls(cb=16, fb=7, en=0, iso=1))
+    with pytest.raises(ValueError, match="no VCO start"):
+        loop.step(1, LOCK)

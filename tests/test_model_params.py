@@ -18,13 +18,15 @@ TEMPS = [-40.0, 27.0, 125.0]
 
 def synthetic(kpd=2.2e-6, offset=0.0, kvco=-150e6, f_mid=4.0e9, band_step=30e6, r=8.0e3, c1=32e-12,
               c2=2.1e-12, gear_gain=4.0, r_gear=None, leak=0.0, pulse=(1.0e-9, 1.2e-9), unit=1e6,
-              clip=None, tc_hz_per_c=0.0, t_reset=0.15e-9, pfd_ref_delay=0.85e-9):
+              clip=None, tc_hz_per_c=0.0, t_reset=0.15e-9, pfd_ref_delay=0.85e-9, start_df=0.0,
+              start_share=1.0):
     """A parameter set with figures chosen for known answers: a linear VCO f = f_mid + kvco (v -
     0.6) - (band - 16) band_step, the same at every temperature unless tc_hz_per_c, fine code 7;
     a detector kpd sin(phi) + offset (clipped at clip if given), x gear_gain in gear; a pump
     delivering its charge evenly over pulse after the sampling edge; refd 0.95 ns after the
     sampling edge, at the pfd's flip-flop pfd_ref_delay later (1.8 ns), the retimer's output
-    0.15 ns after refd and the /8's release window 0.65 .. 1.15 ns after it."""
+    0.15 ns after refd and the /8's release window 0.65 .. 1.15 ns after it; after a wake the VCO
+    runs start_df off its table at start_share of its amplitude from 12 to 228 ns, then settled."""
     v = [round(0.1 * k, 3) for k in range(13)]
     f = []
     for temp in TEMPS:
@@ -44,6 +46,8 @@ def synthetic(kpd=2.2e-6, offset=0.0, kvco=-150e6, f_mid=4.0e9, band_step=30e6, 
         "vco": {"vtune_v": v, "fine_code": [7, 7, 7], "f_hz": f, "fine_unit_hz": [unit] * 3,
                 "fine_unit_f_hz": [4.0e9] * 3, "fine_ramp_t_s": [0.0, 1e-6, 2e-6],
                 "fine_ramp_share": [0.0, 0.5, 1.0], "amplitude_v": [0.5] * 3},
+        "vco_start": {"t_s": [12e-9, 100e-9, 228e-9], "df_hz": [[start_df] * 3] * 3,
+                      "amp_share": [[start_share] * 3] * 3},
         "sspd": {"phase_rad": list(phase), "i_mean_a": [gears] * 3,
                  "kpd_a_per_rad": [[kpd, kpd * gear_gain]] * 3, "offset_a": [offset] * 3,
                  "response_t_s": t_resp, "response_share": [[0.0, 0.0, 1.0, 1.0]] * 3,
