@@ -16,9 +16,13 @@ XMfn   w outn w w sg13_lv_pmos w=0.5u l=0.42u ng=1 as=0.17p ad=0.17p ps=1.68u pd
 *** bias
 * 3 x 10u: Vsg 0.76 V at 100 uA, leaving the bias sink its headroom
 XMdio  ib ib vdd vdd sg13_lv_pmos w=30u l=2u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
-* gate filter: 150 kohm into the tail's and keeper's own gates (about 57 pF), pole about 20 kHz;
-* it takes the diode's and the bias current's flicker off the tail
-XRg    ib ngt vss rppd w=0.5u l=288u
+* gate filter, about 24 kHz: 75 kohm into 30 pF of cmim and the tail's and keeper's own gates
+* (about 57 pF); it takes the diode's and the bias current's flicker off the tail. R no larger:
+* the gates' tunnelling current (40 to 80 nA) drops I x R, and differs by 10 to 20 nA between
+* standby and running
+XRg    ib ngt vss rppd w=0.5u l=144u
+XCg1   ngt vdd cap_cmim w=100u l=100u
+XCg2   ngt vdd cap_cmim w=100u l=100u
 * tail: 70 x the diode, 7 mA; L=2u for flicker
 XMtail td ngt vdd vdd sg13_lv_pmos w=2100u l=2u ng=210 as=402p ad=399p ps=2200u pd=2180u
 * enable: the gate stays at its bias through standby; the drain switch stops the current
@@ -30,7 +34,7 @@ XMrp   enr enb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u
 XMsw   td enr tail vss sg13_lv_nmos w=1000u l=0.13u ng=100 as=192p ad=190p ps=1048u pd=1038u
 * keeper: a third of the tail's gate area, its channel on while the tail runs, so the gate's
 * charge holds when the tail leaves triode (else the gate steps 140 mV at wake)
-XMkeep enr ngt enr vdd sg13_lv_pmos w=720u l=2u ng=72 as=138p ad=137p ps=756u pd=748u
+XMkeep enr ngt enr vdd sg13_lv_pmos w=710u l=2u ng=71 as=136p ad=135p ps=745u pd=738u
 * tail capacitor: 3.7 ohm at 2f0, the pair conducts in pulses
 XCtail tail vdd cap_cmim w=60u l=60u
 
