@@ -77,6 +77,7 @@ plots: $(STAMP) extract
 	$(PYTHON) scripts/plots.py lock $(RUNS)/loop_tt doc/lock_transient.png --label "make loop (bench/loop.py at tt, settling run and model)"
 	$(PYTHON) scripts/plots.py tuning --corner tt --out $(RUNS)/tuning_tt doc/tuning_curves.png
 	$(PYTHON) scripts/plots.py phase_noise $(RUNS)/blocks_tt/params.json doc/phase_noise.png --label "make plots, on make blocks at tt"
+	$(PYTHON) scripts/plots.py start $(RUNS)/blocks_tt/params.json doc/vco_start.png --label "make plots, on make blocks at tt"
 
 clean:
 	rm -rf build

@@ -10,6 +10,9 @@ from which run.
     python3 scripts/plots.py phase_noise PARAMS.json doc/phase_noise.png [--label TEXT]
         the phase-noise estimate by source (model/noise.py) on a parameter set of bench blocks
         with its noise part, at 27 C, at the lock point of the worst jitter there
+    python3 scripts/plots.py start PARAMS.json doc/vco_start.png [--label TEXT]
+        the VCO's start after en (bench blocks' start part): the tail's current as a share of its
+        settled value and the frequency less its settled value, at each temperature
 """
 
 import argparse
@@ -144,6 +147,32 @@ def phase_noise(args):
     fig.savefig(args.png, dpi=90)
 
 
+def start(args):
+    import json
+
+    tree = json.loads(Path(args.params).read_text())
+    if "vco_start" not in tree:
+        raise SystemExit(f"{args.params} holds no vco_start section (bench blocks' start part)")
+    s = tree["vco_start"]
+    t = np.array(s["t_s"]) * 1e9
+    fig, (a, b) = plt.subplots(2, 1, figsize=(6, 4.4), sharex=True)
+    for i, temp in enumerate(tree["temps_c"]):
+        a.plot(t, (np.array(s["itail_share"][i]) - 1) * 100, lw=1, label=f"{temp:g} C")
+        b.plot(t, np.array(s["df_hz"][i]) / 1e3, lw=1, label=f"{temp:g} C")
+    for ax in (a, b):
+        ax.axvline(s["t_pump_s"] * 1e9, color="0.5", lw=0.8, ls="--")
+        ax.grid(True, color="0.9", lw=0.5)
+    a.axhspan(-1, 1, color="0.93")
+    a.set_ylabel("tail current less\nits settled value (%)")
+    b.set_ylabel("f less its settled\nvalue (kHz)")
+    b.set_xlabel("time after en rises (ns); dashed: the pump connects")
+    a.set_title(f"VCO start after a wake, {tree.get('corner', '')}, band nearest 4 GHz, vtune 0.6 V", fontsize=9)
+    a.legend(fontsize=7)
+    footer(fig, f"{args.label}; bench/parts/start.py")
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.savefig(args.png, dpi=90)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     sub = parser.add_subparsers(dest="what", required=True)
@@ -160,8 +189,12 @@ def main():
     three.add_argument("params")
     three.add_argument("png")
     three.add_argument("--label", default="make plots")
+    four = sub.add_parser("start")
+    four.add_argument("params")
+    four.add_argument("png")
+    four.add_argument("--label", default="make plots")
     args = parser.parse_args()
-    {"lock": lock, "tuning": tuning, "phase_noise": phase_noise}[args.what](args)
+    {"lock": lock, "tuning": tuning, "phase_noise": phase_noise, "start": start}[args.what](args)
     return 0
 
 
