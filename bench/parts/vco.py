@@ -188,7 +188,10 @@ def fit_legs(legs, slopes=None, knots=KNOTS_V, sknots=SKNOTS_V, check=True):
                                f"{sknots[int(np.argmin(spread))]} V: too little to give their slope")
     for i, leg in enumerate(legs):
         lo, hi = leg.span()
-        if lo > knots[0] + 1e-3 or hi < knots[-1] - 1e-3:
+        # the first counted crossing can come half a period after FIT_FROM_S (0.15 ns, 29 mV of
+        # ramp at the lowest band of the slow corner), so the leg may start a few mV above the
+        # first knot, below the table's first point (0.22 V)
+        if lo > knots[0] + 5e-3 or hi < knots[-1] - 1e-3:
             raise MeasureError(f"a leg spans vtune {lo:.3f} .. {hi:.3f} V, not {knots[0]} .. {knots[-1]} V")
         # the crossings whose vtune lies on the knots; the integrals run from the first of them
         vc = np.interp(leg.c, leg.t, leg.v)
