@@ -63,8 +63,8 @@ bench blocks by hand on the schematic detector (its 11.7 fF coupling caps, no wi
 | phase_margin: >= 50 deg | 57.6 deg | 55.5 | 58.1 | same | model |
 | ramp_slips: no slip, -40 to 125 C and back at 20 C/ms | 0 | 0 | 0 | bench blocks (bench/logic_runs.py, the logic in Icarus), by hand | model |
 | ramp_error: peak phase error <= 20 ps | 4.14 ps | 5.74 | 4.91 | same | model |
-| wake_error: <= 5 ps 1 to 2 us after a wake, 10 C from where it slept | 2.34 ps | 4.55 | 2.45 | same | model |
-| jitter: <= 1.5 ps rms, 10 kHz to 100 MHz (stretch 1.3) | 0.24 ps | 0.17 | 0.23 | bench blocks (model/noise.py): tt `make params`, slow and fast by hand | estimate (tt extracted; slow, fast schematic) |
+| wake_error: <= 5 ps 1 to 2 us after a wake, 10 C from where it slept (the VCO's measured start) | 2.14 ps | 4.69 | 3.46 | same | model |
+| jitter: <= 1.5 ps rms, 10 kHz to 100 MHz (stretch 1.3) | 0.157 ps | 0.164 | 0.159 | bench blocks (model/noise.py): tt `make params`, slow and fast by hand | estimate (extracted detector) |
 | spur: <= -42 dBc (stretch -45) | -75.9 dBc | -72.1 | -79.1 | bench spur, CI | extracted detector, fitted oscillator |
 | duty: 46..54 %, 16 mismatch samples a corner | 49.74 to 50.31 % | 49.61 to 50.33 | 49.73 to 50.42 | bench driver, CI | schematic |
 | power: <= 36 mW at tt | 27.16 mW (the alignment run at the lock voltage, pump side isolated) | | | bench loop at tt, CI | extracted |
@@ -153,6 +153,13 @@ are in doc/failures.md and signoff/sspd.toml):
   with fine_exhausted high, least room 2.65 / 2.86 / 2.55 MHz at 3.9 GHz (3.08 / 3.32 / 2.96 at
   4.1 GHz) at tt / slow / fast; the wake at 32 restart phases from -30, 27 and 115 C, 10 C
   warmer and colder.
+- VCO start after a wake (bench/blocks_vco_start.sp, bench/parts/start.py): 250 ns from
+  standby's operating point at each temperature, the band nearest 4 GHz at 0.6 V; the tail within
+  1 % of its settled current from 12 ns after en (14 ns at slow), 99.95 to 99.98 % of it at 64 ns
+  when the pump connects; the frequency at most 132 kHz off its settled value after 64 ns (the
+  loads' coupling and the section-B gates settling); the gate filter's pole 26 / 19 / 30 kHz at
+  tt / slow / fast, 27 C; the VCO alone draws 0.17 to 0.28 mA with en low (its bias diode, the
+  varactors' bias divider and the coarse bank's pull-ups). About 750 s of CPU a corner.
 - CPU: about 13 minutes of one core a corner with nine runs side by side (the VCO part about
   190 s, the detector about 190 s, the helper about 60 s, the ramp and wake runs about 160 s).
 
@@ -248,13 +255,19 @@ blocks' noise part, bench/parts/isf.py and bench/parts/noise.py, combined by mod
 - each source shaped by the model's loop at every lock point (no N^2 on the detector's noise),
   integrated from 10 kHz to 100 MHz: jitter_ps is the worst lock point and temperature.
 
-By hand on the extracted detector at tt (`make params`): 0.24 ps rms (VCO 0.21, filter R 0.06,
-pump 0.07, reference 0.06, sampler 0.02 ps), against 1.5 ps (stretch 1.3). The VCO's free-running
-L(1 MHz) is -108.6 dBc/Hz at tt, 27 C (white noise alone -117.7), against the plan's -115: the
-bias current's flicker, mirrored about 70 times into the tail, is left in below the tail gate's
-filter (listed, vco_pn_budget). Leeson's formula with the tank's Q of 10, F = 2 and the VCO's
-power from the same run gives -124.0 dBc/Hz: 6.3 dB under the white estimate and 15.4 dB under
-the whole one, since Leeson's F leaves out the flicker and the ISF's shape.
+By hand on the extracted detector at tt (`make params`): 0.157 ps rms (VCO 0.095, filter R 0.071,
+pump 0.071, reference 0.069, sampler 0.027 ps), against 1.5 ps (stretch 1.3); 0.164 / 0.159 ps at
+slow / fast. The VCO's free-running L(1 MHz), the worst of -40 / 27 / 125 C, is -115.3 / -116.4 /
+-114.1 dBc/Hz at tt / slow / fast (-117.4 / -118.9 / -116.1 at 27 C), against the plan's -115:
+the tail's gate filter (75 kohm into its own gate, the keeper's and 30 pF, about 26 kHz at tt)
+leaves the bias current's flicker 16 to 20 dB under the white noise, and fast at 125 C misses by
+0.9 dB on the pair's white noise (listed, vco_pn_budget). FOM at 27 C: 180.1 / 182.4 / 178.0 dB
+(8.70 / 7.16 / 10.49 mW). A pushing run (+-100 uA into the tail at tt, 27 C) gives -10.5 MHz/mA
+against -6.2 from the ISF's dc: the static pushing carries the amplitude (+34 mV/mA a side) and
+the tail node's level (+26 mV/mA) through the tank's non-linear capacitance, which the kicks and
+the held bias points leave out, so the tail-borne flicker reads 4.5 dB low; with it L(1 MHz)
+moves by at most 0.4 dB. Leeson's formula with the tank's Q of 10, F = 2 and the VCO's power from
+the same run gives -123.9 dBc/Hz at tt, 27 C.
 
 ![Phase noise by source (estimate)](doc/phase_noise.png)
 
@@ -269,8 +282,12 @@ transistor VCO. What is not met or not built stands in [signoff/pending](signoff
 CI prints. In short:
 
 - Spur -72.1 to -79.1 dBc against -42 (stretch -45), its transistor check at tt -73.0 dBc;
-  jitter 0.17 to 0.24 ps rms (an estimate) against 1.5 (stretch 1.3); the VCO's L(1 MHz) misses
-  the plan's -115 dBc/Hz at -108.6 (the bias current's flicker; vco_pn_budget).
+  jitter 0.157 to 0.164 ps rms (an estimate) against 1.5 (stretch 1.3); the VCO's L(1 MHz) meets
+  the plan's -115 dBc/Hz at tt and slow and misses it at fast, 125 C by 0.9 dB (-114.1, white
+  noise of the pair; vco_pn_budget).
+- After a wake the VCO's tail is within 1 % of its current 12 to 14 ns after en at every corner
+  (its gate held at bias through standby, a drain switch and a charge keeper); the model's wake
+  takes the measured start, and wake_error reads 2.14 / 4.69 / 3.46 ps.
 - On the extracted detector the model's rows hold at every corner by hand (bandwidth 3.21..4.81 /
   2.93..4.82 / 3.29..5.37 MHz, margin at least 55.5 deg); the wake error at slow rose from 3.33 to
   4.55 ps against 5 (doc/failures.md); the settling runs and check runs pass at every corner (CI).
@@ -312,7 +329,7 @@ The blocks (schematic figures at tt unless stated):
 |---|---|---|
 | bias | vdd vss pd vptat ib_vco ib_buf ib_div ib_cvt ib_drv ib_ss ib_fll ib_cmp | ib_vco sinks 102 uA at tt, 27 C (62.5 % constant-gm, 37.5 % from a V_GS/R leg that falls with temperature); ib_buf, ib_div, ib_cvt, ib_drv source 50 uA (400 to 630 kohm); ib_ss, ib_fll, ib_cmp source 10 uA (2.4 to 3.4 Mohm); vptat 0.44 / 0.60 / 0.87 V at -40 / 27 / 125 C, about 46 kohm with 150 fF; pd about 20 fF |
 | coil | p n ct | tank ends at 0 V DC, 0.43 to 0.47 V peak a side; ct to vss |
-| vco | vdd vss outp outn vtune en cb0..cb4 fb0..fb14 ib | tank 0 V DC, 0.45 V peak a side at tt; vtune 0.25 to 0.95 V, f falls as it rises, 0.2 nA leak; loads: coil, vco_buf 28.6 fF a side, sspd about 2 x 8 fF a side; each fine unit's C ramps 10 to 90 % in 1.9 us (1.35 us at fast) |
+| vco | vdd vss outp outn vtune en cb0..cb4 fb0..fb14 ib | tank 0 V DC, 0.45 V peak a side at tt; vtune 0.25 to 0.95 V, f falls as it rises, 0.2 nA leak; loads: coil, vco_buf 28.6 fF a side, sspd about 2 x 8 fF a side; each fine unit's C ramps 10 to 90 % in 1.9 us (1.35 us at fast); en: the tail within 1 % of its current 12 to 14 ns after en rises, 0.17 to 0.28 mA with en low |
 | vco_buf | vdd vss inp inn outp outn en ib | CML out, common mode vdd - 0.28 V, 0.30 V peak a side, into cml_div2 (AC-coupled) and lane_driver (25 fF a side) |
 | ref_buf | vdd vss refin en clk2g ref refb pulse refd | refin about 6 fF; ref falls (the sampling instant) 144 ps after refin; refb within 3.5 ps; pulse: two clk2g cycles from the first after the sampling edge, ends at least 300 ps before the track edge; refd 125 ps after refin into 8 fF; en = 0 clears the pulse counter, the clocks keep running |
 | sspd | vdd vss vcop vcon ref refb pulse gear en out ib | tank load about 8 fF a side (main plus dummy); out 0.25 to 0.95 V; ib 10 uA into a stack at 0.8 to 0.95 V; gear about 10 fF, the x9 legs reach out through drain switches that open before their source switches |
@@ -331,7 +348,7 @@ The blocks (schematic figures at tt unless stated):
 | Block | Current or power at tt | Devices | Other figures |
 |---|---|---|---|
 | bias | 0.50 mW | 36 MOS | |
-| vco | 7.2 mA | 54 MOS | start-up gm R_p/2 >= 3.35 (slow); band step about 28 MHz; fine unit about 1 MHz |
+| vco | 7.25 mA (0.21 mA with en = 0) | 59 MOS | start-up gm R_p/2 >= 3.35 (slow); band step about 28 MHz; fine unit about 1 MHz |
 | coil | | | L_diff 1.00 nH; Q_diff 10 at 4 GHz and 27 C (7.4 at 125 C, series R tc1 3.53e-3/K, the kit's aluminium figure) |
 | vco_buf | 1.95 mA | 5 MOS | |
 | ref_buf + sspd | about 0.54 mW (241 + about 207 uA; the steering's buffer adds about 17 uA) | 20 MOS + 5 kit cells; 61 MOS | |
