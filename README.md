@@ -348,7 +348,7 @@ The blocks (schematic figures at tt unless stated):
 | Block | Current or power at tt | Devices | Other figures |
 |---|---|---|---|
 | bias | 0.50 mW | 36 MOS | |
-| vco | 7.25 mA (0.21 mA with en = 0) | 59 MOS | start-up gm R_p/2 >= 3.35 (slow); band step about 28 MHz; fine unit about 1 MHz |
+| vco | 7.25 mA (0.21 mA with en = 0) | 59 MOS | start-up gm R_p/2 >= 3.18 (slow, bench vco); band step about 28 MHz; fine unit about 1 MHz |
 | coil | | | L_diff 1.00 nH; Q_diff 10 at 4 GHz and 27 C (7.4 at 125 C, series R tc1 3.53e-3/K, the kit's aluminium figure) |
 | vco_buf | 1.95 mA | 5 MOS | |
 | ref_buf + sspd | about 0.54 mW (241 + about 207 uA; the steering's buffer adds about 17 uA) | 20 MOS + 5 kit cells; 61 MOS | |
