@@ -16,7 +16,7 @@ XMfn   w outn w w sg13_lv_pmos w=0.5u l=0.42u ng=1 as=0.17p ad=0.17p ps=1.68u pd
 *** bias
 * 3 x 10u: Vsg 0.76 V at 100 uA, leaving the bias sink its headroom
 XMdio  ib ib vdd vdd sg13_lv_pmos w=30u l=2u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
-* gate filter, about 24 kHz: 75 kohm into 30 pF of cmim and the tail's and keeper's own gates
+* gate filter, 26 kHz at tt (19 to 30 kHz): 75 kohm into 30 pF of cmim and the tail's and keeper's gates
 * (about 57 pF); it takes the diode's and the bias current's flicker off the tail. R no larger:
 * the gates' tunnelling current (40 to 80 nA) drops I x R, and differs by 10 to 20 nA between
 * standby and running
