@@ -126,7 +126,8 @@ def run(ctx, temp, command):
     points = [(float(v), float(x["f_hz"])) for v, x in zip(vt, found)]
     tree["vco"] = vco_section(part_vco.VTUNE, band, points, float(at_band["vpk_v"]))
     (ctx.folder / "gain_params.json").write_text(json.dumps(tree, indent=1) + "\n")
-    figures = loop_figures(Params(tree), temp, band, segments(points))
+    # the linear loop never wakes: the set holds no start after a wake
+    figures = loop_figures(Params(tree, with_start=False), temp, band, segments(points))
     f = tree["filter"]
     figures.update({"gain_r_kohm": f["r_ohm"][0] / 1e3, "gain_c1_pf": f["c1_f"][0] * 1e12,
                     "gain_c2_pf": f["c2_f"][0] * 1e12, "band": band, "v_lo_v": v_lo, "v_hi_v": v_hi,

@@ -7,11 +7,12 @@ first review's findings; S1 to S5 the cases of a second reading of the plan, eac
 with the shortest simulation that shows it where its part exists; F1 to F11 the findings of the
 review of the first cut; G1 to G9 the findings of the review of the corners' run; L1 to L10 the
 findings of a reading of the detector's layout plan and of the spur and noise methods, made before
-the layout was drawn. Each row names the test or run
+the layout was drawn; G10 to G15 the findings of the review of the drawn detector's run. Each row names the test or run
 that covers it, or says plainly that none runs yet and which part will run it.
 
 Severity: *breaks* (a locked row or a requirement fails), *margin* (a row's margin is cut),
-*plan* (an error in the plan's figures).
+*plan* (an error in the plan's figures), *hazard* (no row fails, but the design or the run that
+lands it is exposed).
 
 .. list-table::
    :header-rows: 1
@@ -422,3 +423,90 @@ Severity: *breaks* (a locked row or a requirement fails), *margin* (a row's marg
        requirement of the datasheet.
      - bench blocks prints jitter_reference_ps (0.06 to 0.07 ps for -140 dBc/Hz at 10 kHz and
        -150 from 100 kHz up, the README's input requirement).
+   * - G10
+     - The sign-off run needed about 350 core-minutes (bench blocks 27 a corner, loop 22, check 15,
+       spur 15, and the model-row fault's three reruns of bench blocks 83): on a 2-core machine
+       about three hours against CI's 120 minutes.
+     - hazard (landing)
+     - Every method kept: the model-row fault moves to a short bench of the loop's gain (bench
+       gain, row gain_margin at tt: the filter, the detector about its lock phase and K_vco over
+       the window in the band nearest 4 GHz, at the corner's temperature, 185 s of CPU); the
+       check runs go beside bench loop's settling run from its band and lock voltage; bench
+       spur's held run (a diagnostic) is by hand only and its lock run is 28 reference cycles.
+     - The clean-clone sign-off run: its core-minutes and wall time in the README; the fault
+       filter_r_half caught by row gain_margin (45.5 deg against 58.5 by hand at tt); the cuts'
+       figures before and after at tt in doc/failures.md. The total stays over 150 core-minutes
+       (signoff/pending: ci_core_minutes).
+   * - G11
+     - The VCO's enable pulled the tail's gate filter to vdd; the tail's own gate (about 38 pF) put
+       the pole at 323 kHz, not the 12 MHz of its comment, leaving 15 uA at 64 ns when the pump
+       connects and 5.4 of 7.0 mA at 1 us (tt), while the model restarted the VCO at full current.
+     - breaks row wake_error on the circuit
+     - The tail's gate stays at its bias through standby; an nMOS drain switch (1000u/0.13u)
+       stops the current; a keeper of a third of the tail's gate area, its channel forming as the
+       tail leaves triode, holds the gate's charge (without it the gate steps 140 mV at wake). The
+       model's wake takes the VCO's measured start (frequency less its settled value and the
+       amplitude's share against time after en), and a set without it fails to load for a wake.
+     - bench blocks' start part (bench/blocks_vco_start.sp, bench/parts/start.py) at every corner
+       and temperature, and row wake_error on it: the tail within 1 % of its current 12 / 14 /
+       12 ns after en at tt / slow / fast (share at 64 ns at least 0.9995), frequency within
+       0.4 MHz from 20 ns; wake_error in the clean-clone sign-off run (README).
+   * - G12
+     - The tank's second harmonic puts 35 mV p-p at 8 GHz on vtune through the filter's C2 and
+       moves the VCO by +356 ppm against vtune held by 1 kohm onto 34 pF (+389 ppm against 1 nF)
+       at band 14, 0.6 V, 27 C, tt; the model's table, swept with vtune held, left it out (8.6 mV
+       of vtune at the lock point). An RC on the varactors' control would cost about 6 deg of
+       margin and not lower the shift.
+     - the model's VCO table off the circuit by 1.4 MHz
+     - No RC: bench/blocks_vco.sp sweeps with the real loop_filter on vtune (iso, preset and gear
+       low, the sampler's pump output on its input; the sweep's source through 250 ohm onto
+       vtune and 50 ohm onto C1, which the 5 ns ramp would otherwise leave behind).
+     - bench blocks at tt against the held sweep on the same commit: the table +352 ppm at band 14,
+       0.6 V, 27 C (+363 / +313 ppm at -40 / 125 C, +77 to +440 ppm over the bands in use),
+       within 4 ppm of the point check; f_low 3.5848 -> 3.5851 GHz, margin 57.63 -> 57.57 deg.
+   * - G13
+     - The tail's gate filter, sized from the 12 MHz comment, left the bias current's flicker
+       (mirrored 70 times into the tail) about 10 dB down at 1 MHz: L(1 MHz) -108.6 dBc/Hz at tt,
+       27 C, -104.9 at fast.
+     - misses the plan's phase-noise budget
+     - 75 kohm (rppd) into 30 pF of cmim and the tail's and keeper's own gates: the pole measured
+       at 26 / 19 / 30 kHz at tt / slow / fast, 27 C; R no larger, since the gates' tunnelling
+       current (40 to 80 nA) drops across it. The mirror's ratio is kept, so standby power is
+       unchanged (the VCO draws 0.17 to 0.28 mA with en low). The 4 dB between the pushing run
+       and the ISF's dc: the static run also carries the amplitude and the tail node's level
+       through the tank's non-linear capacitance, which kicks at held bias points leave out;
+       corrected for it L(1 MHz) moves by at most 0.4 dB.
+     - bench blocks' noise part at every corner (pn_1mhz_dbc, estimates): -115.3 / -116.4 /
+       -114.1 dBc/Hz at the worst temperature at tt / slow / fast (by hand); fast, 125 C misses by
+       0.9 dB on the pair's white noise, not flicker (listed vco_pn_budget); FOM at 27 C 180.1 /
+       182.4 / 178.0 dB.
+   * - G14
+     - The cuts first listed save at most about 150 of the 350 core-minutes, and a short bench
+       for the fault costs time of its own in the rows stage.
+     - hazard (landing)
+     - Cut where the time is, each cut shown at tt not to move its figure by more than 1 %:
+       bench gain runs at tt alone (its row's reason: rows bandwidth_* and phase_margin hold
+       every corner in bench blocks); bench spur's lock run from 40 to 28 reference cycles
+       (spur_dbc -76.00 against -75.90 dBc). Tried and not taken, each for moving a figure or
+       for a method it would weaken: the ISF's kicks in bench spur from 24 to 12 (too few for
+       the ISF's fit, which fell back to the ideal tank's h: spur_dbc -71.6 dBc); the settling
+       run shortened to 450 or 500 ns with the gear for 150 to 300 ns (the model at tt leaves
+       0.12 to 1.39 ps p-p in the last 16 cycles against 0.09); the noise part's free-running
+       cycles shortened (their bias points would be read before the tank's gate filters
+       settle).
+     - The table of CPU by bench and part in doc/failures.md (section CI).
+   * - G15
+     - A disturbance that slips the locked loop past the helper's dead zone leaves the /8's edge
+       outside it while the frequency is right: the logic took the repeated `act` for a loss of
+       lock and held LOST until a restart, with the helper pumping against the detector (bench
+       logic at tt on the logic before the fix: a 1.5 MHz reference step, 13 slips, LOST, then
+       a static offset of -40.8 ps with `act` at every look).
+     - hazard
+     - In LOCKED a repeated `act` with the count within 2 starts a relock: ACQUIRE (the
+       helper's frequency pull), then the re-phase and the watch as after an acquisition, at
+       most RETRIES (4) failed checks, then LOST; the relocks are counted in register RELOCKS
+       (0xD). A count off by more than 2 is LOST at once.
+     - bench logic (`python3 bench/logic.py --params model/params_tt.json`): case relock_ref_step
+       LOCKED again 23.2 us after the step, no `act` and no PFD pulse past the dead zone for
+       100 us after; case relock_runs_out (a reference beyond the band's reach): one relock,
+       four failed checks, LOST.

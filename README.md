@@ -156,13 +156,15 @@ are in doc/failures.md and signoff/sspd.toml):
   with fine_exhausted high, least room 2.65 / 2.86 / 2.55 MHz at 3.9 GHz (3.08 / 3.32 / 2.96 at
   4.1 GHz) at tt / slow / fast; the wake at 32 restart phases from -30, 27 and 115 C, 10 C
   warmer and colder.
-- VCO start after a wake (bench/blocks_vco_start.sp, bench/parts/start.py): 250 ns from
+- VCO start after a wake (bench/blocks_vco_start.sp, bench/parts/start.py): 160 ns from
   standby's operating point at each temperature, the band nearest 4 GHz at 0.6 V; the tail within
   1 % of its settled current from 12 ns after en (14 ns at slow), 99.95 to 99.98 % of it at 64 ns
   when the pump connects; the frequency at most 132 kHz off its settled value after 64 ns (the
   loads' coupling and the section-B gates settling); the gate filter's pole 26 / 19 / 30 kHz at
   tt / slow / fast, 27 C; the VCO alone draws 0.17 to 0.28 mA with en low (its bias diode, the
-  varactors' bias divider and the coarse bank's pull-ups). About 750 s of CPU a corner.
+  varactors' bias divider and the coarse bank's pull-ups). The figures are of 250 ns runs by
+  hand; the part now runs 160 ns (about 440 s of CPU a corner), as the frequency is within 10 kHz
+  of its settled value 150 ns after en.
 - CPU: about 13 minutes of one core a corner with nine runs side by side (the VCO part about
   190 s, the detector about 190 s, the helper about 60 s, the ramp and wake runs about 160 s).
 

@@ -593,3 +593,137 @@ One entry a failure met while designing: what failed, its cause, its fix. Newest
   scratch deck, not kept): no abort (2213 s of CPU); every one of its 123 reference cycles holds
   16 VCO cycles, the tank's rising zero crossing moves from 156.4 to 159.2 ps after refin and
   vtune from 0.522 to 0.526 V.
+
+## The sign-off run's cost
+
+- **The sign-off run needed about 350 core-minutes (G10):** measured on a clean clone of eaf9cb7,
+  bench blocks 27 core-minutes a corner, loop 22, check 15, spur 15, and the model-row fault's
+  three reruns of bench blocks about 83. On a 2-core machine that is about three hours against
+  CI's 120 minutes. Cause: the fault reran the longest bench at every corner; the check runs'
+  bench repeated bench loop's band and lock-voltage runs; bench spur ran a diagnostic run (the
+  oscillator's control held) beside its lock run. Fixes, each method kept, each checked at tt
+  against the run before it (`python3 bench/X.py --corner tt`, on this machine with the other
+  benches beside it, so the CPU figures carry a few per cent of load):
+  - the model-row fault moves to bench gain (bench/gain.py), the loop's gain at the corner's
+    temperature: the filter, the detector about its lock phase, the helper and the window as
+    bench blocks measures them, and K_vco at five points over the window in the band nearest
+    4 GHz; the model's linear loop gives row gain_margin (at tt; rows bandwidth_* and
+    phase_margin hold every corner in bench blocks). 185 to 192 s of CPU; 58.5 deg, and 45.5
+    deg with the fault's patch, which it catches;
+  - the check runs go beside bench loop's settling run, from its band and lock voltage: every
+    figure of both benches identical to the separate runs (settled p-p 0.0836 ps, start 71.33
+    ps, model error 7.426 %, power 27.156 mW; check start 2.350 ps, end 5.053 ps, C1 -0.2255 mV,
+    vtune -2.057 mV, 0 misses, sign right); bench check's own free runs (163 s) go;
+  - bench spur's held run (spur_kick_dbc, the kickback path alone) runs by hand only (`--held`),
+    and its lock run is 28 reference cycles in place of 40: spur_dbc -76.00 against -75.90 dBc,
+    vtune's ripple 1.178 mV alike; 615 s against 900.
+- **Cuts tried and not taken (G14):** 12 ISF kicks in bench spur's fit in place of 24: the kicks'
+  Fourier fit needs 13, it failed and the ideal tank's h stood in (spur_dbc -71.6 dBc, the lock
+  voltage 6 mV off); the settling run at 450 or 500 ns with the gear for 150 to 300 ns: the model
+  from the tt run's start leaves 0.12 to 1.39 ps p-p in the last 16 cycles against 0.09, and the
+  slow corner, 0.37 ps at 600 ns, has less room; the noise part's free-running cycles shortened:
+  their bias points would be read before the tank's 10 ns gate filters settle, unlike the kicked
+  cycle; KLU for the whole deck: 7 % faster and a singular-matrix warning on a PFD flip-flop's
+  clock node; /4 stand-ins in the settling run: 10 % of its CPU over 80 ns, not built; a VCO sweep
+  at 0.3 V/ns: K_vco moved up to 7 %.
+- **CPU by bench and part at tt, before and after** (s of one core, by hand):
+
+  | Bench, part | before | after |
+  |---|---|---|
+  | blocks: VCO / start / detector / filter / helper / window / noise | 420 / - / 386 / 6 / 70 / 61 / 413 | see the README |
+  | blocks: model rows, ramp and wake (Icarus), noise estimates | about 220 | about 220 |
+  | loop: settling run / model's parts / free and alignment runs / fitted alignment | 889 / 181 / 271 / 38 | 950 / 193 / 263 / 38 |
+  | check: free runs / alignment / check runs | 163 / 153 / 531 | in bench loop: - / 165 / 561 |
+  | spur: fit (ISF kicks, transistor and VA points) / alignment and lock runs | 423 / 478 | 401 / 213 |
+  | gain (tt alone) | - | 185 to 192 |
+  | the model-row fault | bench blocks at three corners, about 4900 | bench gain at tt, about 190 |
+
+  Bench blocks' VCO part costs about 20 % more a leg with the loop filter on vtune (G12).
+- **The total stays over 150 core-minutes:** the clean-clone run's figures are in the README;
+  the rest lies in work each bench needs (bench blocks' three temperatures, the settling run of
+  600 ns, the two check runs of ten reference cycles on the whole deck). Listed:
+  ci_core_minutes.
+
+## The VCO's table through the filter
+
+- **The model's VCO table left out the tank's second harmonic on vtune (G12):** bench blocks
+  swept the VCO with vtune held by 1 kohm onto 34 pF, stiff at 8 GHz, while in the loop the
+  filter's C2 lets 35 mV p-p of the tank's second harmonic onto the varactors' wells. At band
+  14, 0.6 V, 27 C, tt the VCO runs +356 ppm higher on the filter than held (point bench, 40 ns,
+  read over 30..40 ns; +389 ppm against 1 nF). Fix: the sweeps run with the real loop_filter on
+  vtune (iso, preset and gear low, the sampler's pump output on its input), the sweep's source
+  through 250 ohm onto vtune. The table moves +352 ppm (1.41 MHz, 8.6 mV of vtune at the lock
+  point) at band 14, 0.6 V, 27 C, +77 to +440 ppm over the bands in use; an RC on the
+  varactors' control is not built (it would cost margin and not lower the shift).
+- **The sweep's down legs clamped at 125 C with the filter on vtune:** "a leg spans vtune 0.264
+  .. 1.062 V". Cause: the 5 ns ramp outruns R C1 (265 ns), so C1 stays near the leg's start,
+  and the gear switch's pMOS (well on vtune, diffusions on C1's side) forward-biases about
+  0.7 V below them and clamps vtune onto C1. Fix: a second bench source moves C1 with vtune
+  (50 ohm, leading the ramp), as the loop moves it slowly in lock; C1 tracks within 17 mV.
+- **The first knot's margin:** a leg's first counted crossing can come half a cycle after the
+  hold (24 to 29 mV of ramp) and start above the first knot; with the source's lead sized for
+  2.6 pF vtune led by 1.9 mV and the leg failed its span. Fix: the lead sized for 2.2 pF (vtune
+  lags as before), and a leg may start up to 5 mV above the first knot (below the table's
+  first point).
+- **The drift room fell with the shift:** the lock points sit 8.6 mV higher in vtune, toward
+  the window's top, and the classes' start codes were set on the held table: least room 2.08 /
+  2.42 MHz at 3.9 / 4.1 GHz at tt against 2.64 / 3.07 before (bench blocks, by hand). No run
+  exhausts the bank; the start codes are not changed.
+
+## Relock after slips
+
+- **LOCKED held LOST after slips past the dead zone (G15):** a 1.5 MHz reference step (13 slips)
+  ended LOST; 100 us later the helper still set `act` at every look and the detector held a
+  static offset of -40.8 ps (bench logic around the model, tt). After a 1 MHz step the helper
+  slipped the loop back inside its dead zone, but the logic stayed LOST until a restart. Cause:
+  LOCKED took any repeated `act` for a loss of lock. Fix: a repeated `act` with the count within
+  2 starts a relock, counted in RELOCKS.
+- **A relock that re-phased at once ended LOST:** at a 1 MHz step the repeated `act` comes 0.86
+  us after the step, while the helper is still pulling the VCO (4.007 against 4.016 GHz); the
+  detector alone cannot pull 9 MHz, so every watch saw `act` within about 0.8 us and four tries
+  ran out in 3.8 us. Cause: a count within 2 (31 MHz at the VCO) cannot tell that the frequency
+  still moves. Fix: the relock passes through ACQUIRE first (the helper's pull until a count is
+  on target); LOCKED again 23.5 us after the 1 MHz step.
+- **Bench logic's ratio check flagged LOCKED at 15.93 after a step (the bench, not the logic):**
+  the check allowed 0.2 % off 16x while LOCKED, and the step moves the ratio before any count
+  can. Fix: the case allows 0.2 % plus twice the step's share, as an absolute value.
+
+## The VCO's tail after a wake, and its flicker
+
+- **The tail took about 2 us to reach its current after a wake (G11):** `en` pulled the tail's
+  gate filter to vdd, and the tail's own gate (about 38 pF) put the filter's pole at 323 kHz, not
+  the 12 MHz of its comment: 15 uA when the pump connects at 64 ns, 5.4 of 7.0 mA at 1 us (tt).
+  Fix: the gate stays at its bias through standby and a drain switch stops the current; the
+  model's wake takes the measured start.
+- **The held gate stepped 140 mV at wake with a drain switch alone:** 11.9 mA against 7.0 at
+  5 ns, 10.7 mA at 190 ns (tt). Cause: in standby the tail sits in triode with its whole
+  channel charge; in saturation it holds two thirds, and the gate's held charge drops by about
+  half its overdrive. Fix: a keeper of a third of the tail's gate area whose channel forms as
+  the tail leaves triode, 710 um against the tail's drain overlap; the gate within 0.4 mV at tt.
+- **A larger diode current alone was too slow:** ratio 14 (500 uA), the filter bypassed, still
+  gave 7.5 mA at 64 ns, 6 % high: the gate's C/g_m is about 30 ns. Not taken.
+- **A pMOS drain switch took 180 mV of the tail's headroom at slow:** its source is the tail's
+  drain at 0.69 V, so it gets 0.69 V of gate drive. Fix: an nMOS switch, 1000 um: 20 mV at tt,
+  43 mV at slow (86 mV at slow, -40 C).
+- **150 kohm moved the gate 0.8 to 3.1 mV between standby and running (11.5 mV of mirror offset
+  at 125 C):** the gates' tunnelling current (40 to 80 nA) across R differs between triode and
+  saturation. Fix: 75 kohm and 30 pF of cmim; still 2.6 mV at fast, 125 C (listed,
+  vco_gate_leak).
+- **The start's frequency swung 1.8 MHz from window to window at a 10 ps largest step:** the
+  natural step (7 to 10 ps) varied, and the trapezoid rule's frequency error (about 0.4 %) with
+  it. Fix: the start run at a fixed 5 ps step, so that the error is common and cancels in df.
+- **The start run was longer than it needs:** 250 ns a temperature, 660 s of CPU a corner; the
+  frequency is within 10 kHz of its settled value 150 ns after en (4 kHz at tt, 27 C). Fix:
+  160 ns after en, the settled value over its last 20 ns.
+- **L(1 MHz) against -115 dBc/Hz (G13), three attempts** (the worst temperature, tt / slow /
+  fast, bench blocks' noise part, estimates): 1. the landed network (pole 323 kHz): -108.6 at
+  tt, 27 C, -112.3 slow, -104.9 fast; 2. 150 kohm into the gates (about 20 kHz): stopped by the
+  gate's tunnelling offset above, no noise figure; 3. 75 kohm and 30 pF (26 / 19 / 30 kHz):
+  -115.3 / -116.4 / -114.1. The bias current's flicker is now -131 / -135 / -127 dBc/Hz, 13 to
+  20 dB under the white noise; fast, 125 C misses by 0.9 dB on the pair's white noise (-116.2)
+  and the coil's (-120.1), which the tail's gate network cannot lower (listed, vco_pn_budget).
+- **The pushing run read 4.5 dB above the ISF's dc:** -10.5 MHz/mA against -6.2 at tt, 27 C. The
+  static run also carries the amplitude (+34 mV/mA a side) and the tail node's level
+  (+26 mV/mA) through the tank's non-linear capacitance, which kicks at held bias points leave
+  out, so the estimate reads the tail-borne flicker 4.5 dB low; corrected for it L(1 MHz) moves
+  by at most 0.4 dB (-115.1 / -116.3 / -113.7). The noise part is not changed.
