@@ -164,7 +164,9 @@ are in doc/failures.md and signoff/sspd.toml):
   tt / slow / fast, 27 C; the VCO alone draws 0.17 to 0.28 mA with en low (its bias diode, the
   varactors' bias divider and the coarse bank's pull-ups). The figures are of 250 ns runs by
   hand; the part now runs 160 ns (about 440 s of CPU a corner), as the frequency is within 10 kHz
-  of its settled value 150 ns after en.
+  of its settled value 150 ns after en. The wake's timers follow from it: the pump connects 64 ns after en
+  (PUMP_CYC 4; the VCO is settled from 14 ns, the lane driver needs 44 ns), the gear holds 0.5 us
+  (GEAR_CYC 32), well past the start's 100 ns.
 - CPU: about 13 minutes of one core a corner with nine runs side by side (the VCO part about
   190 s, the detector about 190 s, the helper about 60 s, the ramp and wake runs about 160 s).
 
