@@ -45,45 +45,42 @@ capacitance only, with the other blocks' schematics: every bench of the PLL now 
 **estimate** (phase noise and jitter). The rows are the locked rows of
 signoff/haglo.limits.toml; a row not met or not run says so, and signoff/pending gives its reason.
 
-The last clean-clone CI run (of commit 0a990d8) did not finish green: bench blocks ran past its
-30-minute limit at every corner beside the other benches, and bench loop's model comparison
-stopped on the noise part, which it does not need; both are mended (bench loop rerun by hand at
-tt, the benches' limits raised), and that run's other figures stand below as **CI**. The model's
-rows come from `signoff sim signoff/haglo.toml blocks --corner C` by hand on the extracted
-detector (**by hand**), jitter at tt from `make params` on it, and jitter at slow and fast from
-bench blocks by hand on the schematic detector (its 11.7 fF coupling caps, no wiring).
+The figures marked **CI** come from the clean-clone sign-off run of this landing (a new clone,
+an empty HOME, CI=true, `bash .ci/run`, on eight cores): SIGNOFF OPEN on signoff/haglo.toml with
+only the six flow rows open, SIGNOFF PASS on signoff/sspd.toml, the four faults caught.
 
 | Row (locked limit) | tt | slow | fast | Run | View |
 |---|---|---|---|---|---|
-| range_low: lowest f reached <= 3.9 GHz, worst of -40/27/125 C (vtune between the window's thresholds, fine code 7) | 3.585 GHz | 3.518 | 3.647 | bench blocks, by hand | extracted |
-| range_high: highest f reached >= 4.1 GHz, worst of -40/27/125 C | 4.487 GHz | 4.490 | 4.473 | same | extracted |
-| band_overlap: >= 0.3 of a step | 0.67 | 0.62 | 0.60 | same | extracted |
-| bandwidth_low: least -3 dB bandwidth >= 2.5 MHz | 3.21 MHz | 2.93 | 3.29 | bench blocks (model/rows.py), by hand | model |
-| bandwidth_high: greatest -3 dB bandwidth <= 6 MHz | 4.81 MHz | 4.82 | 5.37 | same | model |
-| phase_margin: >= 50 deg | 57.6 deg | 55.5 | 58.1 | same | model |
-| ramp_slips: no slip, -40 to 125 C and back at 20 C/ms | 0 | 0 | 0 | bench blocks (bench/logic_runs.py, the logic in Icarus), by hand | model |
-| ramp_error: peak phase error <= 20 ps | 4.14 ps | 5.74 | 4.91 | same | model |
-| wake_error: <= 5 ps 1 to 2 us after a wake, 10 C from where it slept (the VCO's measured start) | 2.14 ps | 4.69 | 3.46 | same | model |
-| jitter: <= 1.5 ps rms, 10 kHz to 100 MHz (stretch 1.3) | 0.157 ps | 0.164 | 0.159 | bench blocks (model/noise.py): tt `make params`, slow and fast by hand | estimate (extracted detector) |
-| spur: <= -42 dBc (stretch -45) | -75.9 dBc | -72.1 | -79.1 | bench spur, CI | extracted detector, fitted oscillator |
-| duty: 46..54 %, 16 mismatch samples a corner | 49.74 to 50.31 % | 49.61 to 50.33 | 49.73 to 50.42 | bench driver, CI | schematic |
-| power: <= 36 mW at tt | 27.16 mW (the alignment run at the lock voltage, pump side isolated) | | | bench loop at tt, CI | extracted |
-| lock_typical, lock: settled p-p <= 1.0 ps | 0.084 ps | 0.230 | 0.088 | bench loop (settling run), CI | extracted, VCO and dividers fitted |
+| range_low: lowest f reached <= 3.9 GHz, worst of -40/27/125 C (vtune between the window's thresholds, fine code 7; vtune on the loop filter) | 3.585 GHz | 3.509 | 3.655 | bench blocks, clean-clone sign-off run (.ci/run), CI | extracted |
+| range_high: highest f reached >= 4.1 GHz, worst of -40/27/125 C | 4.497 GHz | 4.493 | 4.497 | same | extracted |
+| band_overlap: >= 0.3 of a step | 0.66 | 0.61 | 0.62 | same | extracted |
+| bandwidth_low: least -3 dB bandwidth >= 2.5 MHz | 3.19 MHz | 2.97 | 3.22 | bench blocks (model/rows.py), clean-clone sign-off run (.ci/run), CI | model |
+| bandwidth_high: greatest -3 dB bandwidth <= 6 MHz | 4.79 MHz | 4.84 | 5.37 | same | model |
+| phase_margin: >= 50 deg | 57.7 deg | 55.4 | 58.0 | same | model |
+| ramp_slips: no slip, -40 to 125 C and back at 20 C/ms | 0 | 0 | 0 | bench blocks (bench/logic_runs.py, the logic in Icarus), clean-clone sign-off run (.ci/run), CI | model |
+| ramp_error: peak phase error <= 20 ps | 4.21 ps | 5.56 | 5.14 | same | model |
+| wake_error: <= 5 ps 1 to 2 us after a wake, 10 C from where it slept (the VCO's measured start) | 2.02 ps | 4.53 | 3.30 | same | model |
+| jitter: <= 1.5 ps rms, 10 kHz to 100 MHz (stretch 1.3) | 0.157 ps | 0.164 | 0.159 | bench blocks (model/noise.py), clean-clone sign-off run (.ci/run), CI | estimate on extracted |
+| spur: <= -42 dBc (stretch -45) | -75.8 dBc | -72.3 | -80.1 | bench spur, clean-clone sign-off run (.ci/run), CI | extracted detector, fitted oscillator |
+| duty: 46..54 %, 16 mismatch samples a corner | 49.74 to 50.31 % | 49.61 to 50.33 | 49.73 to 50.42 | bench driver, clean-clone sign-off run (.ci/run), CI | schematic |
+| power: <= 36 mW at tt | 27.01 mW (the alignment run at the lock voltage, pump side isolated) | | | bench loop at tt, clean-clone sign-off run (.ci/run), CI | extracted |
+| lock_typical, lock: settled p-p <= 1.0 ps | 0.095 ps | 0.241 | 0.075 | bench loop (settling run), clean-clone sign-off run (.ci/run), CI | extracted, VCO and dividers fitted |
 | lock_typical_ratio, lock_ratio: 15.999..16.001 | 16.0000 | 15.9999 | 16.0000 | same | same |
-| lock_typical_start, lock_start: start error >= 20 ps | 71.3 ps | 84.2 | 60.2 | same | same |
-| model_agreement: <= 20 % | 7.4 % | not run (CI stopped it) | not run (CI stopped it) | bench loop (settling run against the model), by hand at tt | model against extracted |
-| logic_failures: 0 | 0 (listed misses in bench/logic_tb/known_misses.txt) | | | bench logic (model/params_tt.json), CI | model |
-| logic_cases: >= 8 | 24 | | | same | model |
+| lock_typical_start, lock_start: start error >= 20 ps | 71.4 ps | 84.2 | 60.8 | same | same |
+| model_agreement: <= 20 % | 7.6 % | 3.3 | 10.9 | bench loop (settling run against the model), clean-clone sign-off run (.ci/run), CI | model against extracted |
+| logic_failures: 0 | 0 (listed misses in bench/logic_tb/known_misses.txt: 2) | | | bench logic (model/params_tt.json), clean-clone sign-off run (.ci/run), CI | model |
+| logic_cases: >= 8 | 26 | | | same | model |
 | logic_reset: no unknown output after reset | 0 | | | same | RTL in Icarus |
 | slack_*, slack_derate, route_violations | OpenROAD flow not built | | | | |
-| cold_start (own row): whole PLL at ss, 1.14 V, -40 C, VCO >= 3.4 GHz | | 3.917 GHz (band 16, mid tap) | | bench cold_start, CI | extracted |
-| check_count, check_correction (own rows): the check runs on transistors, every reference cycle at 16 VCO cycles, the correction's sign right | 0 misses, sign right | 0, right | 0, right | bench check, CI | extracted |
-| va_f_fit, va_kvco_fit (own rows): the Verilog-A oscillator against the transistor VCO, frequency <= 0.2 %, K_vco <= 5 % | 0.015 %, 0.77 % | 0.017, 1.35 | 0.016, 1.89 | bench spur, CI | transistors against the model |
+| cold_start (own row): whole PLL at ss, 1.14 V, -40 C, VCO >= 3.4 GHz | | 3.910 GHz (band 16, mid tap) | | bench cold_start, clean-clone sign-off run (.ci/run), CI | extracted |
+| check_count, check_correction (own rows): the check runs on transistors, every reference cycle at 16 VCO cycles, the correction's sign right | 0 misses, sign right | 0, right | 0, right | bench loop (the check runs), clean-clone sign-off run (.ci/run), CI | extracted |
+| va_f_fit, va_kvco_fit (own rows): the Verilog-A oscillator against the transistor VCO, frequency <= 0.2 %, K_vco <= 5 % | 0.016 %, 0.78 % | 0.016, 1.18 | 0.017, 1.54 | bench spur, clean-clone sign-off run (.ci/run), CI | transistors against the model |
+| gain_margin (own row, tt): the model's least margin in the band nearest 4 GHz on bench gain's filter, detector and K_vco, >= 50 deg | 58.5 deg | | | bench gain, clean-clone sign-off run (.ci/run), CI | model |
 | kpd (signoff/sspd.toml): the drawn detector's gain, 1.6..2.5 uA/rad | 2.05 | 1.80 | 2.24 | bench sspd_row, CI | extracted |
 
 The check runs (transistors alone, ten reference cycles after the VCO's start, from bench
 loop's band and lock voltage, extracted detector), read by rows check_count and check_correction:
-check_ratio 15.9989 / 15.9990 / 15.9999 and 27.09 / 26.27 / 28.32 mW at tt / slow / fast (CI).
+check_ratio 15.9994 / 15.9997 / 15.9991 and check_power_mw 26.95 / 26.20 / 28.14 mW at tt / slow / fast (CI).
 
 The benches are deterministic, so a run of the same tree gives the same figures. Which run gave
 each figure is in the table's Run column; the figures of the sections below that predate the
@@ -280,33 +277,32 @@ the same run gives -123.9 dBc/Hz at tt, 27 C.
 
 ## Status
 
-This landing draws the detector and builds the two spectral rows. `sspd` is drawn by
-layout/sspd.py, DRC clean and LVS matched (signoff/sspd.toml: SIGNOFF PASS in CI, its row kpd met
-at every corner on the extracted cell, the layout fault caught), and every bench of the PLL
-simulates its extraction. Bench spur and the noise estimates run at every corner, and the
-Verilog-A oscillator carries the tank's impedance and its impulse sensitivity, fitted to the
-transistor VCO. What is not met or not built stands in [signoff/pending](signoff/pending), which
-CI prints. In short:
+This landing cuts the sign-off run's cost, mends the VCO's start after a wake and its flicker,
+measures the model's VCO table through the loop filter and relocks the logic after slips. What
+is not met or not built stands in [signoff/pending](signoff/pending), which CI prints. In short:
 
-- Spur -72.1 to -79.1 dBc against -42 (stretch -45), its transistor check at tt -73.0 dBc;
-  jitter 0.157 to 0.164 ps rms (an estimate) against 1.5 (stretch 1.3); the VCO's L(1 MHz) meets
-  the plan's -115 dBc/Hz at tt and slow and misses it at fast, 125 C by 0.9 dB (-114.1, white
-  noise of the pair; vco_pn_budget).
+- CI: the clean-clone run of this landing took 2097 s (35 minutes) of wall time on eight cores,
+  SIGNOFF OPEN (the six flow rows open), faults 3 of 3 caught, signoff/sspd.toml SIGNOFF PASS.
+  Its benches' own cpu_s add up to about 250 core-minutes: the rows 235 (bench blocks 1986 to
+  2027 s a corner, loop 1765 to 1891, spur 550 to 570, gain 175 at tt, the 48 driver runs about
+  610, logic 44, cold_start about 97), the faults 15 (driver_termination 10, filter_r_half on
+  bench gain 4.4, logic_search_sign 0.6), with signoff/sspd.toml beside them. That is over the
+  budget of 150 core-minutes (aim 120) and the 30 minutes (ci_core_minutes); the run before this
+  landing needed about 350. The model-row fault now reruns bench gain at tt (about 3 minutes of
+  one core) in place of bench blocks at three corners; the check runs run beside bench loop's
+  settling run; bench spur's held run is by hand only.
 - After a wake the VCO's tail is within 1 % of its current 12 to 14 ns after en at every corner
   (its gate held at bias through standby, a drain switch and a charge keeper); the model's wake
-  takes the measured start, and wake_error reads 2.14 / 4.69 / 3.46 ps.
-- On the extracted detector the model's rows hold at every corner by hand (bandwidth 3.21..4.81 /
-  2.93..4.82 / 3.29..5.37 MHz, margin at least 55.5 deg); the wake error at slow rose from 3.33 to
-  4.55 ps against 5 (doc/failures.md); the settling runs and check runs pass at every corner (CI).
-- The first drawn cell lost a quarter of K_pd to its hold nodes' wiring: the coupling caps are now
-  11.7 fF. The extra 8 fF a tank side moved the out-of-range residual to 239.75 MHz at tt (listed).
-- The class's preset tap has its own 0.77 us wait before the first count (crossing A's 538 ns).
-- CI: the clean-clone run of 0a990d8 took 62 minutes and ended SIGNOFF FAIL on haglo.toml: bench
-  blocks (now about 22 core-minutes a corner with the noise part, on the extraction) did not end
-  within its 30-minute limit beside the other benches, and bench loop's model comparison ran the
-  noise part and stopped. Both are mended (the limits raised, bench loop rerun by hand at tt), but
-  no clean-clone run of this tree has been made; the benches' CPU is about 300 core-minutes, far
-  over the aim of 120 (ci_core_minutes).
+  takes the measured start, and wake_error reads 2.02 / 4.53 / 3.30 ps (CI).
+- The VCO's L(1 MHz) meets the plan's -115 dBc/Hz at tt and slow and misses it at fast, 125 C by
+  0.9 dB (-114.1, the pair's white noise; vco_pn_budget); jitter 0.157 to 0.164 ps rms (an
+  estimate) against 1.5; spur -72.3 to -80.1 dBc against -42.
+- The model's VCO table is swept with vtune on the loop filter, so the tank's second harmonic on
+  the varactors' wells (+352 ppm at band 14, 0.6 V, 27 C) is in it. The bands sit about 1.4 MHz
+  higher: a reference 4 MHz above the range now also locks at 16x with the reset code window
+  (listed miss ref_260m25_reset_window; the window set at test rejects it).
+- In LOCKED a repeated `act` with the count within 2 starts a relock (register RELOCKS); bench
+  logic's case relock_ref_step is LOCKED again 23.5 us after a 1.5 MHz reference step.
 - The OpenROAD flow, standby characterisation and the datasheet are later work.
 
 ## Ports
