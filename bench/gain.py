@@ -57,10 +57,7 @@ def band_nearest(ctx, temp, target):
     that code's own point run (its f and tank amplitude)."""
     f8, f24 = (found["f_hz"] for found in ctx.map(
         lambda code: part_vco.point(ctx, temp, f"gain_band{code:02d}", code, FINE, vt=MID_TAP), (8, 24)))
-    x8, x24 = f8 ** -2, f24 ** -2
-    if x24 <= x8:
-        raise measure.MeasureError("the VCO does not fall in frequency with the coarse code")
-    band = int(min(max(round(8 + (target ** -2 - x8) / (x24 - x8) * 16), 0), 31))
+    band = part_vco.code_nearest(target, 8, f8, 24, f24)
     return band, part_vco.point(ctx, temp, f"gain_band{band:02d}", band, FINE, vt=MID_TAP)
 
 

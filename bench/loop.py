@@ -241,10 +241,7 @@ def band_choice(bench, target):
         f, _, seen = bench.free_result(started)
         log.append((code, f, seen))
     (c0, f0, _), (c1, f1, _) = log
-    x0, x1 = f0 ** -2, f1 ** -2
-    if x1 <= x0:
-        raise measure.MeasureError("the VCO does not fall in frequency with the coarse code")
-    band = int(min(max(round(c0 + (target ** -2 - x0) / (x1 - x0) * (c1 - c0)), 0), 31))
+    band = part_vco.code_nearest(target, c0, f0, c1, f1)
     log.append((band, *bench.free_run(f"band{band:02d}", band, MID_TAP)[::2]))
     return band, log
 

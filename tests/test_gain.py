@@ -66,3 +66,15 @@ def test_loop_figures_pick_the_worst_segment_in_either_order(order):
     assert got["gain_kvco_min_mhz_per_v"] == pytest.approx(150.0)
     assert got["gain_kvco_max_mhz_per_v"] == pytest.approx(300.0)
     assert got["gain_kpd_ua_per_rad"] == pytest.approx(KPD * 1e6, rel=1e-3)
+
+
+def test_code_nearest_from_two_codes_either_way_round():
+    """A bank whose 1/f^2 rises by a fixed step a code: the code whose 1/f^2 lies nearest 4 GHz's
+    comes back whichever code is given first, and a bank that does not lower f fails."""
+    from parts import vco as part_vco
+    f = lambda code: (3.8e9 ** -2 + (code - 20) * 1.5e-21) ** -0.5  # noqa: E731
+    want = int(np.argmin([abs(f(c) ** -2 - 4.0e9 ** -2) for c in range(32)]))
+    assert part_vco.code_nearest(4.0e9, 8, f(8), 24, f(24)) == want
+    assert part_vco.code_nearest(4.0e9, 24, f(24), 8, f(8)) == want
+    with pytest.raises(measure.MeasureError):
+        part_vco.code_nearest(4.0e9, 8, f(24), 24, f(8))

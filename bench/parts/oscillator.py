@@ -38,6 +38,8 @@ import numpy as np
 from haglo import measure, ngspice
 from haglo.measure import MeasureError
 
+from .vco import code_nearest
+
 ROOT = Path(__file__).resolve().parents[2]
 OSCILLATOR = ROOT / "veriloga/vco_phase.va"
 DECK = "bench/spur_vco.sp"
@@ -181,10 +183,7 @@ def band_in_use(ctx, temp, fine=FINE, target=TARGET):
         return free_point(ctx, temp, band, fine, MID_V, f"osc_band{band:02d}_{temp:g}")["f_hz"]
 
     f8, f24 = ctx.map(f_at, (8, 24))
-    x8, x24 = f8 ** -2, f24 ** -2
-    if x24 <= x8:
-        raise MeasureError("the VCO does not fall in frequency with the coarse code")
-    guess = int(min(max(round(8 + (target ** -2 - x8) / (x24 - x8) * 16), 0), 31))
+    guess = code_nearest(target, 8, f8, 24, f24)
     seen = {8: f8, 24: f24}
     f_guess = seen.get(guess) or f_at(guess)
     seen[guess] = f_guess

@@ -261,6 +261,16 @@ def fit_band(leg, slope_pair, coef_pair):
 
 # --- which bands ---------------------------------------------------------------------------
 
+def code_nearest(target, code_a, f_a, code_b, f_b):
+    """The coarse code that puts f nearest target, from f at two codes: 1/f^2 is linear in a binary
+    cmim bank's code, and the code is rounded there; clipped to 0..31 (the callers check it with a
+    run in that band)."""
+    x_a, x_b = f_a ** -2, f_b ** -2
+    if (x_b - x_a) * (code_b - code_a) <= 0:
+        raise MeasureError("the VCO does not fall in frequency with the coarse code")
+    return int(min(max(round(code_a + (target ** -2 - x_a) / (x_b - x_a) * (code_b - code_a)), 0), BANDS - 1))
+
+
 def reaching(f_at_lo, f_at_hi, f_out=F_OUT):
     """Bands whose f between vtune REACH_V (f_at_lo at the lower vtune, f_at_hi at the upper)
     reaches f_out, with one neighbour each side; every band when none does."""
