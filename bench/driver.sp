@@ -7,7 +7,8 @@ driver: lane_driver on the lane load, fed by vco_buf; duty at the differential c
 * ib of each block: 50 uA with 200 kohm beside it (the bias mirror's output resistance).
 * vco_buf and cml_div2 run from vddb, so that i_drv_ma is the driver's own supply current.
 * Load: 0.2 pF pad a side, 50 ohm / 50 ps line, 0.3 pF a side and 100 ohm differential far end.
-* Figures (20 cycles after 10 ns of settling; the interstage high-pass settles in ~10 ns):
+* Figures (10 cycles after 6 ns of settling: the interstage high-pass's tail still moves the duty by
+* about 0.1 % from 6 to 10 ns, 0.2 % of the figure, and 20 cycles read as 10 within 0.01 %):
 *   duty_pct        high time of v(outp)-v(outn) over its period, from its zero crossings
 *   slope_v_per_ns  mean |d(v(outp)-v(outn))/dt| over +-50 mV about the crossing, rise and fall
 *   swing_mvpp      peak-to-peak of v(outp)-v(outn) at the driver; swing_far_mvpp at the far end
@@ -16,7 +17,7 @@ driver: lane_driver on the lane load, fed by vco_buf; duty at the differential c
 .include ../netlist/cml_div2.sp
 .include ../netlist/lane_driver.sp
 
-.param fin=4g tset=10n tend=15n
+.param fin=4g tset=6n tend=8.5n
 Vdd vdd 0 {vdd}
 Vddb vddb 0 {vdd}
 Ven en 0 {vdd}
@@ -48,7 +49,7 @@ Rfar farp farn 100
 * probe for the slope and swing measures only (ngspice's TRIG/MAX take one node); it loads nothing
 Eprobe vd 0 outp outn 1
 .option method=trap
-.tran 1p 15.5n
+.tran 1p 9n
 .meas tran tr01_s WHEN v(outp)=v(outn) TD={tset} RISE=1
 .meas tran tr02_s WHEN v(outp)=v(outn) TD={tset} RISE=2
 .meas tran tr03_s WHEN v(outp)=v(outn) TD={tset} RISE=3
@@ -60,16 +61,6 @@ Eprobe vd 0 outp outn 1
 .meas tran tr09_s WHEN v(outp)=v(outn) TD={tset} RISE=9
 .meas tran tr10_s WHEN v(outp)=v(outn) TD={tset} RISE=10
 .meas tran tr11_s WHEN v(outp)=v(outn) TD={tset} RISE=11
-.meas tran tr12_s WHEN v(outp)=v(outn) TD={tset} RISE=12
-.meas tran tr13_s WHEN v(outp)=v(outn) TD={tset} RISE=13
-.meas tran tr14_s WHEN v(outp)=v(outn) TD={tset} RISE=14
-.meas tran tr15_s WHEN v(outp)=v(outn) TD={tset} RISE=15
-.meas tran tr16_s WHEN v(outp)=v(outn) TD={tset} RISE=16
-.meas tran tr17_s WHEN v(outp)=v(outn) TD={tset} RISE=17
-.meas tran tr18_s WHEN v(outp)=v(outn) TD={tset} RISE=18
-.meas tran tr19_s WHEN v(outp)=v(outn) TD={tset} RISE=19
-.meas tran tr20_s WHEN v(outp)=v(outn) TD={tset} RISE=20
-.meas tran tr21_s WHEN v(outp)=v(outn) TD={tset} RISE=21
 .meas tran tf01_s WHEN v(outp)=v(outn) TD={tset} FALL=1
 .meas tran tf02_s WHEN v(outp)=v(outn) TD={tset} FALL=2
 .meas tran tf03_s WHEN v(outp)=v(outn) TD={tset} FALL=3
@@ -80,25 +71,13 @@ Eprobe vd 0 outp outn 1
 .meas tran tf08_s WHEN v(outp)=v(outn) TD={tset} FALL=8
 .meas tran tf09_s WHEN v(outp)=v(outn) TD={tset} FALL=9
 .meas tran tf10_s WHEN v(outp)=v(outn) TD={tset} FALL=10
-.meas tran tf11_s WHEN v(outp)=v(outn) TD={tset} FALL=11
-.meas tran tf12_s WHEN v(outp)=v(outn) TD={tset} FALL=12
-.meas tran tf13_s WHEN v(outp)=v(outn) TD={tset} FALL=13
-.meas tran tf14_s WHEN v(outp)=v(outn) TD={tset} FALL=14
-.meas tran tf15_s WHEN v(outp)=v(outn) TD={tset} FALL=15
-.meas tran tf16_s WHEN v(outp)=v(outn) TD={tset} FALL=16
-.meas tran tf17_s WHEN v(outp)=v(outn) TD={tset} FALL=17
-.meas tran tf18_s WHEN v(outp)=v(outn) TD={tset} FALL=18
-.meas tran tf19_s WHEN v(outp)=v(outn) TD={tset} FALL=19
-.meas tran tf20_s WHEN v(outp)=v(outn) TD={tset} FALL=20
-.meas tran t20_s PARAM='tr21_s - tr01_s'
-.meas tran sf1_s PARAM='tf01_s+tf02_s+tf03_s+tf04_s+tf05_s+tf06_s+tf07_s+tf08_s+tf09_s+tf10_s'
-.meas tran sf2_s PARAM='tf11_s+tf12_s+tf13_s+tf14_s+tf15_s+tf16_s+tf17_s+tf18_s+tf19_s+tf20_s'
-.meas tran sr1_s PARAM='tr01_s+tr02_s+tr03_s+tr04_s+tr05_s+tr06_s+tr07_s+tr08_s+tr09_s+tr10_s'
-.meas tran sr2_s PARAM='tr11_s+tr12_s+tr13_s+tr14_s+tr15_s+tr16_s+tr17_s+tr18_s+tr19_s+tr20_s'
-.meas tran hi_sum_s PARAM='sf1_s + sf2_s - sr1_s - sr2_s'
-* hi_sum_s is 20 high times, or minus 20 low times if the first crossing after tset falls
-.meas tran duty_pct PARAM='100*(hi_sum_s > 0 ? hi_sum_s : hi_sum_s + t20_s)/t20_s'
-.meas tran f_ghz PARAM='20/t20_s/1e9'
+.meas tran t10_s PARAM='tr11_s - tr01_s'
+.meas tran sf_s PARAM='tf01_s+tf02_s+tf03_s+tf04_s+tf05_s+tf06_s+tf07_s+tf08_s+tf09_s+tf10_s'
+.meas tran sr_s PARAM='tr01_s+tr02_s+tr03_s+tr04_s+tr05_s+tr06_s+tr07_s+tr08_s+tr09_s+tr10_s'
+.meas tran hi_sum_s PARAM='sf_s - sr_s'
+* hi_sum_s is 10 high times, or minus 10 low times if the first crossing after tset falls
+.meas tran duty_pct PARAM='100*(hi_sum_s > 0 ? hi_sum_s : hi_sum_s + t10_s)/t10_s'
+.meas tran f_ghz PARAM='10/t10_s/1e9'
 .meas tran tsr_s TRIG v(vd) VAL=-0.05 TD={tset} RISE=10 TARG v(vd) VAL=0.05 TD={tset} RISE=10
 .meas tran tsf_s TRIG v(vd) VAL=0.05 TD={tset} FALL=10 TARG v(vd) VAL=-0.05 TD={tset} FALL=10
 .meas tran slope_v_per_ns PARAM='0.1/(tsr_s + tsf_s)*2/1e9'
