@@ -13,6 +13,16 @@ TB = ROOT / "bench" / "logic_tb"
 KNOWN = TB / "known_misses.txt"
 
 
+# printed figures: the worst over the cases named, of the figure each case records
+SEQUENCE_FIGURES = (
+    ("cold_lock_us", ("cold_start_cold", "cold_start_mid", "cold_start_hot"), "lock_us"),  # reset to LOCKED
+    ("relock_us", ("relock_ref_step",), "lock_us"),             # reference step to LOCKED again
+    ("wake_lock_us", ("standby_500us",), "lock_us"),            # wake from 500 us of standby to LOCKED
+    ("wake_pe_ps", ("standby_500us",), "wake_pe_ps"),           # |phase error| 1..2 us after that wake
+    ("wake_far_lock_us", ("wake_large_offset",), "lock_us"),    # wake 100 us at 125 C to LOCKED
+)
+
+
 def known_misses():
     """Cases listed as known misses, each with its reason."""
     listed = {}
@@ -106,6 +116,13 @@ def main():
         else:
             failures += 1
             print(f"case {name}: miss: {why}" + (f" ({r['note']})" if r["note"] else ""))
+    # the sequence's times, from the cases that measure them
+    for figure, names, key in SEQUENCE_FIGURES:
+        values = [got[n]["figures"][key] for n in names if key in got.get(n, {}).get("figures", {})]
+        if len(values) == len(names):
+            print(f"{figure} = {max(values):.2f}")
+        else:
+            print(f"{figure}: not measured (cases {', '.join(names)} did not all reach it)")
     cpu = time.process_time() - c0 + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     print(f"cpu_s = {cpu:.1f}")
     print(f"wall_s = {time.time() - t0:.1f}")

@@ -21,15 +21,21 @@ F_REF = 250e6
 LOCK_TIMEOUT_S = 400e-6
 
 
+# figures a case measures (times in us, phase in ps), printed by bench/logic.py
+FIGURES = {}
+
+
 def record(name, misses, note=""):
     with open(RESULTS, "a") as f:
-        f.write(json.dumps({"case": name, "pass": not misses, "misses": misses, "note": note}) + "\n")
+        f.write(json.dumps({"case": name, "pass": not misses, "misses": misses, "note": note,
+                            "figures": dict(FIGURES)}) + "\n")
 
 
 async def case(dut, name, body):
     """Run one case; anything that stops it is a miss of that case."""
     misses, note = [], ""
     Closed.last = None
+    FIGURES.clear()
     try:
         note = await body(dut, misses) or ""
     except Exception as e:  # the case could not finish
@@ -150,6 +156,7 @@ async def cold_start(dut, misses, temp_c, cls):
     if pe > 20e-12:
         misses.append(f"phase error {pe*1e12:.1f} ps 50 us after lock")
     common(cl, misses)
+    FIGURES["lock_us"] = (t_lock - cl.t_start) * 1e6
     return (f"lock point: band {band}, fine {units}, vtune {v:.4f} V, margin to V_lo {m_lo*1e3:.1f} mV, "
             f"to V_hi {m_hi*1e3:.1f} mV; code window {lo}..{hi}; lock at {(t_lock - cl.t_start)*1e6:.1f} us, "
             f"|pe| {pe*1e12:.2f} ps")
@@ -520,6 +527,8 @@ async def standby_500us(dut):
                 misses.append(f"{k} moved {o} -> {n} at {(t - cl.t_start)*1e6:.2f} us")
         common(cl, misses)
         pe = max(pe_wake) if pe_wake else float("nan")
+        FIGURES["wake_pe_ps"] = pe * 1e12
+        FIGURES["lock_us"] = (cl.now_s() - t_w) * 1e6
         return f"band {cb0}, fine {units0} kept; |pe| 1..2 us after wake {pe*1e12:.2f} ps; relocked {(cl.now_s() - t_w)*1e6:.1f} us after wake"
     await case(dut, "standby_500us", body)
 
@@ -553,6 +562,7 @@ async def wake_large_offset(dut):
         if ok and cl.ctl["state_name"] != "LOCKED":
             misses.append(f"left LOCKED: {cl.ctl['state_name']}")
         common(cl, misses)
+        FIGURES["lock_us"] = (t_lock - t_w) * 1e6
         return (f"wake {df/1e6:+.2f} MHz off at 125 C, {before} slips before LOCKED, "
                 f"LOCKED {(t_lock - t_w)*1e6:.1f} us after wake")
     await case(dut, "wake_large_offset", body)
@@ -626,6 +636,7 @@ async def relock_ref_step(dut):
         if pe > 5e-12:
             misses.append(f"|pe| {pe*1e12:.2f} ps at the end of the watch")
         common(cl, misses)
+        FIGURES["lock_us"] = (t_back - t_step) * 1e6
         return (f"reference {REF_STEP_HZ/1e6:+.2f} MHz at {(t_step - cl.t_start)*1e6:.1f} us: {slips_step} slips "
                 f"({slips_step / (16 * cl.loop.f_ref_hz)*1e9:.2f} ns of VCO periods), "
                 f"relock began {(rl[0] - t_step)*1e6:.2f} us after the step, {len(rl)} relocks (RELOCKS {n_reg}), "
