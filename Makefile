@@ -9,7 +9,7 @@ RUNS ?= build/runs
 JOBS ?= 1
 STAMP := build/.setup
 
-.PHONY: setup loop check spur gain blocks params crossings test unit signoff pending plots clean layout layout-png extract
+.PHONY: setup loop check spur gain blocks params crossings test unit signoff pending plots clean layout layout-png extract datasheet
 
 $(STAMP): requirements.txt
 	@mkdir -p build
@@ -62,6 +62,10 @@ test: unit signoff
 
 pending:
 	@cat signoff/pending
+
+# the datasheet's tables (doc/datasheet.md) from the figures of the last `make test`
+datasheet:
+	$(PYTHON) scripts/datasheet.py
 
 # the detector's layout from its klayout.db script (the kit's PCells); make layout-png also redraws
 # the committed picture doc/sspd_layout.png
