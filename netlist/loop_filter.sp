@@ -14,13 +14,13 @@ XC2a  vtune vss cap_cmim w=25.7u l=25.7u   $ C2 unit 0.99 pF; two units = 1.98 p
 XC2b  vtune vss cap_cmim w=25.7u l=25.7u
 Cw_in in vss 20f                           $ estimated wire: pump outputs of sspd and fll_pump to here
 
-* gear: R_g and a switch across R, R/3 while gear = 1; the pMOS in its own well on vtune,
-* so its diffusions see no reverse bias in standby
-XRg      vtune xg vss rppd w=1u l=14u        $ R_g = 3.7 kohm: R/2 less the switch
-XMg_n    xg gear xc1 vss sg13_lv_nmos w=16u l=0.13u ng=4 as=2.72p ad=2.72p ps=19u pd=19u
-XMg_p    xg gearb xc1 vtune sg13_lv_pmos w=16u l=0.13u ng=4 as=2.72p ad=2.72p ps=19u pd=19u
-XMgi_n   gearb gear vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMgi_p   gearb gear vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* gear: R_g and a switch across R, R/3.3 to R/3.6 while gear = 1; the pMOS in its own well on
+* vtune, so its diffusions see no reverse bias in standby
+XRg      vtune xg vss rppd w=1u l=12u        $ R_g = 3.14 kohm: the geared margin at ss, -40 C wants R/3.3 there
+XMg_n    xg gear xc1 vss sg13_lv_nmos w=32u l=0.13u ng=8 as=5.44p ad=5.44p ps=38u pd=38u   $ 32u: about 0.6 kohm at ss, 1.14 V, -40 C
+XMg_p    xg gearb xc1 vtune sg13_lv_pmos w=32u l=0.13u ng=8 as=5.44p ad=5.44p ps=38u pd=38u
+XMgi_n   gearb gear vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMgi_p   gearb gear vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * isolation switch, in to vtune; its drop only eats pump headroom (35 mV at 10 uA, slow)
 XMiso_n  in isob vtune vss sg13_lv_nmos w=3u l=0.3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u   $ carries 0.25..0.7 V; L = 0.3u: lower Vth than L min, best R_on x leak (3 pA/um at Vgs = -0.25 V, 125 C)

@@ -24,7 +24,7 @@ process and supply at -40, 27 and 125 C.
 ```
  refin ─► ref_buf ──ref,refb,pulse──► sspd (sampler + dummy + degenerated pump, gear x9) ────┐ icp
              │ refd      ▲ clk2g         ▲ tankp/tankn (own coupling caps)                   ▼
-             │           │               │                                   loop_filter (R/3 in gear) ── vtune ──► vco ─┬─ tank
+             │           │               │                                   loop_filter (R/3.5 in gear) ─ vtune ─► vco ─┬─ tank
              ├──────────►│ pfd ◄── tspc_div8 ◄── cml2cmos ◄── cml_div2 ◄──┐   ▲ iso, preset, psel, gear   ▲       │    │
              │    (rstn) │up│dn     fdiv (250 MHz) │ clk2g                │   │                           │     coil   │
              │           │  ▼                      ▼                      │   │                           │            │

@@ -62,7 +62,7 @@ The top level, netlist/haglo.sp:
 | fb0..fb14 | in | CMOS | fine bank, thermometer, 1 = unit in (lower f) |
 | iso, preset, psel0, psel1 | in | CMOS | filter: open the pump side; tie C1 to the ladder tap psel1:psel0 (00 hot, V_lo + m; 01 mid; 10 cold, V_hi - m; 0.439 / 0.577 / 0.698 V at tt, 27 C, from vref) |
 | tsel | in | CMOS | win_comp reads vptat (temperature class) in place of vtune |
-| gear | in | CMOS | pump x9 and filter R/3, the first 0.5 us after a wake |
+| gear | in | CMOS | pump x9 and filter R/3.3 to R/3.6, the first 0.5 us after a wake |
 | fll_en, act_clr | in | CMOS | FLL pump current on; clear the latched act |
 | div_rstn, cnt_rstn, log_rstn | in | CMOS, active low | resets of the /8 (and the PFD), the clk_cnt /4 and the clk_log /4 |
 | lo, hi, act | out | CMOS | window comparator flags; FLL activity (latched) |
@@ -78,7 +78,7 @@ The blocks (schematic figures at tt unless stated):
 | vco_buf | vdd vss inp inn outp outn en ib | CML out, common mode vdd - 0.28 V, 0.30 V peak a side, into cml_div2 (AC-coupled) and lane_driver (25 fF a side) |
 | ref_buf | vdd vss refin en clk2g ref refb pulse refd | refin about 6 fF; ref falls (the sampling instant) 144 ps after refin; refb within 3.5 ps; pulse: two clk2g cycles from the first after the sampling edge, ends at least 300 ps before the track edge; refd 125 ps after refin into 8 fF; en = 0 clears the pulse counter, the clocks keep running |
 | sspd | vdd vss vcop vcon ref refb pulse gear en out ib | tank load about 8 fF a side (main plus dummy); out 0.25 to 0.95 V; ib 10 uA into a stack at 0.8 to 0.95 V; gear about 10 fF, the x9 legs reach out through drain switches that open before their source switches |
-| loop_filter | vdd vss in vtune iso preset psel0 psel1 gear vref | R 8.56 kohm, C1 31.0 pF, C2 2.0 pF at tt; gear = 1 puts 3.7 kohm and a switch across R (R/3); preset taps 0.600 / 0.788 / 0.954 of vref (psel 00 / 01 / 10), by a 5 uA amplifier on only while preset = 1; vref sees one gate |
+| loop_filter | vdd vss in vtune iso preset psel0 psel1 gear vref | R 8.56 kohm, C1 31.0 pF, C2 2.0 pF at tt; gear = 1 puts 3.14 kohm and a switch across R (R/3.3 to R/3.6 over the corners and temperatures); preset taps 0.600 / 0.788 / 0.954 of vref (psel 00 / 01 / 10), by a 5 uA amplifier on only while preset = 1; vref sees one gate |
 | cml_div2 | vdd vss inp inn outp outn en ib | in AC-coupled through 96 fF; out 0.15 to 0.23 V peak a side, common mode 0.87 to 1.07 V; divides 3.4 to 6.5 GHz at every crossing |
 | cml2cmos | vdd vss inp inn out en ib | out clk2g, CMOS, duty 47.6 to 50.1 %, into tspc_div8 and ref_buf; up to 2.75 GHz out at ss, 1.14 V, -40 C |
 | tspc_div8 | vdd vss clk rstn out | fdiv into the pfd and a tspc_div4, about 15 fF; ripple 243 / 334 / 181 ps at tt / slow / fast |

@@ -727,3 +727,17 @@ One entry a failure met while designing: what failed, its cause, its fix. Newest
   (+26 mV/mA) through the tank's non-linear capacitance, which kicks at held bias points leave
   out, so the estimate reads the tail-borne flicker 4.5 dB low; corrected for it L(1 MHz) moves
   by at most 0.4 dB (-115.1 / -116.3 / -113.7). The noise part is not changed.
+
+## The geared margin at slow
+
+- **The geared phase margin fell to 38.1 deg at slow against the plan's 40** (the model's rows on
+  the last landing's clean-clone sign-off run: 48.6 / 38.1 / 51.4 deg at tt / slow / fast, at
+  -40 C in band 10 at slow, where K_vco and K_pd are highest). Cause: the gear's switch across
+  R (16 um a side) gave about 1.15 kohm at ss, 1.14 V, -40 C, where neither half sees much
+  drive at vtune 0.65 V, so R in gear was R/2.77 there (R/3.1 to R/3.2 elsewhere), and the
+  geared loop sat far above the margin's optimum with the pulse's delay on top. Fix: the switch
+  at 32 um (about 0.6 kohm there) and R_g 3.14 kohm in place of 3.7: R/3.3 to R/3.6 over the
+  corners. On the filter part of bench blocks with each corner's other figures from that run
+  (by hand, model/rows.py and bench/logic_runs.py): geared margin 50.4 / 43.4 / 51.1 deg,
+  ungeared rows within 0.1 deg and 0.01 MHz, wake error 1.98 / 4.38 / 3.30 ps (2.02 / 4.53 /
+  3.30 before), ramp error unchanged; the filter's standby leakage at 125 C moves 0 to -27 pA.
