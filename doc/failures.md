@@ -639,6 +639,13 @@ One entry a failure met while designing: what failed, its cause, its fix. Newest
   | the model-row fault | bench blocks at three corners, about 4900 | bench gain at tt, about 190 |
 
   Bench blocks' VCO part costs about 20 % more a leg with the loop filter on vtune (G12).
+- **Bench driver ran 15.5 ns a sample, two thirds of it settling:** 139 s of one core at tt for
+  the sixteen samples, and the same again in the termination fault's reruns. The interstage
+  high-pass's tail moves the duty by about 0.1 % (of 50 %) from 6 to 10 ns, and ten cycles read
+  as twenty within 0.01 %. Fix: ten cycles after 6 ns, 9 ns a run: 80 s at tt, the duty's range
+  49.68..50.25 % against 49.74..50.31 %, the planted termination fault still 55.99..56.69 %
+  (`signoff sim signoff/haglo.toml driver --corner tt`, by hand). About 10 core-minutes of the
+  whole run, rows and fault together.
 - **The total stays over 150 core-minutes:** the clean-clone run's figures are in the README;
   the rest lies in work each bench needs (bench blocks' three temperatures, the settling run of
   600 ns, the two check runs of ten reference cycles on the whole deck). Listed:
