@@ -104,17 +104,17 @@ BENCHES = {
         Check("tup_pd_vco_ns", "tup_pd_vco_ns", None, 500,
               "restarts within 0.5 us of pd falling (ib_vco at half its current)"),
         Check("st_run_mv", "st_run_mv", None, 100, "start-up leg released: st below 0.1 V"),
-        Check("i_vco_pd_ua", "i_vco_pd_ua", None, 1.0, "off with pd = 1 (README Ports, pd)"),
+        Check("i_vco_pd_ua", "i_vco_pd_ua", None, 1.0, "off with pd = 1 (datasheet, Ports, pd)"),
         Check("vptat_v", "vptat_v", None, "0.53 * vdd / 1.2", "class cold at -40 C: below win_comp's "
-              "vptat threshold 0.53 V x vdd/1.2 (README Ports, win_comp)", "temp < 0"),
+              "vptat threshold 0.53 V x vdd/1.2 (datasheet, Ports, win_comp)", "temp < 0"),
         Check("vptat_v", "vptat_v", "0.70 * vdd / 1.2", None, "class hot at 125 C: above win_comp's "
-              "vptat threshold 0.70 V x vdd/1.2 (README Ports, win_comp)", "temp > 100"),
-        shown("i_vco_ua", "100 uA at tt (README Ports)"),
-        shown("i_ss_ua", "10 uA at tt (README Ports)"),
-        shown("p_uw", "480 uW at tt (README Budgets)"),
+              "vptat threshold 0.70 V x vdd/1.2 (datasheet, Ports, win_comp)", "temp > 100"),
+        shown("i_vco_ua", "100 uA at tt (datasheet, Ports)"),
+        shown("i_ss_ua", "10 uA at tt (datasheet, Ports)"),
+        shown("p_uw", "480 uW at tt (datasheet, Budgets)"),
     )),
     "vco": Bench("vco", "bench/vco.sp", 60, checks=(
-        Check("startup_x", "startup_x", 3.0, None, "start-up gm R_p/2 >= 3 (README Budgets: "
+        Check("startup_x", "startup_x", 3.0, None, "start-up gm R_p/2 >= 3 (datasheet, Budgets: "
               "3.35 at slow)"),
         Check("f_high_ghz", "f_high_ghz", 4.1, None, "row range_high: >= 4.1 GHz (band 0, vtune "
               "0.25 V, fine code 7)"),
@@ -123,47 +123,47 @@ BENCHES = {
         Check("overlap_pct", "overlap_pct", 30, None, "row band_overlap: >= 0.3 of a step (bands "
               "15 and 16)"),
         Check("cb4g", "cb4g", 7, 23, "the band of 4 GHz at vtune 0.6 V inside the logic's default "
-              "code window 7 .. 23 (README Register map)"),
-        Check("kvco_mhzv", "kvco_mhzv", 0, None, "f falls as vtune rises (README Ports, vco)"),
-        Check("fine_mhz", "fine_mhz", 0, None, "a fine unit in lowers f (README Ports, fb)"),
+              "code window 7 .. 23 (datasheet, Register map)"),
+        Check("kvco_mhzv", "kvco_mhzv", 0, None, "f falls as vtune rises (datasheet, Ports, vco)"),
+        Check("fine_mhz", "fine_mhz", 0, None, "a fine unit in lowers f (datasheet, Ports, fb)"),
         Check("fine_mhz_at_4g1", "fine_mhz_at_4g1", None, 1.2, "fine unit about 1 MHz (README "
               "Budgets), at most 1.2 MHz at 4.1 GHz"),
         Check("ramp_ns", "ramp_ns", 1000, None, "a fine unit's C ramps 10 .. 90 % in 1.9 us at tt, "
-              "1.35 us at fast (README Ports); at least 1 us for the ramp error"),
+              "1.35 us at fast (datasheet, Ports); at least 1 us for the ramp error"),
         Check("tc_mhzc", "abs(tc_mhzc)", None, 0.3, "the tank's coefficient <= 0.3 MHz/C "
               "(-40 .. 125 C at the crossing's process and supply)", listed="vco_tank_coefficient"),
         shown("amp_pk_v", "0.45 V peak a side at tt, 0.42 .. 0.48 over the corners (README)"),
-        shown("i_vco_ma", "7.2 mA at tt (README Budgets)"),
-        shown("step_avg_mhz", "about 28 MHz (README Budgets)"),
+        shown("i_vco_ma", "7.2 mA at tt (datasheet, Budgets)"),
+        shown("step_avg_mhz", "about 28 MHz (datasheet, Budgets)"),
     )),
     "vco_buf": Bench("vco_buf", "bench/vco_buf.sp", 30, checks=(
         Check("f_d2_ghz / ftank_ghz", "f_d2_ghz / ftank_ghz", 0.499, 0.501,
               "the buffer drives cml_div2, which divides the running tank by 2"),
         shown("ftank_ghz", "band 16, fine code 7, vtune 0.6 V"),
-        shown("vbuf_pk_v", "0.30 V peak a side at tt (README Ports)"),
-        shown("vbuf_cmdrop_v", "common mode vdd - 0.28 V at tt (README Ports)"),
-        shown("cin_ff", "28.6 fF a side on the tank (README Ports, vco)"),
-        shown("i_buf_ma", "1.95 mA at tt (README Budgets)"),
+        shown("vbuf_pk_v", "0.30 V peak a side at tt (datasheet, Ports)"),
+        shown("vbuf_cmdrop_v", "common mode vdd - 0.28 V at tt (datasheet, Ports)"),
+        shown("cin_ff", "28.6 fF a side on the tank (datasheet, Ports, vco)"),
+        shown("i_buf_ma", "1.95 mA at tt (datasheet, Budgets)"),
     )),
     "vco_fine_step": Bench("vco", "bench/vco_fine_step.sp", 90, raw=True, post="scripts/fine_step.py",
                            checks=(
         Check("fine_step_mhz", "-fine_step_mhz", 0, 1.2, "a unit in lowers f, about 1 MHz (README "
               "Budgets), at most 1.2 MHz"),
         Check("fine_ramp_ns", "fine_ramp_ns", 1000, None, "f ramps 10 .. 90 % in at least 1 us "
-              "(README Ports, vco: 1.35 us at fast)"),
+              "(datasheet, Ports, vco: 1.35 us at fast)"),
     )),
     "ref_buf": Bench("ref_buf", "bench/ref_buf.sp", 30, checks=(
-        Check("pulse_ns", "pulse_ns", 0.75, 1.25, "pulse two clk2g cycles (README Ports), not "
+        Check("pulse_ns", "pulse_ns", 0.75, 1.25, "pulse two clk2g cycles (datasheet, Ports), not "
               "one or three: 1 ns less its two gate paths' skew"),
         Check("hold_margin_ps", "hold_margin_ps", 300, None, "pulse ends at least 300 ps before "
-              "the track edge (README Ports); clk2g's first edge 250 ps after refin's"),
+              "the track edge (datasheet, Ports); clk2g's first edge 250 ps after refin's"),
         shown("pulse_start_ps", "from the sampling edge to the pulse: the first clk2g edge after "
               "it, or the next one where the flip-flop's setup misses it"),
         Check("refb_skew_ps", "abs(refb_skew_ps)", None, 3.5, "refb within 3.5 ps of ref "
-              "(README Ports)"),
-        shown("tsamp_ps", "ref falls 144 ps after refin at tt (README Ports)"),
-        shown("refd_ps", "125 ps after refin at tt (README Ports)"),
-        shown("power_uw", "ref_buf + sspd 0.52 mW at tt (README Budgets)"),
+              "(datasheet, Ports)"),
+        shown("tsamp_ps", "ref falls 144 ps after refin at tt (datasheet, Ports)"),
+        shown("refd_ps", "125 ps after refin at tt (datasheet, Ports)"),
+        shown("power_uw", "ref_buf + sspd 0.52 mW at tt (datasheet, Budgets)"),
     )),
     "sspd": Bench("sspd", "bench/sspd.sp", 30, checks=(
         Check("kpd_ua_per_rad", "kpd_ua_per_rad", 1.36, 2.64, "inside the span of tt, slow and "
@@ -183,17 +183,17 @@ BENCHES = {
     )),
     "loop_filter": Bench("loop_filter", "bench/loop_filter.sp", 30, checks=(
         Check("tap_lo_ratio", "tap_lo_ratio - 0.600", -TAP_RATIO, TAP_RATIO, "hot tap (psel 00) "
-              f"0.600 of vref (README Ports) within {TAP_RATIO}: 5 mV at vref 0.73 V ({TAP_WHY})"),
+              f"0.600 of vref (datasheet, Ports) within {TAP_RATIO}: 5 mV at vref 0.73 V ({TAP_WHY})"),
         Check("tap_mid_ratio", "tap_mid_ratio - 0.788", -TAP_RATIO, TAP_RATIO, "mid tap (psel 01) "
               f"0.788 of vref within {TAP_RATIO}"),
         Check("tap_hi_ratio", "tap_hi_ratio - 0.954", -TAP_RATIO, TAP_RATIO, "cold tap (psel 10) "
               f"0.954 of vref within {TAP_RATIO}"),
         shown("tap_mid11_v", "psel 11: the mid tap"),
         Check("tap_lo_v", "tap_lo_v - vlo_node_v", TAP_M, None, "the hot tap a margin above V_lo's "
-              "node: V_lo + m (README Ports; 0.439 against 0.415 V at tt, 27 C), m at least "
+              "node: V_lo + m (datasheet, Ports; 0.439 against 0.415 V at tt, 27 C), m at least "
               f"{TAP_M * 1e3:g} mV ({TAP_WHY})"),
         Check("tap_hi_v", "vhi_node_v - tap_hi_v", TAP_M, None, "the cold tap a margin below V_hi's "
-              "node: V_hi - m (README Ports; 0.698 against 0.741 V at tt, 27 C)"),
+              "node: V_hi - m (datasheet, Ports; 0.698 against 0.741 V at tt, 27 C)"),
         shown("vhi_preset_mv", "V_hi's node's largest move as preset switches the taps"),
         shown("vlo_preset_mv", "V_lo's node's, the same"),
         Check("t_settle_ns", "t_settle_ns", None, 768, "preset settles from 0 V to the high tap "
@@ -203,30 +203,30 @@ BENCHES = {
               "7.3 mV, +-30 % for the capacitors' corners"),
         Check("iso_leak_na", "iso_leak_na", None, 0.5, "standby leakage onto C1 + C2 <= 0.5 nA "
               "(the filter's budget)", listed="crossing_filter_leak"),
-        Check("i_off_ua", "i_off_ua", None, 20, "ladder off with preset = 0 (README Budgets): the "
+        Check("i_off_ua", "i_off_ua", None, 20, "ladder off with preset = 0 (datasheet, Budgets): the "
               "keeper divider alone, about 10 uA (the ladder draws over 200 uA)"),
-        shown("i_ladder_ua", "the ladder, only while preset = 1 (README Budgets)"),
+        shown("i_ladder_ua", "the ladder, only while preset = 1 (datasheet, Budgets)"),
         shown("ripple_mv", "vtune ripple over one reference cycle in the pump train"),
     )),
     "cml_div2": Bench("cml_div2", "bench/cml_div2.sp", 30, checks=(
-        Check("f_ratio", "f_ratio", 1.999, 2.001, "divides 4 GHz by 2 (README Ports: 3.4 .. 6.5 "
+        Check("f_ratio", "f_ratio", 1.999, 2.001, "divides 4 GHz by 2 (datasheet, Ports: 3.4 .. 6.5 "
               "GHz at every crossing)"),
-        Check("vd2_pk_v", "vd2_pk_v", 0.15, None, "out 0.15 .. 0.23 V peak a side (README Ports)"),
-        shown("vd2_cm_v", "common mode 0.87 .. 1.07 V (README Ports)"),
-        shown("i_div_ma", "2.0 mA at tt (README Budgets)"),
+        Check("vd2_pk_v", "vd2_pk_v", 0.15, None, "out 0.15 .. 0.23 V peak a side (datasheet, Ports)"),
+        shown("vd2_cm_v", "common mode 0.87 .. 1.07 V (datasheet, Ports)"),
+        shown("i_div_ma", "2.0 mA at tt (datasheet, Budgets)"),
     )),
     "cml_div2_4g6": Bench("cml_div2", "bench/cml_div2.sp", 30, params=("fin=4.6e9",), checks=(
         Check("f_ratio", "f_ratio", 1.999, 2.001, "divides 4.6 GHz, the top of the band search, "
-              "by 2 (README Ports: 3.4 .. 6.5 GHz)"),
-        Check("vd2_pk_v", "vd2_pk_v", 0.15, None, "out 0.15 .. 0.23 V peak a side (README Ports)"),
+              "by 2 (datasheet, Ports: 3.4 .. 6.5 GHz)"),
+        Check("vd2_pk_v", "vd2_pk_v", 0.15, None, "out 0.15 .. 0.23 V peak a side (datasheet, Ports)"),
     )),
     "cml2cmos": Bench("cml2cmos", "bench/cml2cmos.sp", 30, checks=(
         Check("f_ratio", "f_ratio", 1.999, 2.001, "clk2g at 4 GHz / 2"),
         Check("fdiv_ratio", "fdiv_ratio", 15.99, 16.01, "tspc_div8 counts clk2g: fdiv at 4 GHz / 16"),
-        Check("duty_pct", "duty_pct", 47.6, 50.1, "duty 47.6 .. 50.1 % (README Ports)"),
+        Check("duty_pct", "duty_pct", 47.6, 50.1, "duty 47.6 .. 50.1 % (datasheet, Ports)"),
         Check("vclk_hi_v", "vclk_hi_v / vdd", 0.9, None, "CMOS out: high above 0.9 vdd"),
         Check("vclk_lo_v", "vclk_lo_v / vdd", None, 0.1, "CMOS out: low below 0.1 vdd"),
-        shown("i_cvt_ma", "0.36 mA at tt (README Budgets)"),
+        shown("i_cvt_ma", "0.36 mA at tt (datasheet, Budgets)"),
     )),
     "cml2cmos_4g6": Bench("cml2cmos", "bench/cml2cmos.sp", 30, params=("fin=4.6e9",), checks=(
         Check("f_ratio", "f_ratio", 1.999, 2.001, "clk2g at 4.6 GHz / 2 (top of the band search)"),
@@ -243,23 +243,23 @@ BENCHES = {
               "both releases (one cycle late would differ by 500 ps)"),
         Check("vout_rst_max_v", "vout_rst_max_v / vdd", None, 0.1, "out held low in reset"),
         Check("f_cnt_mhz", "f_cnt_mhz", 62.3, 62.7, "the tspc_div4 behind it divides by 4"),
-        shown("i_ma", "0.053 mA at tt (README Budgets)"),
+        shown("i_ma", "0.053 mA at tt (datasheet, Budgets)"),
     )),
     "tspc_div4": Bench("tspc_div4", "bench/tspc_div4.sp", 30, checks=(
-        Check("f_out_mhz", "f_out_mhz", 62.3, 62.7, "divides 250 MHz by 4 (README Ports: about "
+        Check("f_out_mhz", "f_out_mhz", 62.3, 62.7, "divides 250 MHz by 4 (datasheet, Ports: about "
               "62.5 MHz)"),
-        Check("duty_pct", "duty_pct", 45, 55, "duty 50 % (README Ports)"),
+        Check("duty_pct", "duty_pct", 45, 55, "duty 50 % (datasheet, Ports)"),
         Check("tpd_ps", "tpd_ps", 0, 2000, "first out edge on the first falling clk edge after "
               "the release, within half a clk cycle"),
         Check("vout_rst_max_v", "vout_rst_max_v / vdd", None, 0.1, "out held low in reset"),
-        shown("i_ua", "3.7 uA at tt (README Budgets)"),
+        shown("i_ua", "3.7 uA at tt (datasheet, Budgets)"),
     )),
     "pfd": Bench("pfd", "bench/pfd.sp", 30, checks=(
         Check("gain_pd", "gain_pd", 0.9, 1.1, "linear: width difference over offset 1 from +-2 ns"),
-        Check("treset_ps", "treset_ps", 282, 576, "t_reset 282 .. 576 ps (README Ports), the span "
+        Check("treset_ps", "treset_ps", 282, 576, "t_reset 282 .. 576 ps (datasheet, Ports), the span "
               "the model's parameter sets cover"),
         Check("up_hold_max_v", "max(up_hold_max_v, dn_hold_max_v) / vdd", None, 0.1,
-              "rstn low holds both flip-flops clear (README Ports)"),
+              "rstn low holds both flip-flops clear (datasheet, Ports)"),
         Check("rel_lead_ps", "rel_lead_ps", 0, None, "rstn rises before the delayed reference "
               "edge after the release"),
         Check("rel_a_diff_ps", "max(abs(rel_a_diff_ps), abs(rel_b_diff_ps), abs(rel_c_diff_ps), "
@@ -269,7 +269,7 @@ BENCHES = {
     )),
     "fll_pump": Bench("fll_pump", "bench/fll_pump.sp", 30, checks=(
         Check("dz_ns", "dz_ns", 1.25, 2.6, "dead zone at least 1.25 ns, and under the 2.6 ns offset "
-              "that must pump (README Ports: 1.52 .. 2.48 ns)"),
+              "that must pump (datasheet, Ports: 1.52 .. 2.48 ns)"),
         Check("treset_ps, dz_ns", "treset_ps / 1000 + 0.725 - 0.7 * dz_ns", None, 0,
               "t_reset + T_vco/2 (125 ps) + re-phase (500 ps) + skew drift (100 ps) <= 0.7 DZ",
               listed="pfd_deadzone_budget"),
@@ -279,11 +279,11 @@ BENCHES = {
         Check("q_up_2p6_fc", "min(q_up_2p6_fc, q_dn_2p6_fc)", 1, None, "charge of the right sign "
               "at a 2.6 ns offset, UP and DN"),
         Check("i_up_ua", "min(i_up_ua, i_dn_ua)", 9, None, "up sinks, dn sources 9 .. 28 uA "
-              "(README Ports)"),
+              "(datasheet, Ports)"),
         Check("i_up_ua", "max(i_up_ua, i_dn_ua)", None, 28, "the same, upper end"),
         Check("act_quiet_v", "act_quiet_v / vdd", None, 0.1, "act low under DZ"),
         Check("act_pre_clr_v", "min(act_pre_clr_v, act_dn_v, act_en0_v) / vdd", 0.9, None,
-              "act set and latched by UP, by DN, and with en = 0 (README Ports)"),
+              "act set and latched by UP, by DN, and with en = 0 (datasheet, Ports)"),
         Check("act_held_v", "act_held_v / vdd", None, 0.1, "act cleared by act_clr, and held "
               "clear until the next pulse beyond DZ"),
         Check("act_reset_v", "act_reset_v / vdd", 0.9, None, "act set again by that pulse"),
@@ -291,33 +291,33 @@ BENCHES = {
     )),
     "win_comp": Bench("win_comp", "bench/win_comp.sp", 30, checks=(
         Check("V_lo", V_LO, None, None, "V_lo (lo on, vtune falling; DC at the run's supply and "
-              f"temperature): 0.415 V at tt, 27 C (README Ports); {WINDOW_SHOWN}"),
+              f"temperature): 0.415 V at tt, 27 C (datasheet, Ports); {WINDOW_SHOWN}"),
         Check("V_hi", V_HI, None, None, "V_hi (hi on, vtune rising; DC): 0.741 V at tt, 27 C "
-              f"(README Ports); {WINDOW_SHOWN}"),
+              f"(datasheet, Ports); {WINDOW_SHOWN}"),
         Check("v_lo_supply_mv", "max(abs(v_lo_supply_mv), abs(v_hi_supply_mv))", None, SUPPLY_V * 1e3,
               "V_lo and V_hi move at most 5 mV from 1.14 to 1.26 V (the bench's tolerance; README "
               "Ports: within 2 mV at tt)"),
         Check("tc_lo_mv_per_c", "min(tc_lo_mv_per_c, tc_hi_mv_per_c)", TC_MV_PER_C[0], None,
               "V_lo and V_hi fall -0.6 .. -1.4 mV/C over 20 C about the run's temperature (the "
-              "bench's tolerance; README Ports: -0.85 / -0.93 mV/C at tt)"),
+              "bench's tolerance; datasheet, Ports: -0.85 / -0.93 mV/C at tt)"),
         Check("tc_hi_mv_per_c", "max(tc_lo_mv_per_c, tc_hi_mv_per_c)", None, TC_MV_PER_C[1],
               "the same, upper end"),
         Check("cold_fall_v", "cold_fall_v - 0.53 * vdd / 1.2", -0.025, 0.025, "vptat's cold "
-              "threshold 0.53 V x vdd/1.2 (README Ports, a ratio of vdd) within 25 mV"),
+              "threshold 0.53 V x vdd/1.2 (datasheet, Ports, a ratio of vdd) within 25 mV"),
         Check("hot_rise_v", "hot_rise_v - 0.70 * vdd / 1.2", -0.025, 0.025, "vptat's hot threshold "
               "0.70 V x vdd/1.2 within 25 mV"),
         Check("lo_hyst_mv", "min(lo_hyst_mv, hi_hyst_mv, cold_hyst_mv, hot_hyst_mv)", 0, None,
               "hysteresis in each comparator (README Results: static 4.4 .. 12.4 mV)"),
         Check("lo_off_v", "max(lo_off_v, hi_off_v) / vdd", None, 0.1, "lo and hi low with en = 0"),
-        shown("vref_v", "V_hi's reference node, 0.732 V at tt, 27 C (README Ports)"),
-        shown("i_vdd_ua", "28.4 uA at tt (README Budgets)"),
-        shown("i_off_ua", "10.0 uA with en = 0 at tt (README Budgets)"),
+        shown("vref_v", "V_hi's reference node, 0.732 V at tt, 27 C (datasheet, Ports)"),
+        shown("i_vdd_ua", "28.4 uA at tt (datasheet, Budgets)"),
+        shown("i_off_ua", "10.0 uA with en = 0 at tt (datasheet, Budgets)"),
     )),
     "driver": Bench("lane_driver", "bench/driver.sp", 30, checks=(
         Check("duty_pct", "duty_pct", 46, 54, "row duty: 46 .. 54 % (one nominal sample here)"),
         Check("f_ghz", "f_ghz", 3.99, 4.01, "passes the 4 GHz drive"),
-        shown("swing_mvpp", "434 mVpp differential at tt (README Ports)"),
-        shown("i_drv_ma", "10.6 mA at tt (README Budgets)"),
+        shown("swing_mvpp", "434 mVpp differential at tt (datasheet, Ports)"),
+        shown("i_drv_ma", "10.6 mA at tt (datasheet, Budgets)"),
     )),
     "cold_start": Bench("whole PLL", "bench/cold_start.sp", 30, checks=(
         Check("f_vco_ghz", "f_vco_ghz", 3.4, None, "operating point found, VCO starts: >= 3.4 GHz "

@@ -72,12 +72,12 @@ Runs: 80; pass: 63; FAIL: 13; not run: 4. CPU time of the runs in the folder: 12
 | i_vco_ramp_ua (i_vco_ramp_ua / i_vco_ua) | 0.95 .. 1.05: starts from the supply ramp alone: the current of the restart after pd | 1 pass | 1 pass | 1 pass | 1 pass |
 | tup_pd_vco_ns | <= 500: restarts within 0.5 us of pd falling (ib_vco at half its current) | 101.2 pass | 62.38 pass | 105.9 pass | 40.17 pass |
 | st_run_mv | <= 100: start-up leg released: st below 0.1 V | 0.0002198 pass | 0.0007293 pass | 6.704e-05 pass | 7.455e-05 pass |
-| i_vco_pd_ua | <= 1: off with pd = 1 (README Ports, pd) | 0.002214 pass | 0.6429 pass | 0.08981 pass | 0.002809 pass |
-| vptat_v | <= 0.53 * vdd / 1.2: class cold at -40 C: below win_comp's vptat threshold 0.53 V x vdd/1.2 (README Ports, win_comp) | 0.4217 pass | (not at this temperature) | (not at this temperature) | 0.4546 pass |
-| vptat_v | >= 0.70 * vdd / 1.2: class hot at 125 C: above win_comp's vptat threshold 0.70 V x vdd/1.2 (README Ports, win_comp) | (not at this temperature) | 0.8782 pass | 0.855 pass | (not at this temperature) |
-| i_vco_ua | shown: 100 uA at tt (README Ports) | 86.7 | 119.9 | 126.8 | 80.71 |
-| i_ss_ua | shown: 10 uA at tt (README Ports) | 7.257 | 14.61 | 15.34 | 6.907 |
-| p_uw | shown: 480 uW at tt (README Budgets) | 361.7 | 646.1 | 683.6 | 375 |
+| i_vco_pd_ua | <= 1: off with pd = 1 (datasheet, Ports, pd) | 0.002214 pass | 0.6429 pass | 0.08981 pass | 0.002809 pass |
+| vptat_v | <= 0.53 * vdd / 1.2: class cold at -40 C: below win_comp's vptat threshold 0.53 V x vdd/1.2 (datasheet, Ports, win_comp) | 0.4217 pass | (not at this temperature) | (not at this temperature) | 0.4546 pass |
+| vptat_v | >= 0.70 * vdd / 1.2: class hot at 125 C: above win_comp's vptat threshold 0.70 V x vdd/1.2 (datasheet, Ports, win_comp) | (not at this temperature) | 0.8782 pass | 0.855 pass | (not at this temperature) |
+| i_vco_ua | shown: 100 uA at tt (datasheet, Ports) | 86.7 | 119.9 | 126.8 | 80.71 |
+| i_ss_ua | shown: 10 uA at tt (datasheet, Ports) | 7.257 | 14.61 | 15.34 | 6.907 |
+| p_uw | shown: 480 uW at tt (datasheet, Budgets) | 361.7 | 646.1 | 683.6 | 375 |
 | CPU time | | 1 s | 2 s | 1 s | 2 s |
 | Result | | pass | pass | pass | pass |
 
@@ -85,19 +85,19 @@ Runs: 80; pass: 63; FAIL: 13; not run: 4. CPU time of the runs in the folder: 12
 
 | Figure | Budget | A | B | C | D |
 |---|---|---|---|---|---|
-| startup_x | >= 3: start-up gm R_p/2 >= 3 (README Budgets: 3.35 at slow) | 6.084 pass | 3.718 pass | 3.647 pass | FAIL: no figures |
+| startup_x | >= 3: start-up gm R_p/2 >= 3 (datasheet, Budgets: 3.35 at slow) | 6.084 pass | 3.718 pass | 3.647 pass | FAIL: no figures |
 | f_high_ghz | >= 4.1: row range_high: >= 4.1 GHz (band 0, vtune 0.25 V, fine code 7) | 4.611 pass | 4.453 pass | 4.628 pass | FAIL: no figures |
 | f_low_ghz | <= 3.9: row range_low: <= 3.9 GHz (band 31, vtune 0.95 V, fine code 7) | 3.613 pass | 3.517 pass | 3.69 pass | FAIL: no figures |
 | overlap_pct | >= 30: row band_overlap: >= 0.3 of a step (bands 15 and 16) | 242.8 pass | 239.3 pass | 239.5 pass | FAIL: no figures |
-| cb4g | 7 .. 23: the band of 4 GHz at vtune 0.6 V inside the logic's default code window 7 .. 23 (README Register map) | 16 pass | 11 pass | 18 pass | FAIL: no figures |
-| kvco_mhzv | >= 0: f falls as vtune rises (README Ports, vco) | 147 pass | 156.3 pass | 149.7 pass | FAIL: no figures |
-| fine_mhz | >= 0: a fine unit in lowers f (README Ports, fb) | 1.016 pass | 0.9386 pass | 0.938 pass | FAIL: no figures |
-| fine_mhz_at_4g1 | <= 1.2: fine unit about 1 MHz (README Budgets), at most 1.2 MHz at 4.1 GHz | 1.085 pass | 0.9976 pass | 0.9979 pass | FAIL: no figures |
-| ramp_ns | >= 1000: a fine unit's C ramps 10 .. 90 % in 1.9 us at tt, 1.35 us at fast (README Ports); at least 1 us for the ramp error | 2595 pass | 1688 pass | 1863 pass | FAIL: no figures |
+| cb4g | 7 .. 23: the band of 4 GHz at vtune 0.6 V inside the logic's default code window 7 .. 23 (datasheet, Register map) | 16 pass | 11 pass | 18 pass | FAIL: no figures |
+| kvco_mhzv | >= 0: f falls as vtune rises (datasheet, Ports, vco) | 147 pass | 156.3 pass | 149.7 pass | FAIL: no figures |
+| fine_mhz | >= 0: a fine unit in lowers f (datasheet, Ports, fb) | 1.016 pass | 0.9386 pass | 0.938 pass | FAIL: no figures |
+| fine_mhz_at_4g1 | <= 1.2: fine unit about 1 MHz (datasheet, Budgets), at most 1.2 MHz at 4.1 GHz | 1.085 pass | 0.9976 pass | 0.9979 pass | FAIL: no figures |
+| ramp_ns | >= 1000: a fine unit's C ramps 10 .. 90 % in 1.9 us at tt, 1.35 us at fast (datasheet, Ports); at least 1 us for the ramp error | 2595 pass | 1688 pass | 1863 pass | FAIL: no figures |
 | tc_mhzc (abs(tc_mhzc)) | <= 0.3: the tank's coefficient <= 0.3 MHz/C (-40 .. 125 C at the crossing's process and supply) | 0.2026 pass | 0.253 pass | 0.1667 pass | FAIL: no figures |
 | amp_pk_v | shown: 0.45 V peak a side at tt, 0.42 .. 0.48 over the corners (README) | 0.5093 | 0.39 | 0.4595 | FAIL: no figures |
-| i_vco_ma | shown: 7.2 mA at tt (README Budgets) | 6.255 | 8.572 | 9.086 | FAIL: no figures |
-| step_avg_mhz | shown: about 28 MHz (README Budgets) | 28.81 | 27 | 27.02 | FAIL: no figures |
+| i_vco_ma | shown: 7.2 mA at tt (datasheet, Budgets) | 6.255 | 8.572 | 9.086 | FAIL: no figures |
+| step_avg_mhz | shown: about 28 MHz (datasheet, Budgets) | 28.81 | 27 | 27.02 | FAIL: no figures |
 | CPU time | | 73 s | 75 s | 72 s | 72 s |
 | Result | | pass | pass | pass | **FAIL** |
 
@@ -109,10 +109,10 @@ Runs: 80; pass: 63; FAIL: 13; not run: 4. CPU time of the runs in the folder: 12
 |---|---|---|---|---|---|
 | f_d2_ghz / ftank_ghz | 0.499 .. 0.501: the buffer drives cml_div2, which divides the running tank by 2 | 0.5 pass | 0.5 pass | 0.5 pass | 0.5 pass |
 | ftank_ghz | shown: band 16, fine code 7, vtune 0.6 V | 4.009 | 3.877 | 4.066 | 3.841 |
-| vbuf_pk_v | shown: 0.30 V peak a side at tt (README Ports) | 0.2483 | 0.3178 | 0.3117 | 0.2597 |
-| vbuf_cmdrop_v | shown: common mode vdd - 0.28 V at tt (README Ports) | 0.2143 | 0.3401 | 0.2885 | 0.24 |
-| cin_ff | shown: 28.6 fF a side on the tank (README Ports, vco) | 27.21 | 29.85 | 27.21 | 29.26 |
-| i_buf_ma | shown: 1.95 mA at tt (README Budgets) | 1.493 | 2.332 | 2.177 | 1.537 |
+| vbuf_pk_v | shown: 0.30 V peak a side at tt (datasheet, Ports) | 0.2483 | 0.3178 | 0.3117 | 0.2597 |
+| vbuf_cmdrop_v | shown: common mode vdd - 0.28 V at tt (datasheet, Ports) | 0.2143 | 0.3401 | 0.2885 | 0.24 |
+| cin_ff | shown: 28.6 fF a side on the tank (datasheet, Ports, vco) | 27.21 | 29.85 | 27.21 | 29.26 |
+| i_buf_ma | shown: 1.95 mA at tt (datasheet, Budgets) | 1.493 | 2.332 | 2.177 | 1.537 |
 | CPU time | | 52 s | 50 s | 55 s | 52 s |
 | Result | | pass | pass | pass | pass |
 
@@ -120,8 +120,8 @@ Runs: 80; pass: 63; FAIL: 13; not run: 4. CPU time of the runs in the folder: 12
 
 | Figure | Budget | A | B | C | D |
 |---|---|---|---|---|---|
-| fine_step_mhz (-fine_step_mhz) | 0 .. 1.2: a unit in lowers f, about 1 MHz (README Budgets), at most 1.2 MHz | not run | not run | not run | not run |
-| fine_ramp_ns | >= 1000: f ramps 10 .. 90 % in at least 1 us (README Ports, vco: 1.35 us at fast) | not run | not run | not run | not run |
+| fine_step_mhz (-fine_step_mhz) | 0 .. 1.2: a unit in lowers f, about 1 MHz (datasheet, Budgets), at most 1.2 MHz | not run | not run | not run | not run |
+| fine_ramp_ns | >= 1000: f ramps 10 .. 90 % in at least 1 us (datasheet, Ports, vco: 1.35 us at fast) | not run | not run | not run | not run |
 | CPU time | |  |  |  |  |
 | Result | | not run | not run | not run | not run |
 
@@ -129,19 +129,19 @@ Runs: 80; pass: 63; FAIL: 13; not run: 4. CPU time of the runs in the folder: 12
 
 | Figure | Budget | A | B | C | D |
 |---|---|---|---|---|---|
-| pulse_ns | 0.75 .. 1.25: pulse two clk2g cycles (README Ports), not one or three: 1 ns less its two gate paths' skew | 0.8871 pass | 0.9249 pass | 0.8791 pass | 0.9419 pass |
-| hold_margin_ps | >= 300: pulse ends at least 300 ps before the track edge (README Ports); clk2g's first edge 250 ps after refin's | 272.6 **FAIL** | 812.5 pass | 326.9 pass | 768.2 pass |
+| pulse_ns | 0.75 .. 1.25: pulse two clk2g cycles (datasheet, Ports), not one or three: 1 ns less its two gate paths' skew | 0.8871 pass | 0.9249 pass | 0.8791 pass | 0.9419 pass |
+| hold_margin_ps | >= 300: pulse ends at least 300 ps before the track edge (datasheet, Ports); clk2g's first edge 250 ps after refin's | 272.6 **FAIL** | 812.5 pass | 326.9 pass | 768.2 pass |
 | pulse_start_ps | shown: from the sampling edge to the pulse: the first clk2g edge after it, or the next one where the flip-flop's setup misses it | 1100 | 478.5 | 1108 | 436 |
-| refb_skew_ps (abs(refb_skew_ps)) | <= 3.5: refb within 3.5 ps of ref (README Ports) | 1.809 pass | 7.412 **FAIL** | 4.173 **FAIL** | 2.65 pass |
-| tsamp_ps | shown: ref falls 144 ps after refin at tt (README Ports) | 189.7 | 138.6 | 198.1 | 110.3 |
-| refd_ps | shown: 125 ps after refin at tt (README Ports) | 162.6 | 120.3 | 173.4 | 95.26 |
-| power_uw | shown: ref_buf + sspd 0.52 mW at tt (README Budgets) | 403.2 | 568 | 543 | 509.5 |
+| refb_skew_ps (abs(refb_skew_ps)) | <= 3.5: refb within 3.5 ps of ref (datasheet, Ports) | 1.809 pass | 7.412 **FAIL** | 4.173 **FAIL** | 2.65 pass |
+| tsamp_ps | shown: ref falls 144 ps after refin at tt (datasheet, Ports) | 189.7 | 138.6 | 198.1 | 110.3 |
+| refd_ps | shown: 125 ps after refin at tt (datasheet, Ports) | 162.6 | 120.3 | 173.4 | 95.26 |
+| power_uw | shown: ref_buf + sspd 0.52 mW at tt (datasheet, Budgets) | 403.2 | 568 | 543 | 509.5 |
 | CPU time | | 24 s | 22 s | 21 s | 22 s |
 | Result | | **FAIL** | **FAIL** | **FAIL** | pass |
 
-- A: hold_margin_ps = 272.6, outside >= 300 (pulse ends at least 300 ps before the track edge (README Ports); clk2g's first edge 250 ps after refin's).
-- B: abs(refb_skew_ps) = 7.412, outside <= 3.5 (refb within 3.5 ps of ref (README Ports)).
-- C: abs(refb_skew_ps) = 4.173, outside <= 3.5 (refb within 3.5 ps of ref (README Ports)).
+- A: hold_margin_ps = 272.6, outside >= 300 (pulse ends at least 300 ps before the track edge (datasheet, Ports); clk2g's first edge 250 ps after refin's).
+- B: abs(refb_skew_ps) = 7.412, outside <= 3.5 (refb within 3.5 ps of ref (datasheet, Ports)).
+- C: abs(refb_skew_ps) = 4.173, outside <= 3.5 (refb within 3.5 ps of ref (datasheet, Ports)).
 
 ### sspd: bench/sspd.sp
 
@@ -164,33 +164,33 @@ Runs: 80; pass: 63; FAIL: 13; not run: 4. CPU time of the runs in the folder: 12
 
 | Figure | Budget | A | B | C | D |
 |---|---|---|---|---|---|
-| tap_lo_ratio (tap_lo_ratio - 0.600) | -0.007 .. 0.007: hot tap (psel 00) 0.600 of vref (README Ports) within 0.007: 5 mV at vref 0.73 V (under one fine unit's step of vtune, 1.03 MHz at up to 170 MHz/V: 6 mV (README)) | -0.007833 **FAIL** | 0.014924 **FAIL** | 0.007539 **FAIL** | 0.015537 **FAIL** |
+| tap_lo_ratio (tap_lo_ratio - 0.600) | -0.007 .. 0.007: hot tap (psel 00) 0.600 of vref (datasheet, Ports) within 0.007: 5 mV at vref 0.73 V (under one fine unit's step of vtune, 1.03 MHz at up to 170 MHz/V: 6 mV (README)) | -0.007833 **FAIL** | 0.014924 **FAIL** | 0.007539 **FAIL** | 0.015537 **FAIL** |
 | tap_mid_ratio (tap_mid_ratio - 0.788) | -0.007 .. 0.007: mid tap (psel 01) 0.788 of vref within 0.007 | -0.009404 **FAIL** | 0.015782 **FAIL** | 0.001594 pass | 0.020671 **FAIL** |
 | tap_hi_ratio (tap_hi_ratio - 0.954) | -0.007 .. 0.007: cold tap (psel 10) 0.954 of vref within 0.007 | -0.015255 **FAIL** | 0.019168 **FAIL** | 0.000213 pass | 0.025888 **FAIL** |
 | tap_mid11_v | shown: psel 11: the mid tap | 0.687946 | 0.42188 | 0.56669 | 0.413302 |
-| tap_lo_v (tap_lo_v - vlo_node_v) | >= 0.005: the hot tap a margin above V_lo's node: V_lo + m (README Ports; 0.439 against 0.415 V at tt, 27 C), m at least 5 mV (under one fine unit's step of vtune, 1.03 MHz at up to 170 MHz/V: 6 mV (README)) | 0.001061 **FAIL** | 0.06648 pass | 0.05956 pass | 0.06327 pass |
-| tap_hi_v (vhi_node_v - tap_hi_v) | >= 0.005: the cold tap a margin below V_hi's node: V_hi - m (README Ports; 0.698 against 0.741 V at tt, 27 C) | 0.05413 pass | 0.01408 pass | 0.03286 pass | 0.01028 pass |
+| tap_lo_v (tap_lo_v - vlo_node_v) | >= 0.005: the hot tap a margin above V_lo's node: V_lo + m (datasheet, Ports; 0.439 against 0.415 V at tt, 27 C), m at least 5 mV (under one fine unit's step of vtune, 1.03 MHz at up to 170 MHz/V: 6 mV (README)) | 0.001061 **FAIL** | 0.06648 pass | 0.05956 pass | 0.06327 pass |
+| tap_hi_v (vhi_node_v - tap_hi_v) | >= 0.005: the cold tap a margin below V_hi's node: V_hi - m (datasheet, Ports; 0.698 against 0.741 V at tt, 27 C) | 0.05413 pass | 0.01408 pass | 0.03286 pass | 0.01028 pass |
 | vhi_preset_mv | shown: V_hi's node's largest move as preset switches the taps | 0.000543953 | 0.000173531 | 0.000118306 | 0.000210347 |
 | vlo_preset_mv | shown: V_lo's node's, the same | 0.00039059 | 5.99561e-05 | 7.81781e-05 | 6.81804e-05 |
 | t_settle_ns | <= 768: preset settles from 0 V to the high tap within 5 mV inside the 0.77 us (PRESET_CYC, 48 clk_log cycles) that the logic waits after the class's tap is chosen, before the first count | 537.8 pass | 255.8 pass | 279.3 pass | 281.9 pass |
 | vt_step_mv | 5 .. 10: 24 pulses of 10 fC into C1 + C2 (33 pF at tt): 7.3 mV, +-30 % for the capacitors' corners | 7.117 pass | 6.9645 pass | 7.8728 pass | 6.128 pass |
 | iso_leak_na | <= 0.5: standby leakage onto C1 + C2 <= 0.5 nA (the filter's budget) | 0.01679 pass | 1.555 **FAIL** | 0.2812 pass | 1.709 **FAIL** |
-| i_off_ua | <= 20: ladder off with preset = 0 (README Budgets): the keeper divider alone, about 10 uA (the ladder draws over 200 uA) | 10.14 pass | 10.44 pass | 10.96 pass | 10.52 pass |
-| i_ladder_ua | shown: the ladder, only while preset = 1 (README Budgets) | 294.23 | 180.496 | 263.506 | 162.567 |
+| i_off_ua | <= 20: ladder off with preset = 0 (datasheet, Budgets): the keeper divider alone, about 10 uA (the ladder draws over 200 uA) | 10.14 pass | 10.44 pass | 10.96 pass | 10.52 pass |
+| i_ladder_ua | shown: the ladder, only while preset = 1 (datasheet, Budgets) | 294.23 | 180.496 | 263.506 | 162.567 |
 | ripple_mv | shown: vtune ripple over one reference cycle in the pump train | 2.56634 | 3.37615 | 3.54189 | 3.14988 |
 | CPU time | | 93 s | 92 s | 111 s | 94 s |
 | Result | | **FAIL** | **FAIL** | **FAIL** | **FAIL** |
 
-- A: tap_lo_ratio - 0.600 = -0.007833, outside -0.007 .. 0.007 (hot tap (psel 00) 0.600 of vref (README Ports) within 0.007: 5 mV at vref 0.73 V (under one fine unit's step of vtune, 1.03 MHz at up to 170 MHz/V: 6 mV (README))).
+- A: tap_lo_ratio - 0.600 = -0.007833, outside -0.007 .. 0.007 (hot tap (psel 00) 0.600 of vref (datasheet, Ports) within 0.007: 5 mV at vref 0.73 V (under one fine unit's step of vtune, 1.03 MHz at up to 170 MHz/V: 6 mV (README))).
 - A: tap_mid_ratio - 0.788 = -0.009404, outside -0.007 .. 0.007 (mid tap (psel 01) 0.788 of vref within 0.007).
 - A: tap_hi_ratio - 0.954 = -0.015255, outside -0.007 .. 0.007 (cold tap (psel 10) 0.954 of vref within 0.007).
-- A: tap_lo_v - vlo_node_v = 0.001061, outside >= 0.005 (the hot tap a margin above V_lo's node: V_lo + m (README Ports; 0.439 against 0.415 V at tt, 27 C), m at least 5 mV (under one fine unit's step of vtune, 1.03 MHz at up to 170 MHz/V: 6 mV (README))).
-- B: tap_lo_ratio - 0.600 = 0.014924, outside -0.007 .. 0.007 (hot tap (psel 00) 0.600 of vref (README Ports) within 0.007: 5 mV at vref 0.73 V (under one fine unit's step of vtune, 1.03 MHz at up to 170 MHz/V: 6 mV (README))).
+- A: tap_lo_v - vlo_node_v = 0.001061, outside >= 0.005 (the hot tap a margin above V_lo's node: V_lo + m (datasheet, Ports; 0.439 against 0.415 V at tt, 27 C), m at least 5 mV (under one fine unit's step of vtune, 1.03 MHz at up to 170 MHz/V: 6 mV (README))).
+- B: tap_lo_ratio - 0.600 = 0.014924, outside -0.007 .. 0.007 (hot tap (psel 00) 0.600 of vref (datasheet, Ports) within 0.007: 5 mV at vref 0.73 V (under one fine unit's step of vtune, 1.03 MHz at up to 170 MHz/V: 6 mV (README))).
 - B: tap_mid_ratio - 0.788 = 0.015782, outside -0.007 .. 0.007 (mid tap (psel 01) 0.788 of vref within 0.007).
 - B: tap_hi_ratio - 0.954 = 0.019168, outside -0.007 .. 0.007 (cold tap (psel 10) 0.954 of vref within 0.007).
 - B: iso_leak_na = 1.555, outside <= 0.5 (standby leakage onto C1 + C2 <= 0.5 nA (the filter's budget)); listed in signoff/pending as crossing_filter_leak.
-- C: tap_lo_ratio - 0.600 = 0.007539, outside -0.007 .. 0.007 (hot tap (psel 00) 0.600 of vref (README Ports) within 0.007: 5 mV at vref 0.73 V (under one fine unit's step of vtune, 1.03 MHz at up to 170 MHz/V: 6 mV (README))).
-- D: tap_lo_ratio - 0.600 = 0.015537, outside -0.007 .. 0.007 (hot tap (psel 00) 0.600 of vref (README Ports) within 0.007: 5 mV at vref 0.73 V (under one fine unit's step of vtune, 1.03 MHz at up to 170 MHz/V: 6 mV (README))).
+- C: tap_lo_ratio - 0.600 = 0.007539, outside -0.007 .. 0.007 (hot tap (psel 00) 0.600 of vref (datasheet, Ports) within 0.007: 5 mV at vref 0.73 V (under one fine unit's step of vtune, 1.03 MHz at up to 170 MHz/V: 6 mV (README))).
+- D: tap_lo_ratio - 0.600 = 0.015537, outside -0.007 .. 0.007 (hot tap (psel 00) 0.600 of vref (datasheet, Ports) within 0.007: 5 mV at vref 0.73 V (under one fine unit's step of vtune, 1.03 MHz at up to 170 MHz/V: 6 mV (README))).
 - D: tap_mid_ratio - 0.788 = 0.020671, outside -0.007 .. 0.007 (mid tap (psel 01) 0.788 of vref within 0.007).
 - D: tap_hi_ratio - 0.954 = 0.025888, outside -0.007 .. 0.007 (cold tap (psel 10) 0.954 of vref within 0.007).
 - D: iso_leak_na = 1.709, outside <= 0.5 (standby leakage onto C1 + C2 <= 0.5 nA (the filter's budget)); listed in signoff/pending as crossing_filter_leak.
@@ -199,10 +199,10 @@ Runs: 80; pass: 63; FAIL: 13; not run: 4. CPU time of the runs in the folder: 12
 
 | Figure | Budget | A | B | C | D |
 |---|---|---|---|---|---|
-| f_ratio | 1.999 .. 2.001: divides 4 GHz by 2 (README Ports: 3.4 .. 6.5 GHz at every crossing) | 2 pass | 2 pass | 2 pass | 2 pass |
-| vd2_pk_v | >= 0.15: out 0.15 .. 0.23 V peak a side (README Ports) | 0.1537 pass | 0.2465 pass | 0.1908 pass | 0.1927 pass |
-| vd2_cm_v | shown: common mode 0.87 .. 1.07 V (README Ports) | 0.987 | 0.8671 | 0.9315 | 1.071 |
-| i_div_ma | shown: 2.0 mA at tt (README Budgets) | 1.4 | 2.433 | 2.057 | 1.578 |
+| f_ratio | 1.999 .. 2.001: divides 4 GHz by 2 (datasheet, Ports: 3.4 .. 6.5 GHz at every crossing) | 2 pass | 2 pass | 2 pass | 2 pass |
+| vd2_pk_v | >= 0.15: out 0.15 .. 0.23 V peak a side (datasheet, Ports) | 0.1537 pass | 0.2465 pass | 0.1908 pass | 0.1927 pass |
+| vd2_cm_v | shown: common mode 0.87 .. 1.07 V (datasheet, Ports) | 0.987 | 0.8671 | 0.9315 | 1.071 |
+| i_div_ma | shown: 2.0 mA at tt (datasheet, Budgets) | 1.4 | 2.433 | 2.057 | 1.578 |
 | CPU time | | 21 s | 21 s | 22 s | 24 s |
 | Result | | pass | pass | pass | pass |
 
@@ -212,8 +212,8 @@ Run with --param fin=4.6e9.
 
 | Figure | Budget | A | B | C | D |
 |---|---|---|---|---|---|
-| f_ratio | 1.999 .. 2.001: divides 4.6 GHz, the top of the band search, by 2 (README Ports: 3.4 .. 6.5 GHz) | 2 pass | 2 pass | 2 pass | 2 pass |
-| vd2_pk_v | >= 0.15: out 0.15 .. 0.23 V peak a side (README Ports) | 0.1521 pass | 0.2425 pass | 0.1883 pass | 0.1902 pass |
+| f_ratio | 1.999 .. 2.001: divides 4.6 GHz, the top of the band search, by 2 (datasheet, Ports: 3.4 .. 6.5 GHz) | 2 pass | 2 pass | 2 pass | 2 pass |
+| vd2_pk_v | >= 0.15: out 0.15 .. 0.23 V peak a side (datasheet, Ports) | 0.1521 pass | 0.2425 pass | 0.1883 pass | 0.1902 pass |
 | CPU time | | 25 s | 22 s | 23 s | 22 s |
 | Result | | pass | pass | pass | pass |
 
@@ -223,10 +223,10 @@ Run with --param fin=4.6e9.
 |---|---|---|---|---|---|
 | f_ratio | 1.999 .. 2.001: clk2g at 4 GHz / 2 | 2 pass | 2 pass | 2 pass | 2 pass |
 | fdiv_ratio | 15.99 .. 16.01: tspc_div8 counts clk2g: fdiv at 4 GHz / 16 | 16 pass | 16 pass | 16 pass | 16 pass |
-| duty_pct | 47.6 .. 50.1: duty 47.6 .. 50.1 % (README Ports) | 48.33 pass | 48.8 pass | 47.86 pass | 49.96 pass |
+| duty_pct | 47.6 .. 50.1: duty 47.6 .. 50.1 % (datasheet, Ports) | 48.33 pass | 48.8 pass | 47.86 pass | 49.96 pass |
 | vclk_hi_v (vclk_hi_v / vdd) | >= 0.9: CMOS out: high above 0.9 vdd | 1.047 pass | 1.023 pass | 1.028 pass | 1.025 pass |
 | vclk_lo_v (vclk_lo_v / vdd) | <= 0.1: CMOS out: low below 0.1 vdd | -0.0391 pass | -0.01748 pass | -0.02161 pass | -0.01636 pass |
-| i_cvt_ma | shown: 0.36 mA at tt (README Budgets) | 0.2695 | 0.4103 | 0.3625 | 0.3145 |
+| i_cvt_ma | shown: 0.36 mA at tt (datasheet, Budgets) | 0.2695 | 0.4103 | 0.3625 | 0.3145 |
 | CPU time | | 22 s | 21 s | 22 s | 24 s |
 | Result | | pass | pass | pass | pass |
 
@@ -255,7 +255,7 @@ Run with --param fin=4.6e9.
 | tpd_ps - tpd_late_ps (abs(tpd_ps - tpd_late_ps)) | <= 100: the same edge after both releases (one cycle late would differ by 500 ps) | 6.287 pass | 5.268 pass | 4.413 pass | 6.894 pass |
 | vout_rst_max_v (vout_rst_max_v / vdd) | <= 0.1: out held low in reset | 4.86e-05 pass | 0.000112 pass | 6.225e-05 pass | 6.998e-05 pass |
 | f_cnt_mhz | 62.3 .. 62.7: the tspc_div4 behind it divides by 4 | 62.49 pass | 62.52 pass | 62.54 pass | 62.37 pass |
-| i_ma | shown: 0.053 mA at tt (README Budgets) | 0.04591 | 0.05719 | 0.04816 | 0.0611 |
+| i_ma | shown: 0.053 mA at tt (datasheet, Budgets) | 0.04591 | 0.05719 | 0.04816 | 0.0611 |
 | CPU time | | 11 s | 12 s | 11 s | 11 s |
 | Result | | pass | pass | pass | pass |
 
@@ -263,11 +263,11 @@ Run with --param fin=4.6e9.
 
 | Figure | Budget | A | B | C | D |
 |---|---|---|---|---|---|
-| f_out_mhz | 62.3 .. 62.7: divides 250 MHz by 4 (README Ports: about 62.5 MHz) | 62.5 pass | 62.5 pass | 62.5 pass | 62.5 pass |
-| duty_pct | 45 .. 55: duty 50 % (README Ports) | 50.13 pass | 50.16 pass | 50.23 pass | 50.1 pass |
+| f_out_mhz | 62.3 .. 62.7: divides 250 MHz by 4 (datasheet, Ports: about 62.5 MHz) | 62.5 pass | 62.5 pass | 62.5 pass | 62.5 pass |
+| duty_pct | 45 .. 55: duty 50 % (datasheet, Ports) | 50.13 pass | 50.16 pass | 50.23 pass | 50.1 pass |
 | tpd_ps | 0 .. 2000: first out edge on the first falling clk edge after the release, within half a clk cycle | 363.9 pass | 226.7 pass | 366 pass | 190.4 pass |
 | vout_rst_max_v (vout_rst_max_v / vdd) | <= 0.1: out held low in reset | 2.827e-05 pass | 4.646e-05 pass | 3.11e-05 pass | 2.445e-05 pass |
-| i_ua | shown: 3.7 uA at tt (README Budgets) | 3.307 | 4.478 | 3.386 | 4.28 |
+| i_ua | shown: 3.7 uA at tt (datasheet, Budgets) | 3.307 | 4.478 | 3.386 | 4.28 |
 | CPU time | | 7 s | 7 s | 7 s | 7 s |
 | Result | | pass | pass | pass | pass |
 
@@ -276,8 +276,8 @@ Run with --param fin=4.6e9.
 | Figure | Budget | A | B | C | D |
 |---|---|---|---|---|---|
 | gain_pd | 0.9 .. 1.1: linear: width difference over offset 1 from +-2 ns | 0.9935 pass | FAIL: no figures | 0.9922 pass | 0.9957 pass |
-| treset_ps | 282 .. 576: t_reset 282 .. 576 ps (README Ports), the span the model's parameter sets cover | 559.7 pass | FAIL: no figures | 575.7 pass | 294.6 pass |
-| up_hold_max_v (max(up_hold_max_v, dn_hold_max_v) / vdd) | <= 0.1: rstn low holds both flip-flops clear (README Ports) | 0.0003699 pass | FAIL: no figures | 0.0004357 pass | 0.0005317 pass |
+| treset_ps | 282 .. 576: t_reset 282 .. 576 ps (datasheet, Ports), the span the model's parameter sets cover | 559.7 pass | FAIL: no figures | 575.7 pass | 294.6 pass |
+| up_hold_max_v (max(up_hold_max_v, dn_hold_max_v) / vdd) | <= 0.1: rstn low holds both flip-flops clear (datasheet, Ports) | 0.0003699 pass | FAIL: no figures | 0.0004357 pass | 0.0005317 pass |
 | rel_lead_ps | >= 0: rstn rises before the delayed reference edge after the release | 569.2 pass | FAIL: no figures | 788.7 pass | 397.9 pass |
 | rel_a_diff_ps (max(abs(rel_a_diff_ps), abs(rel_b_diff_ps), abs(rel_c_diff_ps), abs(rel_d_diff_ps))) | <= 500: the first pair after the release is paired at every /8 phase: up and dn widths within two VCO periods (the /2's parity moves the first divided edge by one; a stale UP would differ by ns) | 279 pass | FAIL: no figures | 274.5 pass | 228.7 pass |
 | CPU time | | 367 s | 48 s | 380 s | 376 s |
@@ -289,16 +289,16 @@ Run with --param fin=4.6e9.
 
 | Figure | Budget | A | B | C | D |
 |---|---|---|---|---|---|
-| dz_ns | 1.25 .. 2.6: dead zone at least 1.25 ns, and under the 2.6 ns offset that must pump (README Ports: 1.52 .. 2.48 ns) | 2.15 pass | 1.822 pass | 1.735 pass | 2.095 pass |
+| dz_ns | 1.25 .. 2.6: dead zone at least 1.25 ns, and under the 2.6 ns offset that must pump (datasheet, Ports: 1.52 .. 2.48 ns) | 2.15 pass | 1.822 pass | 1.735 pass | 2.095 pass |
 | treset_ps, dz_ns (treset_ps / 1000 + 0.725 - 0.7 * dz_ns) | <= 0: t_reset + T_vco/2 (125 ps) + re-phase (500 ps) + skew drift (100 ps) <= 0.7 DZ | -0.2135 pass | -0.172 pass | 0.09302 **FAIL** | -0.4436 pass |
 | q_lock_fc (abs(q_lock_fc)) | <= 1: no charge in lock | 0.2275 pass | 0.2835 pass | 0.4163 pass | 0.1408 pass |
 | q_under_fc (abs(q_under_fc)) | <= 1: no charge at a 1 ns offset, under DZ | 0.05339 pass | 0.04293 pass | 0.02747 pass | 0.01758 pass |
 | q_en0_fc (abs(q_en0_fc)) | <= 1: no charge with en = 0 | 0.1473 pass | 0.1062 pass | 0.6326 pass | 0.01819 pass |
 | q_up_2p6_fc (min(q_up_2p6_fc, q_dn_2p6_fc)) | >= 1: charge of the right sign at a 2.6 ns offset, UP and DN | 4.984 pass | 19.45 pass | 19.16 pass | 6.735 pass |
-| i_up_ua (min(i_up_ua, i_dn_ua)) | >= 9: up sinks, dn sources 9 .. 28 uA (README Ports) | 10.05 pass | 21.22 pass | 20.2 pass | 11.64 pass |
+| i_up_ua (min(i_up_ua, i_dn_ua)) | >= 9: up sinks, dn sources 9 .. 28 uA (datasheet, Ports) | 10.05 pass | 21.22 pass | 20.2 pass | 11.64 pass |
 | i_up_ua (max(i_up_ua, i_dn_ua)) | <= 28: the same, upper end | 10.53 pass | 22.71 pass | 22 pass | 11.78 pass |
 | act_quiet_v (act_quiet_v / vdd) | <= 0.1: act low under DZ | -2.46e-08 pass | 0.0001431 pass | 5.834e-06 pass | 5.776e-07 pass |
-| act_pre_clr_v (min(act_pre_clr_v, act_dn_v, act_en0_v) / vdd) | >= 0.9: act set and latched by UP, by DN, and with en = 0 (README Ports) | 1 pass | 0.9995 pass | 0.9818 pass | 1 pass |
+| act_pre_clr_v (min(act_pre_clr_v, act_dn_v, act_en0_v) / vdd) | >= 0.9: act set and latched by UP, by DN, and with en = 0 (datasheet, Ports) | 1 pass | 0.9995 pass | 0.9818 pass | 1 pass |
 | act_held_v (act_held_v / vdd) | <= 0.1: act cleared by act_clr, and held clear until the next pulse beyond DZ | -6.11e-06 pass | -7.492e-05 pass | -0.0004761 pass | 5.823e-08 pass |
 | act_reset_v (act_reset_v / vdd) | >= 0.9: act set again by that pulse | 1 pass | 1.017 pass | 0.9999 pass | 1 pass |
 | leak_na | shown: 1.3 (tt) to 6.0 nA (fast) at 125 C (signoff/pending: fll_pump_leak) | 0.1866 | 0.3119 | 0.01896 | 0.03617 |
@@ -311,23 +311,23 @@ Run with --param fin=4.6e9.
 
 | Figure | Budget | A | B | C | D |
 |---|---|---|---|---|---|
-| V_lo (v_lo_114_v if vdd < 1.2 else v_lo_126_v) | shown: V_lo (lo on, vtune falling; DC at the run's supply and temperature): 0.415 V at tt, 27 C (README Ports); printed, not judged: the thresholds follow the pMOS threshold over process by design, and the varactors' K_vco window at the crossing, which they must hold, is not measured here (signoff/pending window_process) | 0.522518 | 0.257547 | 0.376569 | 0.405589 |
-| V_hi (v_hi_114_v if vdd < 1.2 else v_hi_126_v) | shown: V_hi (hi on, vtune rising; DC): 0.741 V at tt, 27 C (README Ports); printed, not judged: the thresholds follow the pMOS threshold over process by design, and the varactors' K_vco window at the crossing, which they must hold, is not measured here (signoff/pending window_process) | 0.889479 | 0.539335 | 0.730433 | 0.695379 |
-| v_lo_supply_mv (max(abs(v_lo_supply_mv), abs(v_hi_supply_mv))) | <= 5: V_lo and V_hi move at most 5 mV from 1.14 to 1.26 V (the bench's tolerance; README Ports: within 2 mV at tt) | 2.064 pass | 2.049 pass | 17.85 **FAIL** | 1.065 pass |
-| tc_lo_mv_per_c (min(tc_lo_mv_per_c, tc_hi_mv_per_c)) | >= -1.4: V_lo and V_hi fall -0.6 .. -1.4 mV/C over 20 C about the run's temperature (the bench's tolerance; README Ports: -0.85 / -0.93 mV/C at tt) | -0.7271 pass | -1.051 pass | -1.447 **FAIL** | -0.8499 pass |
+| V_lo (v_lo_114_v if vdd < 1.2 else v_lo_126_v) | shown: V_lo (lo on, vtune falling; DC at the run's supply and temperature): 0.415 V at tt, 27 C (datasheet, Ports); printed, not judged: the thresholds follow the pMOS threshold over process by design, and the varactors' K_vco window at the crossing, which they must hold, is not measured here (signoff/pending window_process) | 0.522518 | 0.257547 | 0.376569 | 0.405589 |
+| V_hi (v_hi_114_v if vdd < 1.2 else v_hi_126_v) | shown: V_hi (hi on, vtune rising; DC): 0.741 V at tt, 27 C (datasheet, Ports); printed, not judged: the thresholds follow the pMOS threshold over process by design, and the varactors' K_vco window at the crossing, which they must hold, is not measured here (signoff/pending window_process) | 0.889479 | 0.539335 | 0.730433 | 0.695379 |
+| v_lo_supply_mv (max(abs(v_lo_supply_mv), abs(v_hi_supply_mv))) | <= 5: V_lo and V_hi move at most 5 mV from 1.14 to 1.26 V (the bench's tolerance; datasheet, Ports: within 2 mV at tt) | 2.064 pass | 2.049 pass | 17.85 **FAIL** | 1.065 pass |
+| tc_lo_mv_per_c (min(tc_lo_mv_per_c, tc_hi_mv_per_c)) | >= -1.4: V_lo and V_hi fall -0.6 .. -1.4 mV/C over 20 C about the run's temperature (the bench's tolerance; datasheet, Ports: -0.85 / -0.93 mV/C at tt) | -0.7271 pass | -1.051 pass | -1.447 **FAIL** | -0.8499 pass |
 | tc_hi_mv_per_c (max(tc_lo_mv_per_c, tc_hi_mv_per_c)) | <= -0.6: the same, upper end | -0.6754 pass | -0.9759 pass | -1.176 pass | -0.7508 pass |
-| cold_fall_v (cold_fall_v - 0.53 * vdd / 1.2) | -0.025 .. 0.025: vptat's cold threshold 0.53 V x vdd/1.2 (README Ports, a ratio of vdd) within 25 mV | -0.001304 pass | 0.0004694 pass | -0.001098 pass | 0.0003984 pass |
+| cold_fall_v (cold_fall_v - 0.53 * vdd / 1.2) | -0.025 .. 0.025: vptat's cold threshold 0.53 V x vdd/1.2 (datasheet, Ports, a ratio of vdd) within 25 mV | -0.001304 pass | 0.0004694 pass | -0.001098 pass | 0.0003984 pass |
 | hot_rise_v (hot_rise_v - 0.70 * vdd / 1.2) | -0.025 .. 0.025: vptat's hot threshold 0.70 V x vdd/1.2 within 25 mV | -0.002862 pass | 0.005478 pass | 0.002872 pass | -0.001703 pass |
 | lo_hyst_mv (min(lo_hyst_mv, hi_hyst_mv, cold_hyst_mv, hot_hyst_mv)) | >= 0: hysteresis in each comparator (README Results: static 4.4 .. 12.4 mV) | 8.803 pass | 16.29 pass | 13.78 pass | 11.95 pass |
 | lo_off_v (max(lo_off_v, hi_off_v) / vdd) | <= 0.1: lo and hi low with en = 0 | -3.424e-06 pass | 0.0001842 pass | 4.332e-05 pass | 1.92e-05 pass |
-| vref_v | shown: V_hi's reference node, 0.732 V at tt, 27 C (README Ports) | 0.883615 | 0.524844 | 0.717697 | 0.688431 |
-| i_vdd_ua | shown: 28.4 uA at tt (README Budgets) | 17.3953 | 55.17 | 41.9558 | 19.5685 |
-| i_off_ua | shown: 10.0 uA with en = 0 at tt (README Budgets) | 6.34822 | 14.6244 | 13.1861 | 8.90112 |
+| vref_v | shown: V_hi's reference node, 0.732 V at tt, 27 C (datasheet, Ports) | 0.883615 | 0.524844 | 0.717697 | 0.688431 |
+| i_vdd_ua | shown: 28.4 uA at tt (datasheet, Budgets) | 17.3953 | 55.17 | 41.9558 | 19.5685 |
+| i_off_ua | shown: 10.0 uA with en = 0 at tt (datasheet, Budgets) | 6.34822 | 14.6244 | 13.1861 | 8.90112 |
 | CPU time | | 69 s | 70 s | 82 s | 76 s |
 | Result | | pass | pass | **FAIL** | pass |
 
-- C: max(abs(v_lo_supply_mv), abs(v_hi_supply_mv)) = 17.85, outside <= 5 (V_lo and V_hi move at most 5 mV from 1.14 to 1.26 V (the bench's tolerance; README Ports: within 2 mV at tt)).
-- C: min(tc_lo_mv_per_c, tc_hi_mv_per_c) = -1.447, outside >= -1.4 (V_lo and V_hi fall -0.6 .. -1.4 mV/C over 20 C about the run's temperature (the bench's tolerance; README Ports: -0.85 / -0.93 mV/C at tt)).
+- C: max(abs(v_lo_supply_mv), abs(v_hi_supply_mv)) = 17.85, outside <= 5 (V_lo and V_hi move at most 5 mV from 1.14 to 1.26 V (the bench's tolerance; datasheet, Ports: within 2 mV at tt)).
+- C: min(tc_lo_mv_per_c, tc_hi_mv_per_c) = -1.447, outside >= -1.4 (V_lo and V_hi fall -0.6 .. -1.4 mV/C over 20 C about the run's temperature (the bench's tolerance; datasheet, Ports: -0.85 / -0.93 mV/C at tt)).
 
 ### lane_driver: bench/driver.sp
 
@@ -335,8 +335,8 @@ Run with --param fin=4.6e9.
 |---|---|---|---|---|---|
 | duty_pct | 46 .. 54: row duty: 46 .. 54 % (one nominal sample here) | 50.01 pass | 50 pass | 50.01 pass | 49.99 pass |
 | f_ghz | 3.99 .. 4.01: passes the 4 GHz drive | 4 pass | 4 pass | 4 pass | 4 pass |
-| swing_mvpp | shown: 434 mVpp differential at tt (README Ports) | 407 | 410.4 | 325.6 | 486.4 |
-| i_drv_ma | shown: 10.6 mA at tt (README Budgets) | 9.705 | 10.59 | 9.736 | 11.1 |
+| swing_mvpp | shown: 434 mVpp differential at tt (datasheet, Ports) | 407 | 410.4 | 325.6 | 486.4 |
+| i_drv_ma | shown: 10.6 mA at tt (datasheet, Budgets) | 9.705 | 10.59 | 9.736 | 11.1 |
 | CPU time | | 11 s | 11 s | 9 s | 10 s |
 | Result | | pass | pass | pass | pass |
 
