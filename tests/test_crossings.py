@@ -180,5 +180,5 @@ def test_the_document_says_who_wrote_it_and_counts_every_run(tmp_path):
     runs = len(crossings.BENCHES) * len(crossings.CROSSINGS)
     assert count == {"pass": 2, "FAIL": 5, "not run": runs - 7}
     assert cpu == pytest.approx(6.5 + 6.0 + 11.0 + 7.0 + 1800.0 + 2.0)
-    assert "| duty_pct | 45 .. 55: duty 50 % (README Ports) | 50.13 pass | 58 **FAIL** |" in text
+    assert "| duty_pct | 45 .. 55: duty 50 % (datasheet, Ports) | 50.13 pass | 58 **FAIL** |" in text
     assert "- B: duty_pct = 58, outside 45 .. 55" in text
