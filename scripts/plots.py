@@ -6,7 +6,8 @@ from which run.
         the phase error against time of a loop run (bench/loop.py's phase_error.csv)
     python3 scripts/plots.py tuning --corner tt --out RUN_FOLDER doc/tuning_curves.png [--bands 5]
         runs the VCO on its real loads and bias (bench/blocks_vco_point.sp) on the bands around
-        4 GHz, vtune 0.2 to 1.0 V at 27 C, and plots f against vtune
+        4 GHz, vtune 0.2 to 1.0 V at 27 C, and plots f against vtune, the window comparators'
+        thresholds at 27 C (from --params, model/params_tt.json by default) shaded
     python3 scripts/plots.py phase_noise PARAMS.json doc/phase_noise.png [--label TEXT]
         the phase-noise estimate by source (model/noise.py) on a parameter set of bench blocks
         with its noise part, at 27 C, at the lock point of the worst jitter there
@@ -17,6 +18,7 @@ from which run.
 
 import argparse
 import csv
+import json
 import os
 import sys
 from pathlib import Path
@@ -26,7 +28,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
-os.environ.setdefault("MPLCONFIGDIR", "/tmp/haglo-mpl")
+os.environ.setdefault("MPLCONFIGDIR", str(ROOT / "build" / "mpl"))
 
 import matplotlib  # noqa: E402
 
@@ -100,7 +102,9 @@ def tuning(args):
         sel = rows[:, 0] == b
         ax.plot(rows[sel, 1], rows[sel, 2] / 1e9, "o-", ms=3, label=f"cb = {b}")
     ax.axhline(4.0, color="0.6", lw=0.5)
-    ax.axvspan(0.25, 0.95, color="0.92", zorder=0)
+    # shade the window comparators' thresholds at 27 C from the parameter set
+    window = json.loads(Path(args.params).read_text())["window"]
+    ax.axvspan(window["v_lo_v"][1], window["v_hi_v"][1], color="0.92", zorder=0)
     ax.set_xlabel("vtune (V)")
     ax.set_ylabel("f (GHz)")
     ax.set_title(f"Tuning curves around 4 GHz, {args.corner}, 27 C, fine code 7 (schematic)")
@@ -184,6 +188,8 @@ def main():
     two.add_argument("--corner", default="tt")
     two.add_argument("--out", required=True)
     two.add_argument("--bands", type=int, default=5)
+    two.add_argument("--params", default=str(ROOT / "model" / "params_tt.json"),
+                     help="parameter set whose window thresholds at 27 C are shaded")
     two.add_argument("png")
     three = sub.add_parser("phase_noise")
     three.add_argument("params")
