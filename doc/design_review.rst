@@ -41,27 +41,27 @@ lands it is exposed).
      - Tank coefficient <= 0.3 MHz/C; a PTAT tap (bias port vptat) classes the temperature
        during band search through win_comp (tsel), which picks the preset tap (psel) and the
        fine start code.
-     - bench blocks prints the tank coefficient (-0.33 to -0.43 MHz/C with the real bias, over
-       the plan's 0.3: listed) and the band tables at each class's fine code. Rows ramp_slips
-       and ramp_error: bench/logic_runs.py runs the ramp both ways from both residuals with the
-       logic around the model (0 slips, 0.44 ps on the stand-in set of tests/cases); on the
-       measured figures it waits for S2 (listed).
+     - bench blocks prints the tank coefficient and the band tables at each class's fine code;
+       bench vco at the crossings gives 0.17 to 0.25 MHz/C (doc/crossings.md). Rows ramp_slips
+       and ramp_error: bench/logic_runs.py runs the ramp both ways from both residuals, from the
+       classes' edges and from a lock point on V_lo, with the logic around the model, on each
+       corner's measured figures in CI (doc/datasheet.md, Characteristics).
    * - R3
      - Wake offset understated and gear x2 too weak: 72% of restart phases still slip at 1 us
        at the 2.5 MHz corner.
      - breaks row 4
      - Budget 4.2 MHz (5.2 MHz also run); gear x3 to x4 (sspd's gear leg) for 0.5 us.
      - Row wake_error: bench/logic_runs.py (6 x 32 restart phases, both offset signs, the
-       gear as the logic drives it) gives 2.93 ps on the stand-in set; on the measured figures
-       it waits for S2 (listed). The geared margin is printed by model/rows.py.
+       gear as the logic drives it) on each corner's measured figures in CI. The geared margin
+       is printed by model/rows.py (blocks.pm_geared_min_deg, doc/datasheet.md, Other figures).
    * - R4
      - Lock declared while slipping: the count moves 0.64 counts for a 10 MHz slip.
      - breaks a requirement
      - fll_pump's en gates only its current; act reports while the FLL is off; lock needs no
        act for 4096 reference cycles after the re-phase.
      - fll_pump's bench shows act set with en = 0. bench logic's cases slip_2mhz (never
-       LOCKED) and wake_large_offset (LOCKED only after the slips stop) pass on the stand-in
-       set; the bench is not gated yet (listed).
+       LOCKED) and wake_large_offset (LOCKED only after the slips stop) pass on
+       model/params_tt.json; bench logic is gated in CI (row logic_failures).
    * - R5
      - Dead-zone margin after a cold start: the error can rest 50 ps from the dead zone's edge
        and divider skew drift then fires the FLL every cycle.
@@ -71,8 +71,9 @@ lands it is exposed).
      - DZ from bench blocks: 1.90 ns at tt (2.32 to 2.48 slow, 1.52 to 1.54 fast), an RC timer
        now; the budget with measured t_reset and skew drift holds at the three corners and at
        every crossing but ss transistors with bcs passives (-33 ps, listed). bench loop: no FLL
-       pump pulse in the settled window nor in the whole run at tt, slow and fast. The skew drift
-       into the model's ramp waits for S2 (listed).
+       pump pulse in the settled window nor in the whole run at tt, slow and fast. The skew
+       drift over temperature is not in the model's ramp: the budget above holds it at each
+       corner's -40 and 125 C instead.
    * - R6
      - A reference outside the range locks with no flag: the count sees only f_vco/f_ref.
      - breaks a requirement
@@ -89,7 +90,7 @@ lands it is exposed).
      - bench vco: the unit's capacitance ramps 10..90 % in 1.92 us at tt, 1.35 us at fast
        (control tau 1.65 us), unit <= 1.14 MHz at 4.1 GHz; bench blocks takes the ramp as C(t)
        of one unit (1.88 us at tt), which a switch run less a no-switch run confirms (1.81 us).
-       Row ramp_error waits for S2 (listed).
+       Row ramp_error runs in CI at every corner.
    * - R8
      - Lock run too short at the lowest-gain corner, CI over its aim.
      - breaks row lock, CI time
@@ -194,7 +195,8 @@ lands it is exposed).
        current alone leaves 20..40 deg.
      - breaks row phase_margin
      - A 6 uA keep-alive holds the mirrors on; the gear switches the output devices (x9) and
-       loop_filter's port gear puts 3.7 kohm and a transmission gate across R (R/3). 98.3 to
+       loop_filter's port gear puts 3.14 kohm and a transmission gate across R (R/3.3 to R/3.6
+       over the corners, doc/failures.md: the geared margin at slow). 98.3 to
        99.4 % of the charge within 10 ns. The x9 legs reach out through drain switches that open
        before their source switches, so the gear's fall puts -0.9 to 5.0 fC into the filter
        (31 to 55 fC when the legs were switched at their sources alone).
@@ -222,7 +224,7 @@ lands it is exposed).
    * - F7
      - Netlists opened with long summaries of ports, budgets and benches.
      - a defect of the files
-     - Each netlist opens with a title; ports and budgets are tables of the README.
+     - Each netlist opens with a title; ports and budgets are tables of doc/datasheet.md.
      - Reading the files.
    * - F8
      - The re-phase leaves the PFD holding UP.
@@ -308,15 +310,17 @@ lands it is exposed).
      - breaks the out-of-range requirement
      - Reset window 9..20 from bench blocks' band tables over three corners and -40/27/125 C and
        the class edges; the window narrowed at test from the bands kept at 243.75 and 256.25 MHz.
-     - bench logic's cases 4 MHz outside each end with the reset window (260.25 MHz locks at tt:
-       a listed miss, reset_window_reach; 239.75 MHz ends in BAND_FAIL) and with the window set at test (both BAND_FAIL);
-       scripts/reach.py states the reach at each corner (README).
+     - bench logic's cases 4 MHz outside each end with the reset window (239.75 and 260.25 MHz
+       both lock at tt: listed misses ref_239m75_reset_window and ref_260m25_reset_window) and
+       with the window set at test (both BAND_FAIL); scripts/reach.py states the reach at each
+       corner (doc/datasheet.md, Reference range and the residual outside it).
    * - G7
      - 8 GHz ripple on vtune from the varactors' wells.
      - a hazard for noise, spur and the window
-     - None yet: the ripple is measured and does move the VCO.
+     - The VCO's table is measured with vtune on the loop filter, so the ripple's shift is in
+       the model (G12); the ripple itself stays.
      - bench vco: 35.7 mV p-p through the filter's impedance, +424 ppm against vtune held
-       (listed, vco_ripple_g7).
+       (the shift is in the model's table since G12).
    * - G8
      - CI time: bench loop 26 min of wall time a corner, the fault reran a 14-minute bench blocks.
      - CI over its aim
@@ -427,7 +431,7 @@ lands it is exposed).
      - The sign-off run needed about 350 core-minutes (bench blocks 27 a corner, loop 22, check 15,
        spur 15, and the model-row fault's three reruns of bench blocks 83): on a 2-core machine
        about three hours against CI's 120 minutes.
-     - hazard (landing)
+     - hazard (CI time)
      - Every method kept: the model-row fault moves to a short bench of the loop's gain (bench
        gain, row gain_margin at tt: the filter, the detector about its lock phase and K_vco over
        the window in the band nearest 4 GHz, at the corner's temperature, 185 s of CPU); the
@@ -483,7 +487,7 @@ lands it is exposed).
    * - G14
      - The cuts first listed save at most about 150 of the 350 core-minutes, and a short bench
        for the fault costs time of its own in the rows stage.
-     - hazard (landing)
+     - hazard (CI time)
      - Cut where the time is, each cut shown at tt not to move its figure by more than 1 %:
        bench gain runs at tt alone (its row's reason: rows bandwidth_* and phase_margin hold
        every corner in bench blocks); bench spur's lock run from 40 to 28 reference cycles

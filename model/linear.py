@@ -9,7 +9,7 @@ IEEE JSSC 44(12), 2009, section II). Z(s) is R in series with C1, with C2 across
 t_d is the pulsed pump's delay after the sampling edge (its pulse's centre).
 
 Units: K_pd in A/rad, K_vco in Hz/V, R in ohm, C in F, t_d in s, frequencies in Hz.
-This is the linear part only; the edge-by-edge model of the specification is not built yet.
+This is the linear part only; model/loop.py is the edge-by-edge model.
 """
 
 import numpy as np

@@ -2,7 +2,7 @@
 """Size the loop filter from a measured detector gain and oscillator gain, and print the loop
 that it gives (the design centre: crossover 2.5 MHz, zero at 0.6 MHz, C2 pole at
 10 MHz, so that the closed loop is 3 dB down near 3.9 MHz with about 60 degrees of margin), and
-the loop while geared (pump current x9, R/3).
+the loop while geared (pump current x9, R over GEAR_R).
 
     python3 model/size_filter.py --kpd-ua 2.2 --kvco-mhz 150 [--td-ns 1.0]
     python3 model/size_filter.py --params build/runs/blocks_tt/params.json --kvco-mhz 164
@@ -19,7 +19,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model import linear  # noqa: E402
 
 GEAR_CURRENT = 9.0
-GEAR_R = 3.0
+GEAR_R = 3.45     # R over R in gear: netlist/loop_filter.sp gives R/3.3 to R/3.6 over the corners
 
 
 def measured_kpd(path):

@@ -46,7 +46,7 @@ OTHER = (
     ("loop", "kvco_mhz_per_v", "K_vco at the lock point, band in use", "MHz/V", None, 1),
     ("loop", "band", "coarse band in use at 4 GHz", "", None, 1),
     ("loop", "vtune_lock_v", "vtune at lock", "V", None, 1),
-    ("blocks", "pm_geared_min_deg", "least phase margin while geared (plan >= 40)", "deg", "model", 1),
+    ("blocks", "pm_geared_min_deg", "least phase margin while geared (design target >= 40)", "deg", "model", 1),
     ("blocks", "bw_geared_max_mhz", "greatest bandwidth while geared", "MHz", "model", 1),
     ("blocks", "room_min_mhz_3g9", "least room left to the fine bank's end through the ramp, 3.9 GHz", "MHz",
      "model with the logic in Icarus", 1),

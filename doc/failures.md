@@ -567,7 +567,8 @@ One entry a failure met while designing: what failed, its cause, its fix. Newest
 - **G7, the vtune ripple moves the VCO:** bench vco at tt shows 35.7 mV p-p of 8 GHz ripple on
   vtune through the filter's own impedance and +424 ppm of frequency against vtune held by
   1 nF (amplitude +1.5 mV). The loop takes it out as a static offset of about 10 mV; the
-  model's table leaves it out. Open (vco_ripple_g7): isolate the varactors' control.
+  model's table left it out. Mended by G12: the table is measured with vtune on the filter (the
+  ripple itself stays; isolating the varactors' control would cost margin).
 - **The detector part could not be cut:** K_pd moves by about 1 % with the time-step grid
   alone (1.751 / 1.746 / 1.732 / 1.765 uA/rad at 6 / 9 / 12 / 16 ps largest steps), and 25 ps
   steps move it by -8.5 % (gear 0) and -13.6 % (gear 1); the holds and slides are at their
@@ -738,7 +739,7 @@ One entry a failure met while designing: what failed, its cause, its fix. Newest
 ## The geared margin at slow
 
 - **The geared phase margin fell to 38.1 deg at slow against the plan's 40** (the model's rows on
-  the last landing's clean-clone sign-off run: 48.6 / 38.1 / 51.4 deg at tt / slow / fast, at
+  the clean-clone sign-off run of commit 3ec3729: 48.6 / 38.1 / 51.4 deg at tt / slow / fast, at
   -40 C in band 10 at slow, where K_vco and K_pd are highest). Cause: the gear's switch across
   R (16 um a side) gave about 1.15 kohm at ss, 1.14 V, -40 C, where neither half sees much
   drive at vtune 0.65 V, so R in gear was R/2.77 there (R/3.1 to R/3.2 elsewhere), and the
