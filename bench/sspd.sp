@@ -115,6 +115,7 @@ repeat 2
   end
   if kz < 1
     echo error: no rising zero of the held voltage inside the slide
+    quit 1
   end
   let fz = -hc[kz]/(hc[kz+1] - hc[kz])
   let phl = pc[kz] + fz*(pc[kz+1] - pc[kz])

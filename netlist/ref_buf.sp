@@ -5,7 +5,7 @@
 * input NOR of refin and its late copy: the sampling edge passes at once, the track edge
 * waits for rl, so the pump pulse ends within the hold at every clk2g phase
 XMI1n a refin vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMI1p a refin a1 vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.02p ad=1.02p ps=6.68u pd=6.68u   $ two 6u in series: the old mid-rail threshold
+XMI1p a refin a1 vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.02p ad=1.02p ps=6.68u pd=6.68u   $ two 6u in series: a mid-rail threshold
 XMI1q a1 rl vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMI1m a rl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 

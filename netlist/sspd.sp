@@ -26,6 +26,7 @@ XCcdp sdp vcop cap_cmim w=2.7u l=2.9u
 XRbdp sdp ib vss rppd w=0.5u l=15u
 XMsdpn hdp refb sdp vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMsdpp hdp ref sdp vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* hold load: a gate equal to the pair's
 XMhdp vss hdp vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u
 
 * dummy sampler, n side
@@ -33,12 +34,13 @@ XCcdn sdn vcon cap_cmim w=2.7u l=2.9u
 XRbdn sdn ib vss rppd w=0.5u l=15u
 XMsdnn hdn refb sdn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMsdnp hdn ref sdn vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* hold load: a gate equal to the pair's
 XMhdn vss hdn vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u
 
 * degenerated pair: g_m = 2/(R_deg + 2/g_m1), R_deg of the filter's rppd
 XM1   x1 hp s1 vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u
 XM2   x2 hn s2 vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.36u pd=7.36u
-XRdeg s1 s2 vss rppd w=0.5u l=13.5u       $ 7.0 kohm: with the buffered window below, K_pd at tt as with 5.2 kohm before
+XRdeg s1 s2 vss rppd w=0.5u l=13.5u       $ 7.0 kohm: sets K_pd; the filter's rppd, so K_pd x R tracks
 
 * tails, always on: 70 uA each at tt, 27 C (57 slow, 83 fast), 0.49 V over R_deg at tt
 XMt1  s1 gb te vss sg13_lv_nmos w=60u l=0.5u ng=8 as=10.2p ad=10.2p ps=69u pd=69u
@@ -47,9 +49,7 @@ XMen  te en vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=2.72p ad=2.72p ps=19u pd=
 
 * steering: to the mirrors while pulse is high, else to a dump diode; the pair never turns
 * off, so its sources and the hold nodes see no switching; 20u keeps x1 up at slow.
-* Its own drive: pulse sees 3 um of gate in place of 49, and the window is its width at
-* 0.45 vdd. Switches gated by pulse itself (sources at x1, 0.5 to 0.7 V) opened only near
-* its top, where it was 0.72 ns wide at slow and 0.84 at fast (1.00 and 1.02 at 0.2 vdd)
+* Its own buffer: pulse sees 3 um of gate, and the window is pulse's width at 0.45 vdd
 XMpan pa pulse vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ 2:1 n over p: flips at 0.44..0.46 vdd
 XMpap pa pulse vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMpsn ps pa vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ drives 40 um of switch gate
@@ -94,7 +94,7 @@ XMh1  c1 gd d1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 
 * sink mirrors: 52.7:57.4 into a3, then 10:1 into out, 10:10 with gear. The nMOS stage is a
 * self-biased cascode: its bottom devices all sit at e3's Vds, so its ratio holds with the
-* current (a plain 10:1 into out at 0.6 V went 0.122 -> 0.101 from 5 to 100 uA at slow)
+* current
 XMP2  d2 d2 vdd vdd sg13_lv_pmos w=52.7u l=1u ng=9 as=8.96p ad=8.96p ps=60.2u pd=60.2u   $ as XMP1
 XMP2o a3 d2 vdd vdd sg13_lv_pmos w=57.4u l=1u ng=10 as=9.8p ad=9.8p ps=66u pd=66u   $ under 10 x XMP1o: a3 sits below out, so its Vsd is the larger; sets the offset's level
 XRc3  a3 d3 vss rppd w=1u l=11.5u         $ 3 kohm: lifts the cascodes' gates with the current; a3's rise trims this side as the mean current grows with temperature

@@ -42,7 +42,7 @@ XMen    sb en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u 
 XMt_n   tselb tsel vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMt_p   tselb tsel vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-*** class ladder, rppd, 10 uA while tsel = 1: vptat's thresholds follow vdd as before
+*** class ladder, rppd, 10 uA while tsel = 1: vptat's thresholds follow vdd
 * taps: T_hot less its hysteresis, T_cold
 XMtl    tl tselb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XRt1    tl rh_b vss rppd w=0.5u l=96.8u
