@@ -33,4 +33,28 @@ Xdivl  vdd vss refd log_rstn clk_log tspc_div4
 Xwin   vdd vss vtune vptat tsel en lo hi ib_cmp vref win_comp
 Xdrv   vdd vss bufp bufn lanep lanen en ib_drv lane_driver
 
+* estimated wires between the blocks, about 0.15 fF/um on metal 2 to 4 with neighbours; the
+* tank's own 150 um are in vco
+Cw_bufp  bufp vss 15f      $ 100 um: vco_buf to cml_div2 and the lane driver
+Cw_bufn  bufn vss 15f
+Cw_clk2g clk2g vss 12f     $ 80 um: cml2cmos to tspc_div8 and ref_buf
+Cw_ref   ref vss 5f        $ 30 um: ref_buf to the sampler, beside it
+Cw_refb  refb vss 5f
+Cw_pulse pulse vss 5f
+Cw_refd  refd vss 15f      $ 100 um: ref_buf to the retimer, pfd and the logic's /4
+Cw_fdiv  fdiv vss 8f       $ 50 um: tspc_div8 to pfd and the counter's /4
+Cw_vtune vtune vss 20f     $ 130 um: filter to vco and win_comp
+Cw_vref  vref vss 15f      $ 100 um: win_comp to the filter's taps
+Cw_vptat vptat vss 15f
+Cw_gear  gear vss 15f      $ the logic's controls: 100 um each
+Cw_iso   iso vss 15f
+Cw_ibvco ib_vco vss 30f    $ bias lines, 200 um each
+Cw_ibbuf ib_buf vss 30f
+Cw_ibdiv ib_div vss 30f
+Cw_ibcvt ib_cvt vss 30f
+Cw_ibdrv ib_drv vss 30f
+Cw_ibss  ib_ss vss 30f
+Cw_ibfll ib_fll vss 30f
+Cw_ibcmp ib_cmp vss 30f
+
 .ends haglo
