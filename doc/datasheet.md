@@ -88,6 +88,21 @@ The blocks (schematic figures at tt unless stated):
 | win_comp | vdd vss vtune vptat tsel en lo hi ib vref | thresholds 0.415 / 0.741 V on vtune at tt, 27 C (-0.85 / -0.93 mV/C, within 2 mV over 1.14..1.26 V) from pMOS V_SG references, and 0.53 / 0.70 V on vptat (tsel = 1), ratios of vdd; vref (V_hi's reference, 0.732 V at tt through 10 kohm) to the filter; inputs see gates only |
 | lane_driver | vdd vss inp inn outp outn en ib | input 25 fF a side; lane as above; back 44 ns after en rises |
 
+The logic, rtl/haglo_ctrl.sv (`haglo_ctrl`), beside the analog top level:
+
+| Port | Direction | Width | Use |
+|---|---|---|---|
+| clk_log | in | 1 | the logic's clock, the analog's clk_log (ref/4) |
+| rst_n | in | 1 | asynchronous reset, active low, released through a synchroniser |
+| clk_cnt | in | 1 | the counter's clock, the analog's clk_cnt (VCO/64) |
+| lo, hi, act | in | 1 each | from win_comp and fll_pump; asynchronous, each through a two-flop synchroniser |
+| addr, wdata, we | in | 4, 8, 1 | register bus, synchronous to clk_log |
+| rdata | out | 8 | register bus, registered |
+| cb, fb | out | 5, 15 | coarse code (binary) and fine bank (thermometer) to the VCO |
+| iso, preset, psel0, psel1, tsel, gear, fll_en, act_clr, en, pd | out | 1 each | the analog controls of the same names |
+| div_rstn, cnt_rstn, log_rstn | out | 1 each | resets of the /8 with the PFD, the counter's /4 and the logic's /4 |
+| locked, band_fail, lost, fine_exhausted, standby | out | 1 each | status pins, as STATUS reads them |
+
 ## Register map
 
 The logic (rtl/, `haglo_ctrl`) runs on clk_log = ref/4. Its bus is synchronous to clk_log: a
