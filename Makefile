@@ -9,7 +9,7 @@ RUNS ?= build/runs
 JOBS ?= 1
 STAMP := build/.setup
 
-.PHONY: setup loop check spur gain blocks params crossings test unit signoff pending plots clean layout layout-png extract
+.PHONY: setup loop check spur gain blocks params crossings test unit signoff pending plots clean layout layout-png extract flow
 
 $(STAMP): requirements.txt
 	@mkdir -p build
@@ -51,6 +51,10 @@ params: $(STAMP) extract
 # (JOBS=N runs N benches side by side, one ngspice a core)
 crossings: $(STAMP)
 	$(PYTHON) scripts/crossings.py --out $(RUNS)/crossings --jobs $(JOBS) --doc doc/crossings.md
+
+# the logic through the kit's stock OpenROAD flow to its routed layout, then its slack at slow and fast
+flow:
+	$(PYTHON) flow/run.py --out $(RUNS)/flow
 
 unit: $(STAMP)
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,38 @@
+# haglo_ctrl through OpenROAD-flow-scripts on ihp-sg13g2 (flow/run.py passes DESIGN_CONFIG and WORK_HOME)
+HAGLO_ROOT := $(abspath $(dir $(DESIGN_CONFIG))..)
+
+export DESIGN_NAME     = haglo_ctrl
+export DESIGN_NICKNAME = haglo_ctrl
+export PLATFORM        = ihp-sg13g2
+
+# yosys's built-in read_slang reads the SystemVerilog, on one thread
+export VERILOG_FILES      = $(sort $(wildcard $(HAGLO_ROOT)/rtl/*.sv))
+export SYNTH_HDL_FRONTEND = slang
+export SYNTH_SLANG_ARGS   = --threads 1
+export SDC_FILE           = $(HAGLO_ROOT)/flow/haglo_ctrl.sdc
+# the SDC's tighter clock, clk_cnt at 12.5 ns (the flow's own parse misses a Tcl variable)
+export ABC_CLOCK_PERIOD_IN_PS = 12500
+
+# floorplan: a small block, room for hold buffers
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY    = 0.60
+export MAKE_TRACKS      = $(HAGLO_ROOT)/flow/make_tracks.tcl
+export FASTROUTE_TCL    = $(HAGLO_ROOT)/flow/fastroute.tcl
+
+# both corners repaired in one session; signoff's figures load one at a time
+export CORNERS           = slow fast
+export SLOW_LIB_FILES    = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES    = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# Liberty's fanout limit of 8 binds the tree's leaves; the root needs a buffer distance
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# timing repair after the tree with the SDC read again on propagated clocks
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(HAGLO_ROOT)/flow/post_cts.tcl
+export HAGLO_SDC              = $(SDC_FILE)
+
+# fill without decaps: placed before detailed routing, they route clean
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

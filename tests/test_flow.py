@@ -1,0 +1,81 @@
+"""haglo/flow_reports.py: the logic flow's reports read into figures (bench flow)."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from haglo import flow_reports as fr  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "flow"
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+def test_a_corner_report_gives_its_slack():
+    f = fr.corner_report(case("figures_slow.txt"))
+    assert f["corner"] == "slow"
+    assert f["setup_slack_ns"] == pytest.approx(2.4817)
+    assert f["hold_slack_ns"] == pytest.approx(0.1032)
+    t = fr.corner_report(case("figures_typ.txt"), typical=True)
+    assert (t["cells"], t["core_area_um2"], t["antenna_violations"]) == (1790, 26432.6, 0)
+
+
+def test_a_corner_report_with_a_line_missing_or_garbled_fails():
+    with pytest.raises(fr.ReportError):
+        fr.corner_report(case("figures_slow.txt"), typical=True)   # no cells, area, antennas
+    with pytest.raises(fr.ReportError):
+        fr.corner_report(case("figures_garbled.txt"))              # -nan
+    with pytest.raises(fr.ReportError):
+        fr.corner_report("")
+    with pytest.raises(fr.ReportError):
+        fr.corner_report(case("figures_slow.txt") + "hold_slack_ns 0.5\n")
+
+
+def test_no_constrained_path_is_no_slack():
+    with pytest.raises(fr.ReportError):
+        fr.corner_report(case("figures_no_path.txt"))
+
+
+def test_the_derate_is_the_smaller_side_in_either_order():
+    assert fr.derate_pct([1.05, 1.0499999], [0.95, 0.9500001]) == pytest.approx(5.0)
+    assert fr.derate_pct([1.05], [0.97]) == pytest.approx(3.0)
+    assert fr.derate_pct([1.03], [0.95]) == pytest.approx(3.0)
+    assert fr.derate_pct([1.05, 1.02], [0.95]) == pytest.approx(2.0)
+    assert fr.derate_pct([1.02, 1.05], [0.95]) == pytest.approx(2.0)
+    with pytest.raises(fr.ReportError):
+        fr.derate_pct([], [0.95])
+
+
+def test_check_setup_must_be_clean():
+    fr.check_setup(case("check_setup_clean.txt"))
+    with pytest.raises(fr.ReportError):
+        fr.check_setup(case("check_setup_unconstrained.txt"))
+
+
+def test_route_violations_of_the_last_run():
+    assert fr.route_violations(case("route_clean.log"), "") == 0
+    assert fr.route_violations(case("route_rerun.log"), case("route_drc_two.rpt")) == 2
+
+
+def test_route_violations_that_disagree_or_did_not_finish_fail():
+    with pytest.raises(fr.ReportError):
+        fr.route_violations(case("route_clean.log"), case("route_drc_two.rpt"))
+    with pytest.raises(fr.ReportError):
+        fr.route_violations(case("route_rerun.log"), "")
+    with pytest.raises(fr.ReportError):
+        fr.route_violations(case("route_unfinished.log"), "")
+    with pytest.raises(fr.ReportError):
+        fr.route_violations("", "")
+
+
+def test_total_power():
+    assert fr.total_power_mw(case("power_typ.txt")) == pytest.approx(1.94)
+    with pytest.raises(fr.ReportError):
+        fr.total_power_mw(case("power_garbled.txt"))
+    with pytest.raises(fr.ReportError):
+        fr.total_power_mw("")
