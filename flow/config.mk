@@ -13,9 +13,9 @@ export SDC_FILE           = $(HAGLO_ROOT)/flow/haglo_ctrl.sdc
 # the SDC's tighter clock, clk_cnt at 12.5 ns (the flow's own parse misses a Tcl variable)
 export ABC_CLOCK_PERIOD_IN_PS = 12500
 
-# floorplan: a small block, room for hold buffers
-export CORE_UTILIZATION = 35
-export PLACE_DENSITY    = 0.60
+# floorplan: cells on 55 % of the core, at most 70 % in any bin of placement
+export CORE_UTILIZATION = 55
+export PLACE_DENSITY    = 0.70
 export MAKE_TRACKS      = $(HAGLO_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL    = $(HAGLO_ROOT)/flow/fastroute.tcl
 

@@ -69,6 +69,12 @@ if { $corner == "typ" } {
   puts $out "core_area_um2 [expr {double([$core dx]) * [$core dy] / $dbu / $dbu}]"
   set ant [check_antennas -report_file $::env(HAGLO_ANTENNA)]
   puts $out "antenna_violations $ant"
+
+  # power with both clocks at their nominal 62.5 MHz (250 MHz / 4, 4 GHz / 64) and OpenSTA's
+  # default activity (each input 0.1 toggles a cycle)
+  create_clock -name clk_log -period 16.0 [get_ports clk_log]
+  create_clock -name clk_cnt -period 16.0 [get_ports clk_cnt]
+  set_propagated_clock [all_clocks]
   sta::redirect_file_begin $::env(HAGLO_POWER)
   report_power
   sta::redirect_file_end

@@ -8,9 +8,11 @@ and prints the figures as `name = number`. Run by signoff as a command bench, or
 
     python3 flow/run.py                    # the whole flow, then the figures
     python3 flow/run.py --figures-only     # the figures again on the last build/flow
+    python3 flow/run.py --figures-only --png doc/flow_layout.png   # and the layout's picture
 """
 
 import argparse
+import io
 import os
 import pathlib
 import resource
@@ -24,9 +26,12 @@ sys.path.insert(0, str(ROOT))
 from haglo import flow_reports  # noqa: E402
 
 WORK = ROOT / "build" / "flow"
-RESULTS = WORK / "results" / "ihp-sg13g2" / "haglo_ctrl" / "base"
-LOGS = WORK / "logs" / "ihp-sg13g2" / "haglo_ctrl" / "base"
-REPORTS = WORK / "reports" / "ihp-sg13g2" / "haglo_ctrl" / "base"
+
+
+def folders(work):
+    """The flow's results, logs and reports under its work folder."""
+    tail = pathlib.Path("ihp-sg13g2") / "haglo_ctrl" / "base"
+    return work / "results" / tail, work / "logs" / tail, work / "reports" / tail
 
 # the kit's Liberty at each corner, and the RC scale of its extraction there: max RC at slow,
 # min RC at fast, about 11 % from the flow's nominal rules as sign-off extracts them
@@ -65,22 +70,23 @@ def one_thread_env():
     return env
 
 
-def run_flow(flow_home, out):
+def run_flow(flow_home, work, out):
     """The stock flow from a clean work folder to 6_final, its output in out/flow.log."""
-    shutil.rmtree(WORK, ignore_errors=True)
-    WORK.mkdir(parents=True)
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
     cmd = ["make", "-C", str(flow_home), f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
-           f"WORK_HOME={WORK}", "NUM_CORES=1", "finish"]
+           f"WORK_HOME={work}", "NUM_CORES=1", "finish"]
     with open(out / "flow.log", "w") as log:
         done = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, env=one_thread_env())
     if done.returncode != 0:
         raise SystemExit(f"flow: the stock flow failed (exit {done.returncode}), see {out / 'flow.log'}")
+    results = folders(work)[0]
     for name in ("6_final.odb", "6_final.gds"):
-        if not (RESULTS / name).is_file():
+        if not (results / name).is_file():
             raise SystemExit(f"flow: the flow ended without {name}")
 
 
-def time_corner(corner, platform, out):
+def time_corner(corner, platform, results, out):
     """flow/report.tcl on the routed design at one corner; its report's figures."""
     lib, rc = CORNERS[corner]
     files = {key: out / f"{stem}_{corner}{ext}" for key, stem, ext in (
@@ -94,7 +100,7 @@ def time_corner(corner, platform, out):
     env.update({
         "HAGLO_CORNER": corner,
         "HAGLO_LIB": str(platform / "lib" / lib),
-        "HAGLO_ODB": str(RESULTS / "6_final.odb"),
+        "HAGLO_ODB": str(results / "6_final.odb"),
         "HAGLO_SDC": str(ROOT / "flow" / "haglo_ctrl.sdc"),
         "HAGLO_RCX_RULES": str(platform / "rcx_patterns.rules"),
         "HAGLO_RC_SCALE": str(rc),
@@ -112,35 +118,63 @@ def time_corner(corner, platform, out):
     return figures
 
 
+def layout_png(path, reports, figures):
+    """The flow's own picture of the routed design, made small, with its figures as title."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    picture = reports / "final_routing.webp.png"
+    if not picture.is_file():
+        raise SystemExit(f"flow: no {picture}")
+    fig, ax = plt.subplots(figsize=(5, 5.3), dpi=110)
+    ax.imshow(plt.imread(str(picture)), interpolation="antialiased")
+    ax.set_axis_off()
+    ax.set_title(f"haglo_ctrl routed on SG13G2: {figures['cells']} cells, "
+                 f"{figures['core_area_um2']:.0f} um2 core\n(python3 flow/run.py, 6_final)", fontsize=9)
+    fig.tight_layout()
+    drawn = io.BytesIO()
+    fig.savefig(drawn, format="png")
+    plt.close(fig)
+    # 64 colours keep the committed picture small (Pillow comes with matplotlib)
+    from PIL import Image
+    Image.open(drawn).convert("RGB").quantize(colors=64).save(path, optimize=True)
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", "build/runs/flow"), help="run folder")
     ap.add_argument("--figures-only", action="store_true", help="time the last build/flow again")
+    ap.add_argument("--png", help="also draw the routed layout's picture into this PNG")
+    ap.add_argument("--work", default=str(WORK.relative_to(ROOT)),
+                    help="the flow's work folder, project-relative (default build/flow)")
     args = ap.parse_args()
     out = pathlib.Path(args.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     flow_home, platform = tools()
+    work = ROOT / args.work
+    results, logs, reports = folders(work)
 
     # synthesis to the routed, filled design
     start, cpu = time.time(), cpu_seconds()
     if not args.figures_only:
-        say(f"the stock flow in {WORK.relative_to(ROOT)}, one core")
-        run_flow(flow_home, out)
+        say(f"the stock flow in {args.work}, one core")
+        run_flow(flow_home, work, out)
         say(f"flow done: {cpu_seconds() - cpu:.0f} s of CPU, {time.time() - start:.0f} s")
 
     # the router's violations and the antenna check on the final design
-    drc = REPORTS / "5_route_drc.rpt"
-    route_log = LOGS / "5_2_route.log"
+    drc = reports / "5_route_drc.rpt"
+    route_log = logs / "5_2_route.log"
     for path in (drc, route_log):
         if not path.is_file():
-            raise SystemExit(f"flow: no {path.relative_to(ROOT)}")
+            raise SystemExit(f"flow: no {path}")
     drt = flow_reports.route_violations(route_log.read_text(), drc.read_text())
 
     # slack at each corner, one Liberty at a time; the layout's figures at typical
     figures = {}
     for corner in ("slow", "fast", "typ"):
         say(f"timing the routed design at {corner}")
-        figures[corner] = time_corner(corner, platform, out)
+        figures[corner] = time_corner(corner, platform, results, out)
     slow, fast, typ = figures["slow"], figures["fast"], figures["typ"]
 
     # the figures
@@ -161,6 +195,8 @@ def main():
     }
     for name, value in shown.items():
         print(f"{name} = {value}")
+    if args.png:
+        layout_png(args.png, reports, shown)
 
 
 if __name__ == "__main__":
