@@ -21,12 +21,12 @@ read_spef $::env(HAGLO_SPEF)
 puts $out "corner $corner"
 puts $out "rc_scale $rc"
 
-# constraints as read: a clean check_setup, or the slack leaves paths out
+# check the constraints as read: a warning means paths left out of the slack
 sta::redirect_file_begin $::env(HAGLO_CHECK)
 check_setup -verbose
 sta::redirect_file_end
 
-# worst setup and hold slack (recovery and removal included)
+# report the worst setup and hold slack (recovery and removal included)
 puts $out "setup_slack_ns [expr {[sta::worst_slack_cmd max] * 1e9}]"
 puts $out "hold_slack_ns [expr {[sta::worst_slack_cmd min] * 1e9}]"
 sta::redirect_file_begin $::env(HAGLO_PATHS)
@@ -34,7 +34,7 @@ report_checks -path_delay max -group_path_count 3 -format full_clock_expanded -d
 report_checks -path_delay min -group_path_count 3 -format full_clock_expanded -digits 3
 sta::redirect_file_end
 
-# the derate as applied: the worst clk_log register path's arrival with and without it
+# measure the derate as applied: the worst clk_log register path's arrival with and without it
 proc path_arrival { kind from to } {
   set ends [find_timing_paths -path_delay $kind -from $from -to $to -path_group clk_log \
               -group_path_count 1]
@@ -53,7 +53,7 @@ puts $out "late_derate [expr {[lindex $late 0] / [lindex $late0 0]}]"
 puts $out "early_derate [expr {[lindex $early 0] / [lindex $early0 0]}]"
 read_sdc $::env(HAGLO_SDC)
 
-# the layout's figures once, at the typical corner: cells, core area, antennas, power
+# count cells, core area, antennas and power once, at the typical corner
 if { $corner == "typ" } {
   set block [ord::get_db_block]
   set cells 0
@@ -70,7 +70,7 @@ if { $corner == "typ" } {
   set ant [check_antennas -report_file $::env(HAGLO_ANTENNA)]
   puts $out "antenna_violations $ant"
 
-  # power with both clocks at their nominal 62.5 MHz (250 MHz / 4, 4 GHz / 64) and OpenSTA's
+  # report power with both clocks at their nominal 62.5 MHz (250 MHz / 4, 4 GHz / 64) and OpenSTA's
   # default activity (each input 0.1 toggles a cycle)
   create_clock -name clk_log -period 16.0 [get_ports clk_log]
   create_clock -name clk_cnt -period 16.0 [get_ports clk_cnt]

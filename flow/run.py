@@ -155,14 +155,14 @@ def main():
     work = ROOT / args.work
     results, logs, reports = folders(work)
 
-    # synthesis to the routed, filled design
+    # run the stock flow from synthesis to the routed, filled design
     start, cpu = time.time(), cpu_seconds()
     if not args.figures_only:
         say(f"the stock flow in {args.work}, one core")
         run_flow(flow_home, work, out)
         say(f"flow done: {cpu_seconds() - cpu:.0f} s of CPU, {time.time() - start:.0f} s")
 
-    # the router's violations and the antenna check on the final design
+    # read the detailed router's violations from its log and DRC report
     drc = reports / "5_route_drc.rpt"
     route_log = logs / "5_2_route.log"
     for path in (drc, route_log):
@@ -170,14 +170,14 @@ def main():
             raise SystemExit(f"flow: no {path}")
     drt = flow_reports.route_violations(route_log.read_text(), drc.read_text())
 
-    # slack at each corner, one Liberty at a time; the layout's figures at typical
+    # time the routed design at each corner, one Liberty at a time; the layout's figures at typical
     figures = {}
     for corner in ("slow", "fast", "typ"):
         say(f"timing the routed design at {corner}")
         figures[corner] = time_corner(corner, platform, results, out)
     slow, fast, typ = figures["slow"], figures["fast"], figures["typ"]
 
-    # the figures
+    # print the figures (antennas from check_antennas on 6_final)
     shown = {
         "setup_slack_slow_ns": round(slow["setup_slack_ns"], 4),
         "hold_slack_slow_ns": round(slow["hold_slack_ns"], 4),
