@@ -79,3 +79,12 @@ def test_total_power():
         fr.total_power_mw(case("power_garbled.txt"))
     with pytest.raises(fr.ReportError):
         fr.total_power_mw("")
+
+
+def test_the_script_fails_on_a_work_folder_with_no_reports(tmp_path):
+    import subprocess
+    done = subprocess.run([sys.executable, str(ROOT / "flow" / "run.py"), "--figures-only",
+                           "--work", str(tmp_path / "empty"), "--out", str(tmp_path / "out")],
+                          capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode != 0
+    assert " = " not in done.stdout
