@@ -10,7 +10,7 @@ export VERILOG_FILES      = $(sort $(wildcard $(HAGLO_ROOT)/rtl/*.sv))
 export SYNTH_HDL_FRONTEND = slang
 export SYNTH_SLANG_ARGS   = --threads 1
 export SDC_FILE           = $(HAGLO_ROOT)/flow/haglo_ctrl.sdc
-# the SDC's tighter clock, clk_cnt at 12.5 ns (the flow's own parse misses a Tcl variable)
+# ABC maps for the tighter clock, clk_cnt's 12.5 ns (the flow would take the SDC's first period)
 export ABC_CLOCK_PERIOD_IN_PS = 12500
 
 # floorplan: cells on 55 % of the core, at most 70 % in any bin of placement
@@ -19,7 +19,7 @@ export PLACE_DENSITY    = 0.70
 export MAKE_TRACKS      = $(HAGLO_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL    = $(HAGLO_ROOT)/flow/fastroute.tcl
 
-# both corners repaired in one session; signoff's figures load one at a time
+# both corners repaired in one session; flow/run.py times them one at a time
 export CORNERS           = slow fast
 export SLOW_LIB_FILES    = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES    = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
