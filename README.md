@@ -112,79 +112,35 @@ transistors takes over 30 minutes of one core a corner:
   deck at 16 x f_ref, the pump side isolated); the later check run gives the same within
   0.1 mW at tt (check_power_mw).
 
-More figures of bench blocks (from the previous landing's CI run, on the schematic detector with
-7.6 fF coupling caps, at -40 / 27 / 125 C of each corner; the detector's figures on the extraction
-are in doc/failures.md and signoff/sspd.toml):
+Bench blocks measures every block at the corner's process and supply at -40, 27 and 125 C, each
+part on its own deck under bench/ (bench/parts/ reads them):
 
-- VCO: the band table from one vtune sweep a band and temperature with the cycles counted, at
-  fine code 7, on a grid of 0.22 V and 0.25 to 1.00 V in 25 mV steps; K_vco peaks at 155 to 170
-  MHz/V in the band nearest 4 GHz at every corner and temperature and stays within 0.8 of its
-  peak over about 0.33..0.78 V at tt, 27 C (the stretch moves about -0.9 mV/C); fine unit 1.03 /
-  1.01 / 0.92 MHz at tt; the unit's capacitance ramps 10..90 % in 1.92 us at tt, 2.80 at slow,
-  1.32 at fast; tank coefficient -0.236 (tt), -0.212 (slow), -0.247 (fast) MHz/C; bench vco
-  shows 35.7 mV p-p of 8 GHz ripple on vtune through the filter (listed, vco_ripple_g7); the
-  sweeps run with vtune on the loop filter, so the table holds the shift that ripple causes
-  (+352 ppm, 1.41 MHz or 8.6 mV of vtune at band 14, 0.6 V, 27 C at tt, against vtune held).
-- Detector (driven at the tank amplitude the VCO part measured): K_pd 1.81 / 1.81 / 1.99 uA/rad
-  at tt, 1.59 / 1.54 / 1.52 at slow, 2.15 / 2.05 / 2.47 at fast (K_pd x R 0.0143 to 0.0193, slow
-  / fast 0.914 at 27 C); x8.6 to x10.5 in gear; offset at the lock phase +10 to +63 nA, its drift
-  from -40 to 125 C within 22 nA at each corner; clip 1.42 to 2.45 uA (gear 1: 11.8 to 21.7 uA,
-  0.94 to 0.99 of its requirement at slow, listed sspd_clip_cold); the gear's release -2.2 to
-  10.1 fC.
-- Filter: R 8.48 kohm, R in gear 2.68 kohm, C1 31.1 pF, C2 2.06 pF at tt (R 9.32 / 7.64 kohm at
-  slow / fast); preset taps 0.600 / 0.788 / 0.954 of vref (hot / mid / cold): 0.439 / 0.577 /
-  0.698 V at tt, 27 C.
-- Helper: dead zone 1.90 ns at tt (2.32 to 2.48 slow, 1.52 to 1.54 fast); FLL pump 16.4 uA at
-  tt; t_reset 414 ps at tt (575 slow, 309 fast); the /8's release, refd to its first edge,
-  0.71 ns at tt; the retimer 175 ps and the PFD's ref-path delay 761 ps at tt (959 slow, 625
-  fast).
-- Window: V_lo / V_hi 0.467 / 0.798, 0.415 / 0.741, 0.321 / 0.638 V at -40 / 27 / 125 C at tt
-  (0.520 / 0.884 to 0.371 / 0.716 at slow, 0.408 / 0.704 to 0.266 / 0.556 at fast), from a pMOS
-  V_SG reference (vref) that moves 0.9 to 4.9 mV over 1.14..1.26 V; static hysteresis 4.4 to
-  12.4 mV; the class thresholds on vptat stay ratios of vdd (0.530 / 0.700 V at tt).
-- Model: the rows over every lock point in the window at every fine code 0..15 (about 1900 a
-  corner); the bandwidth 3.00..4.47 / 2.96..4.62 / 3.23..5.07 MHz at tt / slow / fast, inside
-  the design band 2.9..5.2 MHz with no gain code (scripts/gain_code.py judged the plan's 2-bit
-  code on the detector before: it could not hold the band, doc/failures.md); geared margin 55.7
-  / 43.5 / 55.7 deg (plan >= 40 deg).
-- Logic around the model (bench/logic_runs.py, cocotb and Icarus): nine ramp runs, both ways
-  from the least and the largest band residual, from each class's inner edges and once from a
-  lock point on V_lo set by register override; 0 to 12 / 13 / 12 fine steps a run, none ending
-  with fine_exhausted high, least room 2.65 / 2.86 / 2.55 MHz at 3.9 GHz (3.08 / 3.32 / 2.96 at
-  4.1 GHz) at tt / slow / fast; the wake at 32 restart phases from -30, 27 and 115 C, 10 C
-  warmer and colder.
-- VCO start after a wake (bench/blocks_vco_start.sp, bench/parts/start.py): 160 ns from
-  standby's operating point at each temperature, the band nearest 4 GHz at 0.6 V; the tail within
-  1 % of its settled current from 12 ns after en (14 ns at slow), 99.95 to 99.98 % of it at 64 ns
-  when the pump connects; the frequency at most 132 kHz off its settled value after 64 ns (the
-  loads' coupling and the section-B gates settling); the gate filter's pole 26 / 19 / 30 kHz at
-  tt / slow / fast, 27 C; the VCO alone draws 0.17 to 0.28 mA with en low (its bias diode, the
-  varactors' bias divider and the coarse bank's pull-ups). The figures are of 250 ns runs by
-  hand; the part now runs 160 ns (about 440 s of CPU a corner), as the frequency is within 10 kHz
-  of its settled value 150 ns after en. The wake's timers follow from it: the pump connects 64 ns after en
-  (PUMP_CYC 4; the VCO is settled from 14 ns, the lane driver needs 44 ns), the gear holds 0.5 us
-  (GEAR_CYC 32), well past the start's 100 ns.
-- CPU: about 13 minutes of one core a corner with nine runs side by side (the VCO part about
-  190 s, the detector about 190 s, the helper about 60 s, the ramp and wake runs about 160 s).
+- VCO: the band table from one vtune sweep a band and temperature with vtune on the loop filter
+  (so the tank's second harmonic on the varactors' wells, +352 ppm at band 14, 0.6 V, 27 C at tt,
+  is in it), the fine unit and its capacitance's ramp, the tank's temperature coefficient;
+- the VCO's start after a wake (bench/blocks_vco_start.sp): tail current, frequency and amplitude
+  for 160 ns after `en` rises from standby's operating point, at a fixed 5 ps step;
+- detector (driven at the tank amplitude the VCO part measured): K_pd about the lock phase in
+  each gear, its offset and clip, the gear's release charge;
+- filter: R, R in gear, C1, C2, the preset taps and the standby leakage onto vtune;
+- helper: the dead zone, the FLL pump's current, the PFD's reset time, the /8's release;
+- window: the thresholds on vtune and on vptat, their hysteresis, vref;
+- noise: the VCO's impulse sensitivity from 24 charge kicks and .noise at the cycle's bias
+  points, and the in-band sources (see Noise estimates).
 
-More figures of bench loop (the previous landing's CI run, schematic detector; the settling run 600 ns with the gear for its first
-300 ns): bands 15 / 13 / 16 at tt / slow / fast, lock vtune 0.522 / 0.515 / 0.568 V; no FLL
-pump pulse in the whole settling run at any corner; the model's /16 edges 824 / 961 ps after
-the sampling instant, as the settling run's. CPU: bench loop 906 to 1151 s of one core a corner
-by hand (the settling run 630 to 754 s at a largest step of 10 ps, which its Verilog-A
-oscillator's integrated phase allows: against 5 ps at tt the trajectories agree within 0.46 ps,
-against 4 ps at slow within 0.21 ps), bench check 549 to 709 s. Runs that do not wait for each
-other go side by side (at most three ngspice runs at once): the free runs at codes 8 and 24, the
-model's parameter runs beside the settling run, bench check's two check runs; at tt by hand
-bench loop took 1058 s of wall time (1282 s one run after another) and bench check 536 s (853).
+The model's rows then run over every lock point in the comparators' window at every fine code
+0..15 (about 1900 a corner), and the logic in Icarus runs the ramp and the wake around the model
+(bench/logic_runs.py). The figures of the clean-clone sign-off run that no row reads (K_vco, the
+band in use, the geared margin, the jitter by source, the check runs' power and ratio, the logic's
+lock times) are in doc/datasheet.md, "Other figures"; every figure of a bench is in its log
+(build/signoff/haglo/spec/BENCH/CORNER/command.log after `make test`).
 
 ![Lock transient](doc/lock_transient.png)
 ![Tuning curves](doc/tuning_curves.png)
 
 Both PNGs are made by scripts/plots.py; each footer names its run. The lock transient is bench
 loop at tt (as `make loop` runs it; this one from the clean-clone sign-off run's folder): the
-settling run (the VCO and dividers fitted, the rest schematic) and the model from the same start
-(model_error_pct 8.4 %).
+settling run (the VCO and dividers fitted, the rest schematic) and the model from the same start.
 
 ## The drawn detector
 
@@ -218,23 +174,22 @@ in use is fitted to the transistor VCO at the corner (bench/parts/oscillator.py:
 vtune 0.25..0.95 V, amplitude, the tank's R_p || C_t a side from the coil's L and Q, and its
 phase's response to injected charge h(theta), fitted to 24 charge kicks on the transistor VCO),
 then bias, ref_buf, sspd, loop_filter and that Verilog-A oscillator (veriloga/vco_phase.va,
-loaded by vco_buf and the CML /2 as in the PLL) run 40 reference cycles from the lock point, once
-with the loop closed and once with vtune held. Over the last 16 cycles the oscillator's own phase
-is fitted to a cubic trend and tones at 1 to 4 x f_ref; a tone of phase amplitude A gives
-sidebands of J1(A)/J0(A). spur_dbc is the largest tone of the closed run, which holds both paths
-(vtune's ripple through K_vco, and the sampler's kickback on the tank through h); the held run
-gives the kick path alone (spur_kick_dbc), and vtune's tones times K_vco the ripple path
-(spur_ripple_dbc). By hand (`python3 bench/spur.py --corner C --out DIR`, extracted detector):
--75.9 / -72.1 / -79.1 dBc at tt / slow / fast (ripple path -75.6 / -75.9 / -75.5, kick path
--77.7 / -76.0 / -77.9, vtune ripple 1.2 to 1.3 mV), against -42 (stretch -45). Checked once at tt
+loaded by vco_buf and the CML /2 as in the PLL) run 28 reference cycles from the lock point with
+the loop closed. Over the last 16 cycles the oscillator's own phase is fitted to a cubic trend and
+tones at 1 to 4 x f_ref; a tone of phase amplitude A gives sidebands of J1(A)/J0(A). spur_dbc is
+the largest tone, which holds both paths (vtune's ripple through K_vco, and the sampler's
+kickback on the tank through h); vtune's tones times K_vco give the ripple path
+(spur_ripple_dbc). The row's figures are in Results; by hand, `python3 bench/spur.py --corner C
+--out DIR --held` adds the same run with vtune held, the kick path alone (spur_kick_dbc: -77.7 /
+-76.0 / -77.9 dBc at tt / slow / fast, on the extracted detector with 40 cycles). Checked once at tt
 against the same run with the transistor VCO, coil and vco_buf in the oscillator's place
 (`--transistors`, phase from the tank's zero crossings): -73.0 dBc, its largest tone at 2 f_ref,
 against -75.9 with the fitted oscillator; its vtune carries the varactors' 8 GHz ripple (36.5 mV
 p-p, G7), which no Verilog-A oscillator makes.
 
 The fit is judged by two rows of the project's own on bench spur: va_f_fit (the largest frequency
-error over the window, at most 0.2 %) and va_kvco_fit (the largest K_vco error, at most 5 %):
-0.015 / 0.017 / 0.016 % and 0.77 / 1.35 / 1.89 % by hand at tt / slow / fast. Bench loop's
+error over the window, at most 0.2 %) and va_kvco_fit (the largest K_vco error, at most 5 %), in
+Results. Bench loop's
 settling run uses the same module with the tank's and the kick's parameters at their defaults
 (0), fitted there to the whole deck's free runs.
 
@@ -274,6 +229,31 @@ moves by at most 0.4 dB. Leeson's formula with the tank's Q of 10, F = 2 and the
 the same run gives -123.9 dBc/Hz at tt, 27 C.
 
 ![Phase noise by source (estimate)](doc/phase_noise.png)
+
+## The logic's layout
+
+Bench flow (`python3 flow/run.py`; `make flow` writes to build/runs/flow) takes rtl/*.sv, top
+haglo_ctrl, through the kit's stock OpenROAD-flow-scripts ($FLOW_HOME, platform ihp-sg13g2) in
+build/flow/ on one core, with flow/config.mk and flow/haglo_ctrl.sdc. The steps that run are the
+flow's `make finish`: synthesis with yosys's built-in read_slang, floorplan at 55 % utilisation
+with the power grid, placement, the clock tree (clusters of 8, buffers every 100 um), timing
+repair at both corners after the tree (flow/post_cts.tcl reads the SDC again on the built tree),
+global and detailed routing with antenna repair, fill cells without decaps, and the final report
+with OpenRCX and the merged GDS. The flow's `make lvs` fails as installed and is not run; its
+KLayout DRC (`make drc`) is not run either; no GDS is committed. The script then times 6_final
+once at each corner with that corner's Liberty alone, as sign-off does: slow (1.08 V, 125 C)
+with the extraction's RC x1.11, fast (1.32 V, -40 C) x0.89, on propagated clocks with the SDC's
+5 % derate early and late on cells and nets. route_violations is the detailed router's count
+after its last pass plus check_antennas on 6_final. A missing or garbled report, a check_setup
+warning or a slack with no constrained path stops the script with an error.
+
+clk_log is constrained at 14 ns (71.4 MHz against at most 64.06 MHz), clk_cnt at 12.5 ns (80 MHz,
+above band search's 72 MHz); the two are asynchronous, their crossings through the synchronisers
+bounded to 12.5 ns with no hold check; lo, hi, act and rst_n are bounded to 3 ns to their first
+flop. The routed logic's cells, area and power (an estimate at typical with OpenSTA's default
+activity, not a workload) are in doc/datasheet.md, "Other figures".
+
+![The routed logic](doc/flow_layout.png)
 
 ## Status
 

@@ -749,3 +749,17 @@ One entry a failure met while designing: what failed, its cause, its fix. Newest
   (by hand, model/rows.py and bench/logic_runs.py): geared margin 50.4 / 43.4 / 51.1 deg,
   ungeared rows within 0.1 deg and 0.01 MHz, wake error 1.98 / 4.38 / 3.30 ps (2.02 / 4.53 /
   3.30 before), ramp error unchanged; the filter's standby leakage at 125 C moves 0 to -27 pA.
+
+## The logic's flow
+
+- **The SDC left the asynchronous inputs unconstrained:** the first flow run's check_setup
+  listed three unconstrained endpoints (the first flops of lo's, hi's and act's synchronisers),
+  four inputs with no delay (lo, hi, act, rst_n) and one output (log_rstn), whose paths were in
+  no slack. Cause: a set_max_delay from a port with no input delay leaves the path unclocked,
+  and check_setup counts its endpoint as unconstrained. Fix: a nominal clk_log delay of 0 on
+  those inputs and on log_rstn, with set_max_delay 3 ns -ignore_clock_latency and
+  set_false_path -hold over them; check_setup is clean, and flow/run.py stops on any
+  check_setup warning.
+- **OpenROAD crashed reading a path's points:** get_property on a path end's points from
+  find_timing_paths stops OpenROAD 26Q2 with a segmentation fault. Fix: flow/report.tcl reads the
+  path end's data_arrival_time instead.
