@@ -17,6 +17,7 @@ KNOWN = TB / "known_misses.txt"
 SEQUENCE_FIGURES = (
     ("cold_lock_us", ("cold_start_cold", "cold_start_mid", "cold_start_hot"), "lock_us"),  # reset to LOCKED
     ("relock_us", ("relock_ref_step",), "lock_us"),             # reference step to LOCKED again
+    ("restart_lock_us", ("restart_after_lost",), "lock_us"),   # LOST, restart to LOCKED
     ("wake_lock_us", ("standby_500us",), "lock_us"),            # wake from 500 us of standby to LOCKED
     ("wake_pe_ps", ("standby_500us",), "wake_pe_ps"),           # |phase error| 1..2 us after that wake
     ("wake_far_lock_us", ("wake_large_offset",), "lock_us"),    # wake 100 us at 125 C to LOCKED

@@ -61,7 +61,9 @@ OTHER = (
     ("spur", "vtune_ripple_mv", "vtune ripple in lock", "mV", None, 1),
     ("logic", "cold_lock_us", "cold lock, reset to LOCKED, worst of the three classes", "us", None, 1),
     ("logic", "relock_us", "relock after a 1.5 MHz reference step, to LOCKED", "us", None, 1),
+    ("logic", "restart_lock_us", "after LOST, a restart from the bus to LOCKED", "us", None, 1),
     ("logic", "wake_lock_us", "wake from 500 us of standby to LOCKED", "us", None, 1),
+    ("logic", "wake_pe_ps", "phase error 1 to 2 us after that wake", "ps", None, 1),
     ("logic", "wake_far_lock_us", "wake 30 MHz off (slept 100 us at 125 C) to LOCKED", "us", None, 1),
 )
 

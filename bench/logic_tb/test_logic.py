@@ -687,6 +687,43 @@ async def relock_runs_out(dut):
     await case(dut, "relock_runs_out", body)
 
 
+# after LOST, a restart from the register bus searches again and locks: the relock after a loss
+# of lock, timed from the restart
+
+@cocotb.test()
+async def restart_after_lost(dut):
+    async def body(dut, misses):
+        cl = Closed(dut, P, F_REF, 27.0)
+        await cl.start()
+        if not await lock(cl, misses):
+            return
+        await cl.write(CTRL, 0x01)          # run, tracking off
+        band, units = cl.ctl["cb"], cl.ctl["units"]
+        f_end = (f_table(P, band, units, float(P.vco_vtune_v[-1]), 27.0) - 2e6) / 16
+        n = 100
+        for i in range(1, n + 1):
+            cl.set_ref(F_REF + (f_end - F_REF) * i / n)
+            await cl.run(1e-6)
+        await cl.run(600e-6, until=lambda s: s.ctl["lost"])
+        if not cl.ctl["lost"]:
+            misses.append(f"not LOST 600 us after the ramp (state {cl.ctl['state_name']})")
+            return
+        t_restart = cl.now_s()
+        await cl.write(CTRL, 0x0D)          # restart, tracking on
+        if not await lock(cl, misses):
+            return
+        t_lock = cl.now_s()
+        if cl.ctl["lost"]:
+            misses.append("LOST still reads 1 in LOCKED")
+        if cl.ctl["cb"] == band:
+            misses.append(f"LOCKED again on band {band}, which could not reach {16 * f_end / 1e9:.4f} GHz")
+        common(cl, misses)
+        FIGURES["lock_us"] = (t_lock - t_restart) * 1e6
+        return (f"LOST at {f_end/1e6:.2f} MHz on band {band}; restarted, LOCKED on band {cl.ctl['cb']} "
+                f"{(t_lock - t_restart)*1e6:.1f} us after the restart")
+    await case(dut, "restart_after_lost", body)
+
+
 # a drift of the wanted frequency runs the fine bank to each end
 
 async def drift(dut, misses, end_code, spacing, ramp_us=200):
