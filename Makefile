@@ -9,7 +9,7 @@ RUNS ?= build/runs
 JOBS ?= 1
 STAMP := build/.setup
 
-.PHONY: setup loop check spur gain blocks params crossings test unit signoff pending plots clean layout layout-png extract
+.PHONY: setup loop check spur gain standby blocks params crossings test unit signoff pending plots clean layout layout-png extract
 
 $(STAMP): requirements.txt
 	@mkdir -p build
@@ -38,6 +38,10 @@ spur: $(STAMP) extract
 # the loop's gain at the corner's temperature and the model's margin on it (the model-row fault's bench)
 gain: $(STAMP) extract
 	$(PYTHON) bench/gain.py --corner $(CORNER) --out $(RUNS)/gain_$(CORNER)
+
+# standby power, the filter's droop and a wake on transistors, by hand outside CI
+standby: $(STAMP) extract
+	$(PYTHON) bench/standby.py --corner $(CORNER) --out $(RUNS)/standby_$(CORNER)
 
 # every block at the corner at -40, 27 and 125 C, and the model's rows on those figures
 blocks: $(STAMP) extract
