@@ -460,7 +460,7 @@ def main():
     process, passives, vdd, temp = corners.CORNERS[args.corner]
     cells = corners.cell_files(blocks.BLOCKS, args.schematic)
     ctx = parts.Context(args.corner, process, passives, vdd, corners.corner_header(args.corner), cells,
-                        Path(args.out), temps=(temp,), jobs=args.jobs)
+                        Path(args.out).resolve(), temps=(temp,), jobs=args.jobs)
     corner = {"name": args.corner, "process": process, "passives": passives, "vdd": vdd, "temp": temp,
               "header_text": ctx.header_text, "cells": cells}
     try:

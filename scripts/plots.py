@@ -13,6 +13,9 @@ from which run.
     python3 scripts/plots.py start PARAMS.json doc/vco_start.png [--label TEXT]
         the VCO's start after en (bench blocks' start part): the tail's current as a share of its
         settled value and the frequency less its settled value, at each temperature
+    python3 scripts/plots.py wake RUN_FOLDER doc/wake.png [--label TEXT]
+        the phase error after a wake from standby (bench/standby.py's wake_error.csv): the run on
+        transistors with the fitted oscillator, and the model from the same start
 """
 
 import argparse
@@ -173,6 +176,26 @@ def start(args):
     fig.savefig(args.png, dpi=90)
 
 
+def wake(args):
+    rows = np.loadtxt(Path(args.run) / "wake_error.csv", delimiter=",", skiprows=1, ndmin=2)
+    t, error, vtune, model = rows[:, 0] * 1e9, rows[:, 1] * 1e12, rows[:, 2], rows[:, 3] * 1e12
+    fig, (ax1, ax2) = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
+    ax1.plot(t, error, ".-", ms=2, lw=0.8, label="transistors, fitted oscillator")
+    ax1.plot(t, model, lw=0.8, color="C3", label="model, same start")
+    ax1.axhline(0, color="0.6", lw=0.5)
+    for edge in (64.0, 576.0):
+        ax1.axvline(edge, color="0.8", lw=0.5)
+    ax1.legend(fontsize=7)
+    ax1.set_ylabel("phase error (ps)")
+    ax1.set_title("Wake after 500 us of standby at 125 C, at 115 C (pump on 64 ns, gear to 576 ns)", fontsize=9)
+    ax2.plot(t, vtune * 1e3, lw=0.8, color="C1")
+    ax2.set_ylabel("vtune (mV)")
+    ax2.set_xlabel("time after en (ns)")
+    footer(fig, f"run {args.label or args.run}")
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.savefig(args.png, dpi=110)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     sub = parser.add_subparsers(dest="what", required=True)
@@ -193,8 +216,12 @@ def main():
     four.add_argument("params")
     four.add_argument("png")
     four.add_argument("--label", default="make plots")
+    five = sub.add_parser("wake")
+    five.add_argument("run")
+    five.add_argument("png")
+    five.add_argument("--label")
     args = parser.parse_args()
-    {"lock": lock, "tuning": tuning, "phase_noise": phase_noise, "start": start}[args.what](args)
+    {"lock": lock, "tuning": tuning, "phase_noise": phase_noise, "start": start, "wake": wake}[args.what](args)
     return 0
 
 
