@@ -28,7 +28,9 @@ At the corner's process and supply (runs side by side, at most JOBS):
     the lock voltage less the droop, en rising at T_EN, the pump side joined PUMP_S later and
     geared for GEAR_S, to WAKE_READ_S after en. Its phase error at each sampling instant (the
     tank's next rising zero crossing against the lock phase, positive when the VCO lags) at the
-    last instant by WAKE_READ_S is wake_error_tr_ps; the model from the run's own first error,
+    last instant by WAKE_READ_S is wake_error_tr_ps, and its mean and peak-to-peak from
+    SETTLED_FROM_S to then (the loop's own lock point) wake_tr_settled_ps and
+    wake_tr_settled_pp_ps; the model from the run's own first error,
     vtune and C1 gives wake_error_model_ps.
 
 Prints each figure as `name = number` (per temperature and vtune point, then the worst), with
@@ -81,6 +83,7 @@ T_EN = TREF + 2e-9          # en mid-way between reference edges: the pump joins
 PUMP_S = 64e-9              # haglo_ctrl: PUMP_CYC = 4 clk_log cycles
 GEAR_S = 512e-9             # haglo_ctrl: GEAR_CYC = 32 clk_log cycles
 WAKE_READ_S = 1e-6
+SETTLED_FROM_S = 0.8e-6     # the loop's own lock point: the mean error from here to WAKE_READ_S
 WAKE_TMAX_PS = 10.0         # bench loop's settling run's step: the oscillator integrates its phase
 ALIGN_TMAX_PS = 5.0
 RESTART_PHASES = 32
@@ -178,6 +181,16 @@ def error_at(samples, errors, t):
     if k < 0:
         raise measure.MeasureError(f"no sampling instant by {t * 1e9:g} ns")
     return float(np.asarray(errors)[k]), float(samples[k])
+
+
+def settled(samples, errors, t_from, t_to):
+    """The phase error's mean and peak-to-peak over the sampling instants in [t_from, t_to]: the
+    loop's own lock point once it has settled, and how flat it is there."""
+    samples, errors = np.asarray(samples, dtype=float), np.asarray(errors, dtype=float)
+    inside = (samples >= t_from) & (samples <= t_to)
+    if inside.sum() < 2:
+        raise measure.MeasureError(f"fewer than two sampling instants in {t_from * 1e9:g}..{t_to * 1e9:g} ns")
+    return float(errors[inside].mean()), float(np.ptp(errors[inside]))
 
 
 def start_phase(theta_c, f_hz, fnom_hz, offset_s, error_s, t0_s):
@@ -383,6 +396,7 @@ def wake_part(ctx, corner, band, vlock_sleep, drift_v):
     crossings = measure.crossings(t, data["v(tankp)"] - data["v(tankn)"], 0.0, "rise")
     errors = sampling_errors(samples, crossings, offset, period)
     e_tr, t_read = error_at(samples, errors, T_EN + WAKE_READ_S)
+    e_settled, e_flat = settled(samples, errors, T_EN + SETTLED_FROM_S, T_EN + WAKE_READ_S)
     start_v = (float(np.interp(samples[0], t, data["v(xlf.xc1)"])), float(np.interp(samples[0], t, data["v(vtune)"])))
     modelled = model_wake(p, T_WAKE, band, start_v[1], float(errors[0]), n_edges, pump_edges, gear_edges)
     np.savetxt(Path(ctx.folder) / "wake_error.csv",
@@ -392,6 +406,8 @@ def wake_part(ctx, corner, band, vlock_sleep, drift_v):
         "wake_error_tr_ps": abs(e_tr) * 1e12,
         "wake_error_model_ps": abs(float(modelled[-1])) * 1e12,
         "wake_error_tr_signed_ps": e_tr * 1e12,
+        "wake_tr_settled_ps": e_settled * 1e12,
+        "wake_tr_settled_pp_ps": e_flat * 1e12,
         "wake_error_model_signed_ps": float(modelled[-1]) * 1e12,
         "wake_read_after_en_ns": (t_read - T_EN) * 1e9,
         "wake_start_error_ps": float(errors[0]) * 1e12,

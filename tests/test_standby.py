@@ -134,3 +134,13 @@ def test_tap_select_by_class():
     assert standby.tap_select(-40.0) == (0, 1)
     assert standby.tap_select(27.0) == (1, 0)
     assert standby.tap_select(125.0) == (0, 0)
+
+
+def test_settled_is_the_window_mean_and_spread():
+    samples = np.arange(10) * 1e-9
+    errors = np.array([9.0, 9.0, 9.0, 1.0, 3.0, 2.0, 9.0, 9.0, 9.0, 9.0])
+    mean, pp = standby.settled(samples, errors, 3e-9, 5e-9)
+    assert mean == pytest.approx(2.0)
+    assert pp == pytest.approx(2.0)
+    with pytest.raises(standby.measure.MeasureError):
+        standby.settled(samples, errors, 3.5e-9, 3.9e-9)
