@@ -120,6 +120,8 @@ class Loop:
                      "window_hyst_v", "window_t_lo_v", "window_t_hi_v", "window_vptat_v"):
             e[name] = float(interp_temp(p.temps_c, getattr(p, name), t))
         e["taps"] = [float(interp_temp(p.temps_c, p.filter_taps_v[name], t)) for name in TAPS]
+        e["leak_table_a"] = (None if p.filter_leak_vtune_v is None
+                             else interp_temp(p.temps_c, p.filter_leak_table_a, t))
         e["char"] = [self.sampler.characteristic(t, g) for g in (0, 1)]
         e["pieces"] = self.sampler.pieces(t)
         e["g_out"] = [self.sampler.conductance(t, g) for g in (0, 1)]
@@ -268,12 +270,21 @@ class Loop:
         shares = np.where(at_edge > grid[-1], 1.0, np.interp(at_edge, grid, share))
         return dfs.tolist(), shares.tolist()
 
+    def standby_leak_a(self, vtune):
+        """The current that standby draws off vtune's node at vtune (A, positive: the node falls):
+        linear in vtune between the measured points and held beyond them, at the element
+        temperature; leak_a alone where the set has no table."""
+        e = self.el
+        if e["leak_table_a"] is None:
+            return e["filter_leak_a"]
+        return float(np.interp(vtune, self.p.filter_leak_vtune_v, e["leak_table_a"]))
+
     def _standby(self, n, ctl):
         e = self.el
         h = n * e["period"]
         r = e["filter_r_gear_ohm"] if ctl.gear else e["filter_r_ohm"]
         tap = e["taps"][min(ctl.psel, 2)] if ctl.preset else None
-        leak = -e["filter_leak_a"] if ctl.iso else 0.0
+        leak = -self.standby_leak_a(self.v2) if ctl.iso else 0.0
         self.v1, self.v2 = loop_filter.hold(self.v1, self.v2, h, r, e["filter_c1_f"], e["filter_c2_f"],
                                             leak, tap)
         self.en = False

@@ -147,6 +147,12 @@ class Params:
         self.filter_taps_v = {name: _array(tree, f"filter.taps_v.{name}", (n,), positive=True)
                               for name in ("low", "mid", "high")}
         self.filter_leak_a = _array(tree, "filter.leak_a", (n,))
+        # standby leakage against vtune, the VCO on the node (bench blocks' filter part); a set
+        # without the table holds leak_a at every vtune
+        self.filter_leak_vtune_v = None
+        if "leak_table_a" in tree.get("filter", {}):
+            self.filter_leak_vtune_v = _array(tree, "filter.leak_vtune_v", (None,), ascending=True)
+            self.filter_leak_table_a = _array(tree, "filter.leak_table_a", (n, self.filter_leak_vtune_v.size))
 
         # frequency-locked helper
         self.fll_dz_s = _array(tree, "fll.dz_s", (n,), positive=True)

@@ -321,3 +321,25 @@ def test_a_set_without_the_start_cannot_wake():
     loop.step(10, Controls(cb=16, fb=7, en=0, iso=1))
     with pytest.raises(ValueError, match="no VCO start"):
         loop.step(1, LOCK)
+
+
+def test_standby_leak_follows_vtune_on_the_measured_table():
+    """The standby leak is linear in vtune between the table's points and held beyond them; a set
+    without the table holds leak_a; unequal temperatures interpolate."""
+    tree = synthetic(leak=0.3e-9)
+    p = Params(tree)
+    loop = Loop(p, band=16, fine=7, vtune_v=0.6, seed=3)
+    loop._refresh_elements()
+    assert loop.standby_leak_a(0.9) == pytest.approx(0.3e-9)
+    tree["filter"]["leak_vtune_v"] = [0.25, 0.6, 0.95]
+    tree["filter"]["leak_table_a"] = [[-1e-9, 0.0, 2e-9], [-2e-9, 1e-9, 4e-9], [-3e-9, 2e-9, 6e-9]]
+    loop = Loop(Params(tree), band=16, fine=7, vtune_v=0.6, seed=3)
+    loop.temp_c = 27.0
+    loop._refresh_elements()
+    assert loop.standby_leak_a(0.6) == pytest.approx(1e-9)
+    assert loop.standby_leak_a(0.775) == pytest.approx(2.5e-9)
+    assert loop.standby_leak_a(0.1) == pytest.approx(-2e-9)
+    assert loop.standby_leak_a(1.1) == pytest.approx(4e-9)
+    loop.temp_c = 125.0
+    loop._refresh_elements()
+    assert loop.standby_leak_a(0.95) == pytest.approx(6e-9)

@@ -483,10 +483,12 @@ def test_filter_part_recovers_its_elements_and_takes_the_taps():
         return 1 / (1j * w * c2 + 1 / (resistance + 1 / (1j * w * c1)))
     lo, lo_g, hi = z(100e3, r), z(100e3, r / 3), z(100e6, r)
     values = {"tap_low_v": 0.439, "tap_mid_v": 0.577, "tap_high_v": 0.698, "leak_a": 6e-12,
-              "zar_lo": lo.real, "zai_lo": lo.imag, "zgr_lo": lo_g.real, "zgi_lo": lo_g.imag,
+              "leak_025_a": -2e-12, "leak_060_a": 6e-12, "leak_095_a": 9e-11, "zar_lo": lo.real, "zai_lo": lo.imag, "zgr_lo": lo_g.real, "zgi_lo": lo_g.imag,
               "zar_hi": hi.real, "zai_hi": hi.imag}
     found = filter_part.measure(_FakeRuns(values))
     assert found["r_ohm"][0] == pytest.approx(r, rel=1e-3)  # C2 from 100 MHz, where C1 is nearly a short
     assert found["r_gear_ohm"][0] == pytest.approx(r / 3, rel=1e-3)
     assert found["c1_f"][0] == pytest.approx(c1, rel=1e-3) and found["c2_f"][0] == pytest.approx(c2, rel=1e-3)
     assert found["taps_v"] == {"low": [0.439] * 3, "mid": [0.577] * 3, "high": [0.698] * 3}
+    assert found["leak_vtune_v"] == [0.25, 0.6, 0.95]
+    assert found["leak_table_a"] == [[-2e-12, 6e-12, 9e-11]] * 3

@@ -67,7 +67,7 @@ def test_a_vco_that_has_not_started_fails():
 
 def test_a_short_run_fails():
     with pytest.raises(MeasureError, match="too short"):
-        start.analyse(*run(tstop=140e-9), T_EN)
+        start.analyse(*run(tstop=90e-9), T_EN)
 
 
 def test_a_current_still_moving_at_the_end_fails():

@@ -7,7 +7,9 @@ preset taps and the standby leakage, at each temperature.
 
 From the admittance Y = 1/Z at vtune: at 100 MHz, far above the pole, Im Y = w C2; at 100 kHz
 the C1 branch is what remains, 1/(Y - jw C2) = R + 1/(jw C1) (the 1 Gohm that sets vtune's DC
-level adds under 3 ohm there).
+level adds under 3 ohm there). The standby leakage is read with the VCO in standby on vtune, at
+vtune 0.25, 0.6 and 0.95 V (leak_table_a against leak_vtune_v; leak_a is the 0.6 V point),
+positive where the node would fall.
 """
 
 import math
@@ -16,7 +18,8 @@ from haglo.measure import MeasureError
 
 DECK = "bench/blocks_filter.sp"
 F_LOW, F_HIGH = 100e3, 100e6
-KEYS = ("tap_low_v", "tap_mid_v", "tap_high_v", "leak_a", "zar_lo", "zai_lo", "zgr_lo", "zgi_lo", "zar_hi", "zai_hi")
+LEAK_VTUNE_V = (0.25, 0.6, 0.95)     # the deck's Vlk1..3: standby leakage with the VCO on vtune
+KEYS = ("tap_low_v", "tap_mid_v", "tap_high_v", "leak_a", "leak_025_a", "leak_060_a", "leak_095_a", "zar_lo", "zai_lo", "zgr_lo", "zgi_lo", "zar_hi", "zai_hi")
 
 
 def elements(v):
@@ -35,7 +38,8 @@ def elements(v):
 def measure(ctx):
     """bench blocks' entry: the \"filter\" section of the parameter set."""
     out = {"r_ohm": [], "r_gear_ohm": [], "c1_f": [], "c2_f": [],
-           "taps_v": {"low": [], "mid": [], "high": []}, "leak_a": []}
+           "taps_v": {"low": [], "mid": [], "high": []}, "leak_a": [],
+           "leak_vtune_v": list(LEAK_VTUNE_V), "leak_table_a": []}
 
     def run(temp):
         ctx.log(f"loop_filter at {temp:g} C")
@@ -56,4 +60,5 @@ def measure(ctx):
         for name in ("low", "mid", "high"):
             out["taps_v"][name].append(v[f"tap_{name}_v"])
         out["leak_a"].append(v["leak_a"])
+        out["leak_table_a"].append([v["leak_025_a"], v["leak_060_a"], v["leak_095_a"]])
     return out

@@ -35,12 +35,12 @@ from haglo import ngspice
 from haglo.measure import MeasureError, crossings
 
 T_EN_S = 10e-9
-T_STOP_S = 170e-9           # the start is within 10 kHz of its settled f 150 ns after en (tt, 27 C:
-                            # 4 kHz; 6 kHz at 125 C), so 160 ns after en serves (250 ns ran 50 % longer)
+T_STOP_S = 120e-9           # 110 ns after en: the start is within 35 kHz of its settled f from 90 ns on at
+                            # every corner; the model's wake moved under 0.01 ps against 160 ns
 TMAX_S = 5e-12
 WINDOW_S = 4e-9
 SETTLE_S = 20e-9
-T_GRID_S = tuple(np.round(np.arange(12e-9, 140e-9 + 1e-12, 2e-9), 12))
+T_GRID_S = tuple(np.round(np.arange(12e-9, 88e-9 + 1e-12, 2e-9), 12))
 T_PUMP_S = 64e-9            # rtl PUMP_CYC = 4 clk_log cycles after en
 VTUNE = 0.6
 FINE = 7

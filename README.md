@@ -119,7 +119,7 @@ part on its own deck under bench/ (bench/parts/ reads them):
   (so the tank's second harmonic on the varactors' wells, +352 ppm at band 14, 0.6 V, 27 C at tt,
   is in it), the fine unit and its capacitance's ramp, the tank's temperature coefficient;
 - the VCO's start after a wake (bench/blocks_vco_start.sp): tail current, frequency and amplitude
-  for 160 ns after `en` rises from standby's operating point, at a fixed 5 ps step;
+  for 110 ns after `en` rises from standby's operating point, at a fixed 5 ps step;
 - detector (driven at the tank amplitude the VCO part measured): K_pd about the lock phase in
   each gear, its offset and clip, the gear's release charge;
 - filter: R, R in gear, C1, C2, the preset taps and the standby leakage onto vtune;
