@@ -763,3 +763,30 @@ One entry a failure met while designing: what failed, its cause, its fix. Newest
 - **OpenROAD crashed reading a path's points:** get_property on a path end's points from
   find_timing_paths stops OpenROAD 26Q2 with a segmentation fault. Fix: flow/report.tcl reads the
   path end's data_arrival_time instead.
+
+## Standby
+
+- **vtune's node leaks past the plan's 0.5 nA at 125 C** (bench standby's droop part, by hand;
+  the whole IP in standby, vtune held): at the lock voltage 0.26 / 0.01 / 1.26 nA at tt / slow /
+  fast, 3.9 / 0.16 / 21.2 mV (0.60 / 0.03 / 3.06 MHz) in 500 us against 8 mV and 1.2 MHz; at
+  0.95 V 1.80 / 0.55 / 5.82 nA. Cause: a device-by-device split of the node's operating point
+  (the whole IP in standby at 125 C, by hand) puts most of it in the VCO's varactors, gate
+  current: their gates sit on the tank at 0 V and their wells on vtune, so they see -vtune
+  (0.3 to 5.7 nA at fast, growing with vtune); then the preset tap's nMOS switch below its 0.5 V
+  tap (-1.2 nA at fast, 0.25 V); the open iso switch carries at most 0.12 nA. Tried, not taken:
+  a follower of about 8 uA that holds the pump node at vtune in standby kept the pump node
+  within 2 to 23 mV of vtune and moved the node's leakage by under 3 % (the iso switch's share
+  only). Bench blocks' filter part read the leakage on the filter alone at 0.6 V (0.13 to 0.20
+  nA), which the model's wake then used. Fix, in part: the filter part now reads it with the
+  VCO in standby on vtune at 0.25, 0.6 and 0.95 V, and the model's standby holds vtune under
+  that table; the wake row then reads 1.97 / 4.38 / 3.30 ps (4.38 at slow with the table against
+  4.38 without it; the droop at fast is 21 mV). Open: the varactors' gate current in standby
+  (listed, standby_droop); a hold of vtune that supplies it, or varactors whose gates see less
+  field, would be the fix.
+- **The wake on transistors read 4.74 ps at 1 us against the model's 0.60** (bench standby's wake
+  part at tt, by hand: slept at 125 C, woken at 115 C, 2.45 MHz off, the model's worst restart
+  phase). Cause: not a slow settling; the run is flat at -4.73 ps (0.045 ps p-p) from 0.8 to
+  1 us, the closed loop's own lock point, 4.7 ps from the alignment run's zero crossing of the
+  held voltage, against which the error was read. Fix: the bench also prints the run's own lock
+  point (wake_tr_settled_ps) and its flatness; against it the transistors' error at 1 us is
+  0.01 ps. The 4.7 ps between the alignment's lock phase and the closed loop's is not traced.
