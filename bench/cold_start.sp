@@ -19,6 +19,7 @@ HAGLO whole PLL: operating point and first nanoseconds, VCO started
 .include ../netlist/lane_driver.sp
 .include ../netlist/haglo.sp
 .include loop_stimulus.sp
+.include loop_held.sp
 .param tstop=12n isov={vdd} vt0=0.684 cb4v={vdd}
 .meas tran t_rise10_s when v(xhaglo.tankp)=v(xhaglo.tankn) rise=10
 .meas tran t_rise30_s when v(xhaglo.tankp)=v(xhaglo.tankn) rise=30

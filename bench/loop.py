@@ -4,7 +4,7 @@
 Run by signoff as a command bench (it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in
 $SIGNOFF_DIR), or by hand:
 
-    python3 bench/loop.py --corner tt --out build/runs/loop_tt [--run-ns 600] [--gear-ns 300] [--tmax-ps 10] [--behavioural]
+    python3 bench/loop.py --corner tt --out build/runs/loop_tt [--run-ns 600] [--gear-ns 300] [--tmax-ps 10] [--jobs 3] [--behavioural]
 
 A lock run with every block as transistors takes over 30 minutes of one core a corner, so two
 runs serve in its place: this bench's settling run, and beside it the two check runs on
@@ -34,20 +34,51 @@ each other run side by side, at most JOBS ngspice processes at once:
     the lock voltage), which gives the lock phase;
  4. the same alignment run with the stand-ins, which places the settling run's first reference
     edge START_OFFSET off the lock point and the /8's release on refd (the FLL starts silent);
- 5. the settling run: pump side connected, FLL live, gear high for the first GEAR_NS, for RUN_NS,
-    with a largest time step of SETTLE_TMAX_PS (the stand-ins' alignment run too); the
-    transistor runs keep TMAX_PS; beside it, the two check runs on transistors (bench/check.py,
-    step 4: ten reference cycles from CHECK_OFFSET after and before the lock phase);
+ 5. the settling run: pump side connected, gear high for the first GEAR_NS, for RUN_NS, with a
+    largest time step of SETTLE_TMAX_PS (the stand-ins' alignment run too); the transistor runs
+    keep TMAX_PS; the logic itself (below) drives fll_en and act_clr and raises its lock flag;
+    beside it, the two check runs on transistors (bench/check.py, step 4: ten reference cycles
+    from CHECK_OFFSET after and before the lock phase);
  6. the model: every part of bench blocks but the VCO's measured at the corner's temperature
     (beside steps 4 and 5, from step 3's band, line and amplitude), the band in use the fitted
     line of step 3, and the edge-by-edge model run from the settling run's codes, vtune and start
     error, the gear falling after the sampling edge that precedes the settling run's gear fall.
+
+The logic in the settling run: haglo_ctrl (rtl/, as it stands) runs in Icarus inside ngspice
+through the d_cosim code model (bench/loop_logic.sp), compiled at run time into the run folder
+with the bench wrapper bench/cosim/lockrun.sv (compile_logic; a missing iverilog or a failed
+compile fails the bench). Its inputs are the transistor circuit's: clk_log (refd / 4), clk_cnt
+(the /16's output / 4), act from the helper's latch, lo and hi from the window comparators, and
+a reset pulse in the first nanosecond; its outputs fll_en and act_clr drive the circuit through
+1 kohm, and its lock flag is the node locked. The run is short against the product's timers (a
+lock check of 1024 clk_log cycles, 16 us, with counts of 256), so the wrapper, bench code, starts
+the logic where the run starts and scales what a 600 ns run can't hold:
+  - the bus, after reset: CTRL with ovr (the product's way to skip the band search) and CB_OVR
+    with the band this bench found; FINE_OVR keeps its reset 7, the run's fine code;
+  - BIAS_CYC, CLASS_CYC and PRESET_CYC 1 (the run starts biased and preset, the window
+    comparators on vtune give the mid class), ACQ_MIN_CYC and ACQ_MAX_CYC 1 (it starts at the
+    band's lock voltage, so acquisition's pull is done): ACQUIRE on the sixth clk_log edge;
+  - the lock check's count window and target LOGIC_WINDOW (2) clk_log cycles in place of 256
+    (haglo_count's SHORT_CYC by defparam, haglo_ctrl's TARGET_SHORT), its watch WATCH_CYC four
+    windows as the product's: the check still needs two counts within one of the target, after
+    the re-phase of 9 edges (its RTL constant), and no act over the whole check.
+Every other parameter is the RTL's default, and the product's parameters stay the RTL's. The
+gear stays the stimulus's timed source: haglo_ctrl raises it only in WAKE, which follows a standby
+from LOCKED, and a run without it needs about 1 us to settle (the model at tt: settled p-p 0.74
+ps at 600 ns from 73 ps, by hand on model/params_tt.json). The /8's release stays the bench's
+too (step 4 places it so that the helper starts silent, about 5 ns into the run); the release
+that the logic's REPHASE asks for (about 170 ns into the run) does not reach the circuit. Raising
+fll_en in LOCKED moves the phase by about 0.18 ps (the FLL pump's enable, at tt), inside the
+last 16 cycles that settled_pp_ps reads.
 
 Prints, each figure of the run named:
   settling run  start_error_ps, settled_pp_ps, ratio (VCO cycles per reference cycle over the
                 last 16 cycles), fll_pulses (pump pulses in the last 16 cycles), fll_pulses_run,
                 vtune_end_v, lock_point_ps (refin's edge to the VCO's rising crossing, the mean
                 over the last 16 cycles), settle_cpu_s, settle_points, settle_ms_per_point
+  the logic     logic_locked (1 when its lock flag rose and held to the run's end),
+                logic_locked_ns (when, from the run's start), logic_lock_check_ns (its entry into
+                LOCK_CHECK), logic_state_end, logic_states (state changes), logic_window_cycles
   alignment     power_mw, power_window_ns (transistors, step 3)
   check runs    check_count_misses, correction_sign_ok, check_ratio, check_power_mw and the rest
                 of bench/check.py's figures, each named check_* (transistors alone, steps 3 to 5)
@@ -69,6 +100,8 @@ import multiprocessing
 import os
 import re
 import resource
+import shutil
+import subprocess
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -111,6 +144,19 @@ DIP_WINDOW_S = (1.0e-9, 1.5e-9)   # vtune once the tank swings, before C1 refill
 # bridge, and clock plus output of each flip-flop
 CHAIN_D2_S = 3e-12
 CHAIN_D8_S = 7e-12
+# the logic in the settling run (bench/loop_logic.sp): rtl/ and its bench wrapper, compiled by Icarus
+# into the run folder; haglo_ctrl's timers that a 600 ns run can't hold are scaled by the wrapper's
+# parameters (bench/cosim/lockrun.sv), the product's stay the RTL's defaults
+LOGIC_WRAPPER = ROOT / "bench/cosim/lockrun.sv"
+LOGIC_TOP = "lockrun"
+LOGIC_WINDOW = 2        # the lock check's count window and target, clk_log cycles (product 256): the
+                        # check's two counts with their synchronisers' drain take 19 cycles (304 ns),
+                        # and the flag rises about 553 ns into the run at tt; a window of 3 puts it
+                        # one clk_log cycle before the run's end, 4 about 30 ns after it
+LOGIC_DELAY = "1p"      # d_cosim's output delay: XSPICE's least (its default is 1 ns)
+LOGIC_SAVES = ("v(locked)", "v(fll_en)", "v(act_clr)", "v(logic_gear)")
+LOCKED_STATE = 7        # haglo_ctrl's STATE of LOCKED, LOCK_CHECK 6 (README's register map)
+LOCK_CHECK_STATE = 6
 JOBS = 3                # ngspice processes at once at most, one core each: band08 beside band24, the
                         # two alignment runs, the model's runs (two at once) and the check runs beside
                         # the settling run
@@ -165,18 +211,27 @@ class Bench:
         self.points = []    # (band, vtune seen, f) of every free run
         self.last = None    # the saved vectors of the last free run
 
-    def deck(self, params):
+    def deck(self, params, logic=None):
+        """The deck of one run: fll_en and act_clr held (bench/loop_held.sp), or with logic (the
+        compiled logic of compile_logic()) driven by the logic in Icarus (bench/loop_logic.sp)."""
         lines = ["HAGLO closed loop bench", f'.include "{self.header}"', f'.include "{corners.stdcell_spice()}"']
         lines += [f'.include "{path}"' for path in self.netlist]
         lines += [f'.include "{ROOT / "netlist/haglo.sp"}"', f'.include "{ROOT / "bench/loop_stimulus.sp"}"']
+        if logic is None:
+            lines.append(f'.include "{ROOT / "bench/loop_held.sp"}"')
+        else:
+            lines += [f'.include "{ROOT / "bench/loop_logic.sp"}"',
+                      f'.model logic_ctrl d_cosim(simulation="ivlng" sim_args=["{logic}"] delay={LOGIC_DELAY})']
         lines += [f".param {name}={value}" for name, value in {**self.fixed, **params}.items()]
-        if self.saves:
-            lines.append(".save " + " ".join(self.saves))
+        saves = self.saves + (list(LOGIC_SAVES) if logic is not None else [])
+        if saves:
+            lines.append(".save " + " ".join(saves))
         return "\n".join(lines) + "\n.end\n"
 
-    def start(self, name, **params):
-        """Start one ngspice run in the pool; returns its name and future."""
-        return name, self.pool.submit(simulate, self.deck(params), self.folder, name, self.osdi)
+    def start(self, name, logic=None, **params):
+        """Start one ngspice run in the pool (with logic: the logic in Icarus, as deck()); returns
+        its name and future."""
+        return name, self.pool.submit(simulate, self.deck(params, logic), self.folder, name, self.osdi)
 
     def result(self, started):
         """Wait for a run from start(); returns its saved vectors."""
@@ -226,6 +281,47 @@ class Bench:
         self.points.append((band, seen, f))
         self.last = data
         return f, data, seen
+
+
+def compile_logic(folder, band):
+    """The settling run's logic: rtl/ and bench/cosim/lockrun.sv compiled by Icarus into
+    folder/lockrun.vvp with the band the bench found and the scaled lock check (fixed settings:
+    -g2012, top lockrun); its messages in folder/lockrun_compile.log. A missing iverilog or a failed
+    compile raises, so the bench fails."""
+    iverilog = shutil.which("iverilog")
+    if iverilog is None:
+        raise ngspice.SimulationError("iverilog is not on PATH: bench loop's settling run runs the logic (rtl/) in Icarus")
+    sources = [LOGIC_WRAPPER, *sorted((ROOT / "rtl").glob("*.sv"))]
+    out = Path(folder) / f"{LOGIC_TOP}.vvp"
+    out.unlink(missing_ok=True)
+    command = [iverilog, "-g2012", "-s", LOGIC_TOP, f"-P{LOGIC_TOP}.BAND={band}",
+               f"-P{LOGIC_TOP}.WINDOW={LOGIC_WINDOW}", "-o", str(out), *map(str, sources)]
+    done = subprocess.run(command, capture_output=True, text=True)
+    (Path(folder) / f"{LOGIC_TOP}_compile.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not out.is_file():
+        first = next((line for line in (done.stderr + done.stdout).splitlines() if line.strip()), "no message")
+        raise ngspice.SimulationError(f"iverilog failed on the logic (exit {done.returncode}): {first}")
+    return out
+
+
+def logic_figures(t, data, log_text, vdd):
+    """The logic's figures of the settling run: logic_locked (1 when its lock flag rose and held
+    to the run's end), logic_locked_ns (when it rose, from the run's start), logic_lock_check_ns
+    (its entry into LOCK_CHECK, from its state trace in the log), logic_state_end and
+    logic_states (the states it passed, in the trace). Raises when the log holds no state of
+    the logic (it did not run)."""
+    trace = measure.logic_trace(log_text)
+    rose = measure.flag_held(t, data["v(locked)"], vdd / 2)
+    check = measure.state_entry(trace, LOCK_CHECK_STATE)
+    out = {"logic_locked": int(rose is not None and trace[-1][1] == LOCKED_STATE)}
+    if rose is not None:
+        out["logic_locked_ns"] = rose * 1e9
+    if check is not None:
+        out["logic_lock_check_ns"] = check * 1e9
+    out["logic_state_end"] = trace[-1][1]
+    out["logic_states"] = len(trace)
+    out["logic_window_cycles"] = LOGIC_WINDOW
+    return out
 
 
 def vdiff(data):
@@ -440,7 +536,7 @@ def fitted_cells(folder, netlist):
     return kept + [ROOT / "bench/fitted" / f"{name}.sp" for name in FITTED]
 
 
-def model_tree(corner, folder, band, line, amplitude):
+def model_tree(corner, folder, band, line, amplitude, jobs=JOBS - 1):
     """The model's parameter set at the corner's temperature (its tree, run in a pool worker,
     with the CPU of its ngspice runs): every part of bench blocks but the
     VCO's measured there, and the VCO section from this bench: the band in use is the fitted
@@ -452,7 +548,7 @@ def model_tree(corner, folder, band, line, amplitude):
     temp = corner["temp"]
     ctx = parts.Context(corner["name"], corner["process"], corner["passives"], corner["vdd"],
                         corner["header_text"], corner["cells"], Path(folder) / "model", temps=(temp,),
-                        jobs=JOBS - 1)   # beside the settling run, JOBS in all
+                        jobs=max(jobs, 1))   # beside the settling run, JOBS in all
     ctx.tank_amplitude_v = [amplitude]
     tree = {"generated_by": "bench loop, at its corner's temperature", "corner": ctx.corner,
             "process": ctx.process, "passives": ctx.passives, "vdd": ctx.vdd, "f_ref_hz": F_REF,
@@ -572,6 +668,8 @@ def runs(pool, folder, header, netlist, vdd, run_ns, gear_ns, corner, settle_tma
     for code, f, seen in search:
         print(f"* band: cb={code:2d} f = {f/1e9:.5f} GHz (vtune seen {seen:.4f} V)", flush=True)
     vstart, f_free, kvco, vlock = lock_voltage(bench, band, target, (MID_TAP, search[-1][1], search[-1][2]))
+    # the logic for the settling run, on this band (a failed compile fails the bench here)
+    logic = compile_logic(folder, band)
 
     # the check runs' alignment (bench/check.py, step 3: the dip of the last secant run added to
     # vtune's start) beside this bench's alignment run on transistors, from which the stand-ins
@@ -588,7 +686,7 @@ def runs(pool, folder, header, netlist, vdd, run_ns, gear_ns, corner, settle_tma
     for name, value in fit.items():
         print(f"* {name} = {value:.6g}", flush=True)
     # the model's parameter runs need only the band, the line and the amplitude: beside what follows
-    model = pool.submit(model_tree, corner, folder, band, line, chain["amplitude_v"])
+    model = pool.submit(model_tree, corner, folder, band, line, chain["amplitude_v"], JOBS - 1)
     osdi = ngspice.compile_va(OSCILLATOR, folder)
     fitted = Bench(pool, folder, header, fitted_cells(folder, netlist), vdd,
                    fixed={**{k: f"{v:.9g}" for k, v in fit.items()}, "tmax": f"{settle_tmax_ps:g}p"}, osdi=[osdi])
@@ -601,7 +699,7 @@ def runs(pool, folder, header, netlist, vdd, run_ns, gear_ns, corner, settle_tma
     tref, trel, d_sample = place(falign, vdd, tref0, trel0, START_OFFSET)
     print(f"* settling run: {run_ns:g} ns, gear for {gear_ns:g} ns", flush=True)
     tstop = tref + run_ns * 1e-9
-    settling = fitted.start("settle", vt0=f"{vlock - dip:.6f}", vc10=f"{vlock:.6f}", isov=0, tstop=f"{tstop:.4e}",
+    settling = fitted.start("settle", logic=logic, vt0=f"{vlock - dip:.6f}", vc10=f"{vlock:.6f}", isov=0, tstop=f"{tstop:.4e}",
                             tref=f"{tref:.6e}", trel=f"{trel:.6e}", tgear=f"{gear_ns * 1e-9:.4e}", **fitted.codes(band))
     # the check runs on transistors (bench/check.py, steps 3 and 4) beside the settling run
     check_alignment, check_figures = check.check_runs(bench, check_start, check_align, vdd, kvco)
@@ -624,6 +722,7 @@ def runs(pool, folder, header, netlist, vdd, run_ns, gear_ns, corner, settle_tma
         "settle_cpu_s": fitted.cpu_of["settle"],
         "settle_points": fitted.points_of["settle"],
         "settle_ms_per_point": fitted.cpu_of["settle"] / fitted.points_of["settle"] * 1e3,
+        **logic_figures(t, data, (folder / "settle.log").read_text(), vdd),
     }
     show(settle)
 
@@ -712,11 +811,15 @@ def main():
     parser.add_argument("--gear-ns", type=float, default=GEAR_NS, help="gear high for this long from the start")
     parser.add_argument("--tmax-ps", type=float, default=SETTLE_TMAX_PS,
                         help="the settling run's largest time step (and its alignment run's)")
+    parser.add_argument("--jobs", type=int,
+                        help="by hand: ngspice runs at once at most (the pool's workers; default 3)")
     parser.add_argument("--behavioural", action="store_true",
                         help="by hand: the development stand-ins of bench/behavioural in place of transistors")
     parser.add_argument("--schematic", action="store_true",
                         help="by hand: the drawn cells' schematics (no wire loads) in place of their extraction")
     args = parser.parse_args()
+    global JOBS
+    JOBS = max(args.jobs, 1) if args.jobs else JOBS
     folder, header, netlist, vdd, corner = setting(parser, args, args.behavioural)
     try:
         run(folder, header, netlist, vdd, args.run_ns, args.gear_ns, corner, args.tmax_ps)

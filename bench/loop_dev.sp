@@ -20,5 +20,6 @@ HAGLO closed loop, development deck: each block behavioural or transistors, one 
 .include behavioural/lane_driver.sp
 .include ../netlist/haglo.sp
 .include loop_stimulus.sp
+.include loop_held.sp
 .param tstop=400n tref=6.03n
 .end

@@ -1,5 +1,7 @@
 * loop_stimulus.sp: what surrounds the PLL in the closed-loop run, included after the blocks'
-* netlists and netlist/haglo.sp (by bench/loop.py for sign-off, by bench/loop_dev.sp by hand).
+* netlists and netlist/haglo.sp (by bench/loop.py for sign-off, by bench/loop_dev.sp by hand),
+* with either bench/loop_held.sp (fll_en and act_clr held) or, in bench loop's settling run,
+* bench/loop_logic.sp (the logic itself drives them).
 * Its parameters are defaults that bench/loop.py overrides for each run:
 *   vt0     vtune at the start (the lock voltage of the preset band, from the VCO run)
 *   vc10    C1's node at the start
@@ -72,8 +74,6 @@ Rps1 lows psel1 1k
 Rtsel lows tsel 1k
 Vgear gears 0 pwl(0 {tgear > 0 ? vdd : 0} {tgear > 0 ? tgear : 1n} {tgear > 0 ? vdd : 0} {tgear > 0 ? tgear+1n : 2n} 0)
 Rgear gears gear 1k
-Rfll highs fll_en 1k
-Rclr lows act_clr 1k
 * the /8 released at trel; the two /4 run from the start
 Vdrst drsts 0 pwl(0 0 {trel} 0 {trel+50p} {vdd})
 Rdrst drsts div_rstn 1k

@@ -5,6 +5,8 @@ MeasureError on an input it can't measure (too short, not finite, time not incre
 edges), so that a bench never prints a figure that was not measured.
 """
 
+import re
+
 import numpy as np
 
 
@@ -171,3 +173,37 @@ def trajectory_error_pct(reference, other, period):
     if start == 0:
         raise MeasureError("the reference trajectory starts from no error")
     return 100.0 * float(np.max(np.abs(wrap(reference - other)))) / start
+
+
+def flag_held(t, v, level):
+    """A digital flag that rose during a run and holds to its end: the time of its last rising
+    crossing of level, or None when it ends low or was high from the start without a rise."""
+    t, v = _check(t, v)
+    rises = crossings(t, v, level, "rise")
+    if v[-1] < level or rises.size == 0:
+        return None
+    return float(rises[-1])
+
+
+LOGIC_LINE = re.compile(r"^lockrun: ([-+0-9.eE]+) ns STATE (\d+)\s*$", re.M)
+
+
+def logic_trace(text):
+    """The logic's states from a run's log (bench/cosim/lockrun.sv prints `lockrun: T ns STATE S`
+    at each change): a list of (time in s, state), in time order; raises when the log holds none,
+    since then the logic did not run."""
+    trace = [(float(t) * 1e-9, int(s)) for t, s in LOGIC_LINE.findall(text)]
+    if not trace:
+        raise MeasureError("the log holds no state of the logic (no `lockrun:` line)")
+    times = [t for t, _ in trace]
+    if any(b < a for a, b in zip(times, times[1:])):
+        raise MeasureError("the logic's states are not in time order")
+    return trace
+
+
+def state_entry(trace, state):
+    """When the logic first entered state, from logic_trace(); None when it never did."""
+    for t, s in trace:
+        if s == state:
+            return t
+    return None
