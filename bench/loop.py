@@ -63,7 +63,10 @@ the logic where the run starts and scales what a 600 ns run can't hold:
     windows as the product's: the check still needs two counts within one of the target, after
     the re-phase of 9 edges (its RTL constant), and no act over the whole check.
 Every other parameter is the RTL's default, and the product's parameters stay the RTL's. The
-gear stays the stimulus's timed source: haglo_ctrl raises it only in WAKE, which follows a standby
+logic's other outputs stay the stimulus's levels, which equal its own from ACQUIRE on (the band
+written, fine code 7, iso, preset and tsel low, the mid class's psel, en high, pd low, the /4s
+running); before ACQUIRE, in its first 90 ns, the logic would have held the pump side isolated
+and the filter preset. The gear stays the stimulus's timed source: haglo_ctrl raises it only in WAKE, which follows a standby
 from LOCKED, and a run without it needs about 1 us to settle (the model at tt: settled p-p 0.74
 ps at 600 ns from 73 ps, by hand on model/params_tt.json). The /8's release stays the bench's
 too (step 4 places it so that the helper starts silent, about 5 ns into the run); the release
