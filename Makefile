@@ -16,7 +16,7 @@ $(STAMP): requirements.txt
 	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is not on PATH (the project's sign-off command)"; exit 1; }
 	@command -v openvaf >/dev/null || { echo "openvaf is not on PATH (bench loop compiles its Verilog-A oscillator)"; exit 1; }
-	@command -v iverilog >/dev/null || { echo "iverilog is not on PATH (bench logic runs Icarus under cocotb)"; exit 1; }
+	@command -v iverilog >/dev/null || { echo "iverilog is not on PATH (bench logic runs Icarus under cocotb; bench loop runs the logic in Icarus inside ngspice)"; exit 1; }
 	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "PDK_ROOT does not hold ihp-sg13g2"; exit 1; }
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@touch $@
