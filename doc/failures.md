@@ -790,3 +790,21 @@ One entry a failure met while designing: what failed, its cause, its fix. Newest
   held voltage, against which the error was read. Fix: the bench also prints the run's own lock
   point (wake_tr_settled_ps) and its flatness; against it the transistors' error at 1 us is
   0.01 ps. The 4.7 ps between the alignment's lock phase and the closed loop's is not traced.
+
+## The logic in bench loop's settling run
+
+- **The logic could not give the settling run its gear:** haglo_ctrl raises gear only in WAKE,
+  after a standby taken in LOCKED, and the shortest path from reset to LOCKED (acquisition, the
+  band set by override) holds gear low. Without the gear the model at tt (model/params_tt.json,
+  by hand) leaves 0.74 ps p-p in the last 16 cycles at 600 ns from 73 ps (1.03 from 90 ps),
+  against 0.04 with it; it would need about 1 us. Fix: the gear and the /8's release stay the
+  stimulus's timed sources; the logic drives fll_en and act_clr and raises its lock flag (listed,
+  loop_logic_wake).
+- **A count window of 4 put the lock flag after the run's end:** the check's two counts with
+  their synchronisers take about 2 x (window + 7.5) clk_log cycles after the 9-edge re-phase; in
+  Icarus on ideal clocks LOCKED fell at about 633 ns with 4 and 585 ns with 3. Fix: the bench
+  wrapper's window of 2 clk_log cycles; LOCKED at 552.5 to 552.8 ns at tt, slow and fast.
+- **The settled p-p rose from 0.095 to 0.274 ps at tt (0.41 at slow):** LOCKED turns the FLL's
+  current on at 553 ns, inside the 16 cycles that the row reads, and the pump's enable edge moves
+  the phase by about 0.18 ps (the run against the same deck without the logic, edge by edge).
+  That is the product's own behaviour in LOCKED; the row's limit is 1 ps. Kept.
