@@ -90,6 +90,9 @@ module haglo_ctrl #(
   logic        rst_log_n;
   logic        lo_s, hi_s, act_s;
 
+  // clk_log gated in STANDBY
+  logic        clk_run, gclk_log;
+
   // register block
   logic        run, stby, restart, track, ovr, fe_clear;
   logic [4:0]  cb_ovr, win_min, win_max;
@@ -101,7 +104,7 @@ module haglo_ctrl #(
   logic [11:0] cnt_val;
 
   // drift
-  logic        drift_en, step_out, step_in, exhaust;
+  logic        drift_en, step_out, step_in, exhaust, drift_busy;
 
   // sequencer registers
   state_t      state, state_d;
@@ -158,7 +161,7 @@ module haglo_ctrl #(
   );
 
   haglo_count #(.LONG_CYC(1024), .SHORT_CYC(256)) u_count (
-    .clk_log(clk_log), .rst_log_n(rst_log_n), .clk_cnt(clk_cnt), .rst_n(rst_n),
+    .clk_log(gclk_log), .rst_log_n(rst_log_n), .clk_cnt(clk_cnt), .rst_n(rst_n),
     .start(cnt_start), .long_win(cnt_long), .busy(cnt_busy), .done(cnt_done),
     .valid(cnt_valid), .count(cnt_val)
   );
@@ -166,9 +169,19 @@ module haglo_ctrl #(
   assign drift_en = (state == LOCKED) && track;
 
   haglo_drift u_drift (
-    .clk(clk_log), .rst_n(rst_log_n), .enable(drift_en), .lo_s(lo_s), .hi_s(hi_s),
-    .fine(fine), .spacing(spacing), .step_out(step_out), .step_in(step_in), .exhaust(exhaust)
+    .clk(gclk_log), .rst_n(rst_log_n), .enable(drift_en), .lo_s(lo_s), .hi_s(hi_s),
+    .fine(fine), .spacing(spacing), .step_out(step_out), .step_in(step_in), .exhaust(exhaust),
+    .busy(drift_busy)
   );
+
+  // the clock stops when STANDBY has parked and nothing on it can move: no bus event, the timer
+  // out, no count, spacing or act window running, act blanked out; the reset synchronisers,
+  // the input synchronisers, the registers, state and parked stay on clk_log
+  assign clk_run = !((state == STANDBY) && parked && stby && run && !restart && !fe_clear &&
+                     (tmr == '0) && !act_s && (blank == '0) && (recent == '0) && !cnt_busy &&
+                     !drift_busy);
+
+  haglo_clkgate u_cg (.clk(clk_log), .en(clk_run), .gclk(gclk_log));
 
   // count errors against the targets
   always_comb begin
@@ -514,9 +527,20 @@ module haglo_ctrl #(
     standby_d = (state_d == STANDBY);
   end
 
+  // the state and parked on the free clock, to leave STANDBY
   always_ff @(posedge clk_log or negedge rst_log_n) begin
     if (!rst_log_n) begin
-      state    <= RESET;
+      state  <= RESET;
+      parked <= 1'b0;
+    end else begin
+      state  <= state_d;
+      parked <= parked_d;
+    end
+  end
+
+  // everything else on the gated clock
+  always_ff @(posedge gclk_log or negedge rst_log_n) begin
+    if (!rst_log_n) begin
       tmr      <= '0;
       sar_bit  <= 3'd4;
       bstep    <= B_SAR;
@@ -533,7 +557,6 @@ module haglo_ctrl #(
       blank    <= '0;
       recent   <= '0;
       woke     <= 1'b0;
-      parked   <= 1'b0;
       bf       <= 1'b0;
       fe       <= 1'b0;
       pd       <= 1'b1;
@@ -552,7 +575,6 @@ module haglo_ctrl #(
       lost     <= 1'b0;
       standby  <= 1'b0;
     end else begin
-      state    <= state_d;
       tmr      <= tmr_d;
       sar_bit  <= sar_bit_d;
       bstep    <= bstep_d;
@@ -569,7 +591,6 @@ module haglo_ctrl #(
       blank    <= act_ev ? 2'd3 : blank_d;
       recent   <= recent_d;
       woke     <= woke_d;
-      parked   <= parked_d;
       bf       <= bf_d;
       fe       <= fe_d;
       pd       <= pd_d;

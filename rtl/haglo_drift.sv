@@ -11,7 +11,8 @@ module haglo_drift (
   input  logic [7:0] spacing,   // least time between steps, in 64 clk_log cycles
   output logic       step_out,  // take a unit out (raises f)
   output logic       step_in,   // put a unit in (lowers f)
-  output logic       exhaust    // a step asked beyond code 0 or 15
+  output logic       exhaust,   // a step asked beyond code 0 or 15
+  output logic       busy       // a step's spacing still counting
 );
 
   logic [5:0]  pre, pre_d;
@@ -20,6 +21,7 @@ module haglo_drift (
 
   assign want_out = enable && lo_s && !hi_s;
   assign want_in  = enable && hi_s && !lo_s;
+  assign busy     = (hold != '0);
 
   always_comb begin
     step_out = 1'b0;
