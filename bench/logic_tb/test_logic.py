@@ -6,7 +6,7 @@ import os
 import traceback
 
 import cocotb
-from cocotb.triggers import FallingEdge, Timer
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from cocotb.types import Logic
 
 from closed import (CB, CB_OVR, COUNT_HI, COUNT_LO, CTRL, FINE, FINE_OVR, FINE_START, RELOCKS, RTL,
@@ -488,9 +488,22 @@ async def standby_500us(dut):
         await cl.run(10e-6)
         t0 = cl.now_s()
         await cl.write(CTRL, 0x0B)          # run, standby, track
+        gated = []                          # the gated clock's rising edges while asleep
+
+        async def watch_gate():
+            while True:
+                await RisingEdge(dut.dut.gclk_log)
+                gated.append(cl.now_s())
+        watcher = cocotb.start_soon(watch_gate())
         await cl.run(500e-6, chunk_cyc=4096)
+        watcher.cancel()
         if cl.ctl["state_name"] != "STANDBY" or cl.ctl["en"]:
             misses.append(f"not in standby: {cl.ctl['state_name']}, en {cl.ctl['en']}")
+        # the logic's clock stops within 20 us (the act window of 1024 cycles is the longest wait)
+        late = [t for t in gated if t > t0 + 20e-6]
+        if late:
+            misses.append(f"the gated clock ran on in standby: {len(late)} edges after 20 us")
+        t_gate = (gated[-1] - t0) * 1e6 if gated else float("nan")
         pe_wake = []
         t_w = cl.now_s()
         cl.pe_hook = lambda t1, pe: pe_wake.extend(
@@ -529,7 +542,8 @@ async def standby_500us(dut):
         pe = max(pe_wake) if pe_wake else float("nan")
         FIGURES["wake_pe_ps"] = pe * 1e12
         FIGURES["lock_us"] = (cl.now_s() - t_w) * 1e6
-        return f"band {cb0}, fine {units0} kept; |pe| 1..2 us after wake {pe*1e12:.2f} ps; relocked {(cl.now_s() - t_w)*1e6:.1f} us after wake"
+        return (f"band {cb0}, fine {units0} kept; the gated clock's last edge {t_gate:.2f} us into "
+                f"standby; |pe| 1..2 us after wake {pe*1e12:.2f} ps; relocked {(cl.now_s() - t_w)*1e6:.1f} us after wake")
     await case(dut, "standby_500us", body)
 
 
