@@ -62,3 +62,7 @@ set_max_delay 12.5 -ignore_clock_latency -from [get_clocks clk_log] -to [get_clo
 set_max_delay 12.5 -ignore_clock_latency -from [get_clocks clk_cnt] -to [get_clocks clk_log]
 set_false_path -hold -from [get_clocks clk_log] -to [get_clocks clk_cnt]
 set_false_path -hold -from [get_clocks clk_cnt] -to [get_clocks clk_log]
+
+# the clock gate (rtl/haglo_clkgate.sv) needs no constraint: OpenSTA times its latch against
+# clk_log's rising edge and infers clock-gating checks on its AND, the latched enable settled
+# before the rising edge and held past the falling one (flow/report.tcl reports both)

@@ -4,6 +4,8 @@ Runs OpenROAD-flow-scripts at $FLOW_HOME on ihp-sg13g2 with flow/config.mk, from
 (yosys's built-in read_slang) to the routed, filled design (6_final), on one core, in
 build/flow/. Then it times the routed design at the slow and at the fast corner, one Liberty
 loaded at a time, with the SDC's 5 % derate and parasitics extracted afresh (flow/report.tcl),
+with OpenSTA's inferred clock-gating checks on the clock gate's AND (gate_setup_slack_ns,
+gate_hold_slack_ns), then reports power at typical running and in STANDBY (the gate held off),
 and prints the figures as `name = number`. Run by signoff as a command bench, or by hand:
 
     python3 flow/run.py                    # the whole flow, then the figures
@@ -92,7 +94,8 @@ def time_corner(corner, platform, results, out):
     files = {key: out / f"{stem}_{corner}{ext}" for key, stem, ext in (
         ("HAGLO_REPORT", "figures", ".txt"), ("HAGLO_CHECK", "check_setup", ".txt"),
         ("HAGLO_PATHS", "paths", ".txt"), ("HAGLO_SPEF", "6_final", ".spef"),
-        ("HAGLO_ANTENNA", "antenna", ".txt"), ("HAGLO_POWER", "power", ".txt"))}
+        ("HAGLO_ANTENNA", "antenna", ".txt"), ("HAGLO_POWER", "power", ".txt"),
+        ("HAGLO_STANDBY_POWER", "standby_power", ".txt"), ("HAGLO_GATE", "clock_gate", ".txt"))}
     for path in files.values():
         path.unlink(missing_ok=True)
     env = one_thread_env()
@@ -114,7 +117,9 @@ def time_corner(corner, platform, results, out):
     flow_reports.check_setup(files["HAGLO_CHECK"].read_text())
     figures = flow_reports.corner_report(files["HAGLO_REPORT"].read_text(), typical=corner == "typ")
     if corner == "typ":
-        figures["power_mw"] = flow_reports.total_power_mw(files["HAGLO_POWER"].read_text())
+        figures["running_power_mw"] = flow_reports.total_power_mw(files["HAGLO_POWER"].read_text())
+        figures["standby_power_mw"] = flow_reports.standby_power_mw(
+            files["HAGLO_STANDBY_POWER"].read_text())
     return figures
 
 
@@ -183,6 +188,8 @@ def main():
         "hold_slack_slow_ns": round(slow["hold_slack_ns"], 4),
         "setup_slack_fast_ns": round(fast["setup_slack_ns"], 4),
         "hold_slack_fast_ns": round(fast["hold_slack_ns"], 4),
+        "gate_setup_slack_ns": round(min(slow["gate_setup_slack_ns"], fast["gate_setup_slack_ns"]), 4),
+        "gate_hold_slack_ns": round(min(slow["gate_hold_slack_ns"], fast["gate_hold_slack_ns"]), 4),
         "derate_pct": flow_reports.derate_pct([slow["late_derate"], fast["late_derate"]],
                                               [slow["early_derate"], fast["early_derate"]]),
         "route_violations": drt + int(typ["antenna_violations"]),
@@ -190,7 +197,8 @@ def main():
         "antenna_violations": int(typ["antenna_violations"]),
         "cells": int(typ["cells"]),
         "core_area_um2": round(typ["core_area_um2"], 1),
-        "power_typ_mw": round(typ["power_mw"], 4),
+        "running_power_mw": round(typ["running_power_mw"], 4),
+        "standby_power_mw": round(typ["standby_power_mw"], 4),
         "cpu_s": round(cpu_seconds() - cpu, 1),
     }
     for name, value in shown.items():

@@ -1,4 +1,5 @@
-"""The logic flow's reports read into figures: slack, derate, violations, cells, area, power.
+"""The logic flow's reports read into figures: slack, the clock gate's checks, derate, violations,
+cells, area, power running and in standby.
 
 Each function takes a report's text and raises ReportError where the report is missing a line
 it needs, holds a value that is not a finite number, or says that a check did not run, so that
@@ -14,7 +15,8 @@ class ReportError(ValueError):
 
 
 # keys that flow/report.tcl writes at every corner, and at the typical corner only
-CORNER_KEYS = ("setup_slack_ns", "hold_slack_ns", "late_derate", "early_derate", "rc_scale")
+CORNER_KEYS = ("setup_slack_ns", "hold_slack_ns", "gate_setup_slack_ns", "gate_hold_slack_ns",
+               "late_derate", "early_derate", "rc_scale")
 TYPICAL_KEYS = ("cells", "core_area_um2", "antenna_violations")
 
 # OpenSTA's slack with no constrained path (1e30 s), in ns
@@ -49,7 +51,7 @@ def corner_report(text, typical=False):
     if missing:
         raise ReportError(f"corner report: no {', '.join(missing)}")
     figures = {k: number(found[k], k) for k in keys}
-    for k in ("setup_slack_ns", "hold_slack_ns"):
+    for k in ("setup_slack_ns", "hold_slack_ns", "gate_setup_slack_ns", "gate_hold_slack_ns"):
         if abs(figures[k]) >= NO_PATH_NS:
             raise ReportError(f"corner report: {k} is {figures[k]:g}, no constrained path")
     figures["corner"] = found.get("corner", "")
@@ -100,3 +102,16 @@ def total_power_mw(text):
                 raise ReportError(f"report_power: garbled Total row {line.strip()!r}")
             return number(fields[4], "total power") * 1e3
     raise ReportError("report_power: no Total row")
+
+
+def standby_power_mw(text):
+    """The design's total power in STANDBY, in mW: report_power's Total row, from a report that
+    says the clock gate's enable was held off and that report_power saw the gated clock still."""
+    if not re.search(r"^gate enable held off: .* on \S+", text, flags=re.M):
+        raise ReportError("standby power: the clock gate's enable was not held off")
+    still = re.search(r"^gated clock in report_power: activity (\S+), duty (\S+) on \S+", text, flags=re.M)
+    if not still:
+        raise ReportError("standby power: no activity of the gated clock")
+    if number(still.group(1), "gated clock activity") != 0 or number(still.group(2), "gated clock duty") != 0:
+        raise ReportError("standby power: the gated clock toggles")
+    return total_power_mw(text)

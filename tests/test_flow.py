@@ -21,6 +21,8 @@ def test_a_corner_report_gives_its_slack():
     assert f["corner"] == "slow"
     assert f["setup_slack_ns"] == pytest.approx(2.4817)
     assert f["hold_slack_ns"] == pytest.approx(0.1032)
+    assert f["gate_setup_slack_ns"] == pytest.approx(5.7413)
+    assert f["gate_hold_slack_ns"] == pytest.approx(0.7662)
     t = fr.corner_report(case("figures_typ.txt"), typical=True)
     assert (t["cells"], t["core_area_um2"], t["antenna_violations"]) == (1790, 26432.6, 0)
 
@@ -34,6 +36,14 @@ def test_a_corner_report_with_a_line_missing_or_garbled_fails():
         fr.corner_report("")
     with pytest.raises(fr.ReportError):
         fr.corner_report(case("figures_slow.txt") + "hold_slack_ns 0.5\n")
+
+
+def test_a_corner_report_without_the_clock_gate_s_checks_fails():
+    text = case("figures_slow.txt")
+    for key in ("gate_setup_slack_ns", "gate_hold_slack_ns"):
+        cut = "".join(line for line in text.splitlines(True) if not line.startswith(key))
+        with pytest.raises(fr.ReportError):
+            fr.corner_report(cut)
 
 
 def test_no_constrained_path_is_no_slack():
@@ -79,6 +89,20 @@ def test_total_power():
         fr.total_power_mw(case("power_garbled.txt"))
     with pytest.raises(fr.ReportError):
         fr.total_power_mw("")
+
+
+def test_standby_power():
+    assert fr.standby_power_mw(case("standby_power_typ.txt")) == pytest.approx(0.444)
+    with pytest.raises(fr.ReportError):
+        fr.standby_power_mw(case("power_typ.txt"))             # the gate's enable not held off
+    with pytest.raises(fr.ReportError):
+        fr.standby_power_mw(case("standby_power_toggling.txt"))
+    with pytest.raises(fr.ReportError):
+        fr.standby_power_mw(case("standby_power_typ.txt").split("Group")[0])   # no Total row
+    with pytest.raises(fr.ReportError):
+        fr.standby_power_mw(case("standby_power_garbled.txt"))
+    with pytest.raises(fr.ReportError):
+        fr.standby_power_mw("")
 
 
 def test_the_script_fails_on_a_work_folder_with_no_reports(tmp_path):
