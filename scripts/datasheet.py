@@ -63,6 +63,11 @@ OTHER = (
     ("logic", "relock_us", "relock after a 1.5 MHz reference step, to LOCKED", "us", None, 1),
     ("logic", "wake_lock_us", "wake from 500 us of standby to LOCKED", "us", None, 1),
     ("logic", "wake_far_lock_us", "wake 30 MHz off (slept 100 us at 125 C) to LOCKED", "us", None, 1),
+    ("flow", "running_power_mw", "the logic's power running: both clocks at 62.5 MHz, inputs 0.1 toggles a cycle, typical",
+     "mW", None, 1),
+    ("flow", "standby_power_mw", "the logic's power in STANDBY: clk_log at 62.5 MHz, its gate held off, clk_cnt stopped, "
+     "inputs idle, typical", "mW", None, 1),
+    ("flow", "gate_hold_slack_ns", "the clock gate's clock-gating hold slack, worst of slow and fast", "ns", None, 1),
 )
 
 
