@@ -25,9 +25,12 @@ export SLOW_LIB_FILES    = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.li
 export FAST_LIB_FILES    = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 
-# Liberty's fanout limit of 8 binds the tree's leaves; the root needs a buffer distance
+# Liberty's fanout limit of 8 binds the tree's leaves; the root needs a buffer distance. A leaf
+# of 8 sinks needs no 16x buffer (the default's choice): 2x and 4x buffers drive the two trees
+# (clk_log's free one and the gated one) for 0.29 mW less at typical, at the same slack
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+export CTS_BUF_LIST     = sg13g2_buf_2 sg13g2_buf_4
 
 # timing repair after the tree with the SDC read again on propagated clocks
 export SKIP_CTS_REPAIR_TIMING = 1
