@@ -57,6 +57,12 @@ module haglo_regs #(
   localparam logic [3:0] A_RELOCKS  = 4'hD;
 
   logic [7:0] rdata_d;
+  logic [7:0] count_lo;
+  logic [3:0] count_hi;
+
+  // the count's halves as wires: Icarus's always_comb takes no constant part-select
+  assign count_lo = count[7:0];
+  assign count_hi = count[11:8];
 
   // writes
   always_ff @(posedge clk or negedge rst_n) begin
@@ -104,8 +110,8 @@ module haglo_regs #(
       A_STATE:    rdata_d = {4'h0, state};
       A_CB:       rdata_d = {3'b000, cb};
       A_FINE:     rdata_d = {4'h0, fine};
-      A_COUNT_LO: rdata_d = count[7:0];
-      A_COUNT_HI: rdata_d = {4'h0, count[11:8]};
+      A_COUNT_LO: rdata_d = count_lo;
+      A_COUNT_HI: rdata_d = {4'h0, count_hi};
       A_CB_OVR:   rdata_d = {3'b000, cb_ovr};
       A_FINE_OVR: rdata_d = {4'h0, fine_ovr};
       A_WIN_MIN:  rdata_d = {3'b000, win_min};
