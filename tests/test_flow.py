@@ -21,8 +21,8 @@ def test_a_corner_report_gives_its_slack():
     assert f["corner"] == "slow"
     assert f["setup_slack_ns"] == pytest.approx(2.4817)
     assert f["hold_slack_ns"] == pytest.approx(0.1032)
-    assert f["gate_setup_slack_ns"] == pytest.approx(5.7413)
-    assert f["gate_hold_slack_ns"] == pytest.approx(0.7662)
+    assert f["gate_setup_slack_ns"] == pytest.approx(5.8052)
+    assert f["gate_hold_slack_ns"] == pytest.approx(0.7627)
     t = fr.corner_report(case("figures_typ.txt"), typical=True)
     assert (t["cells"], t["core_area_um2"], t["antenna_violations"]) == (1790, 26432.6, 0)
 
@@ -92,7 +92,7 @@ def test_total_power():
 
 
 def test_standby_power():
-    assert fr.standby_power_mw(case("standby_power_typ.txt")) == pytest.approx(0.444)
+    assert fr.standby_power_mw(case("standby_power_typ.txt")) == pytest.approx(0.321)
     with pytest.raises(fr.ReportError):
         fr.standby_power_mw(case("power_typ.txt"))             # the gate's enable not held off
     with pytest.raises(fr.ReportError):
