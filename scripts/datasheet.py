@@ -69,6 +69,8 @@ OTHER = (
      "mW", None, 1),
     ("flow", "standby_power_mw", "the logic's power in STANDBY: clk_log at 62.5 MHz, its gate held off, clk_cnt stopped, "
      "inputs idle, typical", "mW", None, 1),
+    ("flow", "cells", "the routed logic's cells (fill and tap cells left out)", "", None, 1),
+    ("flow", "core_area_um2", "the routed logic's core area", "um2", None, 1),
     ("flow", "gate_hold_slack_ns", "the clock gate's clock-gating hold slack, worst of slow and fast", "ns", None, 1),
 )
 

@@ -267,7 +267,56 @@ Figures of the same run that no row reads (scripts/datasheet.py, from each bench
 
 ## Standby, wake and relock
 
-STANDBY_SECTION
+You put the PLL in standby by writing CTRL with stby = 1 while it is LOCKED: `iso` opens before
+the pumps stop, then the VCO, the pumps and the lane driver turn off (`en` low); the bias,
+ref_buf, the window comparators' references, the clk_log /4 and the logic's always-on part keep
+running, and every code (band, fine code, class, window) keeps its value. Clearing stby wakes it:
+the VCO restarts, the pump side joins 64 ns later (PUMP_CYC) with the gear for 0.5 us (GEAR_CYC),
+then the logic re-phases the /8 and watches for `act` as after an acquisition.
+
+The figures below are by hand, outside CI (bench standby, `make standby CORNER=c`,
+`python3 bench/standby.py --corner C --out DIR`; the whole IP as transistors, the detector
+extracted), at 125 C unless stated:
+
+| Figure | tt | slow | fast | Plan | View |
+|---|---|---|---|---|---|
+| Standby power of the analog IP, worst of -40 / 27 / 125 C (mW) | 1.102 | 0.817 | 1.483 | 1.5 with the logic | schematic, detector extracted |
+| at -40 / 27 / 125 C (mW) | 0.947 / 0.987 / 1.102 | 0.698 / 0.733 / 0.817 | 1.261 / 1.310 / 1.483 | | |
+| The logic's standby power (mW, an estimate at typical; 1.38 running) | 0.321 | | | | routed logic, OpenSTA (bench flow, by hand) |
+| Analog IP and logic together (mW) | 1.42 | 1.14 | 1.80 | 1.5 | the two above added |
+| vtune's leakage at the lock voltage (nA) | 0.26 | 0.01 | 1.26 | 0.5 | schematic, detector extracted |
+| vtune's droop in 500 us at the lock voltage (mV / MHz) | 3.9 / 0.60 | 0.16 / 0.03 | 21.2 / 3.06 | 8 / 1.2 | same |
+| the same from vtune 0.95 V (mV / MHz) | 27.1 / 1.97 | 7.5 / 0.62 | 97.4 / 5.87 | | same |
+| Wake from 500 us at 125 C into 115 C: error at 1 us against the loop's own lock point (ps) | 0.01 | WAKE_SLOW | WAKE_FAST | 5 | fitted oscillator; detector (extracted), pumps, filter as transistors |
+| the same run's lock point against the alignment's zero crossing (ps) | -4.73 | WAKE_SLOW_PT | WAKE_FAST_PT | | same |
+| the model from the same start, error at 1 us (ps) | 0.60 | WAKE_SLOW_M | WAKE_FAST_M | | model |
+
+Most of vtune's leakage when hot is the varactors' gate current (their gates on the tank at 0 V,
+their wells on vtune), so it grows with vtune; bench blocks' filter part measures it with the VCO
+on vtune at 0.25, 0.6 and 0.95 V and the model's wake row holds vtune under that table. At fast
+the droop from the lock voltage misses the plan's 8 mV (listed, standby_droop); the model's wake
+row still holds with it (row wake_error above). In STANDBY a clock gate (rtl/haglo_clkgate.sv: a latch open while clk_log is low, and an AND)
+stops 136 of the logic's flip-flops (the counter's clk_log side, drift tracking, the sequencer's
+other registers and its registered outputs) once the logic has parked; the register bus, the
+reset and input synchronisers, the state register and `parked` (62 flip-flops) stay on clk_log,
+and the counter's clk_cnt side stops with the VCO. The gate opens on the edge that leaves
+STANDBY, so every code and register keeps its value, cycle for cycle (bench logic's
+standby_500us). At fast the analog IP and the logic together miss the plan's 1.5 mW (listed,
+standby_power). The standby power of the analog IP includes the
+VCO's own 0.17 to 0.28 mA with `en` low (its bias diode keeps the tail's gate at its running
+level, so that the tail is within 1 % of its current 12 to 14 ns after `en` rises).
+
+![Wake on transistors against the model](standby_wake_tt.png)
+
+The wake run at tt (bench standby's wake part, made by scripts/plots.py): the transistors pull in
+from the model's worst restart phase and settle by about 300 ns; the model from the same start
+wraps to the other side of the period and pulls in from there.
+
+Lock, relock and wake times of the logic around the model (bench logic in CI, RTL in Icarus):
+the cold lock from reset to LOCKED, the relock after a 1.5 MHz reference step, the lock after a
+restart from LOST and the lock after a wake are under "Other figures" (logic.*). The lock flag on
+transistors: row logic_locked (bench loop's settling run with the logic in d_cosim, started at
+acquisition with its lock check scaled; see README, Results).
 
 ## Reference range and the residual outside it
 
