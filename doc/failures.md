@@ -808,3 +808,21 @@ One entry a failure met while designing: what failed, its cause, its fix. Newest
   current on at 553 ns, inside the 16 cycles that the row reads, and the pump's enable edge moves
   the phase by about 0.18 ps (the run against the same deck without the logic, edge by edge).
   That is the product's own behaviour in LOCKED; the row's limit is 1 ps. Kept.
+
+## The logic's clock gate
+
+- **The logic ran on clk_log through standby:** about 1.0 mW at typical (report_power on the
+  routed logic, clk_log at 62.5 MHz, clk_cnt stopped, inputs idle), with the analog IP's
+  standby draw near 1 mW beside it, against the plan's 1.5 mW for both. Fix: a clock gate
+  (rtl/haglo_clkgate.sv) stops 136 of the logic's flip-flops once STANDBY has parked: 0.321 mW.
+- **A reset on the gate's latch put rst_n into the clock path:** the platform maps only latches
+  with no reset, so yosys built the cleared latch from a plain one whose enable was
+  NAND(clk_log, rst_log_n); the reset synchroniser's output then gated the latch's clock and
+  changed while clk_log was high, which fails a clock-gating hold check. Fix: the latch has no
+  reset, like the kit's integrated gate; its enable comes from reset registers.
+- **The first standby figure, 1.23 mW, was above the ungated logic's 1.01 mW:** report_power in
+  OpenROAD 26Q2 does not read set_case_analysis, so the latched enable kept its activity and the
+  gated tree kept clk_log's; the second clock tree, of the default 16x sink buffers, also added
+  27 buffers. Fix: flow/report.tcl also sets the latch output's activity to 0, and stops unless
+  the AND's output then shows none; the trees are built of 2x and 4x buffers (CTS_BUF_LIST):
+  0.321 mW in standby, 1.38 mW running, the six flow rows met.
