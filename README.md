@@ -255,6 +255,22 @@ activity, not a workload) are in doc/datasheet.md, "Other figures".
 
 ![The routed logic](doc/flow_layout.png)
 
+## Standby, wake and relock
+
+Bench standby (`make standby CORNER=c`, by hand, outside CI: CI's budget has no room for its
+20 minutes a corner) runs the whole IP as transistors (the detector extracted) in the state that
+the logic sets in STANDBY: its supply current at -40, 27 and 125 C, vtune's leakage and droop
+over 500 us at 125 C, and a wake from that droop, 10 C colder, on the fitted oscillator with the
+detector, pumps and filter as transistors, against the model from the same start. At 125 C the
+analog IP draws 1.10 / 0.82 / 1.48 mW at tt / slow / fast and the gated logic 0.32 mW at typical
+(bench flow), so fast misses the plan's 1.5 mW (standby_power); vtune droops 3.9 / 0.16 / 21 mV
+from the lock voltage in 500 us, mostly through the varactors' gate current, so fast misses the
+plan's 8 mV (standby_droop), and the model's wake row, which now takes that leakage against
+vtune, still holds. The wake on transistors settles onto its own lock point by about 300 ns at
+tt. The logic's lock, relock and wake times come from bench logic (the RTL in Icarus around the
+model) in CI. doc/datasheet.md, "Standby, wake and relock", has every figure with its run and
+view, and doc/standby_wake_tt.png the wake.
+
 ## Status
 
 This landing cuts the sign-off run's cost, mends the VCO's start after a wake and its flicker,
@@ -293,27 +309,34 @@ budget, and the references just outside the range that still lock.
 
 ## Running it
 
-The project needs, on the machine: ngspice (45), the IHP SG13G2 kit under `$PDK_ROOT`
-(`ihp-sg13g2`), Icarus Verilog, Python 3 with pip, make, and **`signoff`**, the sign-off command
-that this project is judged by (`signoff help`). Its last line is the verdict: only **SIGNOFF
-PASS** is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+You need, on the machine: ngspice (45) with its XSPICE code models and Icarus's d_cosim shim
+(ivlng), the IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`), Icarus Verilog, OpenVAF, yosys
+(with read_slang), OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME` with the platform
+ihp-sg13g2, KLayout's Python module, Python 3 with pip, make, and **`signoff`**, the sign-off
+command that this project is judged by (`signoff help`). Its last line is the verdict: only
+**SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is on the pending
+list.
 
-Two commands do all the set-up on a fresh machine:
+You set up a fresh machine and run the IP with two commands:
 
     make loop     # installs the Python packages, then bench loop at typical: the settling run
-                  # and the model, printing its figures (about 17 minutes)
-    make test     # installs the Python packages, then the unit tests and `signoff run
-                  # signoff/haglo.toml`, whole, and prints signoff/pending (what CI runs)
+                  # with the logic in it, and the model, printing its figures (about 17 minutes)
+    make test     # installs the Python packages, then the unit tests and `signoff run` on
+                  # signoff/haglo.toml and signoff/sspd.toml, whole, and prints signoff/pending
+                  # (what CI runs)
 
-`.ci/run` installs what is missing (make, git, patch, Icarus) and calls `make test`. While
-designing:
+`.ci/run` installs what is missing (make, git, patch, Icarus) and calls `make test`; it needs
+`PDK_ROOT` set. While you design:
 
     make blocks CORNER=slow                                   # bench blocks at one corner
     make check CORNER=slow                                    # the check runs alone (bench loop runs them too)
     make gain CORNER=slow                                     # bench gain: the loop's gain and the model's margin
     make spur CORNER=slow                                     # bench spur at one corner
+    make flow                                                 # bench flow: the logic through OpenROAD, its slack
+    make standby CORNER=slow                                  # bench standby, outside CI (about 20 minutes a corner)
     make layout                                               # build/gds/sspd.gds (make layout-png: its picture)
     make extract                                              # build/extracted/sspd.spice, which hand runs simulate
+    make datasheet                                            # doc/datasheet.md's tables from the last make test
     python3 scripts/reach.py build/runs/blocks_tt/params.json # the references that lock
     python3 bench/sim.py bench/vco.sp --corner tt --out build/runs/vco_tt    # one block bench
     python3 -m model.rows build/runs/blocks_tt/params.json    # the model's rows on a parameter set
@@ -323,28 +346,34 @@ designing:
 
 ## Layout of the repository
 
-- `netlist/` one block a file and haglo.sp, which joins them.
+- `netlist/` one block a file and haglo.sp, which joins them with estimated wires between them.
 - `bench/` the blocks' benches (plain ngspice decks); `blocks.py` (bench blocks) with its part
   modules `parts/` and their decks `blocks_*.sp`; `loop.py` (bench loop) with
-  `loop_stimulus.sp` and the settling run's fitted stand-ins `fitted/`; `check.py` (the check
+  `loop_stimulus.sp`, `loop_held.sp`, `loop_logic.sp` (the logic in d_cosim) with its wrapper
+  `cosim/lockrun.sv`, and the settling run's fitted stand-ins `fitted/`; `check.py` (the check
   runs, which bench loop runs); `gain.py` (bench gain); `spur.py` with `spur*.sp` (bench spur;
-  `parts/oscillator.py` fits its oscillator); `parts/isf.py` and `parts/noise.py` (the noise estimates); `sspd_row.sp`
-  (signoff/sspd.toml's row); `driver.sp` (bench driver); `cold_start.sp` (row cold_start); `logic.py`,
-  `logic_tb/` and `logic_runs.py` (the logic's bench and its ramp and wake runs);
+  `parts/oscillator.py` fits its oscillator); `parts/isf.py` and `parts/noise.py` (the noise
+  estimates); `standby.py` with `standby_*.sp` (bench standby, by hand); `sspd_row.sp`
+  (signoff/sspd.toml's row); `driver.sp` (bench driver); `cold_start.sp` (row cold_start);
+  `logic.py`, `logic_tb/` and `logic_runs.py` (the logic's bench and its ramp and wake runs);
   `loop_dev.sp` with `behavioural/` (the development deck on which the loop was first closed);
   `sim.py` (runs a bench by hand at a corner).
-- `veriloga/` the oscillator of bench loop's settling run and bench spur (Verilog-A, compiled by
-  openvaf into the run folder).
+- `veriloga/` the oscillator of bench loop's settling run, bench spur and bench standby
+  (Verilog-A, compiled by openvaf into the run folder).
 - `layout/` sspd.py, the detector's layout script (klayout.db on the kit's PCells).
-- `rtl/` the logic, one module a file.
+- `rtl/` the logic, one module a file, with its clock gate.
+- `flow/` the logic's OpenROAD flow: run.py (bench flow), config.mk, haglo_ctrl.sdc and its Tcl;
+  haglo/flow_reports.py reads its reports.
 - `model/` the edge-by-edge model, one module a loop element, and `rows.py`, its rows; `noise.py`,
   the jitter and phase-noise estimates on the model's loop;
   `linear.py` and `size_filter.py`, the linear loop that sizes the filter; `params_tt.json`,
   the parameter set that bench logic runs on, generated by `make params` (bench blocks at tt).
-- `haglo/` measurement code and the ngspice runner.
+- `haglo/` measurement code, the ngspice runner and the flow's report reader.
 - `signoff/` the locked limits (a byte copy), the configuration (haglo.toml), the drawn
   detector's configuration (sspd.toml), the open items.
-- `doc/` design_review.rst, failures.md, crossings.md (generated by scripts/crossings.py), the plots.
-- `tests/` unit tests; `tests/cases/` a parameter set written for the tests; `tests/faults/`
-  planted bugs.
-- `scripts/` plots, the crossings, and reach.py (the references that lock at 16x on a band table).
+- `doc/` datasheet.md (its tables generated by scripts/datasheet.py), design_review.rst,
+  failures.md, crossings.md (generated by scripts/crossings.py), the plots.
+- `tests/` unit tests; `tests/cases/` inputs written for the tests (a parameter set, the
+  crossings' and the flow's reports); `tests/faults/` planted bugs.
+- `scripts/` plots.py, crossings.py, datasheet.py, reach.py (the references that lock at 16x on
+  a band table), fine_step.py and gain_code.py (design studies by hand).
