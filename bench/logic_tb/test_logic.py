@@ -664,6 +664,20 @@ async def relock_ref_step(dut):
 # a reference that walks beyond the band's reach with tracking off: the relock's checks fail and
 # run out, LOST
 
+async def walk_beyond_reach(cl):
+    """Tracking off, walk the reference in 100 us to 2 MHz (at the VCO) beyond what the locked
+    band reaches at vtune's top, then wait up to 600 us for LOST; the band and the end's f_ref."""
+    await cl.write(CTRL, 0x01)          # run, tracking off
+    band, units = cl.ctl["cb"], cl.ctl["units"]
+    f_end = (f_table(P, band, units, float(P.vco_vtune_v[-1]), 27.0) - 2e6) / 16
+    n = 100
+    for i in range(1, n + 1):
+        cl.set_ref(F_REF + (f_end - F_REF) * i / n)
+        await cl.run(1e-6)
+    await cl.run(600e-6, until=lambda s: s.ctl["lost"])
+    return band, f_end
+
+
 @cocotb.test()
 async def relock_runs_out(dut):
     async def body(dut, misses):
@@ -671,15 +685,8 @@ async def relock_runs_out(dut):
         await cl.start()
         if not await lock(cl, misses):
             return
-        await cl.write(CTRL, 0x01)          # run, tracking off
-        band, units = cl.ctl["cb"], cl.ctl["units"]
-        f_end = (f_table(P, band, units, float(P.vco_vtune_v[-1]), 27.0) - 2e6) / 16
         t0 = cl.now_s()
-        n = 100
-        for i in range(1, n + 1):
-            cl.set_ref(F_REF + (f_end - F_REF) * i / n)
-            await cl.run(1e-6)
-        await cl.run(600e-6, until=lambda s: s.ctl["lost"])
+        band, f_end = await walk_beyond_reach(cl)
         rl = relock_events(cl, t0)
         states = [STATES[n] for t, k, o, n in cl.events if k == "state" and rl and t > rl[0]]
         checks = states.count("LOCK_CHECK")
@@ -711,14 +718,7 @@ async def restart_after_lost(dut):
         await cl.start()
         if not await lock(cl, misses):
             return
-        await cl.write(CTRL, 0x01)          # run, tracking off
-        band, units = cl.ctl["cb"], cl.ctl["units"]
-        f_end = (f_table(P, band, units, float(P.vco_vtune_v[-1]), 27.0) - 2e6) / 16
-        n = 100
-        for i in range(1, n + 1):
-            cl.set_ref(F_REF + (f_end - F_REF) * i / n)
-            await cl.run(1e-6)
-        await cl.run(600e-6, until=lambda s: s.ctl["lost"])
+        band, f_end = await walk_beyond_reach(cl)
         if not cl.ctl["lost"]:
             misses.append(f"not LOST 600 us after the ramp (state {cl.ctl['state_name']})")
             return
