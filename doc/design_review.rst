@@ -7,7 +7,8 @@ first review's findings; S1 to S5 the cases of a second reading of the plan, eac
 with the shortest simulation that shows it where its part exists; F1 to F11 the findings of the
 review of the first cut; G1 to G9 the findings of the review of the corners' run; L1 to L10 the
 findings of a reading of the detector's layout plan and of the spur and noise methods, made before
-the layout was drawn; G10 to G15 the findings of the review of the drawn detector's run. Each row names the test or run
+the layout was drawn; G10 to G15 the findings of the review of the drawn detector's run; G16 to
+G20 the findings of the review of the standby, flow and logic-in-the-loop work. Each row names the test or run
 that covers it, or says plainly that none runs yet and which part will run it.
 
 Severity: *breaks* (a locked row or a requirement fails), *margin* (a row's margin is cut),
@@ -511,6 +512,51 @@ lands it is exposed).
        most RETRIES (4) failed checks, then LOST; the relocks are counted in register RELOCKS
        (0xD). A count off by more than 2 is LOST at once.
      - bench logic (`python3 bench/logic.py --params model/params_tt.json`): case relock_ref_step
-       LOCKED again 23.2 us after the step, no `act` and no PFD pulse past the dead zone for
+       LOCKED again after the step (logic.relock_us), no `act` and no PFD pulse past the dead zone for
        100 us after; case relock_runs_out (a reference beyond the band's reach): one relock,
        four failed checks, LOST.
+   * - G16
+     - The geared loop's margin at slow, -40 C in band 10, where K_vco and K_pd are highest, is
+       38.1 deg against the plan's 40 (the model's rows on the sign-off run's figures): the
+       gear's switch across R gave about 1.15 kohm there, so R in gear was R/2.77.
+     - margin (wake_error)
+     - The switch at 32 um a side and R_g 3.14 kohm: R/3.3 to R/3.6 over the corners.
+     - model/rows.py's pm_geared_min_deg in bench blocks at every corner (doc/datasheet.md,
+       Other figures); row wake_error.
+   * - G17
+     - The model's standby leakage on vtune was read on the filter alone at 0.6 V (0.13 to 0.20
+       nA at 125 C), while the whole node leaks 0.26 / 0.01 / 1.26 nA at the lock voltage at
+       tt / slow / fast, most of it the varactors' gate current (bench standby, by hand).
+     - hazard (row wake_error read a fraction of the leakage)
+     - Bench blocks' filter part reads the leakage with the VCO in standby on vtune at 0.25,
+       0.6 and 0.95 V; the model's standby holds vtune under that table. The droop itself at
+       fast stays over the plan's 8 mV (listed, standby_droop).
+     - Row wake_error in CI; bench standby's droop part by hand.
+   * - G18
+     - The logic kept running on clk_log through standby: about 1.0 mW at typical on the routed
+       logic, with about 1 mW of analog standby draw, against 1.5 mW for both.
+     - plan (the standby budget)
+     - A clock gate (rtl/haglo_clkgate.sv) stops 136 of the logic's flip-flops once STANDBY has
+       parked; the bus, the synchronisers, the state register and `parked` stay clocked; the
+       gate opens on the edge that leaves STANDBY. At fast the analog IP and the logic together
+       still miss 1.5 mW (listed, standby_power).
+     - bench logic's case standby_500us (no gated edge after 20 us of standby; codes kept); bench
+       flow's standby_power_mw and the gate's clock-gating checks (gate_setup_slack_ns,
+       gate_hold_slack_ns).
+   * - G19
+     - The top level joined the blocks with no wire load between them, though several benches
+       assume such loads.
+     - hazard (every whole-PLL run)
+     - netlist/haglo.sp carries estimated wires on the buffer's outputs, the clocks, the
+       sampler's drive, vtune, vref, vptat, the controls and the bias lines.
+     - Every bench that runs the whole PLL (loop, check, cold_start, standby); row cold_start
+       3.9105 GHz against 3.9104 by hand.
+   * - G20
+     - The logic was not in any transistor run: the settling run drove its controls from timed
+       sources.
+     - hazard (the check)
+     - Bench loop's settling run takes fll_en and act_clr from rtl/ in Icarus through ngspice's
+       d_cosim, started at acquisition on the bench's band by a bench wrapper with its lock
+       check scaled; the gear and the /8's release stay timed sources, since the logic raises
+       the gear only in WAKE (listed, loop_logic_wake).
+     - Row logic_locked (the lock flag rises and holds) at every corner in CI.
