@@ -287,9 +287,9 @@ extracted), at 125 C unless stated:
 | vtune's leakage at the lock voltage (nA) | 0.26 | 0.01 | 1.26 | 0.5 | schematic, detector extracted |
 | vtune's droop in 500 us at the lock voltage (mV / MHz) | 3.9 / 0.60 | 0.16 / 0.03 | 21.2 / 3.06 | 8 / 1.2 | same |
 | the same from vtune 0.95 V (mV / MHz) | 27.1 / 1.97 | 7.5 / 0.62 | 97.4 / 5.87 | | same |
-| Wake from 500 us at 125 C into 115 C: error at 1 us against the loop's own lock point (ps) | 0.01 | WAKE_SLOW | WAKE_FAST | 5 | fitted oscillator; detector (extracted), pumps, filter as transistors |
-| the same run's lock point against the alignment's zero crossing (ps) | -4.73 | WAKE_SLOW_PT | WAKE_FAST_PT | | same |
-| the model from the same start, error at 1 us (ps) | 0.60 | WAKE_SLOW_M | WAKE_FAST_M | | model |
+| Wake from 500 us at 125 C into 115 C (2.45 / 1.21 / 4.81 MHz off at the start): error at 1 us against the loop's own lock point (ps) | 0.01 | 0.00 | 0.10 | 5 | fitted oscillator; detector (extracted), pumps, filter as transistors |
+| the same run's lock point against the alignment's zero crossing (ps) | -4.73 | -0.31 | -2.28 | | same |
+| the model from the same start, error at 1 us (ps) | 0.60 | 0.50 | 0.50 | | model |
 
 Most of vtune's leakage when hot is the varactors' gate current (their gates on the tank at 0 V,
 their wells on vtune), so it grows with vtune; bench blocks' filter part measures it with the VCO
