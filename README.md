@@ -266,8 +266,8 @@ analog IP draws 1.10 / 0.82 / 1.48 mW at tt / slow / fast and the gated logic 0.
 (bench flow), so fast misses the plan's 1.5 mW (standby_power); vtune droops 3.9 / 0.16 / 21 mV
 from the lock voltage in 500 us, mostly through the varactors' gate current, so fast misses the
 plan's 8 mV (standby_droop), and the model's wake row, which now takes that leakage against
-vtune, still holds. The wake on transistors settles onto its own lock point by about 300 ns at
-tt. The logic's lock, relock and wake times come from bench logic (the RTL in Icarus around the
+vtune, still holds. The wake on transistors is within 0.1 ps of the loop's own lock point 1 us
+after `en` at tt, slow and fast (the model from the same start 0.5 to 0.6 ps). The logic's lock, relock and wake times come from bench logic (the RTL in Icarus around the
 model) in CI. doc/datasheet.md, "Standby, wake and relock", has every figure with its run and
 view, and doc/standby_wake_tt.png the wake.
 
