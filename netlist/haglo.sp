@@ -35,14 +35,10 @@ Xdrv   vdd vss bufp bufn lanep lanen en ib_drv lane_driver
 
 * estimated wires between the blocks, about 0.15 fF/um on metal 2 to 4 with neighbours; the
 * tank's own 150 um are in vco
-Cw_bufp  bufp vss 15f      $ 100 um: vco_buf to cml_div2 and the lane driver
-Cw_bufn  bufn vss 15f
-Cw_clk2g clk2g vss 12f     $ 80 um: cml2cmos to tspc_div8 and ref_buf
 Cw_ref   ref vss 5f        $ 30 um: ref_buf to the sampler, beside it
 Cw_refb  refb vss 5f
 Cw_pulse pulse vss 5f
 Cw_refd  refd vss 15f      $ 100 um: ref_buf to the retimer, pfd and the logic's /4
-Cw_fdiv  fdiv vss 8f       $ 50 um: tspc_div8 to pfd and the counter's /4
 Cw_vtune vtune vss 20f     $ 130 um: filter to vco and win_comp
 Cw_vref  vref vss 15f      $ 100 um: win_comp to the filter's taps
 Cw_vptat vptat vss 15f

@@ -826,3 +826,16 @@ One entry a failure met while designing: what failed, its cause, its fix. Newest
   27 buffers. Fix: flow/report.tcl also sets the latch output's activity to 0, and stops unless
   the AND's output then shows none; the trees are built of 2x and 4x buffers (CTS_BUF_LIST):
   0.321 mW in standby, 1.38 mW running, the six flow rows met.
+
+## The top level's wires
+
+- **The settling run stopped at 28 ns with wires on the fitted stand-ins' nets:** with estimated
+  wires of 12 to 15 fF on bufp/bufn, clk2g and fdiv in netlist/haglo.sp, bench loop's settling
+  run at tt and slow stopped on "timestep too small" (1.25e-23 s, vdd's branch) at 28 ns after
+  765 s of CPU in the clean-clone run; the fast corner crawled. Cause: those nets are driven by
+  the fitted behavioural stand-ins there, whose sharp outputs into a bare capacitance make the
+  step control collapse. Runs of 40 ns by hand on that deck: with no top-level wire 92 s, with
+  every wire but those four 96 s, with all of them still crawling at 160 s. Fix: the four wires
+  leave haglo.sp (listed, top_wires_fitted); the others (the sampler's drive, refd, vtune, vref,
+  vptat, the controls, the bias lines) stay. Moving them into the driving blocks' netlists, which
+  the stand-ins replace whole, would put them back in every transistor run.
