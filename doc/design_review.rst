@@ -547,8 +547,9 @@ lands it is exposed).
      - The top level joined the blocks with no wire load between them, though several benches
        assume such loads.
      - hazard (every whole-PLL run)
-     - netlist/haglo.sp carries estimated wires on the buffer's outputs, the clocks, the
-       sampler's drive, vtune, vref, vptat, the controls and the bias lines.
+     - netlist/haglo.sp carries estimated wires on the sampler's drive, refd, vtune, vref,
+       vptat, the controls and the bias lines; not on bufp/bufn, clk2g and fdiv, which bench
+       loop's settling run drives from fitted stand-ins (listed, top_wires_fitted).
      - Every bench that runs the whole PLL (loop, check, cold_start, standby); row cold_start
        3.9105 GHz against 3.9104 by hand.
    * - G20
