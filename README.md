@@ -40,14 +40,15 @@ netlist/haglo.sp joins the blocks.
 
 Each figure names the run that made it and its view: **schematic** (transistors with junction
 areas and estimated wire loads), **extracted** (the drawn detector `sspd` from its layout,
-capacitance only, with the other blocks' schematics: every bench of the PLL now runs so),
+capacitance only, with the other blocks' schematics: as every bench of the PLL runs it),
 **model** (the edge-by-edge model on figures that bench blocks measured at the same corner), and
 **estimate** (phase noise and jitter). The rows are the locked rows of
 signoff/haglo.limits.toml; a row not met or not run says so, and signoff/pending gives its reason.
 
-The figures marked **CI** come from the clean-clone sign-off run of this landing (a new clone,
-an empty HOME, CI=true, `bash .ci/run`, on eight cores): SIGNOFF OPEN on signoff/haglo.toml with
-only the six flow rows open, SIGNOFF PASS on signoff/sspd.toml, the four faults caught.
+The figures marked **CI** come from the clean-clone sign-off run of commit 97bda37 (a new clone,
+an empty HOME, CI=true, `bash .ci/run`, on eight cores, 2698 s): SIGNOFF PASS on
+signoff/haglo.toml (every row met, the three faults caught) and on signoff/sspd.toml (its row and
+the layout fault).
 
 | Row (locked limit) | tt | slow | fast | Run | View |
 |---|---|---|---|---|---|
@@ -55,32 +56,36 @@ only the six flow rows open, SIGNOFF PASS on signoff/sspd.toml, the four faults 
 | range_high: highest f reached >= 4.1 GHz, worst of -40/27/125 C | 4.497 GHz | 4.493 | 4.497 | same | extracted |
 | band_overlap: >= 0.3 of a step | 0.66 | 0.61 | 0.62 | same | extracted |
 | bandwidth_low: least -3 dB bandwidth >= 2.5 MHz | 3.19 MHz | 2.97 | 3.22 | bench blocks (model/rows.py), clean-clone sign-off run (.ci/run), CI | model |
-| bandwidth_high: greatest -3 dB bandwidth <= 6 MHz | 4.79 MHz | 4.84 | 5.37 | same | model |
-| phase_margin: >= 50 deg | 57.7 deg | 55.4 | 58.0 | same | model |
+| bandwidth_high: greatest -3 dB bandwidth <= 6 MHz | 4.81 MHz | 4.84 | 5.37 | same | model |
+| phase_margin: >= 50 deg | 57.5 deg | 55.3 | 57.9 | same | model |
 | ramp_slips: no slip, -40 to 125 C and back at 20 C/ms | 0 | 0 | 0 | bench blocks (bench/logic_runs.py, the logic in Icarus), clean-clone sign-off run (.ci/run), CI | model |
 | ramp_error: peak phase error <= 20 ps | 4.21 ps | 5.56 | 5.14 | same | model |
-| wake_error: <= 5 ps 1 to 2 us after a wake, 10 C from where it slept (the VCO's measured start) | 2.02 ps | 4.53 | 3.30 | same | model |
+| wake_error: <= 5 ps 1 to 2 us after a wake, 10 C from where it slept (the VCO's measured start, vtune's measured leakage) | 1.97 ps | 4.38 | 3.31 | same | model |
 | jitter: <= 1.5 ps rms, 10 kHz to 100 MHz (stretch 1.3) | 0.157 ps | 0.164 | 0.159 | bench blocks (model/noise.py), clean-clone sign-off run (.ci/run), CI | estimate on extracted |
-| spur: <= -42 dBc (stretch -45) | -75.8 dBc | -72.3 | -80.1 | bench spur, clean-clone sign-off run (.ci/run), CI | extracted detector, fitted oscillator |
-| duty: 46..54 %, 16 mismatch samples a corner | 49.74 to 50.31 % | 49.61 to 50.33 | 49.73 to 50.42 | bench driver, clean-clone sign-off run (.ci/run), CI | schematic |
-| power: <= 36 mW at tt | 27.01 mW (the alignment run at the lock voltage, pump side isolated) | | | bench loop at tt, clean-clone sign-off run (.ci/run), CI | extracted |
-| lock_typical, lock: settled p-p <= 1.0 ps | 0.095 ps | 0.241 | 0.075 | bench loop (settling run), clean-clone sign-off run (.ci/run), CI | extracted, VCO and dividers fitted |
-| lock_typical_ratio, lock_ratio: 15.999..16.001 | 16.0000 | 15.9999 | 16.0000 | same | same |
-| lock_typical_start, lock_start: start error >= 20 ps | 71.4 ps | 84.2 | 60.8 | same | same |
-| model_agreement: <= 20 % | 7.6 % | 3.3 | 10.9 | bench loop (settling run against the model), clean-clone sign-off run (.ci/run), CI | model against extracted |
+| spur: <= -42 dBc (stretch -45) | -75.9 dBc | -72.3 | -80.2 | bench spur, clean-clone sign-off run (.ci/run), CI | extracted detector, fitted oscillator |
+| duty: 46..54 %, 16 mismatch samples a corner | 49.68 to 50.25 % | 49.52 to 50.26 | 49.73 to 50.34 | bench driver, clean-clone sign-off run (.ci/run), CI | schematic |
+| power: <= 36 mW at tt | 27.02 mW (the alignment run at the lock voltage, pump side isolated; the logic adds 1.38 mW running, bench flow) | | | bench loop at tt, clean-clone sign-off run (.ci/run), CI | extracted |
+| lock_typical, lock: settled p-p <= 1.0 ps | 0.219 ps | 0.177 | 0.278 | bench loop (settling run, the logic in it), clean-clone sign-off run (.ci/run), CI | extracted, VCO and dividers fitted |
+| lock_typical_ratio, lock_ratio: 15.999..16.001 | 16.0000 | 16.0000 | 16.0000 | same | same |
+| lock_typical_start, lock_start: start error >= 20 ps | 71.2 ps | 83.2 | 60.9 | same | same |
+| model_agreement: <= 20 % | 7.1 % | 5.0 | 11.0 | bench loop (settling run against the model), clean-clone sign-off run (.ci/run), CI | model against extracted |
 | logic_failures: 0 | 0 (listed misses in bench/logic_tb/known_misses.txt: 2) | | | bench logic (model/params_tt.json), clean-clone sign-off run (.ci/run), CI | model |
-| logic_cases: >= 8 | 26 | | | same | model |
+| logic_cases: >= 8 | 27 | | | same | model |
 | logic_reset: no unknown output after reset | 0 | | | same | RTL in Icarus |
-| slack_*, slack_derate, route_violations | OpenROAD flow not built | | | | |
+| slack_setup_slow, slack_hold_slow: >= 0 ns at the slow Liberty (1.08 V, 125 C) with a 5 % derate | | 2.540 / 0.321 ns | | bench flow (python3 flow/run.py), clean-clone sign-off run (.ci/run), CI | routed logic |
+| slack_setup_fast, slack_hold_fast: >= 0 ns at the fast Liberty (1.32 V, -40 C) | | | 2.814 / 0.099 ns | same | routed logic |
+| slack_derate: >= 5 % (measured on the worst clk_log path) | 5.0 % | | | same | routed logic |
+| route_violations: 0 (router and antennas) | 0 | | | same | routed logic |
+| logic_locked (own row): rtl/ in Icarus through ngspice's d_cosim in the settling run declares LOCKED | 1, at 552.7 ns | 1, at 552.9 | 1, at 552.6 | bench loop (settling run), clean-clone sign-off run (.ci/run), CI | extracted, VCO and dividers fitted, logic RTL |
 | cold_start (own row): whole PLL at ss, 1.14 V, -40 C, VCO >= 3.4 GHz | | 3.910 GHz (band 16, mid tap) | | bench cold_start, clean-clone sign-off run (.ci/run), CI | extracted |
 | check_count, check_correction (own rows): the check runs on transistors, every reference cycle at 16 VCO cycles, the correction's sign right | 0 misses, sign right | 0, right | 0, right | bench loop (the check runs), clean-clone sign-off run (.ci/run), CI | extracted |
 | va_f_fit, va_kvco_fit (own rows): the Verilog-A oscillator against the transistor VCO, frequency <= 0.2 %, K_vco <= 5 % | 0.016 %, 0.78 % | 0.016, 1.18 | 0.017, 1.54 | bench spur, clean-clone sign-off run (.ci/run), CI | transistors against the model |
-| gain_margin (own row, tt): the model's least margin in the band nearest 4 GHz on bench gain's filter, detector and K_vco, >= 50 deg | 58.5 deg | | | bench gain, clean-clone sign-off run (.ci/run), CI | model |
+| gain_margin (own row, tt): the model's least margin in the band nearest 4 GHz on bench gain's filter, detector and K_vco, >= 50 deg | 58.4 deg | | | bench gain, clean-clone sign-off run (.ci/run), CI | model |
 | kpd (signoff/sspd.toml): the drawn detector's gain, 1.6..2.5 uA/rad | 2.05 | 1.80 | 2.24 | bench sspd_row, CI | extracted |
 
 The check runs (transistors alone, ten reference cycles after the VCO's start, from bench
 loop's band and lock voltage, extracted detector), read by rows check_count and check_correction:
-check_ratio 15.9994 / 15.9997 / 15.9991 and check_power_mw 26.95 / 26.20 / 28.14 mW at tt / slow / fast (CI).
+check_ratio 15.9996 / 16.0001 / 15.9991 and check_power_mw 26.96 / 26.20 / 28.15 mW at tt / slow / fast (CI).
 
 The benches are deterministic, so a run of the same tree gives the same figures. Which run gave
 each figure is in the table's Run column; the figures of the sections below that predate the
@@ -273,33 +278,30 @@ view, and doc/standby_wake_tt.png the wake.
 
 ## Status
 
-This landing cuts the sign-off run's cost, mends the VCO's start after a wake and its flicker,
-measures the model's VCO table through the loop filter and relocks the logic after slips. What
-is not met or not built stands in [signoff/pending](signoff/pending), which CI prints. In short:
+This version adds the logic's OpenROAD flow (bench flow: the six flow rows met), a clock gate
+that stops most of the logic in standby, the logic itself inside bench loop's settling run (row
+logic_locked), bench standby (by hand), the datasheet, the geared loop's margin at slow (43.4 deg
+against 38.1, doc/failures.md), vtune's real standby leakage in the model, estimated wires at the
+top level and a shorter VCO start run and driver run. What is not met or not built stands in
+[signoff/pending](signoff/pending), which CI prints. In short:
 
-- CI: the clean-clone run of this landing took 2097 s (35 minutes) of wall time on eight cores,
-  SIGNOFF OPEN (the six flow rows open), faults 3 of 3 caught, signoff/sspd.toml SIGNOFF PASS.
-  Its benches' own cpu_s add up to about 250 core-minutes: the rows 235 (bench blocks 1986 to
-  2027 s a corner, loop 1765 to 1891, spur 550 to 570, gain 175 at tt, the 48 driver runs about
-  610, logic 44, cold_start about 97), the faults 15 (driver_termination 10, filter_r_half on
-  bench gain 4.4, logic_search_sign 0.6), with signoff/sspd.toml beside them. That is over the
-  budget of 150 core-minutes (aim 120) and the 30 minutes (ci_core_minutes); the run before this
-  landing needed about 350. The model-row fault now reruns bench gain at tt (about 3 minutes of
-  one core) in place of bench blocks at three corners; the check runs run beside bench loop's
-  settling run; bench spur's held run is by hand only.
-- After a wake the VCO's tail is within 1 % of its current 12 to 14 ns after en at every corner
-  (its gate held at bias through standby, a drain switch and a charge keeper); the model's wake
-  takes the measured start, and wake_error reads 2.02 / 4.53 / 3.30 ps (CI).
-- The VCO's L(1 MHz) meets the plan's -115 dBc/Hz at tt and slow and misses it at fast, 125 C by
-  0.9 dB (-114.1, the pair's white noise; vco_pn_budget); jitter 0.157 to 0.164 ps rms (an
-  estimate) against 1.5; spur -72.3 to -80.1 dBc against -42.
-- The model's VCO table is swept with vtune on the loop filter, so the tank's second harmonic on
-  the varactors' wells (+352 ppm at band 14, 0.6 V, 27 C) is in it. The bands sit about 1.4 MHz
-  higher: a reference 4 MHz above the range now also locks at 16x with the reset code window
-  (listed miss ref_260m25_reset_window; the window set at test rejects it).
-- In LOCKED a repeated `act` with the count within 2 starts a relock (register RELOCKS); bench
-  logic's case relock_ref_step is LOCKED again 23.5 us after a 1.5 MHz reference step.
-- The OpenROAD flow, standby characterisation and the datasheet are later work.
+- CI: the clean-clone run of commit 97bda37 took 2698 s (45 minutes) of wall time on eight cores,
+  SIGNOFF PASS on signoff/haglo.toml and signoff/sspd.toml. Its benches' own cpu_s add up to about
+  338 core-minutes (bench blocks 2414 to 2445 s a corner, loop 2494 to 2551, spur 769 to 802,
+  flow 551, gain 229, logic 64, the 48 driver runs about 480 by their wall times, cold_start
+  123, the faults about 940, and signoff/sspd.toml about 670 beside them). The same unchanged bench spur read 550 to 570 s a corner in
+  the run before and 769 to 802 here, so these CPU figures carry the machine's load during the
+  run; either way the run is over the budget of 150 core-minutes (aim 120) and the 30 minutes
+  (ci_core_minutes).
+- The model's rows and the transistor runs meet every locked row at every corner; jitter 0.157 to
+  0.164 ps rms (an estimate) against 1.5, spur -72.3 to -80.2 dBc against -42.
+- The VCO's L(1 MHz) misses the plan's -115 dBc/Hz at fast, 125 C by 0.9 dB (vco_pn_budget).
+- Standby misses two of the plan's budgets at fast, 125 C: the analog IP and the gated logic
+  draw 1.80 mW against 1.5 (standby_power), and vtune droops 21 mV in 500 us against 8 mV,
+  mostly through the varactors' gate current (standby_droop); the model's wake row takes that
+  leakage and holds.
+- The logic in the settling run drives fll_en and act_clr and declares LOCKED; the gear and the
+  /8's release stay timed sources there (loop_logic_wake).
 
 ## Ports, registers and budgets
 
