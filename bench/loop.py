@@ -59,7 +59,7 @@ the logic where the run starts and scales what a 600 ns run can't hold:
     comparators on vtune give the mid class), ACQ_MIN_CYC and ACQ_MAX_CYC 1 (it starts at the
     band's lock voltage, so acquisition's pull is done): ACQUIRE on the sixth clk_log edge;
   - the lock check's count window and target LOGIC_WINDOW (2) clk_log cycles in place of 256
-    (haglo_count's SHORT_CYC by defparam, haglo_ctrl's TARGET_SHORT), its watch WATCH_CYC four
+    (haglo_ctrl's TARGET_SHORT, which also sets haglo_count's window), its watch WATCH_CYC four
     windows as the product's: the check still needs two counts within one of the target, after
     the re-phase of 9 edges (its RTL constant), and no act over the whole check.
 Every other parameter is the RTL's default, and the product's parameters stay the RTL's. The

@@ -160,7 +160,8 @@ module haglo_ctrl #(
     .relocks(relocks)
   );
 
-  haglo_count #(.LONG_CYC(1024), .SHORT_CYC(256)) u_count (
+  // each window as long in clk_log cycles as its target count: at 16x clk_cnt runs at clk_log's rate
+  haglo_count #(.LONG_CYC(TARGET_LONG), .SHORT_CYC(TARGET_SHORT)) u_count (
     .clk_log(gclk_log), .rst_log_n(rst_log_n), .clk_cnt(clk_cnt), .rst_n(rst_n),
     .start(cnt_start), .long_win(cnt_long), .busy(cnt_busy), .done(cnt_done),
     .valid(cnt_valid), .count(cnt_val)

@@ -40,9 +40,6 @@ module lockrun #(
     .locked(locked), .band_fail(), .lost(), .fine_exhausted(), .standby()
   );
 
-  // the counter's short window, which haglo_ctrl fixes at 256 in its instance, with the target
-  defparam u_ctrl.u_count.SHORT_CYC = WINDOW;
-
   // the bus once the reset synchroniser has let go (its third clk_log edge): CTRL with run,
   // track and ovr (skip the search), then CB_OVR with the band; FINE_OVR keeps its reset 7.
   // TEMP_CLASS reads both on the fifth edge.
