@@ -322,7 +322,7 @@ def droop_part(ctx, band):
     out["droop_mv"] = max(abs(d) for d, _ in drifts.values()) * 1e3
     out["droop_mhz"] = max(abs(f_shift(d, k)) for d, k in drifts.values()) / 1e6
     out["leak_na"] = max(abs(x) for x in leaks.values()) * 1e9
-    out["filter_leak_na"] = -filt["leak_a"][0] * 1e9
+    out["filter_part_leak_na"] = filt["leak_a"][0] * 1e9   # bench blocks' filter part at 0.6 V, signed as leak_*_na
     out["c1_pf"], out["c2_pf"] = filt["c1_f"][0] * 1e12, filt["c2_f"][0] * 1e12
     out["vtune_lock_sleep_v"] = vlock
     return out, vlock, drifts[round(vlock, 4)][0]
