@@ -285,13 +285,15 @@ against 38.1, doc/failures.md), vtune's real standby leakage in the model, estim
 top level and a shorter VCO start run and driver run. What is not met or not built stands in
 [signoff/pending](signoff/pending), which CI prints. In short:
 
-- CI: the clean-clone run of commit 97bda37 took 2698 s (45 minutes) of wall time on eight cores,
-  SIGNOFF PASS on signoff/haglo.toml and signoff/sspd.toml. Its benches' own cpu_s add up to about
-  338 core-minutes (bench blocks 2414 to 2445 s a corner, loop 2494 to 2551, spur 769 to 802,
-  flow 551, gain 229, logic 64, the 48 driver runs about 480 by their wall times, cold_start
-  123, the faults about 940, and signoff/sspd.toml about 670 beside them). The same unchanged bench spur read 550 to 570 s a corner in
-  the run before and 769 to 802 here, so these CPU figures carry the machine's load during the
-  run; either way the run is over the budget of 150 core-minutes (aim 120) and the 30 minutes
+- CI: the clean-clone run of commit 9cf5624 took 2319 s (39 minutes) of wall time on eight cores,
+  SIGNOFF PASS on signoff/haglo.toml and signoff/sspd.toml, with the same row figures as the run
+  of 97bda37 in Results. Its benches' own cpu_s, faults included, add up to about 294
+  core-minutes: bench blocks 2139 to 2181 s a corner, loop 2120 to 2232, spur 667 to 695, flow
+  482, gain 192, logic 48, the 48 driver runs about 460 by their wall times, cold_start about
+  100, the faults about 680, signoff/sspd.toml about 620. The run of 97bda37 read 2698 s and 338
+  core-minutes on the same benches, and the unchanged bench spur read 550 to 570 s a corner in
+  the run before this version, so these CPU figures carry the machine's load during each run;
+  either way the run is over the budget of 150 core-minutes (aim 120) and 30 minutes
   (ci_core_minutes).
 - The model's rows and the transistor runs meet every locked row at every corner; jitter 0.157 to
   0.164 ps rms (an estimate) against 1.5, spur -72.3 to -80.2 dBc against -42.
